@@ -1,0 +1,97 @@
+import hashlib
+import json
+import re
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+from .cell import ROOT
+
+BUILD = ROOT / "build" / "cache"
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
+
+
+class CacheError(Exception):
+    pass
+
+
+def section_files(path, section, seen=None):
+    """Every file that a .lib section reads, followed through .include and .lib recursively."""
+    path = Path(path).resolve()
+    seen = [] if seen is None else seen
+    if not path.is_file():
+        raise CacheError(f"model file {path} not found")
+    inside = section is None
+    found_section = section is None
+    for line in path.read_text(errors="replace").splitlines():
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if section is not None:
+            if lowered.startswith(".lib") and len(stripped.split()) == 2 and stripped.split()[1] == section:
+                inside = found_section = True
+                continue
+            if lowered.startswith(".endl"):
+                inside = False
+                continue
+        if not inside:
+            continue
+        match = INCLUDE.match(stripped)
+        if not match:
+            continue
+        target = (path.parent / match.group(2)).resolve()
+        if match.group(1).lower() == "lib" and match.group(3):
+            if (target, match.group(3)) not in seen:
+                seen.append((target, match.group(3)))
+                section_files(target, match.group(3), seen)
+        elif (target, None) not in seen:
+            seen.append((target, None))
+            section_files(target, None, seen)
+    if not found_section:
+        raise CacheError(f"{path} has no .lib section {section}")
+    return seen
+
+
+@lru_cache(maxsize=None)
+def models_digest(library, section):
+    digest = hashlib.sha256()
+    digest.update(Path(library).read_bytes())
+    for path, _ in section_files(library, section):
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CacheError(f"ngspice cannot be run: {error}")
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise CacheError("ngspice -v printed no version line")
+
+
+def key(deck_text, library, section):
+    digest = hashlib.sha256()
+    digest.update(deck_text.encode())
+    digest.update(ngspice_version().encode())
+    digest.update(models_digest(str(library), section).encode())
+    return digest.hexdigest()
+
+
+def load(deck_key, directory=None):
+    path = Path(directory or BUILD) / f"{deck_key}.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())["records"]
+
+
+def store(deck_key, name, records, directory=None):
+    directory = Path(directory or BUILD)
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / f"{deck_key}.json"
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"deck": name, "records": records}))
+    temporary.replace(path)

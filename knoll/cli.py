@@ -1,0 +1,74 @@
+import argparse
+import sys
+
+from . import cell as cell_module
+from . import direct, family, liberty
+
+
+def _selection(arguments):
+    families = [arguments.family] if arguments.family else list(family.FAMILIES)
+    chosen = []
+    for name in families:
+        if name not in family.FAMILIES:
+            raise SystemExit(f"knoll: unknown family {name}")
+        for cell_name in family.FAMILIES[name]["cells"]:
+            if arguments.cell and cell_module.PREFIX + arguments.cell.removeprefix(cell_module.PREFIX) != cell_name:
+                continue
+            corners = family.corners(name)
+            if arguments.corner:
+                corners = [family.by_name(name, arguments.corner)]
+            chosen.append((cell_module.load(cell_name), corners))
+    if not chosen:
+        raise SystemExit("knoll: the selection holds no cell")
+    return chosen
+
+
+def characterise(arguments):
+    chosen = _selection(arguments)
+    corners_of = {cell.name: corners for cell, corners in chosen}
+    results = direct.characterise([cell for cell, _ in chosen], lambda cell: corners_of[cell.name],
+                                  use_cache=not arguments.no_cache)
+    cells = {cell.name: cell for cell, _ in chosen}
+    for result in results:
+        direct.save(result)
+        path = liberty.write_fragment(cells[result["cell"]], result)
+        rows = ", ".join(f"{name} {arc['rows']} rows, {len(arc['index_1'])}x{len(arc['index_2'])}"
+                         for name, arc in result["arcs"].items())
+        print(f"{result['cell']} {result['corner']}: {rows} -> {path}")
+
+
+def merge(arguments):
+    names = family.FAMILIES[arguments.family]["cells"]
+    corners = [arguments.corner] if arguments.corner else [c.name for c in family.corners(arguments.family)]
+    for corner in corners:
+        path = liberty.merge(arguments.family, corner, [cell_module.load(name) for name in names])
+        print(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="knoll")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run_parser = commands.add_parser("characterise", help="direct runs and Liberty fragments")
+    run_parser.add_argument("--family")
+    run_parser.add_argument("--cell")
+    run_parser.add_argument("--corner")
+    run_parser.add_argument("--no-cache", action="store_true")
+    run_parser.set_defaults(handler=characterise)
+
+    merge_parser = commands.add_parser("merge", help="one library per family and corner")
+    merge_parser.add_argument("--family", required=True)
+    merge_parser.add_argument("--corner")
+    merge_parser.set_defaults(handler=merge)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except (direct.CharacterisationError, liberty.LibertyError) as error:
+        print(f"knoll: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+import hashlib
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+T1 = 50e-12
+STEPS_PER_EDGE = 25
+SETTLE_EDGES = 8
+
+ARC_MEASUREMENTS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                    "settle_1", "settle_2", "settle_3")
+# tighter than the ngspice default, because a 0.1% error in the supply charge is fJ at large loads
+ARC_OPTIONS = "reltol=1e-4 method=gear"
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float   # library time units
+    load: float   # library capacitance units
+    supply: tuple  # ((axis, volts), ...)
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise DeckError(f"model library {path} not found")
+    return path
+
+
+def ports(netlist_text, cell):
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            return words[2:]
+    raise DeckError(f"netlist has no subcircuit {cell.name}")
+
+
+def rail_expression(cell, rail):
+    record = cell.rails[rail]
+    if record.tie:
+        return rail_expression(cell, record.tie)
+    if record.pg_type in ("primary_ground", "pwell"):
+        return "0"
+    axis = cell.axis_of(rail)
+    if axis is None:
+        raise DeckError(f"{cell.name}: rail {rail} is on no supply axis")
+    return axis
+
+
+def ramp_seconds(slew, header):
+    """0 to 100% time of the driver ramp for a library slew."""
+    lower = header.thresholds["slew_lower_threshold_pct_rise"]
+    upper = header.thresholds["slew_upper_threshold_pct_rise"]
+    if (lower, upper) != (header.thresholds["slew_lower_threshold_pct_fall"],
+                          header.thresholds["slew_upper_threshold_pct_fall"]):
+        raise DeckError("rise and fall slew thresholds differ; one ramp cannot serve both edges")
+    return slew * header.time_scale * header.slew_derate / ((upper - lower) / 100.0)
+
+
+def check_waveform(header):
+    """knoll drives a straight ramp, so the kit's driver waveform must be one."""
+    wave = header.driver_waveform
+    levels = wave["index_2"]
+    for slew, times in zip(wave["index_1"], wave["values"]):
+        full = ramp_seconds(slew, header) / header.time_scale
+        for level, time in zip(levels, times):
+            if abs(time - level * full) > 1e-6 * max(full, 1e-9) + 1e-9:
+                raise DeckError(f"driver waveform {wave['name']} is not a straight ramp at slew {slew}")
+
+
+def edge_estimate(cell, load, header):
+    """Fastest and slowest expected output edge in seconds, for step and window sizing only."""
+    femto = load * header.capacitance_scale / 1e-15
+    estimate = cell.estimate
+    steep = min(estimate["rise_ps_per_ff"], estimate["fall_ps_per_ff"])
+    slow = max(estimate["rise_ps_per_ff"], estimate["fall_ps_per_ff"])
+    fastest = (estimate["edge_ps"] + steep * femto) * 1e-12
+    slowest = (estimate["edge_ps"] + slow * femto) * 1e-12
+    return fastest, slowest
+
+
+def arc_row(cell, point, header, step_scale=1.0):
+    ramp = ramp_seconds(point.slew, header)
+    fastest, slowest = edge_estimate(cell, point.load, header)
+    window = ramp + cell.estimate["delay_ps"] * 1e-12 + SETTLE_EDGES * slowest
+    t2 = T1 + window
+    return {
+        "supply": dict(point.supply),
+        "ramp": f"{ramp:.6e}",
+        "load": f"{point.load * header.capacitance_scale:.6e}",
+        "t2": f"{t2:.6e}",
+        "tend": f"{t2 + window:.6e}",
+        "tmax": f"{fastest / STEPS_PER_EDGE * step_scale:.4e}",
+    }
+
+
+def threshold(header, kind, edge):
+    return header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100.0
+
+
+def arc_cards(arc, header, vin, vout):
+    """Delay and transition cards of one arc; the first edge follows t1, the second t2."""
+    output_first = "rise" if arc.sense == "positive_unate" else "fall"
+    output_second = "fall" if output_first == "rise" else "rise"
+    cards = []
+    for index, (input_edge, output_edge) in enumerate((("rise", output_first),
+                                                       ("fall", output_second))):
+        td = "t1-1p" if index == 0 else "t2-1p"
+        cards.append({
+            "name": f"cell_{output_edge}",
+            "trig_node": arc.related, "trig_edge": input_edge.upper(),
+            "trig_val": f"{threshold(header, 'input', input_edge)}*{vin}",
+            "targ_node": arc.output, "targ_edge": output_edge.upper(),
+            "targ_val": f"{threshold(header, 'output', output_edge)}*{vout}",
+            "td": td,
+        })
+        lower = f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100.0}*{vout}"
+        upper = f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100.0}*{vout}"
+        first, last = (lower, upper) if output_edge == "rise" else (upper, lower)
+        cards.append({
+            "name": f"{output_edge}_transition",
+            "trig_node": arc.output, "trig_edge": output_edge.upper(), "trig_val": first,
+            "targ_node": arc.output, "targ_edge": output_edge.upper(), "targ_val": last,
+            "td": td,
+        })
+    return cards
+
+
+def expected_levels(cell, arc, supply):
+    """Output level before the first edge, before the second, and at the end."""
+    high = cell.rail_voltage(cell.pins[arc.output].power, dict(supply))
+    low = cell.rail_voltage(cell.pins[arc.output].ground, dict(supply))
+    if arc.sense == "positive_unate":
+        return low, high, low
+    return high, low, high
+
+
+def render_arc(cell, arc, points, header, netlist_text, corner, step_scale=1.0):
+    if not points:
+        raise DeckError("an arc deck needs at least one row")
+    check_waveform(header)
+    rails = [{"name": rail, "value": rail_expression(cell, rail)} for rail in cell.rails]
+    related = cell.pins[arc.related]
+    side = []
+    for pin, level in sorted(arc.when.items()):
+        value = rail_expression(cell, cell.pins[pin].power) if level else "0"
+        side.append({"name": pin, "value": value})
+    rows = [arc_row(cell, point, header, step_scale) for point in points]
+    text = environment().get_template("arc.sp.j2").render(
+        cell=cell.name, arc=arc, rows=rows, models=models_path(), netlist=netlist_text,
+        process=corner.process, temperature=corner.temperature,
+        supply=dict(points[0].supply), t1=f"{T1:.6e}", rails=rails, side=side,
+        vin=rail_expression(cell, related.power),
+        ports=ports(netlist_text, cell),
+        cards=arc_cards(arc, header, rail_expression(cell, related.power),
+                        rail_expression(cell, cell.pins[arc.output].power)),
+        options=ARC_OPTIONS)
+    return text, rows
+
+
+def pincap_rows(cell, pins, supplies):
+    """One row per pin under test and supply point; the other inputs sit at their arc's side state."""
+    rows = []
+    for supply in supplies:
+        for pin in pins:
+            arcs = [arc for arc in cell.arcs if arc.related == pin.name]
+            if not arcs:
+                raise DeckError(f"{cell.name}: pin {pin.name} is related to no arc")
+            levels = {}
+            for other in cell.inputs:
+                high = cell.rail_voltage(other.power, dict(supply))
+                if other.name == pin.name:
+                    levels[other.name] = (0.0, high)
+                else:
+                    held = high if arcs[0].when[other.name] else 0.0
+                    levels[other.name] = (held, held)
+            rows.append({"pin": pin.name, "supply": dict(supply), "levels": levels})
+    return rows
+
+
+def render_pincap(cell, rows, header, netlist_text, corner, slew, step=0.5e-12):
+    check_waveform(header)
+    ramp = ramp_seconds(slew, header)
+    settle = cell.estimate["delay_ps"] * 1e-12 + SETTLE_EDGES * cell.estimate["edge_ps"] * 1e-12
+    t2 = T1 + ramp + settle
+    rails = [{"name": rail, "value": rail_expression(cell, rail)} for rail in cell.rails]
+    return environment().get_template("pincap.sp.j2").render(
+        cell=cell.name, rows=rows, models=models_path(), netlist=netlist_text,
+        process=corner.process, temperature=corner.temperature, supply=rows[0]["supply"],
+        inputs=cell.inputs, rails=rails, ports=ports(netlist_text, cell),
+        ramp=f"{ramp:.6e}", t1=f"{T1:.6e}", t2=f"{t2:.6e}", tend=f"{t2 + ramp + settle:.6e}",
+        tmax=f"{step:.4e}", options=ARC_OPTIONS)
+
+
+def pincap_measurements(cell):
+    names = []
+    for pin in cell.inputs:
+        names += [f"q_{pin.name.lower()}_rise", f"q_{pin.name.lower()}_fall"]
+    return tuple(names)
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()

@@ -1,0 +1,216 @@
+import json
+from pathlib import Path
+
+from . import decks, kit, netlist, run, table
+from .cell import ROOT
+
+RESULTS = ROOT / "build" / "results"
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LEVEL_SHARE = 0.10
+PINCAP_SLEW_INDEX = 3
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+class LevelError(CharacterisationError):
+    pass
+
+
+def midpoints(axis):
+    return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
+
+
+def check_levels(cell, arc, rows, records, deck):
+    """Every settled output level within a tenth of the output rail of its expected value."""
+    rail = cell.pins[arc.output].power
+    labels = ("before the first edge", "before the second edge", "at the end")
+    for step, (row, record) in enumerate(zip(rows, records)):
+        supply = row.supply
+        expected = decks.expected_levels(cell, arc, supply)
+        full = cell.rail_voltage(rail, dict(supply))
+        for index, (label, want) in enumerate(zip(labels, expected), start=1):
+            name = f"settle_{index}"
+            if name not in record:
+                continue
+            level = record[name]
+            if abs(level - want) > LEVEL_SHARE * full:
+                raise LevelError(
+                    f"{deck}, step {step} (slew {row.slew:g}, load {row.load:g}): settled level of "
+                    f"{arc.output} {label} is {level:.2f} V where {rail} is {full:.2f} V "
+                    f"and {want:.2f} V is expected")
+
+
+def _values(record, header):
+    values = {}
+    for name in QUANTITIES:
+        seconds = record[name]
+        if name.endswith("transition"):
+            seconds /= header.slew_derate
+        values[name] = seconds / header.time_scale
+    return values
+
+
+class Batch:
+    """Arc decks of several cells and corners, run together so that every worker stays busy."""
+
+    def __init__(self, header, step_scale=1.0, use_cache=True):
+        self.header = header
+        self.step_scale = step_scale
+        self.use_cache = use_cache
+        self.jobs = []
+        self.rows = {}
+
+    def add_arc(self, cell, arc, corner, points, netlist_text, label):
+        parts = run.chunks(points, run.jobs_count())
+        for number, part in enumerate(parts):
+            text, _ = decks.render_arc(cell, arc, part, self.header, netlist_text, corner,
+                                       self.step_scale)
+            name = f"{cell.short}.{corner.name}.{arc.name}.{label}{number}"
+            self.jobs.append(run.Job(name, text, decks.ARC_MEASUREMENTS, len(part),
+                                     str(decks.models_path()), corner.process,
+                                     {"cell": cell, "arc": arc}))
+            self.rows[name] = part
+
+    def run(self):
+        outcomes = run.run(self.jobs, use_cache=self.use_cache)
+        values = {}
+        errors = []
+        for job, outcome in zip(self.jobs, outcomes):
+            cell, arc = job.meta["cell"], job.meta["arc"]
+            rows = self.rows[job.name]
+            try:
+                check_levels(cell, arc, rows, outcome.records or outcome.partial or [],
+                             outcome.log or job.name)
+            except LevelError as error:
+                errors.append(str(error))
+                continue
+            if outcome.error:
+                errors.append(outcome.error)
+                continue
+            for row, record in zip(rows, outcome.records):
+                values[(cell.name, arc.name, row)] = _values(record, self.header)
+        self.jobs = []
+        if errors:
+            raise CharacterisationError("\n".join(errors))
+        return values
+
+
+def grid_points(slews, loads, supply):
+    return [decks.Point(slew, load, supply) for slew in slews for load in loads]
+
+
+def characterise(cells, corners_of, use_cache=True):
+    """Direct runs on the kit grid plus the midpoints that interpolation needs; one result per cell and corner."""
+    header = kit.read_header()
+    setups = []
+    for cell in cells:
+        text = netlist.text(cell)
+        netlist.write(cell)
+        slews, loads = kit.read_indices(cell.name)
+        for corner in corners_of(cell):
+            setups.append((cell, corner, text, slews, loads))
+
+    # base grid and every candidate midpoint
+    batch = Batch(header, use_cache=use_cache)
+    for cell, corner, text, slews, loads in setups:
+        for arc in cell.arcs:
+            points = (grid_points(slews, loads, corner.supply)
+                      + grid_points(midpoints(slews), loads, corner.supply)
+                      + grid_points(slews, midpoints(loads), corner.supply))
+            batch.add_arc(cell, arc, corner, points, text, "grid")
+    values = batch.run()
+
+    # keep the midpoints that interpolation misses, then fill their crossings
+    chosen = {}
+    for cell, corner, text, slews, loads in setups:
+        for arc in cell.arcs:
+            def at(slew, load):
+                return values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
+            extra_slews = []
+            for low, high, middle in zip(slews, slews[1:], midpoints(slews)):
+                if any(table.needs_midpoint(1000 * at(low, load)[name], 1000 * at(high, load)[name],
+                                            1000 * at(middle, load)[name])
+                       for load in loads for name in QUANTITIES):
+                    extra_slews.append(middle)
+            extra_loads = []
+            for low, high, middle in zip(loads, loads[1:], midpoints(loads)):
+                if any(table.needs_midpoint(1000 * at(slew, low)[name], 1000 * at(slew, high)[name],
+                                            1000 * at(slew, middle)[name])
+                       for slew in slews for name in QUANTITIES):
+                    extra_loads.append(middle)
+            crossings = grid_points(extra_slews, extra_loads, corner.supply)
+            if crossings:
+                batch.add_arc(cell, arc, corner, crossings, text, "cross")
+            simulated = (len(slews) * len(loads) + len(midpoints(slews)) * len(loads)
+                         + len(slews) * len(midpoints(loads)) + len(crossings))
+            chosen[(cell.name, corner, arc.name)] = (sorted(slews + extra_slews),
+                                                    sorted(loads + extra_loads), simulated)
+    values.update(batch.run())
+
+    # pin capacitance, one deck per cell
+    pincaps = pin_capacitances(cells, corners_of, header, use_cache)
+
+    results = []
+    for cell, corner, text, slews, loads in setups:
+        arcs = {}
+        for arc in cell.arcs:
+            index_1, index_2, simulated = chosen[(cell.name, corner, arc.name)]
+            arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                              "when": arc.when_string, "index_1": index_1, "index_2": index_2,
+                              "rows": simulated}
+            for name in QUANTITIES:
+                arcs[arc.name][name] = [[values[(cell.name, arc.name,
+                                                 decks.Point(slew, load, corner.supply))][name]
+                                         for load in index_2] for slew in index_1]
+        results.append({"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply),
+                        "arcs": arcs, "pincap": pincaps[(cell.name, corner.name)]})
+    return results
+
+
+def pin_capacitances(cells, corners_of, header, use_cache=True):
+    jobs = []
+    for cell in cells:
+        slews, _ = kit.read_indices(cell.name)
+        corners = corners_of(cell)
+        rows = decks.pincap_rows(cell, cell.inputs, [corner.supply for corner in corners])
+        text = decks.render_pincap(cell, rows, header, netlist.text(cell), corners[0],
+                                   slews[PINCAP_SLEW_INDEX])
+        jobs.append(run.Job(f"{cell.short}.pincap", text, decks.pincap_measurements(cell),
+                            len(rows), str(decks.models_path()), corners[0].process,
+                            {"cell": cell, "corners": corners, "rows": rows}))
+    outcomes = run.run(jobs, use_cache=use_cache)
+    found = {}
+    errors = []
+    for job, outcome in zip(jobs, outcomes):
+        if outcome.error:
+            errors.append(outcome.error)
+            continue
+        cell = job.meta["cell"]
+        for row, record in zip(job.meta["rows"], outcome.records):
+            corner = next(c for c in job.meta["corners"] if dict(c.supply) == row["supply"])
+            swing = row["levels"][row["pin"]][1]
+            pin = row["pin"].lower()
+            # the source delivers charge on the rising edge, so its current is negative there
+            rise = -record[f"q_{pin}_rise"] / swing / header.capacitance_scale
+            fall = record[f"q_{pin}_fall"] / swing / header.capacitance_scale
+            found.setdefault((cell.name, corner.name), {})[row["pin"]] = {"rise": rise, "fall": fall}
+    if errors:
+        raise CharacterisationError("\n".join(errors))
+    return found
+
+
+def save(result, directory=None):
+    directory = Path(directory or RESULTS) / result["cell"]
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / f"{result['corner']}.json"
+    path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def load(cell, corner, directory=None):
+    path = Path(directory or RESULTS) / cell / f"{corner}.json"
+    if not path.is_file():
+        raise CharacterisationError(f"no characterisation result {path}")
+    return json.loads(path.read_text())

@@ -1,0 +1,225 @@
+from pathlib import Path
+
+from . import family as family_module
+from . import kit
+from .cell import ROOT
+
+FRAGMENTS = ROOT / "build" / "lib" / "fragments"
+LIBRARIES = ROOT / "build" / "lib"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    text = f"{value:.10f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def vector(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def template_name(index_1, index_2):
+    return f"knoll_delay_{len(index_1)}x{len(index_2)}"
+
+
+def library_name(family, corner):
+    return f"knoll_{family}_{corner}"
+
+
+def _function(expression):
+    return expression.replace(" ", "")
+
+
+def _table(name, index_1, index_2, values, indent):
+    pad = " " * indent
+    rows = (",\n" + pad + "    ").join(vector(row) for row in values)
+    return (f"{pad}{name} (\"{template_name(index_1, index_2)}\") {{\n"
+            f"{pad}  index_1 ({vector(index_1)});\n"
+            f"{pad}  index_2 ({vector(index_2)});\n"
+            f"{pad}  values ({rows});\n"
+            f"{pad}}}\n")
+
+
+def cell_group(cell, result, area):
+    """The cell group of one cell at one corner, from its characterisation result."""
+    if result["cell"] != cell.name:
+        raise LibertyError(f"result of {result['cell']} given for {cell.name}")
+    lines = [f'cell ("{cell.name}") {{', f"  area : {number(area)};"]
+
+    if cell.level_shifter:
+        shifter = cell.level_shifter
+        lines += ["  is_level_shifter : true;",
+                  f'  level_shifter_type : {shifter["type"]};',
+                  f"  input_voltage_range ({number(shifter['input_voltage_range'][0])}, "
+                  f"{number(shifter['input_voltage_range'][1])});",
+                  f"  output_voltage_range ({number(shifter['output_voltage_range'][0])}, "
+                  f"{number(shifter['output_voltage_range'][1])});"]
+    if cell.pin_with_role("isolation_enable"):
+        lines.append("  is_isolation_cell : true;")
+
+    # rails
+    for rail in cell.rails.values():
+        lines.append(f'  pg_pin ("{rail.name}") {{')
+        lines.append(f'    voltage_name : "{rail.name}";')
+        lines.append(f"    pg_type : {rail.pg_type};")
+        if rail.bias:
+            lines.append(f'    related_bias_pin : "{rail.bias}";')
+        if rail.pg_type in ("nwell", "pwell"):
+            lines.append("    physical_connection : device_layer;")
+        lines.append("  }")
+
+    powers = [rail.name for rail in cell.rails.values() if rail.pg_type == "primary_power"]
+    grounds = [rail.name for rail in cell.rails.values() if rail.pg_type == "primary_ground"]
+    power_down = "+".join([f"!{name}" for name in powers] + grounds)
+
+    for pin in cell.pins.values():
+        lines.append(f'  pin ("{pin.name}") {{')
+        lines.append(f"    direction : {pin.direction};")
+        lines.append(f'    related_power_pin : "{pin.power}";')
+        lines.append(f'    related_ground_pin : "{pin.ground}";')
+        if pin.direction == "input":
+            capacitance = result["pincap"].get(pin.name)
+            if capacitance is None:
+                raise LibertyError(f"{cell.name}: no capacitance of pin {pin.name} in the result")
+            rise, fall = capacitance["rise"], capacitance["fall"]
+            lines.append(f"    capacitance : {number(0.5 * (rise + fall))};")
+            lines.append(f"    rise_capacitance : {number(rise)};")
+            lines.append(f"    fall_capacitance : {number(fall)};")
+            slews = [max(arc["index_1"]) for arc in result["arcs"].values() if arc["related"] == pin.name]
+            lines.append(f"    max_transition : {number(max(slews))};")
+            if cell.level_shifter:
+                lines.append(f'    input_signal_level : "{pin.power}";')
+            if pin.role == "level_shifter_data":
+                lines.append("    level_shifter_data_pin : true;")
+            if pin.role == "isolation_data":
+                lines.append("    isolation_cell_data_pin : true;")
+            if pin.role == "isolation_enable":
+                lines.append("    isolation_cell_enable_pin : true;")
+        else:
+            arcs = [arc for arc in result["arcs"].values() if arc["output"] == pin.name]
+            if not arcs:
+                raise LibertyError(f"{cell.name}: output {pin.name} has no arc in the result")
+            lines.append(f'    function : "{_function(pin.function)}";')
+            lines.append(f'    power_down_function : "{power_down}";')
+            if cell.level_shifter:
+                lines.append(f'    output_signal_level : "{pin.power}";')
+            lines.append(f"    max_capacitance : {number(min(max(arc['index_2']) for arc in arcs))};")
+            transitions = [value for arc in arcs for name in ("rise_transition", "fall_transition")
+                           for row in arc[name] for value in row]
+            lines.append(f"    max_transition : {number(max(transitions))};")
+            for arc in arcs:
+                lines.append("    timing () {")
+                lines.append(f'      related_pin : "{arc["related"]}";')
+                lines.append(f"      timing_sense : {arc['sense']};")
+                lines.append("      timing_type : combinational;")
+                if arc["when"]:
+                    lines.append(f'      when : "{arc["when"]}";')
+                    lines.append(f'      sdf_cond : "{arc["when"]}";')
+                for name in TABLES:
+                    lines.append(_table(name, arc["index_1"], arc["index_2"], arc[name], 6).rstrip("\n"))
+                lines.append("    }")
+        lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def fragment_path(cell_name, corner_name, directory=None):
+    return Path(directory or FRAGMENTS) / cell_name / f"{corner_name}.lib"
+
+
+def write_fragment(cell, result, directory=None):
+    path = fragment_path(cell.name, result["corner"], directory)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cell_group(cell, result, kit.cell_area(cell.name)))
+    return path
+
+
+def header(family, corner, header, rails, templates):
+    """Library header: units, thresholds and driver waveform from the kit, conditions from the corner."""
+    name = library_name(family, corner.name)
+    thresholds = "\n".join(f"  {key} : {number(value)};" for key, value in sorted(header.thresholds.items()))
+    wave = header.driver_waveform
+    template = wave["template"]
+    variables = wave["template_group"]
+    waveform_rows = ",\n      ".join(vector(row) for row in wave["values"])
+    load_value, load_unit = header.capacitive_load_unit
+    lines = [
+        f'library ("{name}") {{',
+        '  technology ("cmos");',
+        '  delay_model : "table_lookup";',
+        f'  time_unit : "{header.time_unit}";',
+        f'  voltage_unit : "{header.voltage_unit}";',
+        f'  current_unit : "{header.current_unit}";',
+        f'  leakage_power_unit : "{header.leakage_power_unit}";',
+        f'  pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+        f"  capacitive_load_unit ({number(load_value)}, {load_unit});",
+        thresholds,
+        f"  slew_derate_from_library : {number(header.slew_derate)};",
+        f"  nom_process : {number(1.0)};",
+        f"  nom_temperature : {number(corner.temperature)};",
+        f"  nom_voltage : {number(corner.nominal_voltage)};",
+        f'  operating_conditions ("{corner.name}") {{',
+        f"    process : {number(1.0)};",
+        f"    temperature : {number(corner.temperature)};",
+        f"    voltage : {number(corner.nominal_voltage)};",
+        "  }",
+        f'  default_operating_conditions : "{corner.name}";',
+    ]
+    for rail, volts in sorted(rails.items()):
+        lines.append(f'  voltage_map ("{rail}", {number(volts)});')
+    lines.append(f'  lu_table_template ("{template}") {{')
+    lines.append(f'    variable_1 : {variables["variable_1"]};')
+    lines.append(f'    variable_2 : {variables["variable_2"]};')
+    lines.append(f"    index_1 ({vector(wave['index_1'])});")
+    lines.append(f"    index_2 ({vector(wave['index_2'])});")
+    lines.append("  }")
+    lines.append(f'  normalized_driver_waveform ("{template}") {{')
+    if wave.get("name"):
+        lines.append(f'    driver_waveform_name : "{wave["name"]}";')
+    lines.append(f"    index_1 ({vector(wave['index_1'])});")
+    lines.append(f"    index_2 ({vector(wave['index_2'])});")
+    lines.append(f"    values ({waveform_rows});")
+    lines.append("  }")
+    for rows, columns in sorted(templates):
+        lines.append(f'  lu_table_template ("knoll_delay_{rows}x{columns}") {{')
+        lines.append("    variable_1 : input_net_transition;")
+        lines.append("    variable_2 : total_output_net_capacitance;")
+        lines.append(f"    index_1 ({vector(range(1, rows + 1))});")
+        lines.append(f"    index_2 ({vector(range(1, columns + 1))});")
+        lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def merge(family, corner_name, cells, directory=None, output=None):
+    """One library per family and corner: the kit's header facts and every cell's fragment."""
+    corner = family_module.by_name(family, corner_name)
+    kit_header = kit.read_header()
+    rails = {}
+    bodies = []
+    templates = set()
+    for cell in cells:
+        path = fragment_path(cell.name, corner_name, directory)
+        if not path.is_file():
+            raise LibertyError(f"no fragment {path}")
+        body = path.read_text()
+        bodies.append(body)
+        for rail in cell.rails:
+            rails[rail] = cell.rail_voltage(rail, corner.volts)
+        for line in body.splitlines():
+            stripped = line.strip()
+            if stripped.startswith(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+                size = stripped.split('"')[1].removeprefix("knoll_delay_")
+                rows, columns = size.split("x")
+                templates.add((int(rows), int(columns)))
+    text = header(family, corner, kit_header, rails, templates)
+    text += "".join("\n" + "\n".join("  " + line if line else line for line in body.splitlines()) + "\n"
+                    for body in bodies)
+    text += "}\n"
+    output = Path(output) if output else LIBRARIES / family / f"{library_name(family, corner_name)}.lib"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return output

@@ -1,0 +1,109 @@
+import os
+from pathlib import Path
+
+from .cell import ROOT
+
+BUILD = ROOT / "build" / "netlists"
+
+# device parameters that ngspice's sky130 subcircuits accept
+KEPT = ("w", "l", "m", "mult", "sa", "sb", "sd")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_file(kind):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    base = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    path = base / ("spice/sky130_fd_sc_hd.spice" if kind == "spice" else "cdl/sky130_fd_sc_hd.cdl")
+    if not path.is_file():
+        raise NetlistError(f"kit netlist {path} not found")
+    return path
+
+
+def _subckt(path, name):
+    lines = path.read_text().splitlines()
+    body = None
+    for line in lines:
+        words = line.split()
+        if body is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+                body = [line]
+            continue
+        body.append(line)
+        if words and words[0].lower() == ".ends":
+            return body
+    if body is None:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+
+
+def _joined(lines):
+    cards = []
+    for line in lines:
+        if line.startswith("+"):
+            if not cards:
+                raise NetlistError(f"continuation line with nothing to continue: {line}")
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def from_cdl(name, path=None):
+    path = path or kit_file("cdl")
+    cards = _joined(_subckt(path, name))
+    out = []
+    for card in cards:
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            out.append(" ".join(words))
+        elif head == ".ends":
+            out.append(f".ends {name}")
+        elif head.startswith("m"):
+            nodes, model, rest = words[1:5], words[5], words[6:]
+            params = {}
+            for word in rest:
+                if "=" not in word:
+                    raise NetlistError(f"{path}: {name}: unreadable parameter '{word}' in {words[0]}")
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+            for key in ("w", "l"):
+                if key not in params:
+                    raise NetlistError(f"{path}: {name}: device {words[0]} has no {key}")
+            model = model if model.startswith("sky130_fd_pr__") else "sky130_fd_pr__" + model
+            kept = " ".join(f"{key}={params[key]}" for key in KEPT if key in params)
+            # the kit models are subcircuits, so every device becomes an instance
+            out.append(f"X{words[0]} {' '.join(nodes)} {model} {kept}")
+        else:
+            raise NetlistError(f"{path}: {name}: card '{words[0]}' is not a MOSFET")
+    return "\n".join(out) + "\n"
+
+
+def from_spice(name, path=None):
+    path = path or kit_file("spice")
+    return "\n".join(_subckt(path, name)) + "\n"
+
+
+def text(cell):
+    if cell.netlist == "cdl":
+        body = from_cdl(cell.name)
+        source = "kit CDL schematic, converted"
+    else:
+        body = from_spice(cell.name)
+        source = "kit SPICE netlist, as shipped"
+    return f"* {cell.name} from the {source}\n{body}"
+
+
+def write(cell, directory=None):
+    directory = Path(directory) if directory else BUILD
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / f"{cell.name}.spice"
+    content = text(cell)
+    if not path.is_file() or path.read_text() != content:
+        path.write_text(content)
+    return path

@@ -1,0 +1,140 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cache, parse
+from .cell import ROOT
+
+RUN_DIR = ROOT / "build" / "run"
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+# a deck is one model load, so it is split only to feed idle workers
+MAX_ROWS = 60
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    text: str
+    expected: tuple
+    steps: int
+    library: str = ""
+    section: str = "tt"
+    meta: dict = field(default_factory=dict)
+
+
+@dataclass
+class Outcome:
+    name: str
+    records: list | None
+    error: str | None
+    log: str
+    seconds: float
+    cached: bool = False
+    partial: list | None = None
+    meta: dict = field(default_factory=dict)
+
+
+def jobs_count():
+    value = os.environ.get("KNOLL_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise RunError(f"KNOLL_JOBS must be a positive count, not {value!r}")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+def worker_folder(base):
+    folder = Path(base) / f"worker-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.is_file():
+        init.write_text(SPICEINIT)
+    return folder
+
+
+def simulate(job, base=RUN_DIR):
+    """Run one deck in this worker's folder and parse its log; no exception crosses back."""
+    folder = worker_folder(base)
+    deck = folder / f"{job.name}.sp"
+    log = folder / f"{job.name}.log"
+    deck.write_text(job.text)
+    if log.exists():
+        log.unlink()
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = _child_seconds()
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                                capture_output=True, text=True, env=environment)
+    except OSError as error:
+        return Outcome(job.name, None, f"{deck}: ngspice cannot be run: {error}", str(log), 0.0)
+    seconds = _child_seconds() - before
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.stderr.strip():
+        text += "".join(f"\nstderr: {line}" for line in result.stderr.strip().splitlines())
+    try:
+        records = parse.parse(text, job.expected, job.steps, deck=str(deck))
+    except parse.ParseError as error:
+        return Outcome(job.name, None, str(error), str(log), seconds, partial=error.records,
+                       meta=job.meta)
+    if result.returncode != 0:
+        return Outcome(job.name, None, f"{deck}: ngspice exited with {result.returncode}",
+                       str(log), seconds, partial=records, meta=job.meta)
+    return Outcome(job.name, records, None, str(log), seconds, meta=job.meta)
+
+
+def _child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def run(jobs, executor=None, use_cache=True, progress=sys.stderr):
+    """Run every job; returns outcomes in job order. Only clean decks are cached."""
+    outcomes = {}
+    todo = []
+    for job in jobs:
+        deck_key = cache.key(job.text, job.library, job.section) if use_cache else None
+        records = cache.load(deck_key) if deck_key else None
+        if records is not None and len(records) == job.steps:
+            outcomes[job.name] = Outcome(job.name, records, None, "", 0.0, cached=True, meta=job.meta)
+        else:
+            todo.append((job, deck_key))
+
+    if todo:
+        own = executor is None
+        executor = executor or ProcessPoolExecutor(max_workers=jobs_count())
+        try:
+            futures = {executor.submit(simulate, job): (job, deck_key) for job, deck_key in todo}
+            finished = len(outcomes)
+            for future in as_completed(futures):
+                job, deck_key = futures[future]
+                outcome = future.result()
+                outcomes[job.name] = outcome
+                finished += 1
+                state = "ok" if outcome.error is None else "FAILED"
+                print(f"[{finished}/{len(jobs)}] {job.name}: {job.steps} rows, "
+                      f"{outcome.seconds:.1f} CPU-s, {state}", file=progress, flush=True)
+                if outcome.error is None and deck_key:
+                    cache.store(deck_key, job.name, outcome.records)
+        finally:
+            if own:
+                executor.shutdown()
+    return [outcomes[job.name] for job in jobs]
+
+
+def chunks(rows, workers, limit=MAX_ROWS):
+    """Split rows into the fewest decks that keep every worker busy, none over the limit."""
+    count = max(1, -(-len(rows) // limit))
+    if len(rows) >= 2 * workers:
+        count = max(count, workers)
+    size = -(-len(rows) // count)
+    return [rows[start:start + size] for start in range(0, len(rows), size)]

@@ -51,8 +51,10 @@ def section_files(path, section, seen=None):
     return seen
 
 
-@lru_cache(maxsize=None)
 def models_digest(library, section):
+    """Contents of the library and of every file its section reads; taken afresh for every key."""
+    if not Path(library).is_file():
+        raise CacheError(f"model library {library} not found")
     digest = hashlib.sha256()
     digest.update(Path(library).read_bytes())
     for path, _ in section_files(library, section):

@@ -112,8 +112,11 @@ def load(name, directory=None):
     path = directory / f"{full}.toml"
     if not path.is_file():
         raise CellError(f"no cell description {path}")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}")
 
     rails = {}
     for rail, entry in _need(data, "rails", path).items():

@@ -1,8 +1,12 @@
 import argparse
 import sys
 
+from . import cache, converge, decks, direct, family, kit, liberty, netlist, parse, run, table
 from . import cell as cell_module
-from . import direct, family, liberty
+
+ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, direct.CharacterisationError,
+          kit.KitError, liberty.LibertyError, netlist.NetlistError, parse.ParseError,
+          run.RunError, table.TableError)
 
 
 def _selection(arguments):
@@ -45,6 +49,29 @@ def merge(arguments):
         print(path)
 
 
+def convergence(arguments):
+    chosen = _selection(arguments)
+    corners_of = {cell.name: corners for cell, corners in chosen}
+    lines, failures, cost = converge.converge([cell for cell, _ in chosen],
+                                              lambda cell: corners_of[cell.name])
+    for (cell, arc, label), (seconds, rows) in sorted(cost.items()):
+        print(f"{cell} {arc} {label}: {rows} rows, {seconds:.1f} CPU-s with the model load")
+    worst = max(lines, key=lambda line: float(line[8]) / float(line[9]))
+    print(f"{len(lines)} values, {len(failures)} moved by more than a tenth of the bound; "
+          f"largest share of the limit {float(worst[8]) / float(worst[9]):.2f} "
+          f"({' '.join(str(item) for item in worst[:6])})")
+    print(f"table: {converge.REPORT}")
+    if failures:
+        for line in failures:
+            print("MOVED " + " ".join(str(item) for item in line), file=sys.stderr)
+        return 1
+    return 0
+
+
+def corners(arguments):
+    print(" ".join(corner.name for corner in family.corners(arguments.family)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="knoll")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,13 +88,22 @@ def main(argv=None):
     merge_parser.add_argument("--corner")
     merge_parser.set_defaults(handler=merge)
 
+    converge_parser = commands.add_parser("converge", help="maximum step against its half")
+    converge_parser.add_argument("--family")
+    converge_parser.add_argument("--cell")
+    converge_parser.add_argument("--corner")
+    converge_parser.set_defaults(handler=convergence)
+
+    corners_parser = commands.add_parser("corners", help="corners of the default build")
+    corners_parser.add_argument("family", choices=sorted(family.FAMILIES))
+    corners_parser.set_defaults(handler=corners)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.handler(arguments)
-    except (direct.CharacterisationError, liberty.LibertyError) as error:
+        return arguments.handler(arguments) or 0
+    except ERRORS as error:
         print(f"knoll: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

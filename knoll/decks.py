@@ -9,6 +9,8 @@ import jinja2
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 T1 = 50e-12
 STEPS_PER_EDGE = 25
+# internal nodes switch at the cell's fastest edge whatever the load, so the step never exceeds a share of it
+STEPS_PER_INTERNAL_EDGE = 3
 SETTLE_EDGES = 8
 
 ARC_MEASUREMENTS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -95,6 +97,10 @@ def edge_estimate(cell, load, header):
     return fastest, slowest
 
 
+def step_seconds(cell, fastest):
+    return min(fastest / STEPS_PER_EDGE, cell.estimate["edge_ps"] * 1e-12 / STEPS_PER_INTERNAL_EDGE)
+
+
 def arc_row(cell, point, header, step_scale=1.0):
     ramp = ramp_seconds(point.slew, header)
     fastest, slowest = edge_estimate(cell, point.load, header)
@@ -106,7 +112,7 @@ def arc_row(cell, point, header, step_scale=1.0):
         "load": f"{point.load * header.capacitance_scale:.6e}",
         "t2": f"{t2:.6e}",
         "tend": f"{t2 + window:.6e}",
-        "tmax": f"{fastest / STEPS_PER_EDGE * step_scale:.4e}",
+        "tmax": f"{step_seconds(cell, fastest) * step_scale:.4e}",
     }
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from . import decks, kit, netlist, run, table
@@ -22,10 +23,15 @@ def midpoints(axis):
     return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
 
 
-def check_levels(cell, arc, rows, records, deck):
-    """Every settled output level within a tenth of the output rail of its expected value."""
+def check_levels(cell, arc, rows, records, deck, partial=False):
+    """Every settled output level within a tenth of the output rail of its expected value.
+
+    With partial records of a deck that failed, a level that was not measured is passed over,
+    because the deck's own error reports it."""
     rail = cell.pins[arc.output].power
     labels = ("before the first edge", "before the second edge", "at the end")
+    if not partial and len(records) != len(rows):
+        raise LevelError(f"{deck}: {len(records)} records for {len(rows)} rows")
     for step, (row, record) in enumerate(zip(rows, records)):
         supply = row.supply
         expected = decks.expected_levels(cell, arc, supply)
@@ -33,9 +39,11 @@ def check_levels(cell, arc, rows, records, deck):
         for index, (label, want) in enumerate(zip(labels, expected), start=1):
             name = f"settle_{index}"
             if name not in record:
-                continue
+                if partial:
+                    continue
+                raise LevelError(f"{deck}, step {step}: no settled level {name} of {arc.output}")
             level = record[name]
-            if abs(level - want) > LEVEL_SHARE * full:
+            if not math.isfinite(level) or abs(level - want) > LEVEL_SHARE * full:
                 raise LevelError(
                     f"{deck}, step {step} (slew {row.slew:g}, load {row.load:g}): settled level of "
                     f"{arc.output} {label} is {level:.2f} V where {rail} is {full:.2f} V "
@@ -61,6 +69,7 @@ class Batch:
         self.use_cache = use_cache
         self.jobs = []
         self.rows = {}
+        self.finished = []
 
     def add_arc(self, cell, arc, corner, points, netlist_text, label):
         parts = run.chunks(points, run.jobs_count())
@@ -75,16 +84,20 @@ class Batch:
 
     def run(self):
         outcomes = run.run(self.jobs, use_cache=self.use_cache)
+        self.finished = list(zip(self.jobs, outcomes))
         values = {}
         errors = []
         for job, outcome in zip(self.jobs, outcomes):
             cell, arc = job.meta["cell"], job.meta["arc"]
             rows = self.rows[job.name]
             try:
-                check_levels(cell, arc, rows, outcome.records or outcome.partial or [],
-                             outcome.log or job.name)
+                if outcome.error:
+                    check_levels(cell, arc, rows, outcome.partial or [], outcome.log or job.name,
+                                 partial=True)
+                else:
+                    check_levels(cell, arc, rows, outcome.records, outcome.log or job.name)
             except LevelError as error:
-                errors.append(str(error))
+                errors.append(f"{error}\n{outcome.error}" if outcome.error else str(error))
                 continue
             if outcome.error:
                 errors.append(outcome.error)

@@ -36,6 +36,8 @@ class Problem:
 
 
 class ParseError(Exception):
+    """Every problem of a deck's log; records holds what each opened step gave, failed steps too."""
+
     def __init__(self, deck, problems, records):
         self.deck = deck
         self.problems = problems
@@ -65,12 +67,16 @@ def parse(text, expected, steps, deck="deck"):
     pending_error = None
     done = False
     lines = text.splitlines()
+    cut = bool(text) and not text.endswith("\n")
 
     def problem(number, line, reason):
         problems.append(Problem(number, state.step, line, reason))
 
     for number, raw in enumerate(lines, start=1):
         line = raw.strip()
+        if cut and number == len(lines):
+            problem(number, line, "log cut inside a line")
+            break
 
         # an Error line and its failed! line are one FAILED record
         if pending_error is not None:
@@ -131,7 +137,7 @@ def parse(text, expected, steps, deck="deck"):
         if result:
             name, value = result.group(1), float(result.group(2))
             if state.step is None:
-                problem(number, line, "value outside a step")
+                problem(number, line, f"value outside a step, after step {state.last}")
             elif name not in expected:
                 problem(number, line, "measurement the deck does not expect")
             elif name in state.records[-1]:

@@ -50,7 +50,7 @@ def jobs_count():
         if not value.isdigit() or int(value) < 1:
             raise RunError(f"KNOLL_JOBS must be a positive count, not {value!r}")
         return int(value)
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def worker_folder(base):

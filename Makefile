@@ -1,0 +1,53 @@
+PYTHON ?= python3
+# the project root comes first on the path, so a copy of the project runs its own knoll
+KNOLL = PYTHONPATH=$(CURDIR) $(PYTHON) -m knoll.cli
+
+SHIFTERS := $(shell $(KNOLL) corners shifters)
+ISOLATION := $(shell $(KNOLL) corners isolation)
+LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
+        $(ISOLATION:%=build/lib/isolation/knoll_isolation_%.lib)
+SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
+CONFIGS := signoff/shifters.toml signoff/isolation.toml
+
+.PHONY: libs check test converge signoff pending fault-build clean
+
+libs: $(LIBS)
+
+build/lib/fragments.stamp: $(SOURCES)
+	$(KNOLL) characterise
+	@touch $@
+
+build/lib/shifters/knoll_shifters_%.lib: build/lib/fragments.stamp
+	$(KNOLL) merge --family shifters --corner $*
+
+build/lib/isolation/knoll_isolation_%.lib: build/lib/fragments.stamp
+	$(KNOLL) merge --family isolation --corner $*
+
+# one cell at one corner, for a planted fault
+fault-build:
+	@test -n "$(FAMILY)" -a -n "$(CELL)" -a -n "$(CORNER)" || { echo "fault-build needs FAMILY, CELL and CORNER"; exit 2; }
+	$(KNOLL) characterise --family $(FAMILY) --cell $(CELL) --corner $(CORNER)
+	$(KNOLL) merge --family $(FAMILY) --corner $(CORNER)
+
+test:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+converge:
+	$(KNOLL) converge
+
+signoff: libs
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: libs
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory converge || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

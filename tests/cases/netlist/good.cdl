@@ -1,0 +1,7 @@
+* inverter that converts cleanly
+.SUBCKT nokit_inv A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MI1 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.64 l=0.15 mult=1
++ sa=0.265 sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+MI2 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.42 l=0.15
+.ENDS nokit_inv

@@ -1,0 +1,6 @@
+* inverter whose n device gives no length
+.SUBCKT nokit_inv A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MI1 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.64 l=0.15 mult=1
+MI2 Y A VGND VNB nfet_01v8 m=1 w=0.42 mult=1
+.ENDS nokit_inv

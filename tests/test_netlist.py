@@ -1,0 +1,103 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from knoll import cell, netlist
+from knoll.netlist import NetlistError
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found[words[0]] = (words[1:5], words[5], dict(word.split("=", 1) for word in words[6:]))
+    return found
+
+
+# kit CDL
+
+def test_cdl_shifter():
+    text = netlist.from_cdl(SHIFTER)
+    lines = text.splitlines()
+    assert lines[0] == f".SUBCKT {SHIFTER} A LOWLVPWR VGND VNB VPB VPWR X"
+    assert lines[-1] == f".ends {SHIFTER}"
+
+    found = devices(text)
+    assert len(found) == 10 and len(lines) == 12
+    for _, model, params in found.values():
+        assert model.startswith("sky130_fd_pr__")
+        assert not model.startswith("sky130_fd_pr__sky130_fd_pr__")
+        assert set(params) <= {"w", "l", "m", "mult", "sa", "sb", "sd"}
+
+    nodes, model, params = found["XMI24"]
+    assert nodes == ["X", "net60", "VPWR", "VPB"]
+    assert model == "sky130_fd_pr__pfet_01v8_hvt"
+    assert params == {"w": "1.0", "l": "0.15", "m": "4", "mult": "1",
+                      "sa": "0.265", "sb": "0.265", "sd": "0.28"}
+
+    nodes, model, params = found["XMI23"]
+    assert model == "sky130_fd_pr__nfet_01v8"
+    assert params == {"w": "0.42", "l": "0.15", "m": "1", "mult": "1",
+                      "sa": "0.265", "sb": "0.265", "sd": "0.28"}
+
+    for dropped in ("topography", "area", "perim"):
+        assert dropped not in text
+
+
+def test_cdl_own_file():
+    found = devices(netlist.from_cdl("nokit_inv", CASES / "good.cdl"))
+    assert found["XMI1"][1] == "sky130_fd_pr__pfet_01v8_hvt"
+    assert found["XMI2"][1] == "sky130_fd_pr__nfet_01v8"
+    assert found["XMI2"][2] == {"w": "0.42", "l": "0.15", "m": "2"}
+
+
+# kit SPICE
+
+def test_spice_isolation():
+    path = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+            / "sky130_fd_sc_hd.spice")
+    lines = path.read_text().splitlines()
+    start = lines.index(f".subckt {ISOLATION} A SLEEP VGND VNB VPB VPWR X")
+    end = lines.index(".ends", start)
+    assert netlist.from_spice(ISOLATION) == "\n".join(lines[start:end + 1]) + "\n"
+
+
+def test_text_source_line():
+    assert netlist.text(cell.load(ISOLATION)).startswith(f"* {ISOLATION} from the kit SPICE netlist")
+    assert netlist.text(cell.load(SHIFTER)).startswith(f"* {SHIFTER} from the kit CDL schematic")
+
+
+# failures
+
+def test_unknown_cell():
+    with pytest.raises(NetlistError, match="no subcircuit sky130_fd_sc_hd__nokit_cell"):
+        netlist.from_cdl("sky130_fd_sc_hd__nokit_cell")
+    with pytest.raises(NetlistError, match="no subcircuit sky130_fd_sc_hd__nokit_cell"):
+        netlist.from_spice("sky130_fd_sc_hd__nokit_cell")
+
+
+def test_device_without_length():
+    with pytest.raises(NetlistError, match="MI2 has no l"):
+        netlist.from_cdl("nokit_inv", CASES / "no_length.cdl")
+
+
+def test_garbled_parameter():
+    with pytest.raises(NetlistError, match="unreadable parameter 'sb'"):
+        netlist.from_cdl("nokit_inv", CASES / "garbled.cdl")
+
+
+def test_subckt_without_ends():
+    with pytest.raises(NetlistError, match="no .ends"):
+        netlist.from_cdl("nokit_inv", CASES / "no_ends.cdl")
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
+        netlist.from_cdl(SHIFTER)

@@ -8,6 +8,7 @@ from .cell import ROOT
 RESULTS = ROOT / "build" / "results"
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LEVEL_SHARE = 0.10
+SETTLED_SHARE = 0.01
 PINCAP_SLEW_INDEX = 3
 
 
@@ -23,31 +24,51 @@ def midpoints(axis):
     return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
 
 
+LABELS = ("before the first edge", "before the second edge", "at the end")
+
+
+def _levels(cell, arc, rows, records, deck, partial):
+    """(step, row, label, measured, expected, rail voltage) of every settled level."""
+    if not partial and len(records) != len(rows):
+        raise LevelError(f"{deck}: {len(records)} records for {len(rows)} rows")
+    rail = cell.pins[arc.output].power
+    for step, (row, record) in enumerate(zip(rows, records)):
+        expected = decks.expected_levels(cell, arc, row.supply)
+        full = cell.rail_voltage(rail, dict(row.supply))
+        for index, (label, want) in enumerate(zip(LABELS, expected), start=1):
+            name = f"settle_{index}"
+            if name not in record:
+                if partial:
+                    continue
+                raise LevelError(f"{deck}, step {step}: no settled level {name} of {arc.output}")
+            yield step, row, label, record[name], want, full
+
+
 def check_levels(cell, arc, rows, records, deck, partial=False):
     """Every settled output level within a tenth of the output rail of its expected value.
 
     With partial records of a deck that failed, a level that was not measured is passed over,
     because the deck's own error reports it."""
     rail = cell.pins[arc.output].power
-    labels = ("before the first edge", "before the second edge", "at the end")
-    if not partial and len(records) != len(rows):
-        raise LevelError(f"{deck}: {len(records)} records for {len(rows)} rows")
-    for step, (row, record) in enumerate(zip(rows, records)):
-        supply = row.supply
-        expected = decks.expected_levels(cell, arc, supply)
-        full = cell.rail_voltage(rail, dict(supply))
-        for index, (label, want) in enumerate(zip(labels, expected), start=1):
-            name = f"settle_{index}"
-            if name not in record:
-                if partial:
-                    continue
-                raise LevelError(f"{deck}, step {step}: no settled level {name} of {arc.output}")
-            level = record[name]
-            if not math.isfinite(level) or abs(level - want) > LEVEL_SHARE * full:
-                raise LevelError(
-                    f"{deck}, step {step} (slew {row.slew:g}, load {row.load:g}): settled level of "
-                    f"{arc.output} {label} is {level:.2f} V where {rail} is {full:.2f} V "
-                    f"and {want:.2f} V is expected")
+    for step, row, label, level, want, full in _levels(cell, arc, rows, records, deck, partial):
+        if not math.isfinite(level) or abs(level - want) > LEVEL_SHARE * full:
+            raise LevelError(
+                f"{deck}, step {step} (slew {row.slew:g}, load {row.load:g}): settled level of "
+                f"{arc.output} {label} is {level:.2f} V where {rail} is {full:.2f} V "
+                f"and {want:.2f} V is expected")
+
+
+def check_settled(cell, arc, rows, records, deck):
+    """Every edge starts from, and the run ends at, a level within 1% of the rail.
+
+    A level inside the tenth of check_levels but outside this share means the window
+    before the next edge was too short for the row, and its second edge is not trusted."""
+    for step, row, label, level, want, full in _levels(cell, arc, rows, records, deck, False):
+        if not math.isfinite(level) or abs(level - want) > SETTLED_SHARE * full:
+            raise LevelError(
+                f"{deck}, step {step} (slew {row.slew:g}, load {row.load:g}): {arc.output} "
+                f"has not settled {label} ({level:.4f} V where {want:.2f} V is expected), "
+                f"so the settling window is too short")
 
 
 def _values(record, header):
@@ -96,6 +117,7 @@ class Batch:
                                  partial=True)
                 else:
                     check_levels(cell, arc, rows, outcome.records, outcome.log or job.name)
+                    check_settled(cell, arc, rows, outcome.records, outcome.log or job.name)
             except LevelError as error:
                 errors.append(f"{error}\n{outcome.error}" if outcome.error else str(error))
                 continue

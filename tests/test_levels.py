@@ -5,7 +5,7 @@ import pytest
 
 from knoll import cell as cell_module
 from knoll.decks import Point
-from knoll.direct import LevelError, check_levels
+from knoll.direct import LevelError, check_levels, check_settled
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -118,3 +118,39 @@ def test_level_not_a_number():
     levels[1] = math.nan
     with pytest.raises(LevelError):
         check(ISOLATION, "A_X", [record(levels)])
+
+
+# settling within 1% of the rail before each edge
+
+def settled(arc_name, records, supply=(("VPWR", RAIL),)):
+    cell = cell_module.load(ISOLATION)
+    check_settled(cell, arc(cell, arc_name), rows(supply), records, "deck")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("index", [1, 2, 3])
+@pytest.mark.parametrize("arc_name", ["A_X", "SLEEP_X"])
+def test_settled_inside(arc_name, index, direction):
+    levels = list(SETTLED[arc_name])
+    levels[index - 1] += direction * 0.0179
+    settled(arc_name, [record(levels)])
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("index", [1, 2, 3])
+@pytest.mark.parametrize("arc_name", ["A_X", "SLEEP_X"])
+def test_settled_past(arc_name, index, direction):
+    levels = list(SETTLED[arc_name])
+    levels[index - 1] += direction * 0.0181
+    with pytest.raises(LevelError, match=f"X has not settled {LABELS[index]}"):
+        settled(arc_name, [record(levels)])
+
+
+def test_settled_needs_every_level():
+    with pytest.raises(LevelError, match="no settled level settle_2"):
+        settled("A_X", [{"settle_1": 0.0, "settle_3": 0.0}])
+
+
+def test_settled_not_a_number():
+    with pytest.raises(LevelError, match="has not settled"):
+        settled("A_X", [record((0.0, math.nan, 0.0))])

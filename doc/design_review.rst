@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding stays "not covered yet" until that test or run exists, and each such finding also stands as a row of signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - high
+     - The SLEEP to X cell_fall of lpflow_isobufsrc_8 is about -81 ps at 1.5 ns slew, 0.5 fF and VPWR 1.80 V. A logarithmic fit of that training corner is undefined, and a relative test near zero never stops.
+     - Delays are fitted as ln(delay + half the 0 to 100% input ramp). Every relative test has the absolute floor of the bound (the midpoint rule of the direct grid has its 0.4 ps floor).
+     - Not covered yet. The cell and the regression are not built.
+   * - DR-2
+     - high
+     - Nine slew and load points per pair missed the bound on 29 of 35 kit tables, up to 36 times the bound.
+     - The design grows by count until the leave-one-pair-out error is under half the bound, and rows are simulated with a converged step (DR-15).
+     - Not covered yet. The training design and the regression are not built.
+   * - DR-3
+     - high
+     - With VDDL and VDDH swapped, or the isolation enable inverted, a transition target is never crossed and the deck crashes, which is no catch.
+     - Every arc deck measures the settled output level before each edge and at the end. A level more than 10% of the output rail away from the expected one fails the arc with the level in the message, before any delay of it is used.
+     - Planted faults swapped_shifter_rails and inverted_isolation_enable, each an own test that must print the measured level. tests/test_levels.py.
+   * - DR-4
+     - high
+     - ngspice 45 prints an Error line and then a failed! line for one failed measurement, so a parser that stops at the Error line never reaches the code a stale-value fault would change.
+     - The parser reads the pair as one FAILED record of that measurement and step.
+     - tests/test_parse.py on a real log with four such pairs. Planted fault stale_parser_value with tests/test_parse_fault.py, which runs a real arc deck with one step that cannot cross.
+   * - DR-5
+     - high
+     - A header copied from the kit names tt_025C_1v80 as its default condition, and OpenSTA warns at every other corner.
+     - Only thresholds, slew derate, units and driver waveform come from the kit. Nominal values, operating conditions and voltage maps come from the corner.
+     - signoff liberty at all four corners. tests/test_liberty.py at tt_025C_1v20_1v80 and tt_025C_1v20.
+   * - DR-6
+     - high
+     - Leakage from KAPWR of lpflow_clkinvkapwr_4 is negative at KAPWR 1.20 V, VPWR 1.95 V, so a logarithmic fit fails.
+     - Leakage and every quantity that can change sign is fitted on a linear scale.
+     - Not covered yet. Leakage is not measured.
+   * - DR-7
+     - medium
+     - signoff ties VPB to the corner's vdd, which is KAPWR for the kapwr cell, while knoll ties VPB to VPWR. cell_rise differed by 10% at 1.72/1.42.
+     - signoff/kapwr.toml sets bias of VPWR and VPB to the VPWR parameter.
+     - Not covered yet. The kapwr family is not built.
+   * - DR-8
+     - medium
+     - A timed chain at 1.42/1.80 needs an isolation library at 1.42 V that no build writes.
+     - The chain runs at 1.57/1.88, held-out in both families.
+     - Not covered yet. The chain is not built.
+   * - DR-9
+     - medium
+     - The cache key hashed sky130.lib.spice, which holds only include lines, so a changed model kept every key.
+     - The key hashes every file that the tt section reads, followed recursively, and is taken afresh for every deck.
+     - tests/test_cache.py edits a nested include of a model tree and sees the key change.
+   * - DR-10
+     - medium
+     - ABC refuses to map with one family's library alone.
+     - Yosys maps with each written library beside the kit's tt library less the six cells.
+     - Not covered yet. Yosys mapping is not built.
+   * - DR-11
+     - medium
+     - lpflow_lsbuf_lh_isowell_4 from its CDL schematic is faster than the kit tables, with a median error near 20% at 1.80/1.80.
+     - The gate is signoff's median over the corner (25% for plain netlists). The median per table is to be reported.
+     - signoff reference at tt_025C_1v80_1v80. The per-table medians are not reported yet.
+   * - DR-12
+     - medium
+     - Faults that rebuild a whole family would take CI past 60 minutes on two cores.
+     - Each planted fault rebuilds only its cell at the one corner that shows it (make fault-build).
+     - The fault entries of both configurations. CI time is recorded in each closing note.
+   * - DR-13
+     - medium
+     - At 0.42 pF a 0.1% error in the supply charge is about 1.7 fJ, near the 2 fJ floor.
+     - Energy decks integrate with reltol 1e-4 (the arc decks already run with it), and the RC self-test holds the energy measurement to 0.1%.
+     - Not covered yet. Energy is not measured and the self-test is not built.
+   * - DR-14
+     - low
+     - ngspice runs at 27 C unless told, while signoff runs the corner's 25 C.
+     - Every deck sets .temp from the corner.
+     - tests/test_decks.py renders decks at 25 C and 100 C.
+   * - DR-15
+     - high
+     - With ngspice choosing its own steps, rise_transition scattered by 1 ps between neighbouring rows and cell_rise was 50 ps short at 1.5 ns slew.
+     - Each row sets its maximum step from its expected output edge, capped at a third of the cell's fastest edge because internal nodes switch that fast at any load. Halving the step must move no value by more than a tenth of the bound.
+     - knoll converge in CI, per arc class and corner (document Measurement, section Time step).
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR-1
+     - medium
+     - Leaving one supply pair out widens the rail gap to 0.30 V, so extra slew and load rows cannot lower the leave-one-pair-out error, and refinement runs to the full grid (about 1,764 rows for the isolation family).
+     - Refinement adds supply pairs, never held-out ones, where the error comes from rail spacing, adds slew and load rows only for slew or load error, and judges end pairs on their own.
+     - Not built yet. The rule stands in the signoff/pending row of the training design.
+   * - SR-2
+     - high
+     - A pin capacitance doubled by the template would pass the proof, which runs the same template, and signoff compares capacitance only within a factor of 1.35.
+     - One point of each such figure is compared with a separately written bench.
+     - tests/test_pincap_bench.py charges the pins of lpflow_inputiso0p_1 at 1.80 V from a constant current source and compares within 15%. Leakage and energy are not measured yet.
+   * - SR-3
+     - medium
+     - The plan does not say which rail drives input A of lpflow_clkinvkapwr_4. A driven from VPWR while the cell runs on KAPWR gives an optimistic cell_fall.
+     - Every signal pin names its driving rail in the cell description, and that rail sets the deck's input swing, related_power_pin and input_signal_level. For this cell it must be KAPWR.
+     - Not built yet. tests/cases/review/kapwr_input_rail.py (one deck, run on 2026-12-19) gives cell_fall 51.5 ps with A swinging to 1.95 V and 126.7 ps with A swinging to KAPWR at 1.20 V (slew 0.1225 ns, 16.6 fF), so the VPWR-driven table would be 59% optimistic. cell_rise moves by 3.6%.
+   * - SR-4
+     - medium
+     - Equal rails near 1.60 V are inside the stated range but outside the region the training pairs enclose, and no held-out pair tests it.
+     - Add 1.60/1.60 to the shifters and kapwr lattices, add a held-out pair near the equal-rail edge, and refuse requests outside the trained region.
+     - Not built yet. Listed in signoff/pending.

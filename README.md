@@ -1,0 +1,57 @@
+# knoll
+
+knoll characterises the sky130_fd_sc_hd lpflow level shifters, isolation cells and keep-alive inverter at supply pairs that the PDK does not ship, and writes Liberty with complete pg_pin data for OpenSTA and Yosys. Every table comes from the project's own ngspice runs on the PDK's transistor netlists. No table is copied from the PDK's libraries, and a failed run never becomes a number.
+
+This release characterises two cells directly, without the regression:
+
+| cell | family | netlist | corners written |
+|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20 |
+
+Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls. Everything not built yet (the other four cells, internal power, leakage, the regression, the proof at held-out pairs and more) is listed in signoff/pending.
+
+## Commands
+
+Set up once, from the project root:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
+
+Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER.lib):
+
+    make libs
+
+Run the tests, the step convergence run and sign-off on what was built, and print the pending list (.ci/run calls this after `make libs`):
+
+    make check
+
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core).
+
+## How a library is made
+
+The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. For every arc and corner, knoll runs the 49 grid points and every interval midpoint of both axes. A midpoint is kept where linear interpolation between its neighbours misses its direct value by more than the larger of 1% and 0.4 ps, and the crossings of the kept midpoints are run too. Each row sets its own maximum time step, and `knoll converge` shows for every arc class that halving it moves no value by more than the larger of 0.5% and 0.2 ps. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
+
+| stage | module |
+|---|---|
+| cell descriptions | cells/CELL.toml, knoll/cell.py |
+| PDK header and grids | knoll/kit.py |
+| netlists | knoll/netlist.py, build/netlists/ |
+| decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2 |
+| runs and cache | knoll/run.py, knoll/cache.py, build/run/, build/cache/ |
+| log parser | knoll/parse.py |
+| grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
+| Liberty | knoll/liberty.py, Makefile, build/lib/ |
+
+## Tools
+
+knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 with the packages of pyproject.toml, the sky130A PDK under `$PDK_ROOT`, and `signoff`. signoff is the project's sign-off tool: it reads every library with OpenSTA and Yosys, compares the tables with fresh ngspice runs on and between grid points and with the PDK's own tables, and plants the faults of signoff/*.toml. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## Figures
+
+| figure | value | run |
+|---|---|---|
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.346% | `signoff run signoff/shifters.toml` on the libraries of `make libs`, 2026-12-19 |
+| median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.999% | `signoff run signoff/isolation.toml` on the same build |
+| rows run per arc | 133 to 145 | `make libs`, 2026-12-19 (see the document Measurement) |
+
+In doc/, the document Measurement gives the rows per arc and the convergence table, and the document Design review gives each finding with the test or run that covers it.

@@ -1,5 +1,6 @@
 import json
 import math
+import sys
 from pathlib import Path
 
 from . import decks, kit, netlist, run, table
@@ -10,6 +11,7 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LEVEL_SHARE = 0.10
 SETTLED_SHARE = 0.01
 PINCAP_SLEW_INDEX = 3
+RETRY_STEP = 0.9
 
 
 class CharacterisationError(Exception):
@@ -100,35 +102,60 @@ class Batch:
             name = f"{cell.short}.{corner.name}.{arc.name}.{label}{number}"
             self.jobs.append(run.Job(name, text, decks.ARC_MEASUREMENTS, len(part),
                                      str(decks.models_path()), corner.process,
-                                     {"cell": cell, "arc": arc}))
+                                     {"cell": cell, "arc": arc, "corner": corner,
+                                      "netlist": netlist_text}))
             self.rows[name] = part
 
-    def run(self):
+    def run(self, retry=True):
         outcomes = run.run(self.jobs, use_cache=self.use_cache)
-        self.finished = list(zip(self.jobs, outcomes))
+        finished = list(zip(self.jobs, outcomes))
+        self.finished = finished if retry else self.finished + finished
+        self.jobs = []
         values = {}
         errors = []
-        for job, outcome in zip(self.jobs, outcomes):
+        stalled = []
+        for job, outcome in finished:
             cell, arc = job.meta["cell"], job.meta["arc"]
             rows = self.rows[job.name]
+            deck = outcome.log or job.name
             try:
                 if outcome.error:
-                    check_levels(cell, arc, rows, outcome.partial or [], outcome.log or job.name,
-                                 partial=True)
+                    check_levels(cell, arc, rows, outcome.partial or [], deck, partial=True)
                 else:
-                    check_levels(cell, arc, rows, outcome.records, outcome.log or job.name)
-                    check_settled(cell, arc, rows, outcome.records, outcome.log or job.name)
+                    check_levels(cell, arc, rows, outcome.records, deck)
+                    check_settled(cell, arc, rows, outcome.records, deck)
             except LevelError as error:
                 errors.append(f"{error}\n{outcome.error}" if outcome.error else str(error))
+                continue
+            if outcome.error and outcome.stalled and retry:
+                # ngspice can stall on an input breakpoint at one particular step, so only
+                # those rows run once more at a slightly smaller step
+                for step, (row, record) in enumerate(zip(rows, outcome.partial)):
+                    if step not in outcome.stalled:
+                        values[(cell.name, arc.name, row)] = _values(record, self.header)
+                stalled.append((job, [rows[step] for step in sorted(outcome.stalled)]))
                 continue
             if outcome.error:
                 errors.append(outcome.error)
                 continue
             for row, record in zip(rows, outcome.records):
                 values[(cell.name, arc.name, row)] = _values(record, self.header)
-        self.jobs = []
         if errors:
             raise CharacterisationError("\n".join(errors))
+
+        if stalled:
+            scale = self.step_scale
+            self.step_scale = scale * RETRY_STEP
+            try:
+                for job, rows in stalled:
+                    meta = job.meta
+                    self.add_arc(meta["cell"], meta["arc"], meta["corner"], rows, meta["netlist"],
+                                 job.name.rsplit(".", 1)[1] + "retry")
+                print(f"{sum(len(rows) for _, rows in stalled)} rows stalled on a collapsed time "
+                      f"step and run again at {RETRY_STEP} of their step", file=sys.stderr)
+                values.update(self.run(retry=False))
+            finally:
+                self.step_scale = scale
         return values
 
 

@@ -8,6 +8,8 @@ RESULT = re.compile(rf"^([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})"
 MEASURE_ERROR = re.compile(r"^Error: measure\s+([a-z_][a-z0-9_]*)\s")
 FAILED = re.compile(r"^\.meas(?:ure)?\s+\w+\s+([a-z_][a-z0-9_]*)\s.*failed!$")
 DONE = re.compile(r"^ngspice-\d+ done$")
+TIMESTEP = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small;.*$")
+ABORTED = re.compile(r"^tran simulation\(s\) aborted$")
 
 # ngspice's own banner and progress text in a clean batch run
 KNOWN = [re.compile(pattern) for pattern in (
@@ -21,6 +23,9 @@ KNOWN = [re.compile(pattern) for pattern in (
     r"^No\. of Data Rows : \d+$",
     r"^Measurements for Transient Analysis$",
 )]
+
+
+STALL_REASONS = ("timestep too small", "analysis aborted", "no value")
 
 
 @dataclass
@@ -49,6 +54,14 @@ class ParseError(Exception):
     @property
     def failed(self):
         return [problem for problem in self.problems if problem.reason == "FAILED"]
+
+    def stalled_steps(self):
+        """Steps whose transient stopped on a collapsed time step, if that is every problem."""
+        stalled = {problem.step for problem in self.problems if problem.reason == "timestep too small"}
+        for problem in self.problems:
+            if problem.step not in stalled or not problem.reason.startswith(STALL_REASONS):
+                return set()
+        return stalled
 
 
 @dataclass
@@ -153,6 +166,12 @@ def parse(text, expected, steps, deck="deck"):
             continue
 
         if any(pattern.match(line) for pattern in KNOWN):
+            continue
+        if TIMESTEP.match(line):
+            problem(number, line, "timestep too small")
+            continue
+        if ABORTED.match(line):
+            problem(number, line, "analysis aborted")
             continue
         if line.lower().startswith(("error", "warning")):
             problem(number, line, "ngspice error")

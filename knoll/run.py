@@ -42,6 +42,7 @@ class Outcome:
     cached: bool = False
     partial: list | None = None
     meta: dict = field(default_factory=dict)
+    stalled: set = field(default_factory=set)
 
 
 def jobs_count():
@@ -85,7 +86,7 @@ def simulate(job, base=RUN_DIR):
         records = parse.parse(text, job.expected, job.steps, deck=str(deck))
     except parse.ParseError as error:
         return Outcome(job.name, None, str(error), str(log), seconds, partial=error.records,
-                       meta=job.meta)
+                       meta=job.meta, stalled=error.stalled_steps())
     if result.returncode != 0:
         return Outcome(job.name, None, f"{deck}: ngspice exited with {result.returncode}",
                        str(log), seconds, partial=records, meta=job.meta)

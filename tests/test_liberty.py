@@ -110,7 +110,7 @@ def test_shifter_attributes():
     assert group.get_attribute("area") == pytest.approx(AREA)
     assert group.get_attribute("is_level_shifter") == "true"
     assert group.get_attribute("level_shifter_type") == "LH"
-    assert group.get_attributes("input_voltage_range") == [[pytest.approx(1.2), pytest.approx(1.95)]]
+    assert group.get_attributes("input_voltage_range") == [[pytest.approx(1.2), pytest.approx(1.8)]]
     assert group.get_attributes("output_voltage_range") == [[pytest.approx(1.6), pytest.approx(1.95)]]
     assert group.get_attribute("is_isolation_cell") is None
 

@@ -216,3 +216,40 @@ def test_one_step_missing():
     assert len(error.problems) == 1
     assert_named(error, problem)
     assert len(error.records) == STEPS - 1
+
+
+# a transient that stalls on a collapsed time step
+
+STALL = ['doAnalyses: TRAN:  Timestep too small; time = 2.55e-09, timestep = 4e-25: '
+         'trouble with node "xdut.a_297_47#"', "tran simulation(s) aborted"]
+
+
+def stalled_log(step, extra=()):
+    lines = synthetic(STEPS).splitlines()
+    start = lines.index(f"step {step}")
+    end = lines.index(f"end {step}")
+    lines[start + 1:end] = STALL + list(extra)
+    return "\n".join(lines) + "\n"
+
+
+def test_stalled_step_is_named():
+    with pytest.raises(ParseError) as caught:
+        parse(stalled_log(1), NAMES, STEPS, deck="stall.sp")
+    reasons = [problem.reason for problem in caught.value.problems]
+    assert reasons[:2] == ["timestep too small", "analysis aborted"]
+    assert reasons[2].startswith("no value for")
+    assert caught.value.stalled_steps() == {1}
+
+
+def test_stall_with_another_problem_is_no_stall():
+    failed = [" .meas tran cell_rise trig v(a) val=0.9 rise=1 failed!"]
+    with pytest.raises(ParseError) as caught:
+        parse(stalled_log(1, failed), NAMES, STEPS, deck="stall.sp")
+    assert caught.value.stalled_steps() == set()
+
+
+def test_stall_with_a_problem_in_another_step_is_no_stall():
+    log = stalled_log(1).replace("end 2\n", "knoll test: a foreign line\nend 2\n")
+    with pytest.raises(ParseError) as caught:
+        parse(log, NAMES, STEPS, deck="stall.sp")
+    assert caught.value.stalled_steps() == set()

@@ -4,12 +4,18 @@ KNOLL = PYTHONPATH=$(CURDIR) $(PYTHON) -m knoll.cli
 
 SHIFTERS := $(shell $(KNOLL) corners shifters)
 ISOLATION := $(shell $(KNOLL) corners isolation)
+ifeq ($(strip $(SHIFTERS)),)
+$(error knoll cannot list its corners, so its Python packages are missing (see README))
+endif
+ifeq ($(strip $(ISOLATION)),)
+$(error knoll cannot list its corners, so its Python packages are missing (see README))
+endif
 LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
         $(ISOLATION:%=build/lib/isolation/knoll_isolation_%.lib)
 SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
 CONFIGS := signoff/shifters.toml signoff/isolation.toml
 
-.PHONY: libs check test converge signoff pending fault-build clean
+.PHONY: libs samples check test converge signoff pending fault-build clean
 
 libs: $(LIBS)
 
@@ -22,6 +28,12 @@ build/lib/shifters/knoll_shifters_%.lib: build/lib/fragments.stamp
 
 build/lib/isolation/knoll_isolation_%.lib: build/lib/fragments.stamp
 	$(KNOLL) merge --family isolation --corner $*
+
+# committed copies of the built libraries, which signoff holds to the next build
+samples: libs
+	mkdir -p liberty/shifters liberty/isolation
+	cp build/lib/shifters/*.lib liberty/shifters/
+	cp build/lib/isolation/*.lib liberty/isolation/
 
 # one cell at one corner, for a planted fault
 fault-build:

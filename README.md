@@ -25,7 +25,7 @@ Run the tests, the step convergence run and sign-off on what was built, and prin
 
     make check
 
-`KNOLL_JOBS` sets the number of ngspice workers (default: one per core).
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). The libraries in liberty/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
@@ -50,8 +50,9 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.346% | `signoff run signoff/shifters.toml` on the libraries of `make libs`, 2026-12-19 |
-| median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.999% | `signoff run signoff/isolation.toml` on the same build |
-| rows run per arc | 133 to 145 | `make libs`, 2026-12-19 (see the document Measurement) |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 45a89d1, 2026-12-19 |
+| median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.977% | `signoff run signoff/isolation.toml` in the same run |
+| rows run per arc and corner | 133 to 145 | `make libs` in the same run (see the document Measurement) |
+| CI on a fresh clone, two cores | 739 s | the same run |
 
 In doc/, the document Measurement gives the rows per arc and the convergence table, and the document Design review gives each finding with the test or run that covers it.

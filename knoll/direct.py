@@ -22,11 +22,11 @@ class LevelError(CharacterisationError):
     pass
 
 
+LABELS = ("before the first edge", "before the second edge", "at the end")
+
+
 def midpoints(axis):
     return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
-
-
-LABELS = ("before the first edge", "before the second edge", "at the end")
 
 
 def _levels(cell, arc, rows, records, deck, partial):
@@ -236,6 +236,10 @@ def pin_capacitances(cells, corners_of, header, use_cache=True):
     for cell in cells:
         slews, _ = kit.read_indices(cell.name)
         corners = corners_of(cell)
+        # one deck carries every corner, so they must share the process and temperature it sets
+        if len({(corner.process, corner.temperature) for corner in corners}) != 1:
+            raise CharacterisationError(f"{cell.name}: pin capacitance corners differ in process "
+                                        "or temperature")
         rows = decks.pincap_rows(cell, cell.inputs, [corner.supply for corner in corners])
         text = decks.render_pincap(cell, rows, header, netlist.text(cell), corners[0],
                                    slews[PINCAP_SLEW_INDEX])
@@ -257,6 +261,10 @@ def pin_capacitances(cells, corners_of, header, use_cache=True):
             # the source delivers charge on the rising edge, so its current is negative there
             rise = -record[f"q_{pin}_rise"] / swing / header.capacitance_scale
             fall = record[f"q_{pin}_fall"] / swing / header.capacitance_scale
+            if not (rise > 0 and fall > 0):
+                errors.append(f"{outcome.log}: pin {row['pin']} at {corner.name} gives "
+                              f"rise {rise:g} and fall {fall:g}, and both must be positive")
+                continue
             found.setdefault((cell.name, corner.name), {})[row["pin"]] = {"rise": rise, "fall": fall}
     if errors:
         raise CharacterisationError("\n".join(errors))

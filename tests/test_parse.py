@@ -1,4 +1,3 @@
-"""The ngspice log parser on real logs of a 3-row arc deck (see tests/cases/parse/README.md)."""
 from pathlib import Path
 
 import pytest

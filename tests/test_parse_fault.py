@@ -1,8 +1,3 @@
-"""A measurement that cannot cross must fail its deck, never come back as a number.
-
-A real 3-row arc deck of the isolation cell (A to X at VPWR 1.80 V) in which the middle step loads
-X with 1 F, so X never crosses in that step and ngspice prints its Error / failed! pairs there.
-"""
 import re
 from pathlib import Path
 
@@ -26,6 +21,7 @@ def deck_text():
     text, _ = decks.render_arc(cell, arc, points, header, netlist.text(cell), corner)
     start = text.index(f"echo step {STEP}\n")
     end = text.index(f"echo end {STEP}\n", start)
+    # a 1 F load in the middle step, so X never crosses there
     block, count = re.subn(r"^alterparam cl=.*$", "alterparam cl=1", text[start:end], flags=re.M)
     assert count == 1, f"step {STEP} of the rendered deck has {count} 'alterparam cl' lines"
     return text[:start] + block + text[end:]

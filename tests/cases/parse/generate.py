@@ -1,10 +1,5 @@
-"""Regenerate the ngspice logs that tests/test_parse.py reads.
-
-Run from the project root:  python tests/cases/parse/generate.py
-It needs ngspice and PDK_ROOT, renders a 3-row arc deck of the isolation cell with knoll's own
-code, runs it and two edited copies through knoll.run.simulate, and derives the other logs from
-the clean one by small text edits.
-"""
+# run from the project root with ngspice on the path and PDK_ROOT set:
+#   python tests/cases/parse/generate.py
 import os
 import re
 import sys

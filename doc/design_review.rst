@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding stays "not covered yet" until that test or run exists, and each such finding also stands as a row of signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding stays "not covered yet" until that test or run exists, and each such finding also stands as a row of signoff/pending. The figures in the failing cases are those the reviewers worked out for the plan, and the project has not run them again unless the last column names a test or run.
 
 First review
 ------------

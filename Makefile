@@ -15,7 +15,7 @@ LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
 SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
 CONFIGS := signoff/shifters.toml signoff/isolation.toml
 
-.PHONY: libs samples check test converge signoff pending fault-build clean
+.PHONY: libs samples check test selftest converge signoff pending fault-build clean
 
 libs: $(LIBS)
 
@@ -44,6 +44,10 @@ fault-build:
 test:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
 
+# known answers of the measurement path, and step convergence of every arc class
+selftest:
+	$(KNOLL) selftest
+
 converge:
 	$(KNOLL) converge
 
@@ -56,7 +60,7 @@ pending:
 check: libs
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory converge || status=1; \
+	$(MAKE) --no-print-directory selftest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

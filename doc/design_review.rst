@@ -34,7 +34,7 @@ First review
      - high
      - ngspice 45 prints an Error line and then a failed! line for one failed measurement, so a parser that stops at the Error line never reaches the code a stale-value fault would change.
      - The parser reads the pair as one FAILED record of that measurement and step.
-     - tests/test_parse.py on a real log with four such pairs. Planted fault stale_parser_value with tests/test_parse_fault.py, which runs a real arc deck with one step that cannot cross.
+     - tests/test_parse.py on a real log with four such pairs. Planted fault stale_parser_value with tests/test_parse_fault.py, which runs a real arc deck with one step that cannot cross. The same deck is the never-crossed bench of ``knoll selftest``, which must find one FAILED record per crossing in that step.
    * - DR-5
      - high
      - A header copied from the kit names tt_025C_1v80 as its default condition, and OpenSTA warns at every other corner.
@@ -79,7 +79,7 @@ First review
      - medium
      - At 0.42 pF a 0.1% error in the supply charge is about 1.7 fJ, near the 2 fJ floor.
      - Energy decks integrate with reltol 1e-4 (the arc decks already run with it), and the RC self-test holds the energy measurement to 0.1%.
-     - Not covered yet. Energy is not measured and the self-test is not built.
+     - Covered in part. The RC bench of ``knoll selftest`` in CI measures C V^2 from the source and its half in R with the energy cards of knoll/templates/bench.j2 at reltol 1e-4, each within 0.1%, and tests/test_selftest.py holds each figure to that limit. The proof's energy rows come with internal energy, which is not built yet.
    * - DR-14
      - low
      - ngspice runs at 27 C unless told, while signoff runs the corner's 25 C.
@@ -89,7 +89,7 @@ First review
      - high
      - With ngspice choosing its own steps, rise_transition scattered by 1 ps between neighbouring rows and cell_rise was 50 ps short at 1.5 ns slew.
      - Each row sets its maximum step from its expected output edge, capped at a third of the cell's fastest edge because internal nodes switch that fast at any load. Halving the step must move no value by more than a tenth of the bound.
-     - knoll converge in CI, per arc class and corner (document Measurement, section Time step).
+     - ``knoll selftest`` in CI runs three rows of every arc class at every corner of the default build with the row's own step and with half of it (document Measurement, section Time step). tests/test_converge.py holds the check to its limit and to the worst of unequal moves.
 
 Second review
 -------------

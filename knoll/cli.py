@@ -1,12 +1,13 @@
 import argparse
 import sys
 
-from . import cache, converge, decks, direct, family, kit, liberty, netlist, parse, run, table
+from . import cache, converge, decks, direct, family, kit, liberty, netlist, parse, run, selftest
+from . import table
 from . import cell as cell_module
 
 ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, direct.CharacterisationError,
           kit.KitError, liberty.LibertyError, netlist.NetlistError, parse.ParseError,
-          run.RunError, table.TableError)
+          run.RunError, selftest.SelfTestError, table.TableError)
 
 
 def _selection(arguments):
@@ -52,20 +53,34 @@ def merge(arguments):
 def convergence(arguments):
     chosen = _selection(arguments)
     corners_of = {cell.name: corners for cell, corners in chosen}
-    lines, failures, cost = converge.converge([cell for cell, _ in chosen],
-                                              lambda cell: corners_of[cell.name])
-    for (cell, arc, label), (seconds, rows) in sorted(cost.items()):
-        print(f"{cell} {arc} {label}: {rows} rows, {seconds:.1f} CPU-s with the model load")
-    worst = max(lines, key=lambda line: float(line[8]) / float(line[9]))
+    lines, failures = converge.converge([cell for cell, _ in chosen],
+                                        lambda cell: corners_of[cell.name])
+    return _report_convergence(lines, failures)
+
+
+def _report_convergence(lines, failures):
+    for line in converge.summary(lines):
+        print(line)
     print(f"{len(lines)} values, {len(failures)} moved by more than a tenth of the bound; "
-          f"largest share of the limit {float(worst[8]) / float(worst[9]):.2f} "
-          f"({' '.join(str(item) for item in worst[:6])})")
-    print(f"table: {converge.REPORT}")
-    if failures:
-        for line in failures:
-            print("MOVED " + " ".join(str(item) for item in line), file=sys.stderr)
-        return 1
-    return 0
+          f"table: {converge.REPORT}")
+    for line in failures:
+        print("MOVED " + " ".join(str(line[name]) for name in converge.FIELDS), file=sys.stderr)
+    return 1 if failures else 0
+
+
+def self_test(arguments):
+    chosen = _selection(arguments)
+    corners_of = {cell.name: corners for cell, corners in chosen}
+    checks, lines, failures = selftest.selftest([cell for cell, _ in chosen],
+                                                lambda cell: corners_of[cell.name])
+    for check in checks:
+        shown = "" if check.measured is None else f" {check.measured:.6e} {check.unit}"
+        error = "" if check.error_pct is None else f", {check.error_pct:+.4f}%"
+        note = f" ({check.note})" if check.note else ""
+        print(f"{'ok' if check.ok else 'FAILED'} {check.bench}: {check.name}{shown}{error}{note}")
+    status = _report_convergence(lines, failures)
+    print(f"report: {selftest.REPORT / 'selftest.rst'}")
+    return 1 if status or not all(check.ok for check in checks) else 0
 
 
 def corners(arguments):
@@ -93,6 +108,13 @@ def main(argv=None):
     converge_parser.add_argument("--cell")
     converge_parser.add_argument("--corner")
     converge_parser.set_defaults(handler=convergence)
+
+    selftest_parser = commands.add_parser(
+        "selftest", help="RC, glitch and never-crossed benches, and step convergence of every arc class")
+    selftest_parser.add_argument("--family", help="only this family's arc classes in the convergence run")
+    selftest_parser.add_argument("--cell", help="only this cell's arc classes in the convergence run")
+    selftest_parser.add_argument("--corner", help="only this corner in the convergence run")
+    selftest_parser.set_defaults(handler=self_test)
 
     corners_parser = commands.add_parser("corners", help="corners of the default build")
     corners_parser.add_argument("family", choices=sorted(family.FAMILIES))

@@ -5,6 +5,16 @@ from . import decks, direct, kit, netlist, table
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report" / "convergence.csv"
+CLASSES = {"level_shifter_data": "level shifter", "isolation_data": "isolation data",
+           "isolation_enable": "isolation enable"}
+FIELDS = ("class", "cell", "arc", "corner", "slew_ns", "load_pf", "quantity", "step_ps",
+          "half_step_ps", "move_ps", "limit_ps", "verdict", "step_cpu_s", "half_step_cpu_s")
+
+
+def arc_class(cell, arc):
+    """The arc class named by the role of its related pin, or by the cell's family."""
+    kind = CLASSES.get(cell.pins[arc.related].role, cell.family)
+    return f"{kind} {arc.related} to {arc.output}"
 
 
 def corner_rows(slews, loads):
@@ -27,6 +37,18 @@ def compare(coarse, fine):
     return lines
 
 
+def share(line):
+    """A line's move as a share of its limit."""
+    return float(line["move_ps"]) / float(line["limit_ps"])
+
+
+def worst(lines):
+    """The line whose move takes the largest share of its limit."""
+    if not lines:
+        raise table.TableError("no convergence lines to compare")
+    return max(lines, key=share)
+
+
 def converge(cells, corners_of, output=REPORT):
     """Each arc class at each corner, with the template's own maximum step and with it halved."""
     header = kit.read_header()
@@ -41,37 +63,46 @@ def converge(cells, corners_of, output=REPORT):
                 plans.append((cell, arc, corner, points, text))
 
     results = {}
-    cost = {}
     for scale, label in ((1.0, "step"), (0.5, "half")):
         batch = direct.Batch(header, step_scale=scale, use_cache=False)
         for cell, arc, corner, points, text in plans:
             batch.add_arc(cell, arc, corner, points, text, label)
         results[label] = batch.run()
-        for job, outcome in batch.finished:
-            key = (job.meta["cell"].short, job.meta["arc"].name, label)
-            seconds, rows = cost.get(key, (0.0, 0))
-            cost[key] = (seconds + outcome.seconds, rows + job.steps)
 
     lines = []
-    failures = []
     for cell, arc, corner, points, text in plans:
         coarse = [results["step"][(cell.name, arc.name, point)] for point in points]
         fine = [results["half"][(cell.name, arc.name, point)] for point in points]
         for row, name, coarse_ps, fine_ps, move, within in compare(coarse, fine):
             point = points[row]
-            limit = table.bound(fine_ps, table.STEP_SHARE)
-            record = [cell.short, arc.name, corner.name, point.slew, point.load, name,
-                      f"{coarse_ps:.3f}", f"{fine_ps:.3f}", f"{move:.4f}", f"{limit:.4f}",
-                      "ok" if within else "MOVED"]
-            lines.append(record)
-            if not within:
-                failures.append(record)
+            lines.append({
+                "class": arc_class(cell, arc), "cell": cell.short, "arc": arc.name,
+                "corner": corner.name, "slew_ns": point.slew, "load_pf": point.load,
+                "quantity": name, "step_ps": f"{coarse_ps:.3f}", "half_step_ps": f"{fine_ps:.3f}",
+                "move_ps": f"{move:.4f}", "limit_ps": f"{table.bound(fine_ps, table.STEP_SHARE):.4f}",
+                "verdict": "ok" if within else "MOVED",
+                "step_cpu_s": f"{coarse[row][decks.CPU]:.3f}",
+                "half_step_cpu_s": f"{fine[row][decks.CPU]:.3f}"})
+    failures = [line for line in lines if line["verdict"] != "ok"]
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     with open(output, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "arc", "corner", "slew_ns", "load_pf", "quantity", "step_ps",
-                         "half_step_ps", "move_ps", "limit_ps", "verdict"])
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer.writeheader()
         writer.writerows(lines)
-    return lines, failures, cost
+    return lines, failures
+
+
+def summary(lines):
+    """One line per arc class and corner: its largest share of the limit and where."""
+    groups = {}
+    for line in lines:
+        groups.setdefault((line["class"], line["corner"]), []).append(line)
+    out = []
+    for (name, corner), group in groups.items():
+        top = worst(group)
+        out.append(f"{name} at {corner}: largest move {float(top['move_ps']):.4f} of "
+                   f"{float(top['limit_ps']):.4f} ps ({share(top):.3f} of the limit), "
+                   f"{top['quantity']} at {top['slew_ns']} ns, {top['load_pf']} pF")
+    return out

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import parse
+
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 T1 = 50e-12
@@ -13,8 +15,9 @@ STEPS_PER_EDGE = 25
 STEPS_PER_INTERNAL_EDGE = 3
 SETTLE_EDGES = 8
 
+CPU = parse.CPU
 ARC_MEASUREMENTS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                    "settle_1", "settle_2", "settle_3")
+                    "settle_1", "settle_2", "settle_3", CPU)
 # tighter than the ngspice default, because a 0.1% error in the supply charge is fJ at large loads
 ARC_OPTIONS = "reltol=1e-4 method=gear"
 
@@ -106,7 +109,7 @@ def arc_row(cell, point, header, step_scale=1.0):
     fastest, slowest = edge_estimate(cell, point.load, header)
     window = ramp + cell.estimate["delay_ps"] * 1e-12 + SETTLE_EDGES * slowest
     t2 = T1 + window
-    return {
+    row = {
         "supply": dict(point.supply),
         "ramp": f"{ramp:.6e}",
         "load": f"{point.load * header.capacitance_scale:.6e}",
@@ -114,10 +117,21 @@ def arc_row(cell, point, header, step_scale=1.0):
         "tend": f"{t2 + window:.6e}",
         "tmax": f"{step_seconds(cell, fastest) * step_scale:.4e}",
     }
+    row["params"] = list(row["supply"].items()) + [
+        ("ramp", row["ramp"]), ("cl", row["load"]), ("t2", row["t2"]), ("tend", row["tend"])]
+    return row
 
 
 def threshold(header, kind, edge):
     return header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100.0
+
+
+def crossing(name, trig, targ, td):
+    """A TRIG/TARG card; trig and targ are (node, edge, level expression), td names the edge or is None."""
+    return {"name": name,
+            "trig_node": trig[0], "trig_edge": trig[1].upper(), "trig_val": trig[2],
+            "targ_node": targ[0], "targ_edge": targ[1].upper(), "targ_val": targ[2],
+            "td": td}
 
 
 def arc_cards(arc, header, vin, vout):
@@ -128,23 +142,15 @@ def arc_cards(arc, header, vin, vout):
     for index, (input_edge, output_edge) in enumerate((("rise", output_first),
                                                        ("fall", output_second))):
         td = "t1-1p" if index == 0 else "t2-1p"
-        cards.append({
-            "name": f"cell_{output_edge}",
-            "trig_node": arc.related, "trig_edge": input_edge.upper(),
-            "trig_val": f"{threshold(header, 'input', input_edge)}*{vin}",
-            "targ_node": arc.output, "targ_edge": output_edge.upper(),
-            "targ_val": f"{threshold(header, 'output', output_edge)}*{vout}",
-            "td": td,
-        })
+        cards.append(crossing(
+            f"cell_{output_edge}",
+            (arc.related, input_edge, f"{threshold(header, 'input', input_edge)}*{vin}"),
+            (arc.output, output_edge, f"{threshold(header, 'output', output_edge)}*{vout}"), td))
         lower = f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100.0}*{vout}"
         upper = f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100.0}*{vout}"
         first, last = (lower, upper) if output_edge == "rise" else (upper, lower)
-        cards.append({
-            "name": f"{output_edge}_transition",
-            "trig_node": arc.output, "trig_edge": output_edge.upper(), "trig_val": first,
-            "targ_node": arc.output, "targ_edge": output_edge.upper(), "targ_val": last,
-            "td": td,
-        })
+        cards.append(crossing(f"{output_edge}_transition", (arc.output, output_edge, first),
+                              (arc.output, output_edge, last), td))
     return cards
 
 
@@ -205,20 +211,32 @@ def render_pincap(cell, rows, header, netlist_text, corner, slew, step=0.5e-12):
     ramp = ramp_seconds(slew, header)
     settle = cell.estimate["delay_ps"] * 1e-12 + SETTLE_EDGES * cell.estimate["edge_ps"] * 1e-12
     t2 = T1 + ramp + settle
+    tend = f"{t2 + ramp + settle:.6e}"
     rails = [{"name": rail, "value": rail_expression(cell, rail)} for rail in cell.rails]
+    sweep = []
+    for row in rows:
+        params = list(row["supply"].items())
+        for pin in cell.inputs:
+            low, high = row["levels"][pin.name]
+            params += [(f"lo_{pin.name}", low), (f"hi_{pin.name}", high)]
+        sweep.append({"params": params, "tmax": f"{step:.4e}", "tend": tend})
     return environment().get_template("pincap.sp.j2").render(
-        cell=cell.name, rows=rows, models=models_path(), netlist=netlist_text,
+        cell=cell.name, rows=rows, sweep=sweep, models=models_path(), netlist=netlist_text,
         process=corner.process, temperature=corner.temperature, supply=rows[0]["supply"],
         inputs=cell.inputs, rails=rails, ports=ports(netlist_text, cell),
-        ramp=f"{ramp:.6e}", t1=f"{T1:.6e}", t2=f"{t2:.6e}", tend=f"{t2 + ramp + settle:.6e}",
-        tmax=f"{step:.4e}", options=ARC_OPTIONS)
+        ramp=f"{ramp:.6e}", t1=f"{T1:.6e}", t2=f"{t2:.6e}", tend=tend, options=ARC_OPTIONS)
 
 
 def pincap_measurements(cell):
     names = []
     for pin in cell.inputs:
         names += [f"q_{pin.name.lower()}_rise", f"q_{pin.name.lower()}_fall"]
-    return tuple(names)
+    return tuple(names) + (CPU,)
+
+
+def window_energy(record, name, start, stop):
+    """Energy of an energy card pair over its window, less the power at its start held for the window."""
+    return record[name] - record[f"{name}_quiet"] * (stop - start)
 
 
 def digest(text):

@@ -74,7 +74,8 @@ def check_settled(cell, arc, rows, records, deck):
 
 
 def _values(record, header):
-    values = {}
+    """The four quantities in library units, and the CPU seconds of the row's transient."""
+    values = {decks.CPU: record[decks.CPU]}
     for name in QUANTITIES:
         seconds = record[name]
         if name.endswith("transition"):

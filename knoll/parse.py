@@ -10,6 +10,9 @@ FAILED = re.compile(r"^\.meas(?:ure)?\s+\w+\s+([a-z_][a-z0-9_]*)\s.*failed!$")
 DONE = re.compile(r"^ngspice-\d+ done$")
 TIMESTEP = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small;.*$")
 ABORTED = re.compile(r"^tran simulation\(s\) aborted$")
+# 'rusage trantime' after each transient; its value is kept under CPU like a measurement
+TRANTIME = re.compile(rf"^Transient analysis time = ({NUMBER})$")
+CPU = "tran_seconds"
 
 # ngspice's own banner and progress text in a clean batch run
 KNOWN = [re.compile(pattern) for pattern in (
@@ -34,6 +37,7 @@ class Problem:
     step: int | None
     text: str
     reason: str
+    measurement: str | None = None
 
     def __str__(self):
         where = f"step {self.step}" if self.step is not None else "outside any step"
@@ -64,6 +68,17 @@ class ParseError(Exception):
         return stalled
 
 
+def _value(line):
+    """(name, value) of a measurement line or of a row's transient time, else None."""
+    match = RESULT.match(line)
+    if match:
+        return match.group(1), float(match.group(2))
+    match = TRANTIME.match(line)
+    if match:
+        return CPU, float(match.group(1))
+    return None
+
+
 @dataclass
 class _State:
     step: int | None = None
@@ -82,8 +97,8 @@ def parse(text, expected, steps, deck="deck"):
     lines = text.splitlines()
     cut = bool(text) and not text.endswith("\n")
 
-    def problem(number, line, reason):
-        problems.append(Problem(number, state.step, line, reason))
+    def problem(number, line, reason, measurement=None):
+        problems.append(Problem(number, state.step, line, reason, measurement))
 
     for number, raw in enumerate(lines, start=1):
         line = raw.strip()
@@ -101,7 +116,7 @@ def parse(text, expected, steps, deck="deck"):
                     problem(error_number, error_line, "measurement outside a step")
                 else:
                     state.failed.add(name)
-                    problem(error_number, f"{error_line} / {line}", "FAILED")
+                    problem(error_number, f"{error_line} / {line}", "FAILED", name)
                 continue
             problem(error_number, error_line, "ngspice error")
 
@@ -143,12 +158,12 @@ def parse(text, expected, steps, deck="deck"):
                 problem(number, line, "measurement outside a step")
             else:
                 state.failed.add(failed.group(1))
-                problem(number, line, "FAILED")
+                problem(number, line, "FAILED", failed.group(1))
             continue
 
-        result = RESULT.match(line)
+        result = _value(line)
         if result:
-            name, value = result.group(1), float(result.group(2))
+            name, value = result
             if state.step is None:
                 problem(number, line, f"value outside a step, after step {state.last}")
             elif name not in expected:

@@ -43,6 +43,7 @@ class Outcome:
     partial: list | None = None
     meta: dict = field(default_factory=dict)
     stalled: set = field(default_factory=set)
+    failed: list = field(default_factory=list)  # (step, measurement) of each FAILED record
 
 
 def jobs_count():
@@ -86,7 +87,8 @@ def simulate(job, base=RUN_DIR):
         records = parse.parse(text, job.expected, job.steps, deck=str(deck))
     except parse.ParseError as error:
         return Outcome(job.name, None, str(error), str(log), seconds, partial=error.records,
-                       meta=job.meta, stalled=error.stalled_steps())
+                       meta=job.meta, stalled=error.stalled_steps(),
+                       failed=[(problem.step, problem.measurement) for problem in error.failed])
     if result.returncode != 0:
         return Outcome(job.name, None, f"{deck}: ngspice exited with {result.returncode}",
                        str(log), seconds, partial=records, meta=job.meta)

@@ -8,6 +8,7 @@ from knoll.parse import ParseError, parse
 CASES = Path(__file__).parent / "cases" / "parse"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 NAMES = decks.ARC_MEASUREMENTS
+CPU = decks.CPU
 STEPS = 3
 CROSSINGS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -46,6 +47,10 @@ def assert_named(error, problem):
     assert message.startswith(f"{error.deck}: ")
     where = f"step {problem.step}" if problem.step is not None else "outside any step"
     assert f"line {problem.line}, {where}: {problem.reason}" in message
+
+
+def without_cpu(record):
+    return {name: value for name, value in record.items() if name != CPU}
 
 
 def clean_records():
@@ -90,8 +95,9 @@ def test_failed_pair_is_one_record():
     # the steps around it parsed, and the failed step holds no value for what failed
     clean = clean_records()
     assert len(error.records) == STEPS
-    assert error.records[0] == clean[0]
-    assert set(error.records[1]) == {"settle_1", "settle_2", "settle_3"}
+    # a separate run, so only the CPU time of its rows may differ
+    assert without_cpu(error.records[0]) == without_cpu(clean[0])
+    assert set(error.records[1]) == {"settle_1", "settle_2", "settle_3", CPU}
     assert set(error.records[2]) == set(NAMES)
 
 
@@ -153,14 +159,46 @@ def synthetic(steps, extra=None):
     for step in range(steps):
         out += [f"step {step}", "  Measurements for Transient Analysis", ""]
         out += (extra or {}).get(step, [])
-        out += [f"{name:<20}=  {1e-11 * (index + 1):e}" for index, name in enumerate(NAMES)]
-        out += ["", f"end {step}"]
+        out += [f"{name:<20}=  {1e-11 * (index + 1):e}" for index, name in enumerate(NAMES)
+                if name != CPU]
+        out += ["", f"Transient analysis time = {0.1 * (step + 1):.3f}", f"end {step}"]
     return "\n".join(out + ["ngspice-45 done", ""])
 
 
 def test_synthetic_log_is_clean():
     records = parse(synthetic(STEPS), NAMES, STEPS)
     assert len(records) == STEPS and all(set(record) == set(NAMES) for record in records)
+
+
+def test_row_cpu_time():
+    records = parse(synthetic(STEPS), NAMES, STEPS)
+    assert [record[CPU] for record in records] == [pytest.approx(0.1), pytest.approx(0.2),
+                                                   pytest.approx(0.3)]
+
+
+@pytest.mark.parametrize("edit, reasons", [
+    (lambda log: log.replace("Transient analysis time = 0.200\n", ""),
+     ["no value for tran_seconds"]),
+    (lambda log: log.replace("Transient analysis time = 0.200\n",
+                             "Transient analysis time = 0.200\nTransient analysis time = 0.200\n"),
+     ["value given twice in a step"]),
+    (lambda log: log.replace("end 1\n", "end 1\nTransient analysis time = 0.200\n"),
+     ["value outside a step, after step 1"]),
+    (lambda log: log.replace("Transient analysis time = 0.200", "Transient analysis time = 0.2x"),
+     ["unparsed line", "no value for tran_seconds"]),
+])
+def test_row_cpu_time_strict(edit, reasons):
+    log = edit(synthetic(STEPS))
+    assert log != synthetic(STEPS)
+    with pytest.raises(ParseError) as caught:
+        parse(log, NAMES, STEPS, deck="cpu.sp")
+    assert [problem.reason for problem in caught.value.problems] == reasons
+
+
+def test_failed_record_names_its_measurement():
+    error = failure("failed.log")
+    assert sorted((problem.step, problem.measurement) for problem in error.failed) == [
+        (1, name) for name in sorted(CROSSINGS)]
 
 
 def test_lone_error_line_is_an_ngspice_error():

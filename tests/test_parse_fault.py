@@ -1,30 +1,12 @@
 import re
 from pathlib import Path
 
-from knoll import cell as cells, decks, family, kit, netlist, run
+from knoll import run, selftest
 
-ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
-ROWS = 3
-STEP = 1
+STEP = selftest.NEVER_STEP
 # the fault entry of tests/faults/parser_stale_value.patch looks for this phrase; it is kept here,
 # out of the test's own source, so that a traceback of any other failure cannot show it
 STALE = "stale value after FAILED"
-
-
-def deck_text():
-    header = kit.read_header()
-    cell = cells.load(ISOLATION)
-    arc = next(arc for arc in cell.arcs if arc.name == "A_X")
-    corner = family.corner("isolation", (1.8,))
-    slews, loads = kit.read_indices(ISOLATION)
-    points = [decks.Point(slews[index], loads[index], corner.supply) for index in range(ROWS)]
-    text, _ = decks.render_arc(cell, arc, points, header, netlist.text(cell), corner)
-    start = text.index(f"echo step {STEP}\n")
-    end = text.index(f"echo end {STEP}\n", start)
-    # a 1 F load in the middle step, so X never crosses there
-    block, count = re.subn(r"^alterparam cl=.*$", "alterparam cl=1", text[start:end], flags=re.M)
-    assert count == 1, f"step {STEP} of the rendered deck has {count} 'alterparam cl' lines"
-    return text[:start] + block + text[end:]
 
 
 def failed_names(log):
@@ -37,8 +19,8 @@ def failed_names(log):
 
 
 def test_failed_measurement_is_not_a_number(tmp_path):
-    job = run.Job("stale_after_failed", deck_text(), decks.ARC_MEASUREMENTS, ROWS)
-    outcome = run.simulate(job, base=tmp_path)
+    # the self-test's never-crossed bench, run alone
+    outcome = run.simulate(selftest.never_crossed_job(), base=tmp_path)
     log = Path(outcome.log).read_text() if Path(outcome.log).is_file() else ""
     names = failed_names(log) if f"end {STEP}" in log else []
     assert names, (f"precondition: ngspice printed no failed measurement in step {STEP} of "

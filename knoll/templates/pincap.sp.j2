@@ -1,4 +1,5 @@
 * knoll pincap {{ cell }}, {{ rows | length }} rows
+{% import "bench.j2" as bench -%}
 .lib "{{ models }}" {{ process }}
 
 {{ netlist }}
@@ -16,7 +17,7 @@ V{{ rail.name }} {{ rail.name }} 0 {{ '{' }}{{ rail.value }}{{ '}' }}
 {% endfor %}
 * the pin under test moves from lo to hi at t1 and back at t2, every other pin holds lo = hi
 {% for pin in inputs -%}
-V{{ pin.name }} {{ pin.name }} 0 PWL(0 {lo_{{ pin.name }}} {t1} {lo_{{ pin.name }}} {t1+ramp} {hi_{{ pin.name }}} {t2} {hi_{{ pin.name }}} {t2+ramp} {lo_{{ pin.name }}})
+{{ bench.ramp(pin.name, "{lo_" ~ pin.name ~ "}", "{hi_" ~ pin.name ~ "}") }}
 {% endfor %}
 Xdut {{ ports | join(' ') }} {{ cell }}
 
@@ -26,22 +27,5 @@ Xdut {{ ports | join(' ') }} {{ cell }}
 .meas tran q_{{ pin.name }}_fall INTEG i(V{{ pin.name }}) FROM={t2-1p} TO={tend}
 {% endfor %}
 
-.control
-{% for row in rows -%}
-echo step {{ loop.index0 }}
-{% for axis, volts in row.supply.items() -%}
-alterparam {{ axis }}={{ volts }}
-{% endfor -%}
-{% for pin in inputs -%}
-alterparam lo_{{ pin.name }}={{ row.levels[pin.name][0] }}
-alterparam hi_{{ pin.name }}={{ row.levels[pin.name][1] }}
-{% endfor -%}
-reset
-{% if options %}option {{ options }}
-{% endif -%}
-tran {{ tmax }} {{ tend }} 0 {{ tmax }}
-echo end {{ loop.index0 }}
-{% endfor -%}
-quit
-.endc
+{{ bench.sweep(sweep, options) }}
 .end

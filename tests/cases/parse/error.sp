@@ -18,7 +18,7 @@ X7 a_297_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 
 * supply axes and the first row
 .param VPWR=1.8 
-.param ramp=1.666667e-11 cl=5.000000e-16 t1=5.000000e-11 t2=9.826667e-10 tend=1.915333e-09
+.param ramp=1.666667e-11 cl=5.000000e-16 t1=5.000000e-11 t2=1.106667e-09 tend=2.163333e-09
 
 * rails
 VVPWR VPWR 0 {VPWR}
@@ -49,32 +49,35 @@ echo step 0
 alterparam VPWR=1.8
 alterparam ramp=1.666667e-11
 alterparam cl=5.000000e-16
-alterparam t2=9.826667e-10
-alterparam tend=1.915333e-09
+alterparam t2=1.106667e-09
+alterparam tend=2.163333e-09
 reset
 option reltol=1e-4 method=gear
-tran 5.2000e-13 1.915333e-09 0 5.2000e-13
+tran 6.4000e-13 2.163333e-09 0 6.4000e-13
+rusage trantime
 echo end 0
 echo step 1
 alterparam VPWR=1.8
 alterparam ramp=3.841767e-11
 alterparam cl=1.320140e-15
 alterparam no_such_param=1
-alterparam t2=1.063468e-09
-alterparam tend=2.076935e-09
+alterparam t2=1.390862e-09
+alterparam tend=2.731725e-09
 reset
 option reltol=1e-4 method=gear
-tran 7.1683e-13 2.076935e-09 0 7.1683e-13
+tran 1.0337e-12 2.731725e-09 0 1.0337e-12
+rusage trantime
 echo end 1
 echo step 2
 alterparam VPWR=1.8
 alterparam ramp=8.855483e-11
 alterparam cl=3.485540e-15
-alterparam t2=1.269514e-09
-alterparam tend=2.489027e-09
+alterparam t2=2.133928e-09
+alterparam tend=4.217855e-09
 reset
 option reltol=1e-4 method=gear
-tran 1.2365e-12 2.489027e-09 0 1.2365e-12
+tran 2.0731e-12 4.217855e-09 0 2.0731e-12
+rusage trantime
 echo end 2
 quit
 .endc

@@ -21,26 +21,29 @@ Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER
 
     make libs
 
-Run the tests, the step convergence run and sign-off on what was built, and print the pending list (.ci/run calls this after `make libs`):
+Run the tests, the self-test and sign-off on what was built, and print the pending list (.ci/run calls this after `make libs`):
 
     make check
+
+The self-test (`knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class. It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
 `KNOLL_JOBS` sets the number of ngspice workers (default: one per core). The libraries in liberty/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
-The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. For every arc and corner, knoll runs the 49 grid points and every interval midpoint of both axes. A midpoint is kept where linear interpolation between its neighbours misses its direct value by more than the larger of 1% and 0.4 ps, and the crossings of the kept midpoints are run too. Each row sets its own maximum time step, and `knoll converge` shows for every arc class that halving it moves no value by more than the larger of 0.5% and 0.2 ps. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
+The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. For every arc and corner, knoll runs the 49 grid points and every interval midpoint of both axes. A midpoint is kept where linear interpolation between its neighbours misses its direct value by more than the larger of 1% and 0.4 ps, and the crossings of the kept midpoints are run too. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no value by more than the larger of 0.5% and 0.2 ps. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
 
 | stage | module |
 |---|---|
 | cell descriptions | cells/CELL.toml, knoll/cell.py |
 | PDK header and grids | knoll/kit.py |
 | netlists | knoll/netlist.py, build/netlists/ |
-| decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2 |
+| decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2, and bench.j2 (input ramp, crossing and energy cards, swept control loop) |
 | runs and cache | knoll/run.py, knoll/cache.py, build/run/, build/cache/ |
 | log parser | knoll/parse.py |
 | grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
 | Liberty | knoll/liberty.py, Makefile, build/lib/ |
+| self-test | knoll/selftest.py, knoll/converge.py, knoll/templates/selftest_rc.sp.j2, glitch.sp.j2, build/report/ |
 
 ## Tools
 

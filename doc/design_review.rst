@@ -79,7 +79,7 @@ First review
      - medium
      - At 0.42 pF a 0.1% error in the supply charge is about 1.7 fJ, near the 2 fJ floor.
      - Energy decks integrate with reltol 1e-4 (the arc decks already run with it), and the RC self-test holds the energy measurement to 0.1%.
-     - Covered in part. The RC bench of ``knoll selftest`` in CI measures C V^2 from the source and its half in R with the energy cards of knoll/templates/bench.j2 at reltol 1e-4, each within 0.1%, and tests/test_selftest.py holds each figure to that limit. The proof's energy rows come with internal energy, which is not built yet.
+     - Covered in part. The RC bench of ``knoll selftest`` in CI measures C V^2 from the source and its half in R with the energy cards of knoll/templates/bench.j2 at reltol 1e-4, each within 0.1%, and a 1 uW standing load on a DC rail whose quiet power those cards must cancel to 0.1% of C V^2. tests/test_selftest.py holds each figure to its limit. The proof's energy rows come with internal energy, which is not built yet.
    * - DR-14
      - low
      - ngspice runs at 27 C unless told, while signoff runs the corner's 25 C.

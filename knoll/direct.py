@@ -93,7 +93,6 @@ class Batch:
         self.use_cache = use_cache
         self.jobs = []
         self.rows = {}
-        self.finished = []
 
     def add_arc(self, cell, arc, corner, points, netlist_text, label):
         parts = run.chunks(points, run.jobs_count())
@@ -110,7 +109,6 @@ class Batch:
     def run(self, retry=True):
         outcomes = run.run(self.jobs, use_cache=self.use_cache)
         finished = list(zip(self.jobs, outcomes))
-        self.finished = finished if retry else self.finished + finished
         self.jobs = []
         values = {}
         errors = []

@@ -43,7 +43,12 @@ class Outcome:
     partial: list | None = None
     meta: dict = field(default_factory=dict)
     stalled: set = field(default_factory=set)
-    failed: list = field(default_factory=list)  # (step, measurement) of each FAILED record
+    problems: list = field(default_factory=list)  # (step, reason, measurement) of a failed parse
+
+    @property
+    def failed(self):
+        """(step, measurement) of each FAILED record."""
+        return [(step, name) for step, reason, name in self.problems if reason == "FAILED"]
 
 
 def jobs_count():
@@ -88,7 +93,8 @@ def simulate(job, base=RUN_DIR):
     except parse.ParseError as error:
         return Outcome(job.name, None, str(error), str(log), seconds, partial=error.records,
                        meta=job.meta, stalled=error.stalled_steps(),
-                       failed=[(problem.step, problem.measurement) for problem in error.failed])
+                       problems=[(problem.step, problem.reason, problem.measurement)
+                                 for problem in error.problems])
     if result.returncode != 0:
         return Outcome(job.name, None, f"{deck}: ngspice exited with {result.returncode}",
                        str(log), seconds, partial=records, meta=job.meta)

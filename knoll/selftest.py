@@ -21,7 +21,8 @@ T1 = 20e-6
 SETTLE = 50 * TAU
 MAX_STEP = TAU / 200
 LIMIT_PCT = 0.1
-ENERGY_WINDOW = ("t1-1p", "t2-1p")
+# a 1 uW standing load on a DC rail, 5% of C V^2 over the window, which the quiet card must cancel
+LEAK = 1e6
 
 # 2 mA for 0.5 us lifts the output to about 0.79 V, 17.5 us before the input edge
 GLITCH = {"current": "2m", "start": "2u", "width": "0.5u"}
@@ -33,7 +34,7 @@ NEVER_ROWS = 3
 NEVER_STEP = 1
 
 RC_MEASUREMENTS = ("delay", "rise", "e_source", "e_source_quiet", "e_resistor",
-                   "e_resistor_quiet", decks.CPU)
+                   "e_resistor_quiet", "e_standing", "e_standing_quiet", decks.CPU)
 GLITCH_MEASUREMENTS = ("first", "named", "glitch_peak", decks.CPU)
 
 
@@ -69,12 +70,20 @@ def windows():
     return t2, t2 + RAMP + SETTLE
 
 
+def energy_window():
+    """From just before the rising ramp to just before the falling one."""
+    t2, _ = windows()
+    return T1 - 1e-12, t2 - 1e-12
+
+
 def _render(template, cards, **extra):
     t2, tend = windows()
+    start, stop = energy_window()
     rows = [{"params": [], "tmax": f"{MAX_STEP:.4e}", "tend": f"{tend:.6e}"}]
     return decks.environment().get_template(template).render(
         resistance=f"{RESISTANCE:g}", capacitance=f"{CAPACITANCE:g}", volts=f"{VOLTS:g}",
         ramp=f"{RAMP:.6e}", t1=f"{T1:.6e}", t2=f"{t2:.6e}", tend=f"{tend:.6e}",
+        start=f"{start:.9e}", stop=f"{stop:.9e}", leak=f"{LEAK:g}",
         cards=cards, rows=rows, options=decks.ARC_OPTIONS, **extra)
 
 
@@ -113,8 +122,7 @@ def never_crossed_job():
 
 
 def rc_checks(record):
-    t2, _ = windows()
-    start, stop = T1 - 1e-12, t2 - 1e-12
+    start, stop = energy_window()
     energy = CAPACITANCE * VOLTS ** 2
     figures = [
         ("50% delay, ln2 tau", record["delay"], math.log(2) * TAU, "s"),
@@ -124,8 +132,16 @@ def rc_checks(record):
         ("energy in R, C V^2 / 2", decks.window_energy(record, "e_resistor", start, stop),
          energy / 2, "J"),
     ]
-    return [Check("rc", name, measured, expected, unit, within(measured, expected))
-            for name, measured, expected, unit in figures]
+    checks = [Check("rc", name, measured, expected, unit, within(measured, expected))
+              for name, measured, expected, unit in figures]
+
+    # zero is the answer here, so the limit is 0.1% of C V^2
+    standing = decks.window_energy(record, "e_standing", start, stop)
+    checks.append(Check("rc", "standing load less its quiet power, 0", standing, 0.0, "J",
+                        abs(standing) <= LIMIT_PCT / 100.0 * energy,
+                        f"{record['e_standing']:.6e} J before the quiet power comes off",
+                        f"0 within {LIMIT_PCT / 100.0 * energy:.0e} J"))
+    return checks
 
 
 def glitch_checks(record):
@@ -139,17 +155,33 @@ def glitch_checks(record):
 
 
 def never_crossed_checks(outcome):
-    expected = {(NEVER_STEP, name) for name in direct.QUANTITIES}
-    found = set(outcome.failed)
+    """The deck fails on FAILED records alone, one per crossing in its middle row, and every
+    other row holds all of its values."""
+    expected = sorted((NEVER_STEP, name) for name in direct.QUANTITIES)
+    found = sorted(outcome.failed, key=str)
+    others = sorted({(step, reason) for step, reason, _ in outcome.problems if reason != "FAILED"},
+                    key=str)
+    records = outcome.partial or []
+    short = [step for step in range(NEVER_ROWS) if step != NEVER_STEP
+             and (step >= len(records) or set(decks.ARC_MEASUREMENTS) - set(records[step]))]
+    crossed = [name for name in direct.QUANTITIES
+               if len(records) > NEVER_STEP and name in records[NEVER_STEP]]
     if outcome.error is None:
         note = "the deck came back without an error"
+    elif others:
+        note = f"problems other than FAILED records: {others}"
     elif found != expected:
-        note = (f"FAILED records {sorted(found, key=str)} where step {NEVER_STEP} of "
+        note = (f"FAILED records {found} where step {NEVER_STEP} of "
                 f"{', '.join(direct.QUANTITIES)} is expected")
+    elif short:
+        note = f"step {', '.join(map(str, short))} lacks values"
+    elif crossed:
+        note = f"step {NEVER_STEP} holds values for {', '.join(crossed)}"
     else:
-        note = f"the deck failed, with FAILED records for step {NEVER_STEP} of each crossing"
+        note = ""
     return [Check("never crossed", "FAILED record per measurement and step", None, None, "",
-                  outcome.error is not None and found == expected, note,
+                  not note, note or f"the deck failed, with FAILED records for step {NEVER_STEP} "
+                  "of each crossing and no other problem",
                   f"the deck fails, FAILED in step {NEVER_STEP} for each crossing")]
 
 
@@ -188,7 +220,7 @@ def rst(checks, lines):
     """The self-test's tables as reStructuredText, for the document Measurement."""
     out = ["Written by knoll selftest.", ""]
     out += _table(["Bench", "Figure", "Unit", "Expected", "Measured", "Error (%)", "Verdict"],
-                  [[check.bench, check.name, check.unit, _number(check.expected, ".5e") or check.wanted,
+                  [[check.bench, check.name, check.unit, check.wanted or _number(check.expected, ".5e"),
                     _number(check.measured, ".6e") or check.note, _number(check.error_pct, "+.4f"),
                     "ok" if check.ok else "FAILED"] for check in checks])
     rows = {}

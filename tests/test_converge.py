@@ -18,7 +18,7 @@ def line(quantity, move, limit):
             "limit_ps": f"{limit:.4f}"}
 
 
-# a tenth of the larger of 0.5% and 2 ps
+# a tenth of the larger of 5% and 2 ps
 
 @pytest.mark.parametrize("fine_ns, coarse_ns, within", [
     (0.010, 0.01021, False), (0.010, 0.01019, True),

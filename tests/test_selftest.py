@@ -8,9 +8,12 @@ from knoll import decks, direct, run, selftest
 
 TAU = selftest.TAU
 ENERGY = selftest.CAPACITANCE * selftest.VOLTS ** 2
+START, STOP = selftest.energy_window()
+# a 1 uW standing load over the window
+STANDING = 1e-6 * (STOP - START)
 EXACT = {"delay": math.log(2) * TAU, "rise": math.log(9) * TAU, "e_source": ENERGY,
          "e_source_quiet": 0.0, "e_resistor": ENERGY / 2, "e_resistor_quiet": 0.0,
-         decks.CPU: 0.1}
+         "e_standing": STANDING, "e_standing_quiet": 1e-6, decks.CPU: 0.1}
 FIGURES = ("delay", "rise", "e_source", "e_resistor")
 
 
@@ -22,9 +25,10 @@ def verdicts(checks):
 
 def test_rc_exact_answers_pass():
     checks = selftest.rc_checks(dict(EXACT))
-    assert verdicts(checks) == [True] * 4
-    assert [check.expected for check in checks] == pytest.approx(
+    assert verdicts(checks) == [True] * 5
+    assert [check.expected for check in checks[:4]] == pytest.approx(
         [6.931472e-7, 2.197225e-6, 1e-9, 5e-10], rel=1e-6)
+    assert checks[4].measured == pytest.approx(0.0, abs=1e-24)
 
 
 @pytest.mark.parametrize("figure", range(4))
@@ -37,18 +41,30 @@ def test_rc_figure_limit(figure, offset, ok):
     assert checks[figure].ok is ok
     assert checks[figure].error_pct == pytest.approx(100 * offset, rel=1e-6)
     # the other figures are untouched
-    assert verdicts(checks[:figure] + checks[figure + 1:]) == [True] * 3
+    assert verdicts(checks[:figure] + checks[figure + 1:]) == [True] * 4
 
 
 def test_rc_energy_less_quiet_power():
-    t2, _ = selftest.windows()
-    window = t2 - selftest.T1
     # 1 uW of quiet power over the window is 50 pJ, which must come off both energies
-    record = dict(EXACT, e_source=ENERGY + 1e-6 * window, e_source_quiet=1e-6,
-                  e_resistor=ENERGY / 2 + 1e-6 * window, e_resistor_quiet=1e-6)
-    assert verdicts(selftest.rc_checks(record)) == [True] * 4
+    record = dict(EXACT, e_source=ENERGY + STANDING, e_source_quiet=1e-6,
+                  e_resistor=ENERGY / 2 + STANDING, e_resistor_quiet=1e-6)
+    assert verdicts(selftest.rc_checks(record)) == [True] * 5
     record["e_source_quiet"] = 0.0
-    assert verdicts(selftest.rc_checks(record)) == [True, True, False, True]
+    assert verdicts(selftest.rc_checks(record)) == [True, True, False, True, True]
+
+
+@pytest.mark.parametrize("quiet, ok", [
+    (1e-6, True),
+    (0.0, False),                                   # the quiet power not taken off
+    (-1e-6, False),                                 # taken off with the wrong sign
+    (1e-6 + 1.001e-12 / (STOP - START), False),     # just past 0.1% of C V^2
+    (1e-6 + 0.999e-12 / (STOP - START), True),
+    (1e-6 - 1.001e-12 / (STOP - START), False),
+    (1e-6 - 0.999e-12 / (STOP - START), True),
+])
+def test_standing_load_limit(quiet, ok):
+    checks = selftest.rc_checks(dict(EXACT, e_standing_quiet=quiet))
+    assert verdicts(checks) == [True] * 4 + [ok]
 
 
 def test_window_energy():
@@ -80,20 +96,34 @@ def test_glitch_named_limit(offset, ok):
 EXPECTED_FAILED = [(selftest.NEVER_STEP, name) for name in direct.QUANTITIES]
 
 
-def never(error, failed):
-    return run.Outcome("never_crossed", None, error, "never.log", 1.0, failed=list(failed))
+FULL = {name: 1e-10 for name in decks.ARC_MEASUREMENTS}
+LEVELS = {name: 0.0 for name in ("settle_1", "settle_2", "settle_3", decks.CPU)}
 
 
-@pytest.mark.parametrize("error, failed, ok", [
-    ("line 40, step 1: FAILED", EXPECTED_FAILED, True),
-    (None, [], False),
-    ("line 40, step 1: FAILED", EXPECTED_FAILED[1:], False),
-    ("line 40, step 0: FAILED", [(0, name) for name in direct.QUANTITIES], False),
-    ("line 40, step 1: FAILED", EXPECTED_FAILED + [(2, "cell_rise")], False),
-    ("line 40, step 1: unparsed line", [], False),
+def never(error, failed, others=(), partial=None):
+    problems = [(step, "FAILED", name) for step, name in failed] + list(others)
+    records = partial if partial is not None else [dict(FULL), dict(LEVELS), dict(FULL)]
+    return run.Outcome("never_crossed", None, error, "never.log", 1.0, partial=records,
+                       problems=problems)
+
+
+@pytest.mark.parametrize("error, failed, others, partial, ok", [
+    ("FAILED", EXPECTED_FAILED, (), None, True),
+    (None, [], (), None, False),
+    ("FAILED", EXPECTED_FAILED[1:], (), None, False),
+    ("FAILED", [(0, name) for name in direct.QUANTITIES], (), None, False),
+    ("FAILED", EXPECTED_FAILED + [(2, "cell_rise")], (), None, False),
+    ("FAILED", EXPECTED_FAILED + EXPECTED_FAILED[:1], (), None, False),
+    ("unparsed line", [], [(1, "unparsed line", None)], None, False),
+    # the right FAILED records beside any other problem, or a row that lost its values
+    ("FAILED", EXPECTED_FAILED, [(0, "unparsed line", None)], None, False),
+    ("FAILED", EXPECTED_FAILED, [(2, "log holds 2 of 3 steps", None)],
+     [dict(FULL), dict(LEVELS)], False),
+    ("FAILED", EXPECTED_FAILED, (), [dict(FULL), dict(LEVELS), dict(LEVELS)], False),
+    ("FAILED", EXPECTED_FAILED, (), [dict(FULL), dict(LEVELS, cell_rise=1e-10), dict(FULL)], False),
 ])
-def test_never_crossed_checks(error, failed, ok):
-    assert verdicts(selftest.never_crossed_checks(never(error, failed))) == [ok]
+def test_never_crossed_checks(error, failed, others, partial, ok):
+    assert verdicts(selftest.never_crossed_checks(never(error, failed, others, partial))) == [ok]
 
 
 def test_failed_deck_is_a_failed_check():
@@ -153,3 +183,9 @@ def test_garbled_log_fails(tmp_path, monkeypatch):
     outcome = run.simulate(selftest.rc_job(), base=tmp_path / "run")
     assert outcome.error and "unparsed line" in outcome.error and "no value for delay" in outcome.error
     assert verdicts(selftest.judge(outcome, selftest.rc_checks)) == [False]
+
+
+def test_never_crossed_in_ngspice():
+    outcome, = run.run([selftest.never_crossed_job()], use_cache=False)
+    checks = selftest.never_crossed_checks(outcome)
+    assert verdicts(checks) == [True], checks

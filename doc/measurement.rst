@@ -1,7 +1,7 @@
 Measurement
 ===========
 
-Every table of a written library is a direct ngspice run of the arc deck. A row drives the related pin with a straight ramp that rises at t1 and falls at t2, holds every side input at the level that the arc's ``when`` names, and loads the output with a capacitor. Delays are taken from the input's threshold crossing to the output's, and transitions between the slew thresholds of the output, with the thresholds and the slew derate of the PDK's tt_025C_1v80 header. The 0 to 100% time of the ramp is the slew times the derate over the threshold span (slew / 0.6 for the PDK's 20% and 80%). Every figure below comes from the CI run of commit 45a89d1 on a fresh clone with two cores, 2026-12-19, unless a row names another run.
+Every table of a written library is a direct ngspice run of the arc deck. A row drives the related pin with a straight ramp that rises at t1 and falls at t2, holds every side input at the level that the arc's ``when`` names, and loads the output with a capacitor. Delays are taken from the input's threshold crossing to the output's, and transitions between the slew thresholds of the output, with the thresholds and the slew derate of the PDK's tt_025C_1v80 header. The 0 to 100% time of the ramp is the slew times the derate over the threshold span (slew / 0.6 for the PDK's 20% and 80%). Every figure below comes from the CI run of commit 45a89d1 on a fresh clone with two cores, 2026-12-19, unless its section names another run.
 
 Grid and midpoints
 ------------------
@@ -61,44 +61,288 @@ Settling
 
 Every row measures the output level just before each edge and at the end of the run. A level more than 10% of the output rail away from the expected rail stops the arc, and the message gives the measured level, the rail and its voltage. This is how the swapped supply rails and the inverted isolation enable are caught. A level inside 10% but more than 1% away means the window before the next edge was too short, and it also stops the arc. The window after each ramp is the cell's expected delay plus eight times its slowest expected output edge at that load, from the estimates in the cell description, which size the step and the window only.
 
+Self-test
+---------
+
+Before any table is used, the measurement path must return known answers. ``knoll selftest`` renders its benches from the same macros as the arc deck, runs them through the runner and reads their logs with the same parser. knoll/templates/bench.j2 holds those macros: the input ramp, the TRIG/TARG card, the energy card pair and the swept control loop, which also prints the CPU time of every row's transient (``rusage trantime``). A figure more than 0.1% from its answer fails the self-test, and CI with it.
+
+The RC bench (knoll/templates/selftest_rc.sp.j2) drives a 1 kohm resistor into 1 nF (tau = 1 us) with a ramp from 0 to 1 V that starts at 20 us and lasts 100 ps. The ramp falls again 50 tau later, and the run stops 50 tau after that. The maximum step is tau / 200 (5 ns), with reltol 1e-4 and gear integration as in the arc decks. The energy card pair integrates the power that a source delivers across a branch, (v(node) - v(back)) times the current out of the source, from 1 ps before the rising ramp to 1 ps before the falling one, and a second card reads that power at the start of the window. knoll takes the power at the start, held for the whole window, off the integral, so that a standing current on a DC rail cancels. The bench applies this to the ramp source itself (C V^2), to R1 (half of it), and to a separate 1 V rail loaded by 1 Mohm, whose 50 pJ over the window must cancel to within 0.1% of C V^2 (1 pJ). Internal energy in the arc decks must use the same card pair.
+
+The glitch bench (knoll/templates/glitch.sp.j2) adds a 2 mA current pulse into the output for 0.5 us at 2 us. It lifts the output to 0.788 V, well above the 0.5 V threshold, 17.5 us before the input edge. A card with RISE=1 and no TD must come out negative, and the same card named by TD must give ln2 tau. A glitch that no longer reaches the threshold leaves both cards on the edge, and the first check fails.
+
+The never-crossed bench is the arc deck that the planted parser fault is tested on: lpflow_inputiso0p_1 A to X at 1.80 V on the first three PDK grid points, with a 1 F load in the middle row. The deck must fail on FAILED records alone, one in the middle row for each of cell_rise, rise_transition, cell_fall and fall_transition, while the other two rows hold every value.
+
+The figures below come from ``knoll selftest`` in the CI run of commit 6f354d5 on a fresh clone with two cores, 2026-12-20 (knoll writes the same tables to build/report/selftest.rst). The never-crossed row gives the check's own message in place of a measured value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - Expected
+     - Measured
+     - Error (%)
+     - Verdict
+   * - rc
+     - 50% delay, ln2 tau
+     - s
+     - 6.93147e-07
+     - 6.931429e-07
+     - -0.0006
+     - ok
+   * - rc
+     - 10 to 90% rise, ln9 tau
+     - s
+     - 2.19722e-06
+     - 2.197205e-06
+     - -0.0009
+     - ok
+   * - rc
+     - energy from the source, C V^2
+     - J
+     - 1.00000e-09
+     - 9.999750e-10
+     - -0.0025
+     - ok
+   * - rc
+     - energy in R, C V^2 / 2
+     - J
+     - 5.00000e-10
+     - 4.999660e-10
+     - -0.0068
+     - ok
+   * - rc
+     - standing load less its quiet power, 0
+     - J
+     - 0 within 1e-12 J
+     - -1.292470e-26
+     - 
+     - ok
+   * - glitch
+     - first crossing, RISE=1 without TD
+     - s
+     - negative
+     - -1.771187e-05
+     - 
+     - ok
+   * - glitch
+     - crossing named by TD, ln2 tau
+     - s
+     - 6.93147e-07
+     - 6.931427e-07
+     - -0.0006
+     - ok
+   * - never crossed
+     - FAILED record per measurement and step
+     - 
+     - the deck fails, FAILED in step 1 for each crossing
+     - the deck failed, with FAILED records for step 1 of each crossing and no other problem
+     - 
+     - ok
+
 Time step
 ---------
 
-The maximum time step of a row is a 25th of the fastest output edge expected at its load, and never more than a third of the cell's fastest edge (4 ps for the level shifter, 3.3 ps for the isolation cell), because internal nodes switch that fast at any load. Without that cap, in a ``knoll converge`` run on 2026-12-19 before it was added, the level shifter's cell_rise at VDDL 1.20 V, 1.5 ns and 0.549 pF moved by 8.4 ps when the step was halved, against a limit of 9.4 ps, and a 2 ps step gave a value 9 ps above the uncapped one. ``knoll converge`` runs three rows of every arc class at every corner (smallest load at the smallest and the largest slew, and the largest slew at the largest load) with the row's own step and with half of it. No value may move by more than the larger of 0.5% and 0.2 ps.
+The maximum time step of a row is a 25th of the fastest output edge expected at its load, and never more than a third of the cell's fastest edge (4 ps for the level shifter, 3.3 ps for the isolation cell), because internal nodes switch that fast at any load. Without that cap, in a ``knoll converge`` run on 2026-12-19 before it was added, the level shifter's cell_rise at VDDL 1.20 V, 1.5 ns and 0.549 pF moved by 8.4 ps when the step was halved, against a limit of 9.4 ps, and a 2 ps step gave a value 9 ps above the uncapped one.
+
+``knoll selftest`` (and ``knoll converge`` alone) runs three rows of every arc class at every corner of the default build, with the row's own step and with half of it: the smallest load at the smallest and at the largest slew, and the largest slew at the largest load. No value may move by more than a tenth of its bound, the larger of 0.5% and 0.2 ps. An arc class is named by the role of its related pin, so every class of a new cell joins the run. The table gives each row's four values at its own step and at half of it, the largest move as a share of its limit, and the CPU seconds of the row's transient at each step, model load excluded. It comes from the same run as the table above, in which each deck of the row's own step took 5.5 to 6.2 CPU-s more than its three transients, mostly to load the models.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc class
      - Corner
-     - Largest move against its limit
-     - At
+     - Slew (ns)
+     - Load (pF)
+     - cell_rise (ps), step / half
+     - cell_fall (ps), step / half
+     - rise_transition (ps), step / half
+     - fall_transition (ps), step / half
+     - Largest move / limit
+     - CPU-s per row, step / half
    * - level shifter A to X
      - tt_025C_1v80_1v80
-     - 0.013 of 0.200 ps
-     - rise_transition, 1.5 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 144.740 / 144.742
+     - 154.036 / 154.041
+     - 13.448 / 13.437
+     - 18.712 / 18.710
+     - 0.058 (rise_transition)
+     - 0.416 / 0.810
+   * - level shifter A to X
+     - tt_025C_1v80_1v80
+     - 1.5
+     - 0.0005
+     - 304.721 / 304.719
+     - 422.564 / 422.563
+     - 13.758 / 13.745
+     - 18.796 / 18.793
+     - 0.067 (rise_transition)
+     - 1.170 / 2.346
+   * - level shifter A to X
+     - tt_025C_1v80_1v80
+     - 1.5
+     - 0.549326
+     - 1187.385 / 1187.300
+     - 926.556 / 926.570
+     - 1264.445 / 1264.441
+     - 624.946 / 624.939
+     - 0.014 (cell_rise)
+     - 0.608 / 1.217
    * - level shifter A to X
      - tt_025C_1v20_1v80
-     - 0.014 of 0.200 ps
-     - rise_transition, 0.01 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 152.791 / 152.801
+     - 316.733 / 316.745
+     - 13.596 / 13.583
+     - 18.756 / 18.754
+     - 0.068 (rise_transition)
+     - 0.427 / 0.869
+   * - level shifter A to X
+     - tt_025C_1v20_1v80
+     - 1.5
+     - 0.0005
+     - 994.099 / 994.099
+     - 1129.484 / 1129.485
+     - 13.488 / 13.478
+     - 18.768 / 18.766
+     - 0.051 (rise_transition)
+     - 1.194 / 2.349
+   * - level shifter A to X
+     - tt_025C_1v20_1v80
+     - 1.5
+     - 0.549326
+     - 1876.325 / 1876.414
+     - 1633.352 / 1633.420
+     - 1264.445 / 1264.441
+     - 624.949 / 624.940
+     - 0.009 (cell_rise)
+     - 0.608 / 1.231
    * - isolation data A to X
      - tt_025C_1v80
-     - 0.011 of 0.200 ps
-     - rise_transition, 0.01 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 60.620 / 60.625
+     - 87.256 / 87.270
+     - 16.453 / 16.442
+     - 15.554 / 15.547
+     - 0.056 (rise_transition)
+     - 0.173 / 0.350
+   * - isolation data A to X
+     - tt_025C_1v80
+     - 1.5
+     - 0.0005
+     - 137.630 / 137.630
+     - 525.324 / 525.325
+     - 39.467 / 39.462
+     - 42.012 / 42.009
+     - 0.026 (rise_transition)
+     - 0.700 / 1.428
+   * - isolation data A to X
+     - tt_025C_1v80
+     - 1.5
+     - 0.169383
+     - 1411.400 / 1411.394
+     - 1127.207 / 1127.198
+     - 1785.006 / 1785.004
+     - 723.561 / 723.555
+     - 0.002 (fall_transition)
+     - 1.742 / 3.517
    * - isolation enable SLEEP to X
      - tt_025C_1v80
-     - 0.014 of 0.200 ps
-     - rise_transition, 0.01 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 98.016 / 98.022
+     - 89.752 / 89.757
+     - 16.544 / 16.531
+     - 14.351 / 14.341
+     - 0.069 (rise_transition)
+     - 0.186 / 0.387
+   * - isolation enable SLEEP to X
+     - tt_025C_1v80
+     - 1.5
+     - 0.0005
+     - 456.004 / 456.002
+     - 105.077 / 105.075
+     - 18.803 / 18.790
+     - 15.083 / 15.073
+     - 0.062 (rise_transition)
+     - 0.727 / 1.369
+   * - isolation enable SLEEP to X
+     - tt_025C_1v80
+     - 1.5
+     - 0.169383
+     - 1709.074 / 1709.050
+     - 666.158 / 666.123
+     - 1784.330 / 1784.328
+     - 721.053 / 721.047
+     - 0.011 (cell_fall)
+     - 1.761 / 3.527
    * - isolation data A to X
      - tt_025C_1v20
-     - 0.021 of 0.849 ps
-     - cell_rise, 0.01 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 169.717 / 169.738
+     - 282.762 / 282.780
+     - 48.701 / 48.699
+     - 40.972 / 40.970
+     - 0.025 (cell_rise)
+     - 0.196 / 0.347
+   * - isolation data A to X
+     - tt_025C_1v20
+     - 1.5
+     - 0.0005
+     - 778.842 / 778.842
+     - 1199.900 / 1199.899
+     - 59.648 / 59.646
+     - 47.684 / 47.682
+     - 0.008 (fall_transition)
+     - 0.755 / 1.669
+   * - isolation data A to X
+     - tt_025C_1v20
+     - 1.5
+     - 0.169383
+     - 5120.579 / 5120.574
+     - 2378.917 / 2378.914
+     - 6072.097 / 6072.096
+     - 1527.448 / 1527.447
+     - 0.000 (cell_fall)
+     - 2.015 / 3.464
    * - isolation enable SLEEP to X
      - tt_025C_1v20
-     - 0.020 of 1.413 ps
-     - cell_fall, 0.01 ns, 0.5 fF
+     - 0.01
+     - 0.0005
+     - 305.354 / 305.363
+     - 282.618 / 282.638
+     - 48.791 / 48.789
+     - 39.930 / 39.928
+     - 0.014 (cell_fall)
+     - 0.204 / 0.416
+   * - isolation enable SLEEP to X
+     - tt_025C_1v20
+     - 1.5
+     - 0.0005
+     - 1170.588 / 1170.586
+     - 790.527 / 790.526
+     - 49.470 / 49.468
+     - 40.368 / 40.366
+     - 0.012 (fall_transition)
+     - 0.786 / 1.404
+   * - isolation enable SLEEP to X
+     - tt_025C_1v20
+     - 1.5
+     - 0.169383
+     - 5505.442 / 5505.425
+     - 1961.779 / 1961.763
+     - 6072.097 / 6072.096
+     - 1525.897 / 1525.895
+     - 0.002 (cell_fall)
+     - 1.932 / 3.566
 
-A deck of six rows took 17 to 23 CPU-s with the row's own step and 25 to 45 CPU-s with half of it, model load included. ngspice 45 can stop a row with "Timestep too small" at the end of an input ramp for one particular step (the isolation cell at 1.5 ns and 0.5 fF with a 0.32 ps step). Such a row, and only when that is every problem of its deck, is run once more at 0.9 of its step. In the run above this happened to four rows of the halved-step decks, and the retried rows passed.
+ngspice 45 can stop a row with "Timestep too small" at the end of an input ramp for one particular step. Such a row, and only when that is every problem of its deck, is run once more at 0.9 of its step. In the run above this happened at half the step (0.32 ps) to the row at 1.5 ns and 0.5 fF of both isolation arcs at both corners, and those four rows were run again at 0.288 ps, which passed. Their half-step values and CPU seconds come from that second run.
 
 Pin capacitance
 ---------------

@@ -237,8 +237,8 @@ def rst(checks, lines):
                     + [f"{converge.share(top):.3f} ({top['quantity']})",
                        f"{any_line['step_cpu_s']} / {any_line['half_step_cpu_s']}"])
     out += [""] + _table(["Arc class", "Corner", "Slew (ns)", "Load (pF)"]
-                         + [f"{quantity} (ps)" for quantity in direct.QUANTITIES]
-                         + ["Largest move / limit", "CPU-s per row"], body)
+                         + [f"{quantity} (ps), step / half" for quantity in direct.QUANTITIES]
+                         + ["Largest move / limit", "CPU-s per row, step / half"], body)
     return "\n".join(out) + "\n"
 
 

@@ -53,9 +53,10 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 45a89d1, 2026-12-19 |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 6f354d5, 2026-12-20 |
 | median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.977% | `signoff run signoff/isolation.toml` in the same run |
-| rows run per arc and corner | 133 to 145 | `make libs` in the same run (see the document Measurement) |
-| CI on a fresh clone, two cores | 739 s | the same run |
+| rows run per arc and corner | 133 to 145 | `make libs` in the CI run of commit 45a89d1, 2026-12-19 (see the document Measurement) |
+| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 6f354d5 |
+| CI on a fresh clone, pinned to two cores of an 8-core host | 623 s | the CI run of commit 6f354d5 |
 
-In doc/, the document Measurement gives the rows per arc and the convergence table, and the document Design review gives each finding with the test or run that covers it.
+In doc/, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
-from knoll import cell as cells, decks, family, kit, netlist, run  # noqa: E402
+from knoll import cell as cells, decks, family, kit, netlist, run, selftest  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 ARC = "A_X"
@@ -96,7 +96,8 @@ def derived(clean):
 
 def main():
     clean_deck = render()
-    failed_deck = edit_step(clean_deck, STEP, r"^alterparam cl=.*$", "alterparam cl=1")
+    # the self-test's never-crossed bench: step 1 carries a 1 F load
+    failed_deck = selftest.never_crossed_job().text
     error_deck = edit_step(clean_deck, STEP, r"^(alterparam cl=.*)$",
                            r"\1\nalterparam no_such_param=1")
     written = {}

@@ -12,7 +12,7 @@ tt_025C_1v80, the first three kit grid slews, each with its own grid load) with
 | deck | edit | log |
 | --- | --- | --- |
 | `clean.sp` | none | `clean.log`: a clean run |
-| `failed.sp` | step 1 sets `alterparam cl=1` (1 F), so X never crosses | `failed.log`: four real `Error: measure ... out of interval` / `.meas tran ... failed!` pairs in step 1 |
+| `failed.sp` | step 1 sets `alterparam cl=1` (1 F), so X never crosses; this is the never-crossed bench of `knoll selftest`, taken from `knoll.selftest.never_crossed_job` | `failed.log`: four real `Error: measure ... out of interval` / `.meas tran ... failed!` pairs in step 1 |
 | `error.sp` | step 1 adds `alterparam no_such_param=1` | `error.log`: ngspice's real `Error: parameter 'no_such_param' not found,` in step 1 |
 
 The other logs are `clean.log` with one small edit each, all in step 1 unless a row says otherwise:

@@ -1,15 +1,28 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 # the project root comes first on the path, so a copy of the project runs its own knoll
 KNOLL = PYTHONPATH=$(CURDIR) $(PYTHON) -m knoll.cli
 
-SHIFTERS := $(shell $(KNOLL) corners shifters)
-ISOLATION := $(shell $(KNOLL) corners isolation)
-ifeq ($(strip $(SHIFTERS)),)
-$(error knoll cannot list its corners, so its Python packages are missing (see README))
+# corners of the default build, listed by knoll once its packages are installed; make
+# reads the list after building it, so a fresh clone needs no setup step
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/corners.mk
 endif
-ifeq ($(strip $(ISOLATION)),)
-$(error knoll cannot list its corners, so its Python packages are missing (see README))
-endif
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	@touch $@
+
+# a PYTHON given on the command line is used as it stands
+SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+
+build/corners.mk: $(SETUP) knoll/family.py
+	@mkdir -p build
+	@shifters=$$($(KNOLL) corners shifters) && isolation=$$($(KNOLL) corners isolation) && \
+	test -n "$$shifters" -a -n "$$isolation" && \
+	printf 'SHIFTERS := %s\nISOLATION := %s\n' "$$shifters" "$$isolation" > $@
+
 LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
         $(ISOLATION:%=build/lib/isolation/knoll_isolation_%.lib)
 SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
@@ -31,9 +44,9 @@ build/lib/isolation/knoll_isolation_%.lib: build/lib/fragments.stamp
 
 # committed copies of the built libraries, which signoff holds to the next build
 samples: libs
-	mkdir -p liberty/shifters liberty/isolation
-	cp build/lib/shifters/*.lib liberty/shifters/
-	cp build/lib/isolation/*.lib liberty/isolation/
+	mkdir -p samples/shifters samples/isolation
+	cp build/lib/shifters/*.lib samples/shifters/
+	cp build/lib/isolation/*.lib samples/isolation/
 
 # one cell at one corner, for a planted fault
 fault-build:

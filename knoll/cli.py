@@ -6,25 +6,34 @@ from . import table
 from . import cell as cell_module
 
 ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, direct.CharacterisationError,
-          kit.KitError, liberty.LibertyError, netlist.NetlistError, parse.ParseError,
-          run.RunError, selftest.SelfTestError, table.TableError)
+          family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
+          parse.ParseError, run.RunError, selftest.SelfTestError, table.TableError)
+INTERRUPTED = 130
+
+
+def _families(arguments):
+    if arguments.family:
+        family.get(arguments.family)
+        return [arguments.family]
+    if arguments.corner:
+        return family.families_of(arguments.corner)
+    return list(family.FAMILIES)
 
 
 def _selection(arguments):
-    families = [arguments.family] if arguments.family else list(family.FAMILIES)
+    """Cells and corners asked for, each corner checked against its family before any run."""
+    names = _families(arguments)
     chosen = []
-    for name in families:
-        if name not in family.FAMILIES:
-            raise SystemExit(f"knoll: unknown family {name}")
+    for name in names:
+        corners = [family.by_name(name, arguments.corner)] if arguments.corner else family.corners(name)
         for cell_name in family.FAMILIES[name]["cells"]:
             if arguments.cell and cell_module.PREFIX + arguments.cell.removeprefix(cell_module.PREFIX) != cell_name:
                 continue
-            corners = family.corners(name)
-            if arguments.corner:
-                corners = [family.by_name(name, arguments.corner)]
             chosen.append((cell_module.load(cell_name), corners))
     if not chosen:
-        raise SystemExit("knoll: the selection holds no cell")
+        cells = [cell.removeprefix(cell_module.PREFIX) for name in names for cell in family.FAMILIES[name]["cells"]]
+        raise family.FamilyError(f"no cell {arguments.cell} in {', '.join(names)}; "
+                                 f"the cells are {', '.join(cells)}")
     return chosen
 
 
@@ -43,11 +52,12 @@ def characterise(arguments):
 
 
 def merge(arguments):
-    names = family.FAMILIES[arguments.family]["cells"]
-    corners = [arguments.corner] if arguments.corner else [c.name for c in family.corners(arguments.family)]
+    names = family.get(arguments.family)["cells"]
+    corners = ([family.by_name(arguments.family, arguments.corner)] if arguments.corner
+               else family.corners(arguments.family))
+    cells = [cell_module.load(name) for name in names]
     for corner in corners:
-        path = liberty.merge(arguments.family, corner, [cell_module.load(name) for name in names])
-        print(path)
+        print(liberty.merge(arguments.family, corner.name, cells))
 
 
 def convergence(arguments):
@@ -87,45 +97,70 @@ def corners(arguments):
     print(" ".join(corner.name for corner in family.corners(arguments.family)))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="knoll")
-    commands = parser.add_subparsers(dest="command", required=True)
+class Parser(argparse.ArgumentParser):
+    """Usage errors in one line, like every other refusal."""
 
-    run_parser = commands.add_parser("characterise", help="direct runs and Liberty fragments")
-    run_parser.add_argument("--family")
-    run_parser.add_argument("--cell")
-    run_parser.add_argument("--corner")
-    run_parser.add_argument("--no-cache", action="store_true")
-    run_parser.set_defaults(handler=characterise)
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
 
-    merge_parser = commands.add_parser("merge", help="one library per family and corner")
-    merge_parser.add_argument("--family", required=True)
-    merge_parser.add_argument("--corner")
-    merge_parser.set_defaults(handler=merge)
 
-    converge_parser = commands.add_parser("converge", help="maximum step against its half")
-    converge_parser.add_argument("--family")
-    converge_parser.add_argument("--cell")
-    converge_parser.add_argument("--corner")
-    converge_parser.set_defaults(handler=convergence)
+def _selection_options(command, scope=""):
+    families = ", ".join(sorted(family.FAMILIES))
+    command.add_argument("--family", help=f"only this family ({families}){scope}")
+    command.add_argument("--cell", help=f"only this cell, with or without the sky130_fd_sc_hd__ prefix{scope}")
+    command.add_argument("--corner", help=f"only this corner{scope}, named like {family.NAME_FORMAT} "
+                                          f"(VDDL 1.20 V, VDDH 1.80 V) or tt_025C_1v80 (VPWR 1.80 V); "
+                                          f"default the family's built corners")
 
-    selftest_parser = commands.add_parser(
+
+def parser():
+    top = Parser(prog="knoll", description="Liberty of the sky130_fd_sc_hd lpflow cells at new supply pairs")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    ranges = "; ".join(f"{name}: {family.ranges(name)}" for name in sorted(family.FAMILIES))
+
+    command = commands.add_parser("characterise", help="direct runs and Liberty fragments",
+                                  description=f"Corner ranges: {ranges}.")
+    _selection_options(command)
+    command.add_argument("--no-cache", action="store_true",
+                         help="simulate every deck again, even one whose records are cached")
+    command.set_defaults(handler=characterise)
+
+    command = commands.add_parser("merge", help="one library per family and corner, from the fragments",
+                                  description=f"Corner ranges: {ranges}.")
+    command.add_argument("--family", required=True,
+                         help=f"the family to merge ({', '.join(sorted(family.FAMILIES))})")
+    command.add_argument("--corner", help=f"only this corner, named like {family.NAME_FORMAT}; "
+                                          f"default the family's built corners")
+    command.set_defaults(handler=merge)
+
+    command = commands.add_parser("converge", help="maximum step against its half")
+    _selection_options(command)
+    command.set_defaults(handler=convergence)
+
+    command = commands.add_parser(
         "selftest", help="RC, glitch and never-crossed benches, and step convergence of every arc class")
-    selftest_parser.add_argument("--family", help="only this family's arc classes in the convergence run")
-    selftest_parser.add_argument("--cell", help="only this cell's arc classes in the convergence run")
-    selftest_parser.add_argument("--corner", help="only this corner in the convergence run")
-    selftest_parser.set_defaults(handler=self_test)
+    _selection_options(command, ", in the convergence run")
+    command.set_defaults(handler=self_test)
 
-    corners_parser = commands.add_parser("corners", help="corners of the default build")
-    corners_parser.add_argument("family", choices=sorted(family.FAMILIES))
-    corners_parser.set_defaults(handler=corners)
+    command = commands.add_parser("corners", help="corners of the default build")
+    command.add_argument("family", choices=sorted(family.FAMILIES), help="the family whose corners are listed")
+    command.set_defaults(handler=corners)
+    return top
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments) or 0
     except ERRORS as error:
         print(f"knoll: {error}", file=sys.stderr)
         return 1
+    except run.Interrupted as error:
+        print(f"knoll: interrupted; {error}", file=sys.stderr)
+        return INTERRUPTED
+    except KeyboardInterrupt:
+        print("knoll: interrupted", file=sys.stderr)
+        return INTERRUPTED
 
 
 if __name__ == "__main__":

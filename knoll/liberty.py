@@ -51,13 +51,16 @@ def cell_group(cell, result, area):
     lines = [f'cell ("{cell.name}") {{', f"  area : {number(area)};"]
 
     if cell.level_shifter:
-        shifter = cell.level_shifter
+        data = cell.pin_with_role("level_shifter_data")
+        if data is None or len(cell.outputs) != 1:
+            raise LibertyError(f"{cell.name}: a level shifter needs one data pin and one output")
+        ranges = family_module.get(cell.family)["ranges"]
+        low_in, high_in = ranges[cell.axis_of(data.power)]
+        low_out, high_out = ranges[cell.axis_of(cell.outputs[0].power)]
         lines += ["  is_level_shifter : true;",
-                  f'  level_shifter_type : {shifter["type"]};',
-                  f"  input_voltage_range ({number(shifter['input_voltage_range'][0])}, "
-                  f"{number(shifter['input_voltage_range'][1])});",
-                  f"  output_voltage_range ({number(shifter['output_voltage_range'][0])}, "
-                  f"{number(shifter['output_voltage_range'][1])});"]
+                  f'  level_shifter_type : {cell.level_shifter["type"]};',
+                  f"  input_voltage_range ({number(low_in)}, {number(high_in)});",
+                  f"  output_voltage_range ({number(low_out)}, {number(high_out)});"]
     if cell.pin_with_role("isolation_enable"):
         lines.append("  is_isolation_cell : true;")
 
@@ -205,7 +208,8 @@ def merge(family, corner_name, cells, directory=None, output=None):
     for cell in cells:
         path = fragment_path(cell.name, corner_name, directory)
         if not path.is_file():
-            raise LibertyError(f"no fragment {path}")
+            raise LibertyError(f"no fragment of {cell.short} at {corner_name} ({path}); "
+                               f"knoll characterise --family {family} --corner {corner_name} writes it")
         body = path.read_text()
         bodies.append(body)
         for rail in cell.rails:

@@ -1,6 +1,9 @@
+import multiprocessing
 import os
+import signal
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +22,10 @@ MAX_ROWS = 60
 
 class RunError(Exception):
     pass
+
+
+class Interrupted(Exception):
+    """Ctrl-C during a run, after its queued decks were cancelled and its ngspice runs ended."""
 
 
 @dataclass
@@ -106,7 +113,7 @@ def _child_seconds():
     return usage.children_user + usage.children_system
 
 
-def run(jobs, executor=None, use_cache=True, progress=sys.stderr):
+def run(jobs, use_cache=True, progress=sys.stderr):
     """Run every job; returns outcomes in job order. Only clean decks are cached."""
     outcomes = {}
     todo = []
@@ -117,27 +124,98 @@ def run(jobs, executor=None, use_cache=True, progress=sys.stderr):
             outcomes[job.name] = Outcome(job.name, records, None, "", 0.0, cached=True, meta=job.meta)
         else:
             todo.append((job, deck_key))
+    if not todo:
+        return [outcomes[job.name] for job in jobs]
 
-    if todo:
-        own = executor is None
-        executor = executor or ProcessPoolExecutor(max_workers=jobs_count())
+    # each worker leads its own process group, so a terminal's Ctrl-C reaches only this process
+    executor = ProcessPoolExecutor(max_workers=jobs_count(), initializer=os.setpgrp)
+    futures = {}
+    stored = 0
+    try:
+        for job, deck_key in todo:
+            futures[executor.submit(simulate, job)] = (job, deck_key)
+        finished = len(outcomes)
+        for future in as_completed(futures):
+            job, deck_key = futures[future]
+            outcome = future.result()
+            outcomes[job.name] = outcome
+            finished += 1
+            if outcome.error is None and deck_key:
+                cache.store(deck_key, job.name, outcome.records)
+                stored += 1
+            state = "ok" if outcome.error is None else "FAILED"
+            print(f"[{finished}/{len(jobs)}] {job.name}: {job.steps} rows, "
+                  f"{outcome.seconds:.1f} CPU-s, {state}", file=progress, flush=True)
+    except KeyboardInterrupt:
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
         try:
-            futures = {executor.submit(simulate, job): (job, deck_key) for job, deck_key in todo}
-            finished = len(outcomes)
-            for future in as_completed(futures):
-                job, deck_key = futures[future]
-                outcome = future.result()
-                outcomes[job.name] = outcome
-                finished += 1
-                state = "ok" if outcome.error is None else "FAILED"
-                print(f"[{finished}/{len(jobs)}] {job.name}: {job.steps} rows, "
-                      f"{outcome.seconds:.1f} CPU-s, {state}", file=progress, flush=True)
-                if outcome.error is None and deck_key:
-                    cache.store(deck_key, job.name, outcome.records)
+            raise stop(futures, len(todo) - stored, len(todo)) from None
         finally:
-            if own:
-                executor.shutdown()
+            signal.signal(signal.SIGINT, previous)
+    finally:
+        executor.shutdown(cancel_futures=True)
     return [outcomes[job.name] for job in jobs]
+
+
+def stop(futures, unsaved, count):
+    """Cancel the queued decks and end every worker with the ngspice runs it started."""
+    for future in futures:
+        future.cancel()
+    workers = [process.pid for process in multiprocessing.active_children()]
+    ended = [pid for pid in _processes() if _group(pid) in workers and _command(pid) == "ngspice"]
+    for pid in ended:
+        _kill(pid)
+    for worker in workers:
+        try:
+            os.killpg(worker, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    for pid in ended:
+        _wait_gone(pid)
+    return Interrupted(f"{unsaved} of {count} decks not cached, "
+                       f"{len(ended)} ngspice run(s) ended; a new run takes the finished decks "
+                       f"from the cache")
+
+
+def _processes():
+    return [int(entry) for entry in os.listdir("/proc") if entry.isdigit()]
+
+
+def _stat(pid):
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return None
+    # the command sits in parentheses and may itself hold spaces
+    command = text[text.index("(") + 1:text.rindex(")")]
+    return command, text[text.rindex(")") + 2:].split()
+
+
+def _group(pid):
+    stat = _stat(pid)
+    return int(stat[1][2]) if stat else None
+
+
+def _command(pid):
+    stat = _stat(pid)
+    return stat[0] if stat else None
+
+
+def _wait_gone(pid, polls=250):
+    # a killed run stays a zombie until its reparented parent reaps it, which counts as gone
+    for _ in range(polls):
+        stat = _stat(pid)
+        if stat is None or stat[1][0] == "Z":
+            return
+        time.sleep(0.02)
+    raise RunError(f"ngspice run {pid} did not end after SIGKILL")
+
+
+def _kill(pid):
+    try:
+        os.kill(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def chunks(rows, workers, limit=MAX_ROWS):

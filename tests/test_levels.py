@@ -146,6 +146,16 @@ def test_settled_past(arc_name, index, direction):
         settled(arc_name, [record(levels)])
 
 
+# A_X rises first, so each of these levels is expected to differ from the one before it
+@pytest.mark.parametrize("index, level, want", [(2, 1.75, "1.80"), (3, 0.05, "0.00")])
+def test_settled_names_the_expected_level(index, level, want):
+    levels = list(SETTLED["A_X"])
+    levels[index - 1] = level
+    message = f"X has not settled {LABELS[index]} ({level:.4f} V where {want} V is expected)"
+    with pytest.raises(LevelError, match=re.escape(message)):
+        settled("A_X", [record(levels)])
+
+
 def test_settled_needs_every_level():
     with pytest.raises(LevelError, match="no settled level settle_2"):
         settled("A_X", [{"settle_1": 0.0, "settle_3": 0.0}])

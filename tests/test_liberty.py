@@ -2,7 +2,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from knoll import cell as cell_module
-from knoll import kit, liberty
+from knoll import family, kit, liberty
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -118,6 +118,14 @@ def test_shifter_attributes():
     assert pins["A"].get_attribute("input_signal_level") == "LOWLVPWR"
     assert pins["X"].get_attribute("output_signal_level") == "VPWR"
     assert pins["X"].get_attribute("function") == "A"
+
+
+def test_shifter_ranges_from_family(monkeypatch):
+    ranges = {"VDDL": (1.25, 1.75), "VDDH": (1.65, 1.90)}
+    monkeypatch.setitem(family.FAMILIES["shifters"], "ranges", ranges)
+    group = parsed_cell(SHIFTER)
+    assert group.get_attributes("input_voltage_range") == [[pytest.approx(1.25), pytest.approx(1.75)]]
+    assert group.get_attributes("output_voltage_range") == [[pytest.approx(1.65), pytest.approx(1.90)]]
 
 
 def test_isolation_attributes():

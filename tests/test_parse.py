@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from knoll import cell as cells, decks, family
-from knoll.parse import ParseError, parse
+from knoll.parse import ParseError, Problem, parse
 
 CASES = Path(__file__).parent / "cases" / "parse"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -226,6 +226,30 @@ def test_lone_error_line_at_the_end():
     assert error.problems[0].line == len(log.splitlines())
 
 
+LONE_FAILED = " .meas tran cell_rise trig v(a) val=0.9 rise=1 failed!"
+
+
+def test_lone_failed_line_in_a_step():
+    log = synthetic(STEPS, {1: [LONE_FAILED]})
+    with pytest.raises(ParseError) as caught:
+        parse(log, NAMES, STEPS, deck="lone.sp")
+    error = caught.value
+    assert [problem.reason for problem in error.problems] == ["FAILED"]
+    assert [(problem.step, problem.measurement) for problem in error.failed] == [(1, "cell_rise")]
+    assert error.failed[0].line == log.splitlines().index(LONE_FAILED) + 1
+    assert_named(error, error.failed[0])
+
+
+def test_lone_failed_line_outside_a_step():
+    log = synthetic(STEPS).replace("end 1\n", f"end 1\n{LONE_FAILED}\n")
+    with pytest.raises(ParseError) as caught:
+        parse(log, NAMES, STEPS, deck="lone.sp")
+    error = caught.value
+    assert [problem.reason for problem in error.problems] == ["measurement outside a step"]
+    assert error.problems[0].step is None
+    assert not error.failed
+
+
 def test_line_cut_at_the_end():
     log = synthetic(STEPS).replace("ngspice-45 done\n", "settle_1 = 4.642606e-0")
     with pytest.raises(ParseError) as caught:
@@ -253,6 +277,21 @@ def test_one_step_missing():
     assert len(error.problems) == 1
     assert_named(error, problem)
     assert len(error.records) == STEPS - 1
+
+
+# the message lists eight problems at most
+
+def numbered_problems(count):
+    return [Problem(number, 1, f"knoll test: line {number}", "unparsed line")
+            for number in range(1, count + 1)]
+
+
+@pytest.mark.parametrize("count, tail", [(8, ""), (9, "\n  and 1 more")])
+def test_message_lists_eight_problems(count, tail):
+    problems = numbered_problems(count)
+    error = ParseError("many.sp", problems, [])
+    shown = "\n  ".join(str(problem) for problem in problems[:8])
+    assert str(error) == f"many.sp: {count} problem(s)\n  {shown}{tail}"
 
 
 # a transient that stalls on a collapsed time step

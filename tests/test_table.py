@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from knoll import table
@@ -40,6 +42,13 @@ def test_bilinear_on_nodes():
 def test_bilinear_outside(x, y):
     with pytest.raises(TableError, match="outside"):
         table.bilinear(SLEWS, LOADS, VALUES, x, y)
+
+
+@pytest.mark.parametrize("x", [9.5, 0.5])
+def test_bilinear_outside_names_both_ends(x):
+    message = f"{x} lies outside the axis 1.0 to 9.0"
+    with pytest.raises(TableError, match=re.escape(message)):
+        table.bilinear([1.0, 2.5, 9.0], LOADS, VALUES, x, 1.0)
 
 
 @pytest.mark.parametrize("slews", [[0.0, 1.0, 1.0], [0.0, 3.0, 1.0]])

@@ -1,0 +1,91 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from knoll import cli, family
+
+ROOT = Path(__file__).resolve().parent.parent
+RANGES = "VDDL 1.20 to 1.80 V, VDDH 1.60 to 1.95 V, VDDL at most VDDH"
+FORMAT = "is not of the form tt_025C_1v20_1v80"
+
+# each bad input, and a piece of the one line that must name the value and what is accepted
+BAD = [
+    ("characterise --corner garbled", f"corner name garbled {FORMAT}"),
+    ("characterise --corner tt_025C_xvyy_1v80", f"corner name tt_025C_xvyy_1v80 {FORMAT}"),
+    ("characterise --corner tt_025C_9v99_1v80", f"VDDL 9.99 V lies outside {RANGES}"),
+    ("characterise --family shifters --corner tt_025C_9v99_1v80", f"VDDL 9.99 V lies outside {RANGES}"),
+    ("characterise --family shifters --corner tt_025C_1v95_1v60", f"VDDL 1.95 V lies outside {RANGES}"),
+    ("characterise --family shifters --corner tt_025C_1v80_1v60",
+     f"VDDL 1.80 V lies above VDDH 1.60 V, where {RANGES}"),
+    ("characterise --family shifters --corner tt_025C_1v20_1v96", f"VDDH 1.96 V lies outside {RANGES}"),
+    ("characterise --corner tt_025C_1v19", "VPWR 1.19 V lies outside VPWR 1.20 to 1.95 V"),
+    ("characterise --family isolation --corner tt_025C_1v80_1v80",
+     "corner tt_025C_1v80_1v80 gives 2 rail voltage(s) where isolation takes 1 (VPWR)"),
+    ("characterise --corner tt_025C_1v80_1v80_1v80", "gives 3 rail voltages; shifters takes 2; isolation takes 1"),
+    ("characterise --corner ss_025C_1v80", "only tt at 25 C is characterised"),
+    ("characterise --family nokit", "unknown family nokit; the families are isolation, shifters"),
+    ("characterise --cell nokit", "no cell nokit in shifters, isolation; the cells are lpflow_lsbuf_lh_isowell_4, "
+                                  "lpflow_inputiso0p_1"),
+    ("merge --family shifters --corner garbled", f"corner name garbled {FORMAT}"),
+    ("merge --family nokit", "unknown family nokit; the families are isolation, shifters"),
+    ("merge --family shifters --corner tt_025C_1v20_1v59", f"VDDH 1.59 V lies outside {RANGES}"),
+    ("merge --family shifters --corner tt_025C_1v37_1v83",
+     "no fragment of lpflow_lsbuf_lh_isowell_4 at tt_025C_1v37_1v83"),
+    ("selftest --corner tt_025C_2v00", "VPWR 2.00 V lies outside VPWR 1.20 to 1.95 V"),
+    ("converge --family nokit", "unknown family nokit"),
+    ("corners nokit", "invalid choice: 'nokit'"),
+    ("characterise --slew 5", "unrecognized arguments: --slew 5"),
+]
+
+
+def built():
+    """Every file under build/ with its size and time, to show that a refusal changes none."""
+    folder = ROOT / "build"
+    return {path: (path.stat().st_size, path.stat().st_mtime_ns)
+            for path in folder.rglob("*") if path.is_file()} if folder.is_dir() else {}
+
+
+@pytest.mark.parametrize("arguments, says", BAD, ids=[arguments for arguments, _ in BAD])
+def test_bad_input(arguments, says):
+    before = built()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode in (1, 2)
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and says in lines[0], result.stderr
+    assert built() == before
+
+
+def test_merge_names_the_command():
+    arguments = "merge --family shifters --corner tt_025C_1v37_1v83"
+    result = subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], capture_output=True,
+                            text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=120)
+    assert result.stderr.strip().endswith(
+        "knoll characterise --family shifters --corner tt_025C_1v37_1v83 writes it")
+
+
+def options(parser):
+    for action in parser._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            for name, command in action.choices.items():
+                for option, text in options(command):
+                    yield f"{name} {option}", text
+        elif not isinstance(action, argparse._HelpAction):
+            yield "/".join(action.option_strings) or action.dest, action.help
+
+
+def test_every_option_has_help():
+    found = dict(options(cli.parser()))
+    assert "characterise --no-cache" in found and "corners family" in found
+    assert not [option for option, text in found.items() if not text]
+
+
+def test_help_gives_ranges():
+    text = cli.parser()._subparsers._group_actions[0].choices["characterise"].format_help()
+    assert " ".join(text.split()).count(" ".join(family.ranges("shifters").split())) == 1

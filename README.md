@@ -1,21 +1,21 @@
 # knoll
 
-knoll characterises the sky130_fd_sc_hd lpflow level shifters, isolation cells and keep-alive inverter at supply pairs that the PDK does not ship, and writes Liberty with complete pg_pin data for OpenSTA and Yosys. Every table comes from the project's own ngspice runs on the PDK's transistor netlists. No table is copied from the PDK's libraries, and a failed run never becomes a number.
+knoll characterises cells of the sky130_fd_sc_hd lpflow set at supply pairs that the PDK does not ship, and writes Liberty with complete pg_pin data for OpenSTA and Yosys. Every table comes from the project's own ngspice runs on the PDK's transistor netlists. No table is copied from the PDK's libraries, and a failed run never becomes a number.
 
-This release characterises two cells directly, without the regression:
+This release builds two cells, each simulated directly on the kit grid without the regression:
 
 | cell | family | netlist | corners written |
 |---|---|---|---|
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20 |
 
-Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls. Everything not built yet (the other four cells, internal power, leakage, the regression, the proof at held-out pairs and more) is listed in signoff/pending.
+The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with internal power, leakage, the regression, the proof at held-out pairs and everything else not built yet.
+
+Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
 
 ## Commands
 
-Set up once, from the project root:
-
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
+Two commands serve a fresh clone, from the project root. Each creates .venv from pyproject.toml when it is missing, so no other setup step and no activated shell are needed.
 
 Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER.lib):
 
@@ -25,9 +25,23 @@ Run the tests, the self-test and sign-off on what was built, and print the pendi
 
     make check
 
+A library at another pair is written by two knoll commands, the first of which simulates and the second of which merges the family's fragments:
+
+    .venv/bin/knoll characterise --family shifters --corner tt_025C_1v50_1v80
+    .venv/bin/knoll merge --family shifters --corner tt_025C_1v50_1v80
+
+A corner is named by process, temperature and then each rail in volts with v for the point, in the family's axis order (tt_025C_1v50_1v80 is VDDL 1.50 V and VDDH 1.80 V, tt_025C_1v57 is VPWR 1.57 V). This release characterises tt at 25 C only. Every command refuses a corner outside its family's range before any run:
+
+| family | axes | range |
+|---|---|---|
+| shifters | VDDL (LOWLVPWR), VDDH (VPWR) | VDDL 1.20 to 1.80 V, VDDH 1.60 to 1.95 V, VDDL at most VDDH |
+| isolation | VPWR | 1.20 to 1.95 V |
+
+These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `knoll COMMAND --help` lists every option.
+
 The self-test (`knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class. It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
-`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). The libraries in liberty/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). Ctrl-C cancels the queued decks, ends the ngspice runs that knoll started and exits with one line. Only decks that finished are cached, so the next run picks up from there. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
@@ -39,6 +53,7 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 | PDK header and grids | knoll/kit.py |
 | netlists | knoll/netlist.py, build/netlists/ |
 | decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2, and bench.j2 (input ramp, crossing and energy cards, swept control loop) |
+| corners and their ranges | knoll/family.py |
 | runs and cache | knoll/run.py, knoll/cache.py, build/run/, build/cache/ |
 | log parser | knoll/parse.py |
 | grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
@@ -47,7 +62,7 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 
 ## Tools
 
-knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 with the packages of pyproject.toml, the sky130A PDK under `$PDK_ROOT`, and `signoff`. signoff is the project's sign-off tool: it reads every library with OpenSTA and Yosys, compares the tables with fresh ngspice runs on and between grid points and with the PDK's own tables, and plants the faults of signoff/*.toml. Only a run whose last line is SIGNOFF PASS is signed off.
+knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 with its venv module (make installs the packages of pyproject.toml into .venv), the sky130A PDK under `$PDK_ROOT`, and `signoff`. signoff is the project's sign-off tool: it reads every library with OpenSTA and Yosys, compares the tables with fresh ngspice runs on and between grid points and with the PDK's own tables, and plants the faults of signoff/*.toml. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Figures
 

@@ -11,7 +11,7 @@ endif
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	@touch $@
 
 # a PYTHON given on the command line is used as it stands

@@ -149,7 +149,7 @@ def run(jobs, use_cache=True, progress=sys.stderr):
     except KeyboardInterrupt:
         previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
         try:
-            raise stop(futures, len(todo) - stored, len(todo)) from None
+            raise stop(executor, len(todo) - stored, len(todo)) from None
         finally:
             signal.signal(signal.SIGINT, previous)
     finally:
@@ -157,10 +157,11 @@ def run(jobs, use_cache=True, progress=sys.stderr):
     return [outcomes[job.name] for job in jobs]
 
 
-def stop(futures, unsaved, count):
+def stop(executor, unsaved, count):
     """Cancel the queued decks and end every worker with the ngspice runs it started."""
-    for future in futures:
-        future.cancel()
+    # the pool cancels its own queue; a future cancelled from here trips its manager thread
+    # when it then marks the pool broken
+    executor.shutdown(wait=False, cancel_futures=True)
     workers = [process.pid for process in multiprocessing.active_children()]
     ended = [pid for pid in _processes() if _group(pid) in workers and _command(pid) == "ngspice"]
     for pid in ended:

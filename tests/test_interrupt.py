@@ -37,8 +37,10 @@ def alive(pid):
 
 def start(copy):
     environment = dict(os.environ, KNOLL_JOBS="2", PYTHONPATH=str(copy))
+    # a shell's background job ignores SIGINT and hands that on, so the run gets the default back
     return subprocess.Popen([sys.executable, *COMMAND], cwd=copy, env=environment, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
 
 def test_interrupt_then_resume(tmp_path):

@@ -25,6 +25,8 @@ Run the tests, the self-test and sign-off on what was built, and print the pendi
 
     make check
 
+`make libs` on a fresh clone, creating .venv first, took 317 s on two cores of this machine's 8-core host (the CI run of commit c9c983b, 2026-12-20, pinned with taskset).
+
 A library at another pair is written by two knoll commands, the first of which simulates and the second of which merges the family's fragments:
 
     .venv/bin/knoll characterise --family shifters --corner tt_025C_1v50_1v80

@@ -54,8 +54,9 @@ fault-build:
 	$(KNOLL) characterise --family $(FAMILY) --cell $(CELL) --corner $(CORNER)
 	$(KNOLL) merge --family $(FAMILY) --corner $(CORNER)
 
+# TESTS narrows the run to some test files
 test:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q $(TESTS)
 
 # known answers of the measurement path, and step convergence of every arc class
 selftest:

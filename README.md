@@ -25,7 +25,7 @@ Run the tests, the self-test and sign-off on what was built, and print the pendi
 
     make check
 
-`make libs` on a fresh clone, creating .venv first, took 354 s on two cores of this machine's 8-core host (the CI run of commit 52adff7, 2026-12-20, pinned with taskset).
+`make libs` on a fresh clone, creating .venv first, took 418 s on two cores of this machine's 8-core host (the CI run of commit 0353c03, 2026-12-20, pinned with taskset).
 
 A library at another pair is written by two knoll commands, the first of which simulates and the second of which merges the family's fragments:
 
@@ -70,10 +70,10 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 52adff7, 2026-12-20 |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 0353c03, 2026-12-20 |
 | median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.977% | `signoff run signoff/isolation.toml` in the same run |
 | rows run per arc and corner | 133 to 145 | `make libs` in the CI run of commit 45a89d1, 2026-12-19 (see the document Measurement) |
 | self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 6f354d5 |
-| CI on a fresh clone, pinned to two cores of an 8-core host | 908 s | the CI run of commit 52adff7 |
+| CI on a fresh clone, pinned to two cores of an 8-core host | 912 s | the CI run of commit 0353c03 |
 
 In doc/, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

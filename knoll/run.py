@@ -163,7 +163,7 @@ def stop(executor, unsaved, count):
     # when it then marks the pool broken
     executor.shutdown(wait=False, cancel_futures=True)
     workers = [process.pid for process in multiprocessing.active_children()]
-    ended = [pid for pid in _processes() if _group(pid) in workers and _command(pid) == "ngspice"]
+    ended = [pid for pid, (command, group) in _processes() if group in workers and command == "ngspice"]
     for pid in ended:
         _kill(pid)
     for worker in workers:
@@ -179,7 +179,12 @@ def stop(executor, unsaved, count):
 
 
 def _processes():
-    return [int(entry) for entry in os.listdir("/proc") if entry.isdigit()]
+    """(pid, (command, process group)) of every process that can still be read."""
+    found = []
+    for entry in os.listdir("/proc"):
+        if entry.isdigit() and (stat := _stat(entry)):
+            found.append((int(entry), (stat[0], int(stat[1][2]))))
+    return found
 
 
 def _stat(pid):
@@ -190,16 +195,6 @@ def _stat(pid):
     # the command sits in parentheses and may itself hold spaces
     command = text[text.index("(") + 1:text.rindex(")")]
     return command, text[text.rindex(")") + 2:].split()
-
-
-def _group(pid):
-    stat = _stat(pid)
-    return int(stat[1][2]) if stat else None
-
-
-def _command(pid):
-    stat = _stat(pid)
-    return stat[0] if stat else None
 
 
 def _wait_gone(pid, polls=250):

@@ -49,12 +49,15 @@ def built():
             for path in folder.rglob("*") if path.is_file()} if folder.is_dir() else {}
 
 
+def knoll(arguments):
+    return subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], capture_output=True,
+                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=120)
+
+
 @pytest.mark.parametrize("arguments, says", BAD, ids=[arguments for arguments, _ in BAD])
 def test_bad_input(arguments, says):
     before = built()
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], env=environment,
-                            capture_output=True, text=True, timeout=120)
+    result = knoll(arguments)
     assert result.returncode in (1, 2)
     assert result.stdout == ""
     lines = result.stderr.splitlines()
@@ -63,9 +66,7 @@ def test_bad_input(arguments, says):
 
 
 def test_merge_names_the_command():
-    arguments = "merge --family shifters --corner tt_025C_1v37_1v83"
-    result = subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], capture_output=True,
-                            text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=120)
+    result = knoll("merge --family shifters --corner tt_025C_1v37_1v83")
     assert result.stderr.strip().endswith(
         "knoll characterise --family shifters --corner tt_025C_1v37_1v83 writes it")
 

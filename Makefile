@@ -26,11 +26,12 @@ build/corners.mk: $(SETUP) knoll/family.py
 LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
         $(ISOLATION:%=build/lib/isolation/knoll_isolation_%.lib)
 SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
+DESIGNS := design/shifters.csv design/isolation.csv design/held_out.toml
 CONFIGS := signoff/shifters.toml signoff/isolation.toml
 
-.PHONY: libs samples check test selftest converge signoff pending fault-build clean
+.PHONY: libs design samples check test selftest converge signoff pending fault-build clean
 
-libs: $(LIBS)
+libs: $(LIBS) build/train.stamp
 
 build/lib/fragments.stamp: $(SOURCES)
 	$(KNOLL) characterise
@@ -41,6 +42,17 @@ build/lib/shifters/knoll_shifters_%.lib: build/lib/fragments.stamp
 
 build/lib/isolation/knoll_isolation_%.lib: build/lib/fragments.stamp
 	$(KNOLL) merge --family isolation --corner $*
+
+# the training rows of each family; the count table reads the tables written above
+build/train.stamp: build/lib/fragments.stamp $(DESIGNS)
+	$(KNOLL) train --family shifters
+	$(KNOLL) train --family isolation
+	@touch $@
+
+# the committed design CSVs, written afresh from the lattice, the held-out pairs and the seed
+design: $(SETUP)
+	$(KNOLL) design --family shifters
+	$(KNOLL) design --family isolation
 
 # committed copies of the built libraries, which signoff holds to the next build
 samples: libs

@@ -24,7 +24,7 @@ First review
      - high
      - Nine slew and load points per pair missed the bound on 29 of 35 kit tables, up to 36 times the bound.
      - The design grows by count until the leave-one-pair-out error is under half the bound, and rows are simulated with a converged step (DR-15).
-     - Not covered yet. The training design and the regression are not built.
+     - Not covered yet. The training design's first sixteen rows per pair are built (document Training design), but the regression and the refinement that grows them are not.
    * - DR-3
      - high
      - With VDDL and VDDH swapped, or the isolation enable inverted, a transition target is never crossed and the deck crashes, which is no catch.
@@ -58,8 +58,8 @@ First review
    * - DR-9
      - medium
      - The cache key hashed sky130.lib.spice, which holds only include lines, so a changed model kept every key.
-     - The key hashes every file that the tt section reads, followed recursively, and is taken afresh for every deck.
-     - tests/test_cache.py edits a nested include of a model tree and sees the key change.
+     - The key hashes every file that the tt section reads, followed recursively. The digest is taken afresh for every batch of decks, and every row's key holds it.
+     - tests/test_cache.py edits a nested include of a model tree and sees the key of a deck and the key of a row change.
    * - DR-10
      - medium
      - ABC refuses to map with one family's library alone.
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - Leaving one supply pair out widens the rail gap to 0.30 V, so extra slew and load rows cannot lower the leave-one-pair-out error, and refinement runs to the full grid (about 1,764 rows for the isolation family).
      - Refinement adds supply pairs, never held-out ones, where the error comes from rail spacing, adds slew and load rows only for slew or load error, and judges end pairs on their own.
-     - Not built yet. The rule stands in the signoff/pending row of the training design.
+     - Not built yet. The rule needs the fit and stands in the signoff/pending row knoll:design:refinement.
    * - SR-2
      - high
      - A pin capacitance doubled by the template would pass the proof, which runs the same template, and signoff compares capacitance only within a factor of 1.35.
@@ -124,4 +124,44 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - Equal rails near 1.60 V are inside the stated range but outside the region the training pairs enclose, and no held-out pair tests it.
      - Add 1.60/1.60 to the shifters and kapwr lattices, add a held-out pair near the equal-rail edge, and refuse requests outside the trained region.
-     - Not built yet. Listed in signoff/pending.
+     - Covered in part. tests/test_design.py (test_equal_rail_pair_holds_the_edge) shows that 1.68/1.70 lies inside the trained region with 1.60/1.60 in the shifters lattice and outside it without, and that the design is then refused. test_every_family_design_holds checks every held-out pair of the four families against its lattice. Requests are refused outside the region only once ``knoll lib`` exists, and the proof at the edge pairs is not built, so the row knoll:design:equal_rails stays in signoff/pending.
+
+Review of the second turn's changes
+-----------------------------------
+
+One reviewer read the changed parts of the plan: the per-row cache, the ramp-window pin capacitance, the refinement rule, the new lattice and held-out pairs, the input rail of the keep-alive inverter and the extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - TR-1
+     - high
+     - Below 40 ps the bound is the 2 ps floor, so a uniform 3% rail error is 0.36 of the bound at 23.7 ps but 0.6 at 96 ps. It never spans the whole slew and load plane, a rule that looks at the plane calls it local, and rows are added up to the full grid.
+     - The cause is told point by point. A leave-one-pair-out error much larger than the leave-one-row-out error at the same rows adds a supply pair, and a leave-one-row-out error over half the bound adds rows.
+     - Not covered yet. The fit and its refinement are not built (signoff/pending row knoll:review:TR-1).
+   * - TR-2
+     - high
+     - The ramp-window pin capacitance moves with slew (7.92/7.39 fF rise/fall at 0.01 ns against 8.99/8.98 fF at 1.5 ns on the keep-alive inverter's input), so a settled-charge second bench misses it by 12 to 18%, and where the two agree rise equals fall.
+     - The capacitance is taken at one named slew (0.1225 ns). Its second method reproduces the same ramp window, at a point where rise and fall differ by more than its tolerance.
+     - Not covered yet. The ramp-window measurement is not built (signoff/pending row knoll:review:TR-2).
+   * - TR-3
+     - high
+     - With ``parasitics = "c"`` signoff keeps each label apart, so the shifter's second VGND rail stays a separate net and its output never falls, while an extraction that joins rails by label simulates another circuit.
+     - ``joined = ["VGND"]`` for that cell, and a test compares knoll's extracted netlist with signoff's.
+     - Not covered yet. Extracted layouts belong to a later release (signoff/pending row knoll:review:TR-3).
+   * - TR-4
+     - medium
+     - A refinement that splits an interval lands 5 to 7 mV from held-out pairs (1.425/1.80, 1.575/1.875), and a shifters_hl lattice with 1.40 sat 20 mV from the held-out 1.42/1.80, where the proof tests about a third of the worst interpolation error. The equal-rail pairs are end pairs on both axes, so leaving one pair out never tests the edge where 1.68/1.70 sits.
+     - Every held-out pair stays at least a quarter of the local lattice interval from every training pair, and knoll/design.py refuses a design or a design CSV that comes closer. The shifters_hl lattice is 1.20, 1.35, 1.55, 1.75 and 1.95 V. Leaving the diagonal pairs out along the diagonal comes with the fit.
+     - tests/test_design.py: 37 mV refused and 38 mV accepted at a 150 mV step on one rail and in four directions on two rails, 1.40/1.80 refused by 1.42/1.80, a design CSV row 30 mV from 1.42/1.80 refused, and every family's held-out pairs checked against its lattice. The diagonal rule stands in signoff/pending with the refinement.
+   * - TR-5
+     - medium
+     - If a row's window or step depended on the slowest row of its deck, or on a fitted model, the same row would get a new key in every deck or after every refit, or its cached value would come from a deck that was never hashed.
+     - A row's edge times, window, stop time and maximum step come from the row and the cell description alone, and its cache key is the hash of the deck rendered for that row alone.
+     - tests/test_rowcache.py renders one row alone and inside two different decks and finds the same text and key, and counts the ngspice runs when a row is added to a trained arc.

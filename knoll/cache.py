@@ -52,7 +52,7 @@ def section_files(path, section, seen=None):
 
 
 def models_digest(library, section):
-    """Contents of the library and of every file its section reads; taken afresh for every key."""
+    """Contents of the library and of every file its section reads, read afresh each time."""
     if not Path(library).is_file():
         raise CacheError(f"model library {library} not found")
     digest = hashlib.sha256()
@@ -75,12 +75,22 @@ def ngspice_version():
     raise CacheError("ngspice -v printed no version line")
 
 
-def key(deck_text, library, section):
+def context(library, section):
+    """The ngspice version line and the models digest, which every key of one run shares."""
+    return ngspice_version(), models_digest(str(library), section)
+
+
+def text_key(deck_text, shared):
+    """Key of a deck's text under a context; a row's key is that of the deck of the row alone."""
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
-    digest.update(ngspice_version().encode())
-    digest.update(models_digest(str(library), section).encode())
+    for part in shared:
+        digest.update(part.encode())
     return digest.hexdigest()
+
+
+def key(deck_text, library, section):
+    return text_key(deck_text, context(library, section))
 
 
 def load(deck_key, directory=None):

@@ -1,13 +1,14 @@
 import argparse
 import sys
 
-from . import cache, converge, decks, direct, family, kit, liberty, netlist, parse, run, selftest
-from . import table
+from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, run
+from . import selftest, table, train
 from . import cell as cell_module
 
-ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, direct.CharacterisationError,
-          family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
-          parse.ParseError, run.RunError, selftest.SelfTestError, table.TableError)
+ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, design.DesignError,
+          direct.CharacterisationError, family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
+          parse.ParseError, run.RunError, selftest.SelfTestError, table.TableError,
+          train.TrainError)
 INTERRUPTED = 130
 
 
@@ -93,6 +94,23 @@ def self_test(arguments):
     return 1 if status or not all(check.ok for check in checks) else 0
 
 
+def write_design(arguments):
+    path = design.write(arguments.family, arguments.output)
+    rows = design.read(arguments.family, path)
+    pairs = len({row.supply for row in rows})
+    print(f"{arguments.family}: {len(rows)} rows at {pairs} pairs -> {path}")
+
+
+def training(arguments):
+    plans, paths = train.train(arguments.family, arguments.cell, use_cache=not arguments.no_cache)
+    table, summaries = train.count(arguments.family, plans)
+    print(f"{'cell':<28} {'arc':<10} {'pair':<10} {'trained':>7} {'full grid':>9}")
+    for cell, arc, pair, trained, grid in table:
+        print(f"{cell:<28} {arc:<10} {pair:<10} {trained:>7} {grid:>9}")
+    for line in summaries + [f"results: {path}" for path in paths]:
+        print(line)
+
+
 def corners(arguments):
     print(" ".join(corner.name for corner in family.corners(arguments.family)))
 
@@ -141,6 +159,20 @@ def parser():
         "selftest", help="RC, glitch and never-crossed benches, and step convergence of every arc class")
     _selection_options(command, ", in the convergence run")
     command.set_defaults(handler=self_test)
+
+    command = commands.add_parser("design", help="write a family's training rows to its design CSV")
+    command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
+                         help="the family whose rows are written")
+    command.add_argument("--output", help="the CSV to write; default design/FAMILY.csv")
+    command.set_defaults(handler=write_design)
+
+    command = commands.add_parser("train", help="simulate every row of a family's design CSV")
+    command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
+                         help="the family whose design is trained")
+    command.add_argument("--cell", help="only this cell, with or without the sky130_fd_sc_hd__ prefix")
+    command.add_argument("--no-cache", action="store_true",
+                         help="simulate every row again, even one whose record is cached")
+    command.set_defaults(handler=training)
 
     command = commands.add_parser("corners", help="corners of the default build")
     command.add_argument("family", choices=sorted(family.FAMILIES), help="the family whose corners are listed")

@@ -1,6 +1,7 @@
 import hashlib
 import os
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import jinja2
@@ -33,6 +34,8 @@ class Point:
     supply: tuple  # ((axis, volts), ...)
 
 
+# one environment, so each template is compiled once however many rows are keyed
+@lru_cache(maxsize=None)
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)

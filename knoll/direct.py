@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import decks, kit, netlist, run, table
+from . import cache, decks, kit, netlist, run, table
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "results"
@@ -85,7 +85,10 @@ def _values(record, header):
 
 
 class Batch:
-    """Arc decks of several cells and corners, run together so that every worker stays busy."""
+    """Arc decks of several cells and corners, run together so that every worker stays busy.
+
+    Each row is cached under the key of the deck of that row alone, so only the rows not
+    found in the cache are chunked into decks and run."""
 
     def __init__(self, header, step_scale=1.0, use_cache=True):
         self.header = header
@@ -93,26 +96,107 @@ class Batch:
         self.use_cache = use_cache
         self.jobs = []
         self.rows = {}
+        self.cached = []
+        # ngspice version and models digest by library and section, taken afresh for every run
+        self.contexts = {}
 
-    def add_arc(self, cell, arc, corner, points, netlist_text, label):
-        parts = run.chunks(points, run.jobs_count())
-        for number, part in enumerate(parts):
-            text, _ = decks.render_arc(cell, arc, part, self.header, netlist_text, corner,
+    @staticmethod
+    def _cached_record(row_key):
+        records = cache.load(row_key)
+        return records[0] if records is not None and len(records) == 1 else None
+
+    @staticmethod
+    def _sound(cell, arc, row, record, deck):
+        """A row of a failed deck that holds every measurement and settles as a clean row must."""
+        if set(decks.ARC_MEASUREMENTS) - set(record):
+            return False
+        try:
+            check_levels(cell, arc, [row], [record], deck)
+            check_settled(cell, arc, [row], [record], deck)
+        except LevelError:
+            return False
+        return True
+
+    def row_key(self, cell, arc, corner, point, netlist_text, step_scale):
+        library = str(decks.models_path())
+        shared = (library, corner.process)
+        if shared not in self.contexts:
+            self.contexts[shared] = cache.context(library, corner.process)
+        text, _ = decks.render_arc(cell, arc, [point], self.header, netlist_text, corner,
+                                   step_scale)
+        return cache.text_key(text, self.contexts[shared])
+
+    def add_arc(self, cell, arc, corner, points, netlist_text, label, scope=None):
+        """Queue an arc's rows; scope names them in the deck names, by default the corner."""
+        # a row that stalled once is cached at its retry step, so it is looked up there as well
+        # and is not run at its own step to stall again
+        self._queue(cell, arc, corner, points, netlist_text, label,
+                    (self.step_scale, self.step_scale * RETRY_STEP), scope or corner.name)
+
+    def _queue(self, cell, arc, corner, points, netlist_text, label, scales, scope):
+        """Take the rows found at any of the step scales, and chunk the rest at the first."""
+        meta = {"cell": cell, "arc": arc, "corner": corner, "netlist": netlist_text, "scope": scope}
+        name = f"{cell.short}.{scope}.{arc.name}.{label}"
+        found = []
+        todo = []
+        for point in points:
+            row_key = record = None
+            if self.use_cache:
+                for scale in scales:
+                    candidate = self.row_key(cell, arc, corner, point, netlist_text, scale)
+                    row_key = row_key or candidate
+                    record = self._cached_record(candidate)
+                    if record is not None:
+                        break
+            if record is None:
+                todo.append((point, row_key))
+            else:
+                found.append((point, record))
+        if found:
+            self.cached.append((meta, f"{name} from the cache", found))
+        if not todo:
+            return
+
+        for number, part in enumerate(run.chunks(todo, run.jobs_count())):
+            rows = [point for point, _ in part]
+            text, _ = decks.render_arc(cell, arc, rows, self.header, netlist_text, corner,
                                        self.step_scale)
-            name = f"{cell.short}.{corner.name}.{arc.name}.{label}{number}"
-            self.jobs.append(run.Job(name, text, decks.ARC_MEASUREMENTS, len(part),
-                                     str(decks.models_path()), corner.process,
-                                     {"cell": cell, "arc": arc, "corner": corner,
-                                      "netlist": netlist_text}))
-            self.rows[name] = part
+            job_name = f"{name}{number}"
+            row_keys = [row_key for _, row_key in part] if self.use_cache else None
+            self.jobs.append(run.Job(job_name, text, decks.ARC_MEASUREMENTS, len(rows),
+                                     str(decks.models_path()), corner.process, meta, row_keys))
+            self.rows[job_name] = rows
 
     def run(self, retry=True):
+        try:
+            return self._run(retry)
+        finally:
+            self.contexts = {}
+
+    def _run(self, retry):
         outcomes = run.run(self.jobs, use_cache=self.use_cache)
         finished = list(zip(self.jobs, outcomes))
+        cached = self.cached
         self.jobs = []
+        self.cached = []
         values = {}
         errors = []
         stalled = []
+
+        # rows from the cache are checked as a fresh deck would be
+        for meta, deck, found in cached:
+            cell, arc = meta["cell"], meta["arc"]
+            rows = [row for row, _ in found]
+            records = [record for _, record in found]
+            try:
+                check_levels(cell, arc, rows, records, deck)
+                check_settled(cell, arc, rows, records, deck)
+            except LevelError as error:
+                errors.append(str(error))
+                continue
+            for row, record in found:
+                values[(cell.name, arc.name, row)] = _values(record, self.header)
+
         for job, outcome in finished:
             cell, arc = job.meta["cell"], job.meta["arc"]
             rows = self.rows[job.name]
@@ -130,8 +214,11 @@ class Batch:
                 # ngspice can stall on an input breakpoint at one particular step, so only
                 # those rows run once more at a slightly smaller step
                 for step, (row, record) in enumerate(zip(rows, outcome.partial)):
-                    if step not in outcome.stalled:
-                        values[(cell.name, arc.name, row)] = _values(record, self.header)
+                    if step in outcome.stalled:
+                        continue
+                    values[(cell.name, arc.name, row)] = _values(record, self.header)
+                    if job.row_keys is not None and self._sound(cell, arc, row, record, deck):
+                        cache.store(job.row_keys[step], f"{job.name} step {step}", [record])
                 stalled.append((job, [rows[step] for step in sorted(outcome.stalled)]))
                 continue
             if outcome.error:
@@ -148,8 +235,9 @@ class Batch:
             try:
                 for job, rows in stalled:
                     meta = job.meta
-                    self.add_arc(meta["cell"], meta["arc"], meta["corner"], rows, meta["netlist"],
-                                 job.name.rsplit(".", 1)[1] + "retry")
+                    self._queue(meta["cell"], meta["arc"], meta["corner"], rows, meta["netlist"],
+                                job.name.rsplit(".", 1)[1] + "retry", (self.step_scale,),
+                                meta["scope"])
                 print(f"{sum(len(rows) for _, rows in stalled)} rows stalled on a collapsed time "
                       f"step and run again at {RETRY_STEP} of their step", file=sys.stderr)
                 values.update(self.run(retry=False))

@@ -59,24 +59,51 @@ FAMILIES = {
 }
 
 
+# families whose lattices and held-out pairs are checked, but whose cells are not built yet
+PLANNED = {
+    "shifters_hl": {
+        "axes": ("VPWRIN", "VPWR"),
+        "ranges": {"VPWRIN": (1.20, 1.95), "VPWR": (1.20, 1.95)},
+        "order": [("VPWR", "VPWRIN")],
+        "output_axis": "VPWR",
+    },
+    "kapwr": {
+        "axes": ("VPWR", "KAPWR"),
+        "ranges": {"VPWR": (1.60, 1.95), "KAPWR": (1.20, 1.95)},
+        "order": [("KAPWR", "VPWR")],
+        "output_axis": "VPWR",
+    },
+}
+
+
 def get(family):
     if family not in FAMILIES:
         raise FamilyError(f"unknown family {family}; the families are {', '.join(sorted(FAMILIES))}")
     return FAMILIES[family]
 
 
+def supply(family):
+    """Axes, ranges and order of a built or planned family."""
+    if family in FAMILIES:
+        return FAMILIES[family]
+    if family in PLANNED:
+        return PLANNED[family]
+    known = sorted(FAMILIES) + sorted(PLANNED)
+    raise FamilyError(f"unknown family {family}; the families are {', '.join(known)}")
+
+
 def ranges(family):
     """What a corner of the family may be, in words, for messages and documents."""
-    entry = get(family)
+    entry = supply(family)
     parts = [f"{axis} {low:.2f} to {high:.2f} V" for axis, (low, high) in entry["ranges"].items()]
     parts += [f"{low} at most {high}" for low, high in entry["order"]]
     return ", ".join(parts)
 
 
-def check(family, supply):
+def check(family, point):
     """Refuse a supply point outside the family's range or order."""
-    entry = get(family)
-    volts = dict(supply)
+    entry = supply(family)
+    volts = dict(point)
     for axis, (low, high) in entry["ranges"].items():
         if not low - TOLERANCE <= volts[axis] <= high + TOLERANCE:
             raise FamilyError(f"{family}: {axis} {volts[axis]:.2f} V lies outside {ranges(family)}")
@@ -91,9 +118,9 @@ def corner(family, volts):
     if len(volts) != len(axes):
         raise FamilyError(f"{family} takes {len(axes)} rail voltage(s) ({', '.join(axes)}), "
                           f"not {len(volts)}")
-    supply = tuple(zip(axes, (float(v) for v in volts)))
-    check(family, supply)
-    return Corner(family, supply)
+    point = tuple(zip(axes, (float(v) for v in volts)))
+    check(family, point)
+    return Corner(family, point)
 
 
 def corners(family):

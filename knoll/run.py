@@ -37,6 +37,8 @@ class Job:
     library: str = ""
     section: str = "tt"
     meta: dict = field(default_factory=dict)
+    # keys of an arc deck's rows in step order; such a deck is cached row by row, never whole
+    row_keys: list | None = None
 
 
 @dataclass
@@ -76,9 +78,9 @@ def worker_folder(base):
     return folder
 
 
-def simulate(job, base=RUN_DIR):
+def simulate(job, base=None):
     """Run one deck in this worker's folder and parse its log; no exception crosses back."""
-    folder = worker_folder(base)
+    folder = worker_folder(base or RUN_DIR)
     deck = folder / f"{job.name}.sp"
     log = folder / f"{job.name}.log"
     deck.write_text(job.text)
@@ -114,12 +116,20 @@ def _child_seconds():
 
 
 def run(jobs, use_cache=True, progress=sys.stderr):
-    """Run every job; returns outcomes in job order. Only clean decks are cached."""
+    """Run every job; returns outcomes in job order. Only clean decks are cached.
+
+    A job with row keys is not looked up; each step of its clean deck is stored under its
+    row's key, and its rows are looked up by the caller."""
     outcomes = {}
     todo = []
     for job in jobs:
-        deck_key = cache.key(job.text, job.library, job.section) if use_cache else None
-        records = cache.load(deck_key) if deck_key else None
+        if job.row_keys is not None and len(job.row_keys) != job.steps:
+            raise RunError(f"{job.name}: {len(job.row_keys)} row keys for {job.steps} rows")
+        if job.row_keys is not None or not use_cache:
+            todo.append((job, None))
+            continue
+        deck_key = cache.key(job.text, job.library, job.section)
+        records = cache.load(deck_key)
         if records is not None and len(records) == job.steps:
             outcomes[job.name] = Outcome(job.name, records, None, "", 0.0, cached=True, meta=job.meta)
         else:
@@ -140,7 +150,12 @@ def run(jobs, use_cache=True, progress=sys.stderr):
             outcome = future.result()
             outcomes[job.name] = outcome
             finished += 1
-            if outcome.error is None and deck_key:
+            # stored before the progress line, so that a deck reported ok is in the cache
+            if outcome.error is None and use_cache and job.row_keys is not None:
+                for step, (row_key, record) in enumerate(zip(job.row_keys, outcome.records)):
+                    cache.store(row_key, f"{job.name} step {step}", [record])
+                stored += 1
+            elif outcome.error is None and deck_key:
                 cache.store(deck_key, job.name, outcome.records)
                 stored += 1
             state = "ok" if outcome.error is None else "FAILED"

@@ -74,6 +74,15 @@ def test_key_follows_deck(models):
     assert cache.key(DECK, library, "tt") != cache.key(DECK + "* other\n", library, "tt")
 
 
+def test_row_key_follows_nested_include(models):
+    library = models / "models.lib.spice"
+    before = cache.text_key(DECK, cache.context(library, "tt"))
+    assert before == fresh_key(library)
+
+    (models / "shared" / "global.spice").write_text(".param tox=4.2e-9\n")
+    assert cache.text_key(DECK, cache.context(library, "tt")) != before
+
+
 def test_missing_include(models):
     (models / "shared" / "global.spice").unlink()
     with pytest.raises(CacheError, match="global.spice not found"):

@@ -39,6 +39,11 @@ BAD = [
     ("converge --family nokit", "unknown family nokit"),
     ("corners nokit", "invalid choice: 'nokit'"),
     ("characterise --slew 5", "unrecognized arguments: --slew 5"),
+    ("design --family nokit", "invalid choice: 'nokit'"),
+    ("design", "the following arguments are required: --family"),
+    ("train --family nokit", "invalid choice: 'nokit'"),
+    ("train --family shifters --cell nokit",
+     "no cell nokit in shifters; the cells are lpflow_lsbuf_lh_isowell_4"),
 ]
 
 

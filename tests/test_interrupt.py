@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = ["-m", "knoll.cli", "characterise", "--family", "isolation", "--corner", "tt_025C_1v80"]
-DECKS = 6
+PROGRESS = re.compile(r"^\[\d+/\d+\] (\S+): (\d+) rows, \S+ CPU-s, (ok|FAILED)$")
 
 
 def ngspice_runs(under):
@@ -33,6 +34,26 @@ def alive(pid):
     except OSError:
         return False
     return text[text.rindex(")") + 2] != "Z"
+
+
+def reported(lines):
+    """Rows of each deck that a progress line reports ok."""
+    found = {}
+    for line in lines:
+        match = PROGRESS.match(line)
+        if match and match.group(3) == "ok":
+            found[match.group(1)] = int(match.group(2))
+    return found
+
+
+def cached_rows(folder):
+    """(deck, step) of each cached arc row by its file; pin capacitance decks are left out."""
+    found = {}
+    for path in folder.glob("*.json"):
+        deck, _, step = json.loads(path.read_text())["deck"].partition(" step ")
+        if step:
+            found[path] = (deck, int(step))
+    return found
 
 
 def start(copy):
@@ -67,15 +88,21 @@ def test_interrupt_then_resume(tmp_path):
     assert not [pid for pid in running if alive(pid)]
     assert not [pid for pid in ngspice_runs(copy) if alive(pid)]
 
-    # only finished decks are cached
-    finished = {line.split()[1].rstrip(":") for line in progress + rest.splitlines() if line.endswith(", ok")}
-    cached = {json.loads(path.read_text())["deck"] for path in (copy / "build" / "cache").glob("*.json")}
-    assert finished <= cached and len(cached) < DECKS
+    # every row of a deck reported ok is cached
+    folder = copy / "build" / "cache"
+    finished = reported(progress + rest.splitlines())
+    cached = cached_rows(folder)
+    reported_rows = {(deck, step) for deck, count in finished.items() for step in range(count)}
+    assert reported_rows <= set(cached.values())
     assert not list((copy / "build" / "lib").glob("fragments/*/*.lib"))
+    stamps = {path: path.stat().st_mtime_ns for path in cached}
 
-    # a second run takes the cached decks and finishes
+    # a second run takes the cached rows as they are and runs each of the others once
     second = start(copy)
     output, errors = second.communicate(timeout=1200)
     assert second.returncode == 0, errors
-    assert errors.splitlines()[0].startswith(f"[{len(cached) + 1}/{DECKS}] "), errors
     assert "tt_025C_1v80" in output
+    assert {path: path.stat().st_mtime_ns for path in cached} == stamps
+    grid = [deck for deck, _ in cached_rows(folder).values() if ".grid" in deck]
+    rerun = sum(count for deck, count in reported(errors.splitlines()).items() if ".grid" in deck)
+    assert len(cached) < len(grid) == len(cached) + rerun, errors

@@ -1,0 +1,76 @@
+Training design
+===============
+
+The surrogate of each arc is trained on a sparse set of direct runs over input slew, output load and the supply pair. The rows of a family are written once by ``knoll design --family F`` to design/F.csv, which is committed, and ``knoll train --family F`` simulates exactly the rows of that file through the arc deck, the runner and the parser that the direct grid uses. Results go to build/train/F/CELL.json, one record per arc and row with cell_rise, cell_fall, rise_transition and fall_transition in library units.
+
+Supply lattices
+---------------
+
+Each family trains on the product of its axis values that lies inside its range and order, plus the extra pairs below. The pairs are numbered in that order, and the number selects the pair's Sobol segment, so a pair added later never moves the rows of an earlier one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Axis values (V)
+     - Extra pairs
+     - Pairs
+   * - shifters
+     - VDDL 1.20, 1.35, 1.50, 1.65, 1.80 and VDDH 1.60, 1.80, 1.95, VDDL at most VDDH
+     - 1.60/1.60
+     - 14
+   * - shifters_hl
+     - VPWRIN and VPWR 1.20, 1.35, 1.55, 1.75, 1.95, VPWR at most VPWRIN
+     - none
+     - 15
+   * - isolation
+     - VPWR 1.20, 1.35, 1.50, 1.65, 1.80, 1.95
+     - none
+     - 6
+   * - kapwr
+     - VPWR 1.60, 1.80, 1.95 and KAPWR 1.20, 1.35, 1.50, 1.65, 1.80, 1.95, KAPWR at most VPWR
+     - 1.60/1.60
+     - 15
+
+Without 1.60/1.60, the shifters lattice's lowest equal-rail pair would be 1.80/1.80, and the region that the training pairs enclose would stop at the line from 1.50/1.60 to 1.80/1.80, outside the held-out 1.68/1.70. Only the shifters and isolation designs are written in this release, because the cells of shifters_hl and kapwr are not built. Their lattices and held-out pairs are checked all the same.
+
+Held-out pairs
+--------------
+
+The held-out pairs are fixed in design/held_out.toml before any fit, and no fit ever trains on them. They are shifters 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70, shifters_hl 1.72/1.30 and 1.88/1.52, isolation 1.28, 1.57 and 1.72, and kapwr (VPWR/KAPWR) 1.72/1.42, 1.88/1.57 and 1.70/1.68. Every held-out pair must lie inside the region that its family's training pairs enclose (their convex hull), and at least a quarter of the local lattice interval from every training pair, measured as a distance in volts over both rails. The local interval is the shortest gap between the lattice values that bracket the pair on an axis, taken over the axes where the pair lies between two lattice values (150 mV for every held-out pair here, so 37.5 mV). A design, a lattice or a design CSV row that breaks either rule is refused with both pairs and the distance in the message. A training pair 10 mV from a held-out pair would leave the proof testing about a third of the worst interpolation error.
+
+Rows per pair
+-------------
+
+Every cell of a family takes 16 rows at every pair, in its own slew and load box: slew from 0.01 to 1.5 ns and load from 0.0005 pF to the PDK's largest load index of the cell (0.549326 pF for lpflow_lsbuf_lh_isowell_4, 0.169383 pF for lpflow_inputiso0p_1). Every arc of the cell is run at the same rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Rows
+     - Where
+   * - corner
+     - 4
+     - the four corners of the box
+   * - last_slew
+     - 2
+     - the midpoint of the last slew interval of the PDK's index (1.075372 ns), at the smallest and the largest load
+   * - last_load
+     - 2
+     - the midpoint of the last load interval, at the smallest and the largest slew
+   * - sobol
+     - 8
+     - points of one scrambled Sobol sequence (scipy.stats.qmc, seed 20261219) in (ln slew, ln load), pair n taking points 8n to 8n+7
+
+The midpoints of the last intervals are there because the proof tests that interval at every held-out pair. Values are written with seven significant digits, which is the precision of the deck's ramp and load parameters.
+
+Per-row cache
+-------------
+
+Each row is keyed by the SHA-256 of the arc deck rendered for that row alone, with the ngspice version line and the contents of every model file that the tt section reads, so adding rows, changing the design of other pairs or changing the number of workers never reruns a row. Decks still sweep many rows per model load. A row's edge times, settling window, stop time and maximum step come from the row and the cell description alone, so a row renders the same text alone and inside any deck. A row whose deck failed to parse is never cached. In a deck that failed only because ngspice stalled on a collapsed time step, each other row that holds every measurement and settles is cached, and the stalled rows run again at 0.9 of their step and are cached under the key of that smaller step, where a later run also looks for them. Pin capacitance and self-test decks are still cached whole.
+
+Simulations
+-----------
+
+``knoll train`` prints the rows trained per arc and pair, and the rows that a full grid of the written size would take at the same pairs. The written size is the largest table that the direct route wrote for that arc at the built corners (the PDK's 7 by 7 plus the midpoints the writer kept).

@@ -1,0 +1,126 @@
+import json
+from pathlib import Path
+
+from . import decks, design, direct, family, kit, netlist
+from . import cell as cell_module
+from .cell import ROOT
+
+RESULTS = ROOT / "build" / "train"
+KIT_GRID = 49
+
+
+class TrainError(Exception):
+    pass
+
+
+def cells_of(name, only=None):
+    cells = family.get(name)["cells"]
+    if only:
+        wanted = cell_module.PREFIX + only.removeprefix(cell_module.PREFIX)
+        if wanted not in cells:
+            raise TrainError(f"no cell {only} in {name}; the cells are "
+                             f"{', '.join(c.removeprefix(cell_module.PREFIX) for c in cells)}")
+        cells = [wanted]
+    return [cell_module.load(c) for c in cells]
+
+
+def train(name, only=None, use_cache=True, design_path=None):
+    """Every row of the family's design through the arc decks; one result file per cell."""
+    design_path = Path(design_path or design.path_of(name))
+    rows = design.read(name, design_path)
+    cells = cells_of(name, only)
+    header = kit.read_header()
+    batch = direct.Batch(header, use_cache=use_cache)
+    plans = []
+    for cell in cells:
+        mine = [row for row in rows if row.cell == cell.name]
+        if not mine:
+            raise TrainError(f"design of {name} holds no row of {cell.name}")
+        netlist.write(cell)
+        text = netlist.text(cell)
+        points = [decks.Point(row.slew, row.load, row.supply) for row in mine]
+        corner = family.corner(name, [volts for _, volts in mine[0].supply])
+        for arc in cell.arcs:
+            # one deck sweeps every pair, so the first pair's corner gives only process and temperature
+            batch.add_arc(cell, arc, corner, points, text, "train", scope=name)
+        plans.append((cell, mine, points))
+    values = batch.run()
+
+    paths = []
+    for cell, mine, points in plans:
+        records = []
+        for arc in cell.arcs:
+            for row, point in zip(mine, points):
+                found = values[(cell.name, arc.name, point)]
+                record = {"arc": arc.name, "pair": row.pair, "supply": dict(row.supply),
+                          "role": row.role, "slew": row.slew, "load": row.load}
+                record.update({quantity: found[quantity] for quantity in direct.QUANTITIES})
+                record["cpu_s"] = found[decks.CPU]
+                records.append(record)
+        paths.append(save(name, cell.name, records, design_path))
+    return plans, paths
+
+
+def save(name, cell_name, records, design_path, directory=None):
+    directory = Path(directory or RESULTS) / name
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / f"{cell_name}.json"
+    source = design_path.resolve()
+    shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+    path.write_text(json.dumps({"family": name, "cell": cell_name, "design": str(shown),
+                                "rows": records}, indent=1))
+    return path
+
+
+def load(name, cell_name, directory=None):
+    path = Path(directory or RESULTS) / name / f"{cell_name}.json"
+    if not path.is_file():
+        raise TrainError(f"no training result {path}; `knoll train --family {name}` writes it")
+    return json.loads(path.read_text())
+
+
+def written_size(name, cell, arc_name):
+    """Largest table of the arc among the family's built corners, and that corner, or None."""
+    found = None
+    for corner in family.corners(name):
+        try:
+            result = direct.load(cell.name, corner.name)
+        except direct.CharacterisationError:
+            continue
+        if arc_name not in result["arcs"]:
+            raise TrainError(f"the result of {cell.name} at {corner.name} has no arc {arc_name}")
+        arc = result["arcs"][arc_name]
+        size = (len(arc["index_1"]), len(arc["index_2"]))
+        if found is None or size[0] * size[1] > found[0][0] * found[0][1]:
+            found = (size, corner.name, arc["rows"])
+    return found
+
+
+def count(name, plans):
+    """Rows trained per arc and pair against a full grid of the written size, and a line per arc."""
+    table = []
+    summaries = []
+    for cell, mine, _ in plans:
+        pairs = {}
+        for row in mine:
+            pairs.setdefault(row.supply, []).append(row)
+        for arc in cell.arcs:
+            size = written_size(name, cell, arc.name)
+            if size:
+                (slews, loads), corner, direct_rows = size
+                grid = slews * loads
+                basis = (f"{slews} by {loads}, the largest table written at the built corners, "
+                         f"at {corner}")
+            else:
+                grid, direct_rows = KIT_GRID, None
+                basis = "7 by 7 only, because no table has been written yet"
+            for supply, group in pairs.items():
+                table.append((cell.short, arc.name, "/".join(f"{volts:.2f}" for _, volts in supply),
+                              len(group), grid))
+            trained = sum(len(group) for group in pairs.values())
+            line = (f"{cell.short} {arc.name}: {trained} rows trained at {len(pairs)} pairs; a full "
+                    f"grid of the written size ({basis}) takes {grid * len(pairs)}")
+            if direct_rows:
+                line += f", and the direct route ran {direct_rows} rows at that corner alone"
+            summaries.append(line)
+    return table, summaries

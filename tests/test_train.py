@@ -1,0 +1,82 @@
+import pytest
+
+from knoll import cache, direct, run, train
+from knoll.design import ROOT
+
+TWO_ROWS = ROOT / "tests" / "cases" / "design" / "isolation_two_rows.csv"
+CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+
+
+@pytest.fixture
+def scratch(tmp_path, monkeypatch):
+    monkeypatch.setattr(cache, "BUILD", tmp_path / "cache")
+    monkeypatch.setattr(run, "RUN_DIR", tmp_path / "run")
+    monkeypatch.setattr(train, "RESULTS", tmp_path / "train")
+    return tmp_path
+
+
+def test_two_rows_train_and_come_back_from_the_cache(scratch, monkeypatch):
+    plans, paths = train.train("isolation", design_path=TWO_ROWS)
+    result = train.load("isolation", CELL)
+    assert paths == [scratch / "train" / "isolation" / f"{CELL}.json"]
+    assert result["design"] == "tests/cases/design/isolation_two_rows.csv"
+    assert [(row["arc"], row["supply"]["VPWR"]) for row in result["rows"]] == [
+        ("A_X", 1.20), ("A_X", 1.95), ("SLEEP_X", 1.20), ("SLEEP_X", 1.95)]
+    for row in result["rows"]:
+        assert all(row[name] > 0 for name in direct.QUANTITIES)
+    # a higher rail is faster on every quantity of both arcs
+    low, high = result["rows"][0], result["rows"][1]
+    assert all(high[name] < low[name] for name in direct.QUANTITIES)
+
+    def refuse(*arguments, **options):
+        raise AssertionError("a cached row was simulated again")
+    monkeypatch.setattr(run, "simulate", refuse)
+    again, _ = train.train("isolation", design_path=TWO_ROWS)
+    assert train.load("isolation", CELL) == result
+
+
+def test_missing_result(scratch):
+    with pytest.raises(train.TrainError, match="no training result .* `knoll train --family isolation`"):
+        train.load("isolation", CELL)
+
+
+def fake_results(sizes):
+    """direct.load answering with tables of the given (slews, loads) per corner."""
+    def load(cell, corner):
+        if corner not in sizes:
+            raise direct.CharacterisationError(f"no characterisation result {corner}")
+        slews, loads = sizes[corner]
+        table = {"index_1": [0.0] * slews, "index_2": [0.0] * loads, "rows": 140}
+        return {"arcs": {"A_X": table, "SLEEP_X": table}}
+    return load
+
+
+@pytest.mark.parametrize("sizes, largest", [
+    ({"tt_025C_1v80": (10, 11), "tt_025C_1v20": (8, 7)}, ((10, 11), "tt_025C_1v80", 140)),
+    ({"tt_025C_1v80": (8, 7), "tt_025C_1v20": (10, 11)}, ((10, 11), "tt_025C_1v20", 140)),
+    ({"tt_025C_1v80": (9, 9)}, ((9, 9), "tt_025C_1v80", 140)),
+    ({}, None)])
+def test_written_size_is_the_largest_table(monkeypatch, sizes, largest):
+    monkeypatch.setattr(direct, "load", fake_results(sizes))
+    target = train.cells_of("isolation")[0]
+    assert train.written_size("isolation", target, "A_X") == largest
+
+
+def test_count_against_a_hand_count(monkeypatch):
+    monkeypatch.setattr(direct, "load", fake_results({"tt_025C_1v80": (10, 11), "tt_025C_1v20": (8, 7)}))
+    target = train.cells_of("isolation")[0]
+    rows = [train.design.Row(CELL, pair, (("VPWR", volts),), "corner", 0.01, 0.0005)
+            for pair, volts in ((0, 1.20), (0, 1.20), (1, 1.35))]
+    table, summaries = train.count("isolation", [(target, rows, [])])
+    assert table == [("lpflow_inputiso0p_1", "A_X", "1.20", 2, 110), ("lpflow_inputiso0p_1", "A_X", "1.35", 1, 110),
+                     ("lpflow_inputiso0p_1", "SLEEP_X", "1.20", 2, 110),
+                     ("lpflow_inputiso0p_1", "SLEEP_X", "1.35", 1, 110)]
+    # 3 rows at 2 pairs against 2 full grids of 10 by 11
+    assert summaries[0].startswith("lpflow_inputiso0p_1 A_X: 3 rows trained at 2 pairs; a full grid of the "
+                                   "written size (10 by 11, the largest table written at the built corners, "
+                                   "at tt_025C_1v80) takes 220")
+
+
+def test_unknown_cell():
+    with pytest.raises(train.TrainError, match="no cell nokit in isolation; the cells are lpflow_inputiso0p_1"):
+        train.cells_of("isolation", "nokit")

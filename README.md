@@ -11,6 +11,8 @@ This release builds two cells, each simulated directly on the kit grid without t
 
 The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with internal power, leakage, the regression, the proof at held-out pairs and everything else not built yet.
 
+The sparse training design of both families is built and run by `make libs` (16 rows per arc and supply pair, at 14 shifter pairs and 6 isolation pairs), but no regression is fitted to it yet, so every written table still comes from the direct grid. The held-out pairs of all four families are fixed in design/held_out.toml.
+
 Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
 
 ## Commands
@@ -41,9 +43,11 @@ A corner is named by process, temperature and then each rail in volts with v for
 
 These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `knoll COMMAND --help` lists every option.
 
+The training rows of a family are written by `knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `knoll train --family F` runs them and stores the results in build/train/F/. The document Training design gives the lattices, the held-out pairs and the rule that keeps them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval.
+
 The self-test (`knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class. It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
-`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). Ctrl-C cancels the queued decks, ends the ngspice runs that knoll started and exits with one line. Only decks that finished are cached, so the next run picks up from there. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). Ctrl-C cancels the queued decks, ends the ngspice runs that knoll started and exits with one line. Arc results are cached row by row, and only rows of decks that finished, so the next run picks up from there and a change of `KNOLL_JOBS` reruns nothing. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
@@ -56,6 +60,8 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 | netlists | knoll/netlist.py, build/netlists/ |
 | decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2, and bench.j2 (input ramp, crossing and energy cards, swept control loop) |
 | corners and their ranges | knoll/family.py |
+| training design and held-out pairs | knoll/design.py, design/held_out.toml, design/FAMILY.csv |
+| training runs | knoll/train.py, build/train/ |
 | runs and cache | knoll/run.py, knoll/cache.py, build/run/, build/cache/ |
 | log parser | knoll/parse.py |
 | grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
@@ -76,4 +82,4 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 | self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 6f354d5 |
 | CI on a fresh clone, pinned to two cores of an 8-core host | 912 s | the CI run of commit 0353c03 |
 
-In doc/, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.
+In doc/, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

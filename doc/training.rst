@@ -73,4 +73,42 @@ Each row is keyed by the SHA-256 of the arc deck rendered for that row alone, wi
 Simulations
 -----------
 
-``knoll train`` prints the rows trained per arc and pair, and the rows that a full grid of the written size would take at the same pairs. The written size is the largest table that the direct route wrote for that arc at the built corners (the PDK's 7 by 7 plus the midpoints the writer kept).
+``knoll train`` prints the rows trained per arc and pair, and the rows that a full grid of the written size would take at the same pairs. The written size is the largest table that the direct route wrote for that arc at the built corners (the PDK's 7 by 7 plus the midpoints the writer kept). The table below is the output of ``make libs`` in the CI run of commit f4ec318 (2026-12-20, two cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Pairs
+     - Rows per pair
+     - Written size
+     - Full grid per pair
+     - Rows trained
+     - Full grid at the same pairs
+   * - lpflow_lsbuf_lh_isowell_4
+     - A to X
+     - 14
+     - 16
+     - 10 by 8
+     - 80
+     - 224
+     - 1,120
+   * - lpflow_inputiso0p_1
+     - A to X
+     - 6
+     - 16
+     - 10 by 11
+     - 110
+     - 96
+     - 660
+   * - lpflow_inputiso0p_1
+     - SLEEP to X
+     - 6
+     - 16
+     - 10 by 7
+     - 70
+     - 96
+     - 420
+
+The design trains 416 rows where full grids of the written size would take 2,200, and where the direct route, which also runs every candidate midpoint before it keeps some, ran 133 to 145 rows per arc at each of its corners.

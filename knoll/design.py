@@ -135,7 +135,7 @@ def check_distance(name, training, held_out):
                     f"({1000 * limit:.1f} mV)")
 
 
-def inside(name, volts, training):
+def inside(volts, training):
     """Whether a pair lies in the region that the training pairs enclose."""
     points = numpy.array(training, dtype=float)
     if points.shape[1] == 1:
@@ -203,7 +203,7 @@ def check(name, training=None, held_out_path=HELD_OUT):
     training = lattice(name) if training is None else training
     held = read_held_out(held_out_path)[name]
     for volts in held:
-        if not inside(name, volts, training):
+        if not inside(volts, training):
             raise DesignError(f"{name}: held-out pair {_pair(volts)} lies outside the trained "
                               f"region, {region(name, training)}")
     check_distance(name, training, held)

@@ -85,21 +85,31 @@ def test_pair_at_range_end_accepted(monkeypatch):
 # equal-rail edge
 def test_equal_rail_pair_holds_the_edge(monkeypatch):
     training = design.lattice("shifters")
-    assert design.inside("shifters", (1.68, 1.70), training)
-    assert design.inside("shifters", (1.60, 1.60), training)
-    assert not design.inside("shifters", (1.59, 1.58), training)
+    assert design.inside((1.68, 1.70), training)
+    assert design.inside((1.60, 1.60), training)
+    assert not design.inside((1.59, 1.58), training)
     monkeypatch.setitem(design.LATTICES["shifters"], "extra", [])
     without = design.lattice("shifters")
-    assert not design.inside("shifters", (1.68, 1.70), without)
+    assert not design.inside((1.68, 1.70), without)
     with pytest.raises(DesignError, match=r"held-out pair 1.68/1.70 lies outside the trained region, "
                                           r"the polygon .*1.50/1.60 1.80/1.80"):
         design.check("shifters")
 
 
+@pytest.mark.parametrize("name, volts, within", [
+    ("shifters", (1.70, 1.70), True), ("shifters", (1.70, 1.699), False),
+    ("shifters", (1.20, 1.60), True), ("shifters", (1.199, 1.60), False),
+    ("shifters", (1.80, 1.95), True), ("shifters", (1.80, 1.951), False),
+    ("kapwr", (1.70, 1.70), True), ("kapwr", (1.699, 1.70), False),
+    ("kapwr", (1.60, 1.20), True), ("kapwr", (1.60, 1.199), False)])
+def test_region_edges(name, volts, within):
+    assert design.inside(volts, design.lattice(name)) == within
+
+
 def test_one_rail_region():
     training = design.lattice("isolation")
-    assert design.inside("isolation", (1.95,), training)
-    assert not design.inside("isolation", (1.96,), training)
+    assert design.inside((1.95,), training)
+    assert not design.inside((1.96,), training)
     assert design.region("isolation", training) == "VPWR 1.20 to 1.95 V"
 
 

@@ -1,7 +1,7 @@
 import csv
 from pathlib import Path
 
-from . import decks, direct, kit, netlist, table
+from . import batch, decks, kit, netlist, table
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report" / "convergence.csv"
@@ -28,7 +28,7 @@ def compare(coarse, fine):
         raise table.TableError(f"{len(coarse)} coarse rows against {len(fine)} fine rows")
     lines = []
     for row, (first, second) in enumerate(zip(coarse, fine)):
-        for name in direct.QUANTITIES:
+        for name in batch.QUANTITIES:
             if name not in first or name not in second:
                 raise table.TableError(f"row {row} has no {name} in both runs")
             coarse_ps, fine_ps = 1000 * first[name], 1000 * second[name]
@@ -64,10 +64,10 @@ def converge(cells, corners_of, output=REPORT):
 
     results = {}
     for scale, label in ((1.0, "step"), (0.5, "half")):
-        batch = direct.Batch(header, step_scale=scale, use_cache=False)
+        work = batch.Batch(header, step_scale=scale, use_cache=False)
         for cell, arc, corner, points, text in plans:
-            batch.add_arc(cell, arc, corner, points, text, label)
-        results[label] = batch.run()
+            work.add_arc(cell, arc, corner, points, text, label)
+        results[label] = work.run()
 
     lines = []
     for cell, arc, corner, points, text in plans:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cell as cell_module
-from . import converge, decks, direct, family, kit, netlist, run
+from . import batch, converge, decks, family, kit, netlist, run
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report"
@@ -157,14 +157,14 @@ def glitch_checks(record):
 def never_crossed_checks(outcome):
     """The deck fails on FAILED records alone, one per crossing in its middle row, and every
     other row holds all of its values."""
-    expected = sorted((NEVER_STEP, name) for name in direct.QUANTITIES)
+    expected = sorted((NEVER_STEP, name) for name in batch.QUANTITIES)
     found = sorted(outcome.failed, key=str)
     others = sorted({(step, reason) for step, reason, _ in outcome.problems if reason != "FAILED"},
                     key=str)
     records = outcome.partial or []
     short = [step for step in range(NEVER_ROWS) if step != NEVER_STEP
              and (step >= len(records) or set(decks.ARC_MEASUREMENTS) - set(records[step]))]
-    crossed = [name for name in direct.QUANTITIES
+    crossed = [name for name in batch.QUANTITIES
                if len(records) > NEVER_STEP and name in records[NEVER_STEP]]
     if outcome.error is None:
         note = "the deck came back without an error"
@@ -172,7 +172,7 @@ def never_crossed_checks(outcome):
         note = f"problems other than FAILED records: {others}"
     elif found != expected:
         note = (f"FAILED records {found} where step {NEVER_STEP} of "
-                f"{', '.join(direct.QUANTITIES)} is expected")
+                f"{', '.join(batch.QUANTITIES)} is expected")
     elif short:
         note = f"step {', '.join(map(str, short))} lacks values"
     elif crossed:
@@ -233,11 +233,11 @@ def rst(checks, lines):
         any_line = next(iter(found.values()))
         body.append([name, corner, f"{slew:g}", f"{load:g}"]
                     + [f"{found[quantity]['step_ps']} / {found[quantity]['half_step_ps']}"
-                       for quantity in direct.QUANTITIES]
+                       for quantity in batch.QUANTITIES]
                     + [f"{converge.share(top):.3f} ({top['quantity']})",
                        f"{any_line['step_cpu_s']} / {any_line['half_step_cpu_s']}"])
     out += [""] + _table(["Arc class", "Corner", "Slew (ns)", "Load (pF)"]
-                         + [f"{quantity} (ps), step / half" for quantity in direct.QUANTITIES]
+                         + [f"{quantity} (ps), step / half" for quantity in batch.QUANTITIES]
                          + ["Largest move / limit", "CPU-s per row, step / half"], body)
     return "\n".join(out) + "\n"
 

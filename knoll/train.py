@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from . import decks, design, direct, family, kit, netlist
+from . import batch, decks, design, direct, family, kit, netlist
 from . import cell as cell_module
 from .cell import ROOT
 
@@ -30,7 +30,7 @@ def train(name, only=None, use_cache=True, design_path=None):
     rows = design.read(name, design_path)
     cells = cells_of(name, only)
     header = kit.read_header()
-    batch = direct.Batch(header, use_cache=use_cache)
+    work = batch.Batch(header, use_cache=use_cache)
     plans = []
     for cell in cells:
         mine = [row for row in rows if row.cell == cell.name]
@@ -42,9 +42,9 @@ def train(name, only=None, use_cache=True, design_path=None):
         corner = family.corner(name, [volts for _, volts in mine[0].supply])
         for arc in cell.arcs:
             # one deck sweeps every pair, so the first pair's corner gives only process and temperature
-            batch.add_arc(cell, arc, corner, points, text, "train", scope=name)
+            work.add_arc(cell, arc, corner, points, text, "train", scope=name)
         plans.append((cell, mine, points))
-    values = batch.run()
+    values = work.run()
 
     paths = []
     for cell, mine, points in plans:
@@ -54,7 +54,7 @@ def train(name, only=None, use_cache=True, design_path=None):
                 found = values[(cell.name, arc.name, point)]
                 record = {"arc": arc.name, "pair": row.pair, "supply": dict(row.supply),
                           "role": row.role, "slew": row.slew, "load": row.load}
-                record.update({quantity: found[quantity] for quantity in direct.QUANTITIES})
+                record.update({quantity: found[quantity] for quantity in batch.QUANTITIES})
                 record["cpu_s"] = found[decks.CPU]
                 records.append(record)
         paths.append(save(name, cell.name, records, design_path))

@@ -1,6 +1,6 @@
 import pytest
 
-from knoll import cell, converge, direct, table
+from knoll import batch, cell, converge, table
 from knoll.table import TableError
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -9,7 +9,7 @@ CASES = "tests/cases/cells"
 
 
 def row(value_ns):
-    return {name: value_ns for name in direct.QUANTITIES}
+    return {name: value_ns for name in batch.QUANTITIES}
 
 
 def line(quantity, move, limit):

@@ -5,7 +5,7 @@ import pytest
 
 from knoll import cell as cell_module
 from knoll.decks import Point
-from knoll.direct import LevelError, check_levels, check_settled
+from knoll.batch import LevelError, check_levels, check_settled
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

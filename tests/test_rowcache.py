@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from knoll import cache, cell, decks, direct, family, kit, netlist, run, selftest
+from knoll import batch, cache, cell, decks, family, kit, netlist, run, selftest
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_transition": 4e-11,
@@ -58,9 +58,9 @@ def block(text, step):
     return text[start:text.index(f"echo end {step}\n", start)]
 
 
-def row_keys(batch):
-    return {row: row_key for job in batch.jobs
-            for row, row_key in zip(batch.rows[job.name], job.row_keys)}
+def row_keys(work):
+    return {row: row_key for job in work.jobs
+            for row, row_key in zip(work.rows[job.name], job.row_keys)}
 
 
 def runs(log):
@@ -95,9 +95,9 @@ def test_row_renders_alone(isolation, fresh_cache, monkeypatch):
     monkeypatch.setenv("KNOLL_JOBS", "1")
     keys = []
     for rows in ([first, row, last], [row, other]):
-        batch = direct.Batch(header)
-        batch.add_arc(target, arc, corner, rows, text, "grid")
-        keys.append(row_keys(batch)[row])
+        work = batch.Batch(header)
+        work.add_arc(target, arc, corner, rows, text, "grid")
+        keys.append(row_keys(work)[row])
     assert keys == [cache.key(alone, decks.models_path(), corner.process)] * 2
 
 
@@ -106,9 +106,9 @@ def test_added_row_runs_alone(isolation, fresh_cache, counted, monkeypatch):
     rows = points(corner)
 
     def characterise(chosen):
-        batch = direct.Batch(header)
-        batch.add_arc(target, arc, corner, chosen, text, "grid")
-        return batch.run()
+        work = batch.Batch(header)
+        work.add_arc(target, arc, corner, chosen, text, "grid")
+        return work.run()
 
     monkeypatch.setenv("KNOLL_JOBS", "2")
     assert len(characterise(rows[:2])) == 2
@@ -147,19 +147,19 @@ def test_stalled_deck_stores_its_sound_rows(isolation, fresh_cache, monkeypatch)
                             meta=jobs[0].meta, stalled={1})]
 
     monkeypatch.setenv("KNOLL_JOBS", "1")
-    monkeypatch.setattr(direct.run, "run", stalled_then_clean)
-    batch = direct.Batch(header)
-    batch.add_arc(target, arc, corner, rows, text, "grid")
-    first = batch.jobs[0]
-    assert len(batch.run()) == 3
+    monkeypatch.setattr(batch.run, "run", stalled_then_clean)
+    work = batch.Batch(header)
+    work.add_arc(target, arc, corner, rows, text, "grid")
+    first = work.jobs[0]
+    assert len(work.run()) == 3
     assert stored(fresh_cache) == {first.row_keys[0]}
 
     # the stalled row is keyed at its retry step, and once cached there it is not run again
-    smaller = direct.Batch(header, step_scale=direct.RETRY_STEP)
-    retry_key = smaller.row_key(target, arc, corner, rows[1], text, direct.RETRY_STEP)
+    smaller = batch.Batch(header, step_scale=batch.RETRY_STEP)
+    retry_key = smaller.row_key(target, arc, corner, rows[1], text, batch.RETRY_STEP)
     assert calls[1][0].row_keys == [retry_key]
     cache.store(retry_key, "retry", [dict(GOOD)])
-    again = direct.Batch(header)
+    again = batch.Batch(header)
     again.add_arc(target, arc, corner, rows[:2], text, "grid")
     assert not again.jobs
     assert len(again.run()) == 2
@@ -173,10 +173,10 @@ def test_without_cache_nothing_is_looked_up_or_stored(isolation, fresh_cache, mo
 
     monkeypatch.setattr(cache, "load", refuse)
     monkeypatch.setattr(cache, "store", refuse)
-    batch = direct.Batch(header, use_cache=False)
-    batch.add_arc(target, arc, corner, points(corner)[:1], text, "grid")
-    assert batch.jobs[0].row_keys is None
-    assert len(batch.run()) == 1
+    work = batch.Batch(header, use_cache=False)
+    work.add_arc(target, arc, corner, points(corner)[:1], text, "grid")
+    assert work.jobs[0].row_keys is None
+    assert len(work.run()) == 1
     assert not fresh_cache.exists()
 
 
@@ -190,9 +190,9 @@ def test_models_digest_once_per_run(isolation, fresh_cache, monkeypatch):
         return real(*arguments)
 
     monkeypatch.setattr(cache, "models_digest", counted_digest)
-    monkeypatch.setattr(direct.run, "run", clean)
-    batch = direct.Batch(header)
+    monkeypatch.setattr(batch.run, "run", clean)
+    work = batch.Batch(header)
     for count in (1, 2):
-        batch.add_arc(target, arc, corner, points(corner), text, "grid")
-        batch.run()
+        work.add_arc(target, arc, corner, points(corner), text, "grid")
+        work.run()
         assert len(digests) == count

@@ -4,7 +4,7 @@ import stat
 
 import pytest
 
-from knoll import decks, direct, run, selftest
+from knoll import batch, decks, run, selftest
 
 TAU = selftest.TAU
 ENERGY = selftest.CAPACITANCE * selftest.VOLTS ** 2
@@ -93,7 +93,7 @@ def test_glitch_named_limit(offset, ok):
 
 # never-crossed bench
 
-EXPECTED_FAILED = [(selftest.NEVER_STEP, name) for name in direct.QUANTITIES]
+EXPECTED_FAILED = [(selftest.NEVER_STEP, name) for name in batch.QUANTITIES]
 
 
 FULL = {name: 1e-10 for name in decks.ARC_MEASUREMENTS}
@@ -111,7 +111,7 @@ def never(error, failed, others=(), partial=None):
     ("FAILED", EXPECTED_FAILED, (), None, True),
     (None, [], (), None, False),
     ("FAILED", EXPECTED_FAILED[1:], (), None, False),
-    ("FAILED", [(0, name) for name in direct.QUANTITIES], (), None, False),
+    ("FAILED", [(0, name) for name in batch.QUANTITIES], (), None, False),
     ("FAILED", EXPECTED_FAILED + [(2, "cell_rise")], (), None, False),
     ("FAILED", EXPECTED_FAILED + EXPECTED_FAILED[:1], (), None, False),
     ("unparsed line", [], [(1, "unparsed line", None)], None, False),

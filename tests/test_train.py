@@ -1,6 +1,6 @@
 import pytest
 
-from knoll import cache, direct, run, train
+from knoll import batch, cache, direct, run, train
 from knoll.design import ROOT
 
 TWO_ROWS = ROOT / "tests" / "cases" / "design" / "isolation_two_rows.csv"
@@ -23,10 +23,10 @@ def test_two_rows_train_and_come_back_from_the_cache(scratch, monkeypatch):
     assert [(row["arc"], row["supply"]["VPWR"]) for row in result["rows"]] == [
         ("A_X", 1.20), ("A_X", 1.95), ("SLEEP_X", 1.20), ("SLEEP_X", 1.95)]
     for row in result["rows"]:
-        assert all(row[name] > 0 for name in direct.QUANTITIES)
+        assert all(row[name] > 0 for name in batch.QUANTITIES)
     # a higher rail is faster on every quantity of both arcs
     low, high = result["rows"][0], result["rows"][1]
-    assert all(high[name] < low[name] for name in direct.QUANTITIES)
+    assert all(high[name] < low[name] for name in batch.QUANTITIES)
 
     def refuse(*arguments, **options):
         raise AssertionError("a cached row was simulated again")

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from knoll import cell as cell_module
-from knoll import decks, direct, family, kit, netlist, run
+from knoll import batch, decks, family, kit, netlist, run
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_transition": 4e-11,
@@ -11,11 +11,11 @@ GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_
 
 
 @pytest.fixture
-def batch():
+def queued():
     cell = cell_module.load(CELL)
     corner = family.corner("isolation", (1.8,))
     points = [decks.Point(slew, 0.0005, corner.supply) for slew in (0.01, 0.1224745, 1.5)]
-    work = direct.Batch(kit.read_header(), use_cache=False)
+    work = batch.Batch(kit.read_header(), use_cache=False)
     work.add_arc(cell, cell.arcs[0], corner, points, netlist.text(cell), "grid")
     return work, points
 
@@ -32,7 +32,7 @@ def fake_runs(monkeypatch, answers):
         calls.append(list(jobs))
         return answers[len(calls) - 1](jobs)
 
-    monkeypatch.setattr(direct.run, "run", fake)
+    monkeypatch.setattr(batch.run, "run", fake)
     return calls
 
 
@@ -51,36 +51,36 @@ def clean(jobs):
                         meta=job.meta) for job in jobs]
 
 
-def test_stalled_row_runs_again_at_a_smaller_step(monkeypatch, batch):
-    work, points = batch
+def test_stalled_row_runs_again_at_a_smaller_step(monkeypatch, queued):
+    work, points = queued
     calls = fake_runs(monkeypatch, [stalled, clean])
     values = work.run()
 
     assert len(calls) == 2
     first, retry = calls[0][0], calls[1][0]
     assert retry.steps == 1
-    assert steps(retry) == [pytest.approx(steps(first)[1] * direct.RETRY_STEP, rel=1e-3)]
+    assert steps(retry) == [pytest.approx(steps(first)[1] * batch.RETRY_STEP, rel=1e-3)]
     assert set(values) == {(CELL, "A_X", point) for point in points}
     assert work.step_scale == 1.0
 
 
-def test_second_stall_is_an_error(monkeypatch, batch):
-    work, _ = batch
+def test_second_stall_is_an_error(monkeypatch, queued):
+    work, _ = queued
     fake_runs(monkeypatch, [stalled, lambda jobs: stalled(jobs, step=0)])
-    with pytest.raises(direct.CharacterisationError, match="stalled"):
+    with pytest.raises(batch.CharacterisationError, match="stalled"):
         work.run()
 
 
-def test_stall_with_a_wrong_level_is_no_retry(monkeypatch, batch):
-    work, _ = batch
+def test_stall_with_a_wrong_level_is_no_retry(monkeypatch, queued):
+    work, _ = queued
     calls = fake_runs(monkeypatch, [lambda jobs: stalled(jobs, level=0.0)])
-    with pytest.raises(direct.CharacterisationError, match="settled level of X before the second edge is 0.00 V"):
+    with pytest.raises(batch.CharacterisationError, match="settled level of X before the second edge is 0.00 V"):
         work.run()
     assert len(calls) == 1
 
 
-def test_other_error_is_no_retry(monkeypatch, batch):
-    work, _ = batch
+def test_other_error_is_no_retry(monkeypatch, queued):
+    work, _ = queued
 
     def broken(jobs):
         outcomes = stalled(jobs)
@@ -90,6 +90,6 @@ def test_other_error_is_no_retry(monkeypatch, batch):
         return outcomes
 
     calls = fake_runs(monkeypatch, [broken])
-    with pytest.raises(direct.CharacterisationError, match="unparsed line"):
+    with pytest.raises(batch.CharacterisationError, match="unparsed line"):
         work.run()
     assert len(calls) == 1

@@ -89,7 +89,7 @@ First review
      - high
      - With ngspice choosing its own steps, rise_transition scattered by 1 ps between neighbouring rows and cell_rise was 50 ps short at 1.5 ns slew.
      - Each row sets its maximum step from its expected output edge, capped at a third of the cell's fastest edge because internal nodes switch that fast at any load. Halving the step must move no value by more than a tenth of the bound.
-     - ``knoll selftest`` in CI runs three rows of every arc class at every corner of the default build with the row's own step and with half of it (document Measurement, section Time step). tests/test_converge.py holds the check to its limit and to the worst of unequal moves.
+     - ``knoll selftest`` in CI runs three rows of every arc class at the PDK's own pair and the 1.20 V low rail with the row's own step and with half of it (document Measurement, section Time step). tests/test_converge.py holds the check to its limit and to the worst of unequal moves.
 
 Second review
 -------------
@@ -165,3 +165,38 @@ One reviewer read the changed parts of the plan: the per-row cache, the ramp-win
      - If a row's window or step depended on the slowest row of its deck, or on a fitted model, the same row would get a new key in every deck or after every refit, or its cached value would come from a deck that was never hashed.
      - A row's edge times, window, stop time and maximum step come from the row and the cell description alone, and its cache key is the hash of the deck rendered for that row alone.
      - tests/test_rowcache.py renders one row alone and inside two different decks and finds the same text and key, and counts the ngspice runs when a row is added to a trained arc.
+
+Review of the third turn's changes
+----------------------------------
+
+One reviewer read the plan's new rows (the Batch module, training, atomic writes, damaged files and SIGTERM) and the work that follows from them, the repairs of the third review and the other two isolation cells. The reviewer ran the design generator in memory with the two new cells and with a refinement pair, and called the region check on degenerate inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - UR-1
+     - high
+     - Each pair's Sobol segment was numbered by its place in the lattice, and ``knoll design`` rewrote the CSV from the lattice alone. A refinement pair inserted at VPWR 1.53 would move 24 of lpflow_inputiso0p_1's 96 rows and lose their cache entries, and a later ``knoll design`` would drop refinement rows.
+     - Added pairs are numbered after the lattice, never inserted, and take the Sobol segment of their own number. Added pairs and rows are kept in design/refinement.toml, which ``knoll design`` reads, so the CSV is reproduced whole.
+     - tests/test_design.py: test_added_pair_is_appended adds VPWR 1.53 and finds every earlier row unchanged and the new pair numbered 6, test_added_row_is_placed_at_every_pair does the same for an added row, and test_committed_refinement_adds_nothing holds the committed CSVs byte for byte.
+   * - UR-2
+     - high
+     - If lpflow_isobufsrc_8 is characterised from its CDL (its netlists differ by up to 80 ps on SLEEP to X), signoff still simulates the SPICE netlist and misses at every corner while the proof passes.
+     - A CDL choice gives the cell its own ``schematic`` in signoff/isolation.toml, as for lpflow_lsbuf_lh_isowell_4.
+     - Not covered yet. lpflow_isobufsrc_8 is not built (signoff/pending row knoll:review:UR-2).
+   * - UR-3
+     - high
+     - The region check used scipy's ConvexHull, so a design whose pairs are collinear (VDDH 1.80 only) raised QhullError QH6154 and two pairs QH6214, both as tracebacks. ``knoll train`` checked the lattice instead of the CSV's own pairs, so a CSV without VPWR 1.20 or without 1.60/1.60 trained with exit 0.
+     - The region is taken per cell from the CSV's own pairs. Pairs that span fewer axes than the family has form a segment or a point, found from the rank of the centred pairs, and only a full span goes to ConvexHull.
+     - tests/test_design.py: test_design_pairs_enclose_held_out refuses the CSVs without VPWR 1.20, without 1.60/1.60, with VDDH 1.80 alone, with two pairs and with one pair, each naming the held-out pair and the region. test_segment_and_point_edges takes a pair on a segment's end as inside and 10 mV past it as outside, and test_region_is_checked_per_cell refuses a family whose second cell's pairs leave a held-out pair out.
+   * - UR-4
+     - medium
+     - The Ctrl-C test characterised the whole isolation family in a copy, a SIGTERM test would train it, and convergence ran every default corner. With three cells and five corners these would add about 1,260 s on two cores.
+     - Both interrupt tests train one cell from a design of eight rows (tests/cases/design/interrupt_isolation.csv). Convergence runs at the PDK's own pair and the 1.20 V low rail only, whatever the default build holds.
+     - tests/test_interrupt.py (test_interrupt_then_resume, test_terminate_then_resume) and tests/test_family.py (test_convergence_stays_at_two_corners). CI time per part is given in the closing note of the change.

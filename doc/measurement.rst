@@ -146,7 +146,7 @@ Time step
 
 The maximum time step of a row is a 25th of the fastest output edge expected at its load, and never more than a third of the cell's fastest edge (4 ps for the level shifter, 3.3 ps for the isolation cell), because internal nodes switch that fast at any load. Without that cap, in a ``knoll converge`` run on 2026-12-19 before it was added, the level shifter's cell_rise at VDDL 1.20 V, 1.5 ns and 0.549 pF moved by 8.4 ps when the step was halved, against a limit of 9.4 ps, and a 2 ps step gave a value 9 ps above the uncapped one.
 
-``knoll selftest`` (and ``knoll converge`` alone) runs three rows of every arc class at every corner of the default build, with the row's own step and with half of it: the smallest load at the smallest and at the largest slew, and the largest slew at the largest load. No value may move by more than a tenth of its bound, the larger of 0.5% and 0.2 ps. An arc class is named by the role of its related pin, so every class of a new cell joins the run. The table gives each row's four values at its own step and at half of it, the largest move as a share of its limit, and the CPU seconds of the row's transient at each step, model load excluded. It comes from the same run as the table above, in which each deck of the row's own step took 5.5 to 6.2 CPU-s more than its three transients, mostly to load the models.
+``knoll selftest`` (and ``knoll converge`` alone) runs three rows of every arc class at the PDK's own pair and at the 1.20 V low rail (1.80/1.80 and 1.20/1.80 for the shifters, VPWR 1.80 and 1.20 for isolation), with the row's own step and with half of it: the smallest load at the smallest and at the largest slew, and the largest slew at the largest load. No value may move by more than a tenth of its bound, the larger of 0.5% and 0.2 ps. An arc class is named by the role of its related pin, so every class of a new cell joins the run. The table gives each row's four values at its own step and at half of it, the largest move as a share of its limit, and the CPU seconds of the row's transient at each step, model load excluded. It comes from the same run as the table above, in which each deck of the row's own step took 5.5 to 6.2 CPU-s more than its three transients, mostly to load the models.
 
 .. list-table::
    :header-rows: 1

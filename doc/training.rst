@@ -6,7 +6,7 @@ The surrogate of each arc is trained on a sparse set of direct runs over input s
 Supply lattices
 ---------------
 
-Each family trains on the product of its axis values that lies inside its range and order, plus the extra pairs below. The pairs are numbered in that order, and the number selects the pair's Sobol segment, so a pair added later never moves the rows of an earlier one.
+Each family trains on the product of its axis values that lies inside its range and order, plus the extra pairs below. The pairs are numbered in that order, and the number selects the pair's Sobol segment. Pairs added by refinement are numbered after the lattice (see Added pairs and rows).
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,9 @@ Without 1.60/1.60, the shifters lattice's lowest equal-rail pair would be 1.80/1
 Held-out pairs
 --------------
 
-The held-out pairs are fixed in design/held_out.toml before any fit, and no fit ever trains on them. They are shifters 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70, shifters_hl 1.72/1.30 and 1.88/1.52, isolation 1.28, 1.57 and 1.72, and kapwr (VPWR/KAPWR) 1.72/1.42, 1.88/1.57 and 1.70/1.68. Every held-out pair must lie inside the region that its family's training pairs enclose (their convex hull), and at least a quarter of the local lattice interval from every training pair, measured as a distance in volts over both rails. The local interval is the shortest gap between the lattice values that bracket the pair on an axis, taken over the axes where the pair lies between two lattice values (150 mV for every held-out pair here, so 37.5 mV). A design, a lattice or a design CSV row that breaks either rule is refused with both pairs and the distance in the message. A training pair 10 mV from a held-out pair would leave the proof testing about a third of the worst interpolation error.
+The held-out pairs are fixed in design/held_out.toml before any fit, and no fit ever trains on them. They are shifters 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70, shifters_hl 1.72/1.30 and 1.88/1.52, isolation 1.28, 1.57 and 1.72, and kapwr (VPWR/KAPWR) 1.72/1.42, 1.88/1.57 and 1.70/1.68. Two rules hold for every held-out pair. It must lie at least a quarter of the local lattice interval from every training pair, measured as a distance in volts over both rails. The local interval is the shortest gap between the lattice values that bracket the pair on an axis, taken over the axes where the pair lies between two lattice values (150 mV for every held-out pair here, so 37.5 mV). A lattice, an added pair or a design CSV row that comes nearer is refused with both pairs and the distance in the message. A training pair 10 mV from a held-out pair would leave the proof testing about a third of the worst interpolation error.
+
+It must also lie inside the region that the training pairs enclose. ``knoll design`` checks the region of the family's lattice and added pairs before it writes the CSV. Reading a CSV back, as ``knoll design`` does after writing and ``knoll train`` does before any simulation, checks the region again per cell on the CSV's own pairs, because the surrogate of a cell is fitted to that cell's rows alone. The region is the convex hull of the pairs. Fewer than three pairs, or pairs on one line, span only the segment between the outermost two, and a single pair spans only itself. The number of directions the pairs span is the rank of the pairs about their mean, counting singular values above 1 nV, which is also the slack allowed at every edge. A held-out pair outside is refused in one line that names the CSV, the cell, the pair and the region in words (an interval, a polygon, a segment or a single pair).
 
 Rows per pair
 -------------
@@ -62,8 +64,32 @@ Every cell of a family takes 16 rows at every pair, in its own slew and load box
    * - sobol
      - 8
      - points of one scrambled Sobol sequence (scipy.stats.qmc, seed 20261219) in (ln slew, ln load), pair n taking points 8n to 8n+7
+   * - added
+     - one per added row
+     - the cell's rows from design/refinement.toml, after the pair's own 16
 
-The midpoints of the last intervals are there because the proof tests that interval at every held-out pair. Values are written with seven significant digits, which is the precision of the deck's ramp and load parameters.
+The midpoints of the last intervals are there because the proof tests that interval at every held-out pair. Values are written with seven significant digits, which is the precision of the deck's ramp and load parameters, and rail voltages with two decimals. The first line of the CSV names the generator, the seed and the rows per pair, and the refinement file too when it adds a pair or a row to the family.
+
+Added pairs and rows
+--------------------
+
+Supply pairs and rows added by refinement are kept in design/refinement.toml, which ``knoll design`` reads together with the lattice, so the design CSV is always written whole from committed files. Every built family has a table there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - axes
+     - the family's axes, in order
+   * - pairs
+     - added supply pairs, each a list of voltages in axis order
+   * - rows
+     - added rows, each an inline table of cell (the full cell name), slew_ns and load_pf
+
+Added pairs and rows are appended, never inserted. The k-th added pair (counting from zero) is numbered after the lattice, as the lattice's count of pairs plus k, and takes the Sobol segment of that number and the same 16 rows per cell as a lattice pair. An added row is placed at every pair of the family, lattice and added pairs alike, for its cell only. No earlier row changes its cell, pair number, voltages, role, slew or load, so every earlier row keeps its cached result.
+
+An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds no pair and no row to shifters or isolation.
 
 Per-row cache
 -------------

@@ -93,8 +93,9 @@ class Batch:
 
     @staticmethod
     def _cached_record(row_key):
-        records = cache.load(row_key)
-        return records[0] if records is not None and len(records) == 1 else None
+        """The row's record, or None; an entry without every measurement of the row is a miss."""
+        records = cache.load(row_key, steps=1, fields=decks.ARC_MEASUREMENTS)
+        return None if records is None else records[0]
 
     @staticmethod
     def _sound(cell, arc, row, record, deck):
@@ -229,8 +230,12 @@ class Batch:
                     self._queue(meta["cell"], meta["arc"], meta["corner"], rows, meta["netlist"],
                                 job.name.rsplit(".", 1)[1] + "retry", (self.step_scale,),
                                 meta["scope"])
-                print(f"{sum(len(rows) for _, rows in stalled)} rows stalled on a collapsed time "
-                      f"step and run again at {RETRY_STEP} of their step", file=sys.stderr)
+                for job, rows in stalled:
+                    shown = "; ".join(f"slew {row.slew:g}, load {row.load:g} at "
+                                      + " ".join(f"{axis} {volts:.2f}" for axis, volts in row.supply)
+                                      for row in rows)
+                    print(f"{job.name}: {len(rows)} stalled row(s) run again at {RETRY_STEP} of "
+                          f"their step ({shown})", file=sys.stderr)
                 values.update(self.run(retry=False))
             finally:
                 self.step_scale = scale

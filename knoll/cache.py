@@ -2,9 +2,11 @@ import hashlib
 import json
 import re
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
+from . import files
 from .cell import ROOT
 
 BUILD = ROOT / "build" / "cache"
@@ -93,17 +95,41 @@ def key(deck_text, library, section):
     return text_key(deck_text, context(library, section))
 
 
-def load(deck_key, directory=None):
+def load(deck_key, directory=None, steps=None, fields=()):
+    """Records stored under a key, or None when there are none.
+
+    An entry that does not parse, or lacks its deck name, its records or a field that the
+    caller asks for, counts as a miss, so its rows run again and the entry is replaced. One
+    line on stderr names it."""
     path = Path(directory or BUILD) / f"{deck_key}.json"
     if not path.is_file():
         return None
-    return json.loads(path.read_text())["records"]
+    try:
+        entry = json.loads(path.read_text())
+    except ValueError as error:
+        return _damaged(path, f"not JSON: {error}")
+    if not isinstance(entry, dict):
+        return _damaged(path, "not a JSON object")
+    if "deck" not in entry:
+        return _damaged(path, "no deck name")
+    records = entry.get("records")
+    if not isinstance(records, list) or not all(isinstance(record, dict) for record in records):
+        return _damaged(path, "no list of records")
+    if steps is not None and len(records) != steps:
+        return _damaged(path, f"{len(records)} records where {steps} are expected")
+    for step, record in enumerate(records):
+        missing = [name for name in fields if name not in record]
+        if missing:
+            return _damaged(path, f"record {step} lacks {', '.join(missing)}")
+    return records
+
+
+def _damaged(path, reason):
+    print(f"knoll: cache entry {path} cannot be used ({reason}), so its rows run again",
+          file=sys.stderr)
+    return None
 
 
 def store(deck_key, name, records, directory=None):
-    directory = Path(directory or BUILD)
-    directory.mkdir(parents=True, exist_ok=True)
-    path = directory / f"{deck_key}.json"
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps({"deck": name, "records": records}))
-    temporary.replace(path)
+    path = Path(directory or BUILD) / f"{deck_key}.json"
+    files.write_text(path, json.dumps({"deck": name, "records": records}))

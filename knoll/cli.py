@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 
 from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, run
@@ -9,7 +10,9 @@ ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, design.Desig
           direct.CharacterisationError, family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
           parse.ParseError, run.RunError, selftest.SelfTestError, table.TableError,
           train.TrainError)
-INTERRUPTED = 130
+INTERRUPTED = 128 + signal.SIGINT
+TERMINATED = 128 + signal.SIGTERM
+CONVERGENCE = "the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20)"
 
 
 def _families(arguments):
@@ -21,12 +24,12 @@ def _families(arguments):
     return list(family.FAMILIES)
 
 
-def _selection(arguments):
+def _selection(arguments, defaults=family.corners):
     """Cells and corners asked for, each corner checked against its family before any run."""
     names = _families(arguments)
     chosen = []
     for name in names:
-        corners = [family.by_name(name, arguments.corner)] if arguments.corner else family.corners(name)
+        corners = [family.by_name(name, arguments.corner)] if arguments.corner else defaults(name)
         for cell_name in family.FAMILIES[name]["cells"]:
             if arguments.cell and cell_module.PREFIX + arguments.cell.removeprefix(cell_module.PREFIX) != cell_name:
                 continue
@@ -62,7 +65,7 @@ def merge(arguments):
 
 
 def convergence(arguments):
-    chosen = _selection(arguments)
+    chosen = _selection(arguments, family.convergence_corners)
     corners_of = {cell.name: corners for cell, corners in chosen}
     lines, failures = converge.converge([cell for cell, _ in chosen],
                                         lambda cell: corners_of[cell.name])
@@ -80,7 +83,7 @@ def _report_convergence(lines, failures):
 
 
 def self_test(arguments):
-    chosen = _selection(arguments)
+    chosen = _selection(arguments, family.convergence_corners)
     corners_of = {cell.name: corners for cell, corners in chosen}
     checks, lines, failures = selftest.selftest([cell for cell, _ in chosen],
                                                 lambda cell: corners_of[cell.name])
@@ -102,7 +105,8 @@ def write_design(arguments):
 
 
 def training(arguments):
-    plans, paths = train.train(arguments.family, arguments.cell, use_cache=not arguments.no_cache)
+    plans, paths = train.train(arguments.family, arguments.cell, use_cache=not arguments.no_cache,
+                               design_path=arguments.design)
     table, summaries = train.count(arguments.family, plans)
     print(f"{'cell':<28} {'arc':<10} {'pair':<10} {'trained':>7} {'full grid':>9}")
     for cell, arc, pair, trained, grid in table:
@@ -122,13 +126,13 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
 
 
-def _selection_options(command, scope=""):
+def _selection_options(command, scope="", defaults="the family's built corners"):
     families = ", ".join(sorted(family.FAMILIES))
     command.add_argument("--family", help=f"only this family ({families}){scope}")
     command.add_argument("--cell", help=f"only this cell, with or without the sky130_fd_sc_hd__ prefix{scope}")
     command.add_argument("--corner", help=f"only this corner{scope}, named like {family.NAME_FORMAT} "
                                           f"(VDDL 1.20 V, VDDH 1.80 V) or tt_025C_1v80 (VPWR 1.80 V); "
-                                          f"default the family's built corners")
+                                          f"default {defaults}")
 
 
 def parser():
@@ -152,24 +156,30 @@ def parser():
     command.set_defaults(handler=merge)
 
     command = commands.add_parser("converge", help="maximum step against its half")
-    _selection_options(command)
+    _selection_options(command, defaults=CONVERGENCE)
     command.set_defaults(handler=convergence)
 
     command = commands.add_parser(
         "selftest", help="RC, glitch and never-crossed benches, and step convergence of every arc class")
-    _selection_options(command, ", in the convergence run")
+    _selection_options(command, ", in the convergence run", CONVERGENCE)
     command.set_defaults(handler=self_test)
 
-    command = commands.add_parser("design", help="write a family's training rows to its design CSV")
+    command = commands.add_parser("design", help="write a family's training rows to its design CSV",
+                                  description="The rows come from the lattice, the seed and the pairs "
+                                              "and rows of design/refinement.toml, and training pairs are "
+                                              "kept off the held-out pairs of design/held_out.toml.")
     command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
                          help="the family whose rows are written")
     command.add_argument("--output", help="the CSV to write; default design/FAMILY.csv")
     command.set_defaults(handler=write_design)
 
-    command = commands.add_parser("train", help="simulate every row of a family's design CSV")
+    command = commands.add_parser("train", help="simulate every row of a family's design CSV",
+                                  description="The design is checked against the held-out pairs of "
+                                              "design/held_out.toml before any run.")
     command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
                          help="the family whose design is trained")
     command.add_argument("--cell", help="only this cell, with or without the sky130_fd_sc_hd__ prefix")
+    command.add_argument("--design", help="the design CSV to train; default design/FAMILY.csv")
     command.add_argument("--no-cache", action="store_true",
                          help="simulate every row again, even one whose record is cached")
     command.set_defaults(handler=training)
@@ -181,18 +191,27 @@ def parser():
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    # a job scheduler or a CI time-out ends knoll with SIGTERM, which is taken as Ctrl-C is
+    previous = signal.signal(signal.SIGTERM, run.terminate)
     try:
+        run.jobs_count()
+        arguments = parser().parse_args(argv)
         return arguments.handler(arguments) or 0
     except ERRORS as error:
         print(f"knoll: {error}", file=sys.stderr)
         return 1
     except run.Interrupted as error:
-        print(f"knoll: interrupted; {error}", file=sys.stderr)
-        return INTERRUPTED
+        stopped = "terminated" if error.signal_number == signal.SIGTERM else "interrupted"
+        print(f"knoll: {stopped}; {error}", file=sys.stderr)
+        return 128 + error.signal_number
     except KeyboardInterrupt:
         print("knoll: interrupted", file=sys.stderr)
         return INTERRUPTED
+    except run.Terminated:
+        print("knoll: terminated", file=sys.stderr)
+        return TERMINATED
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import csv
-from pathlib import Path
+import io
 
-from . import batch, decks, kit, netlist, table
+from . import batch, decks, files, kit, netlist, table
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report" / "convergence.csv"
@@ -85,12 +85,11 @@ def converge(cells, corners_of, output=REPORT):
                 "half_step_cpu_s": f"{fine[row][decks.CPU]:.3f}"})
     failures = [line for line in lines if line["verdict"] != "ok"]
 
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    with open(output, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
-        writer.writeheader()
-        writer.writerows(lines)
+    table_text = io.StringIO()
+    writer = csv.DictWriter(table_text, fieldnames=FIELDS)
+    writer.writeheader()
+    writer.writerows(lines)
+    files.write_text(output, table_text.getvalue())
     return lines, failures
 
 

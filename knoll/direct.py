@@ -1,12 +1,18 @@
 import json
 from pathlib import Path
 
-from . import decks, kit, netlist, run, table
+from . import decks, files, kit, netlist, run, table
 from .batch import QUANTITIES, Batch, CharacterisationError
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "results"
 PINCAP_SLEW_INDEX = 3
+RESULT_FIELDS = ("cell", "corner", "supply", "arcs", "pincap")
+ARC_FIELDS = ("related", "output", "sense", "when", "index_1", "index_2", "rows") + QUANTITIES
+
+
+class DamagedResult(CharacterisationError):
+    pass
 
 
 def midpoints(axis):
@@ -126,15 +132,36 @@ def pin_capacitances(cells, corners_of, header, use_cache=True):
 
 
 def save(result, directory=None):
-    directory = Path(directory or RESULTS) / result["cell"]
-    directory.mkdir(parents=True, exist_ok=True)
-    path = directory / f"{result['corner']}.json"
-    path.write_text(json.dumps(result, indent=1))
-    return path
+    path = Path(directory or RESULTS) / result["cell"] / f"{result['corner']}.json"
+    return files.write_text(path, json.dumps(result, indent=1))
 
 
 def load(cell, corner, directory=None):
     path = Path(directory or RESULTS) / cell / f"{corner}.json"
     if not path.is_file():
         raise CharacterisationError(f"no characterisation result {path}")
-    return json.loads(path.read_text())
+    result, reason = files.read_json(path, lambda value: _fault(value, cell, corner))
+    if reason:
+        raise DamagedResult(f"characterisation result {path} cannot be used ({reason}); "
+                            f"knoll characterise --cell {cell} --corner {corner} writes it again")
+    return result
+
+
+def _fault(result, cell, corner):
+    """What keeps a loaded result from use, or None."""
+    if not isinstance(result, dict):
+        return "not a JSON object"
+    missing = [name for name in RESULT_FIELDS if name not in result]
+    if missing:
+        return f"no {', '.join(missing)}"
+    if (result["cell"], result["corner"]) != (cell, corner):
+        return f"it holds {result['cell']} at {result['corner']}"
+    if not isinstance(result["arcs"], dict) or not isinstance(result["pincap"], dict):
+        return "arcs or pin capacitances are not JSON objects"
+    for name, arc in result["arcs"].items():
+        if not isinstance(arc, dict):
+            return f"arc {name} is not a JSON object"
+        missing = [field for field in ARC_FIELDS if field not in arc]
+        if missing:
+            return f"arc {name} has no {', '.join(missing)}"
+    return None

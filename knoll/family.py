@@ -47,6 +47,7 @@ FAMILIES = {
         "output_axis": "VDDH",
         "cells": ["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"],
         "corners": [(1.80, 1.80), (1.20, 1.80)],
+        "convergence": [(1.80, 1.80), (1.20, 1.80)],
     },
     "isolation": {
         "axes": ("VPWR",),
@@ -55,6 +56,7 @@ FAMILIES = {
         "output_axis": "VPWR",
         "cells": ["sky130_fd_sc_hd__lpflow_inputiso0p_1"],
         "corners": [(1.80,), (1.20,)],
+        "convergence": [(1.80,), (1.20,)],
     },
 }
 
@@ -125,6 +127,11 @@ def corner(family, volts):
 
 def corners(family):
     return [corner(family, volts) for volts in get(family)["corners"]]
+
+
+def convergence_corners(family):
+    """The PDK's own pair and the 1.20 V low rail, where step convergence is run by default."""
+    return [corner(family, volts) for volts in get(family)["convergence"]]
 
 
 def rails_of(name):

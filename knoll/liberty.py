@@ -1,7 +1,9 @@
 from pathlib import Path
 
+from liberty.parser import ParserError, parse_liberty
+
 from . import family as family_module
-from . import kit
+from . import files, kit
 from .cell import ROOT
 
 FRAGMENTS = ROOT / "build" / "lib" / "fragments"
@@ -136,9 +138,27 @@ def fragment_path(cell_name, corner_name, directory=None):
 
 def write_fragment(cell, result, directory=None):
     path = fragment_path(cell.name, result["corner"], directory)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cell_group(cell, result, kit.cell_area(cell.name)))
-    return path
+    return files.write_text(path, cell_group(cell, result, kit.cell_area(cell.name)))
+
+
+def read_fragment(cell, path, remedy):
+    """A fragment's text, once it parses as exactly one cell group of the cell."""
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"fragment {path} is not text ({error}); {remedy}") from None
+    # the wrapper opens on the fragment's first line, so the parser's line numbers are the file's
+    try:
+        library = parse_liberty("library (fragment) { " + text + "\n}\n")
+    except (ParserError, AssertionError, ValueError) as error:
+        reason = " ".join(str(error).split())
+        raise LibertyError(f"fragment {path} does not parse ({reason}); {remedy}") from None
+    groups = [(group.group_name, [kit.plain(arg) for arg in group.args]) for group in library.groups]
+    if groups != [("cell", [cell.name])] or library.attributes:
+        found = ", ".join(f"{kind} ({', '.join(map(str, args))})" for kind, args in groups)
+        raise LibertyError(f"fragment {path} holds {found or 'no group'} where only the cell group "
+                           f"of {cell.name} belongs; {remedy}")
+    return text
 
 
 def header(family, corner, header, rails, templates):
@@ -207,10 +227,10 @@ def merge(family, corner_name, cells, directory=None, output=None):
     templates = set()
     for cell in cells:
         path = fragment_path(cell.name, corner_name, directory)
+        remedy = f"knoll characterise --family {family} --corner {corner_name} writes it"
         if not path.is_file():
-            raise LibertyError(f"no fragment of {cell.short} at {corner_name} ({path}); "
-                               f"knoll characterise --family {family} --corner {corner_name} writes it")
-        body = path.read_text()
+            raise LibertyError(f"no fragment of {cell.short} at {corner_name} ({path}); {remedy}")
+        body = read_fragment(cell, path, remedy + " again")
         bodies.append(body)
         for rail in cell.rails:
             rails[rail] = cell.rail_voltage(rail, corner.volts)
@@ -225,6 +245,4 @@ def merge(family, corner_name, cells, directory=None, output=None):
                     for body in bodies)
     text += "}\n"
     output = Path(output) if output else LIBRARIES / family / f"{library_name(family, corner_name)}.lib"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    return output
+    return files.write_text(output, text)

@@ -1,6 +1,7 @@
 import os
 from pathlib import Path
 
+from . import files
 from .cell import ROOT
 
 BUILD = ROOT / "build" / "netlists"
@@ -100,10 +101,8 @@ def text(cell):
 
 
 def write(cell, directory=None):
-    directory = Path(directory) if directory else BUILD
-    directory.mkdir(parents=True, exist_ok=True)
-    path = directory / f"{cell.name}.spice"
+    path = (Path(directory) if directory else BUILD) / f"{cell.name}.spice"
     content = text(cell)
     if not path.is_file() or path.read_text() != content:
-        path.write_text(content)
+        files.write_text(path, content)
     return path

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import cache, parse
 from .cell import ROOT
+from .files import write_text
 
 RUN_DIR = ROOT / "build" / "run"
 SPICEINIT = """set ngbehavior=hsa
@@ -25,7 +26,20 @@ class RunError(Exception):
 
 
 class Interrupted(Exception):
-    """Ctrl-C during a run, after its queued decks were cancelled and its ngspice runs ended."""
+    """Ctrl-C or SIGTERM during a run, after its queued decks were cancelled and its workers and
+    ngspice runs ended."""
+
+    def __init__(self, message, signal_number=signal.SIGINT):
+        super().__init__(message)
+        self.signal_number = signal_number
+
+
+class Terminated(BaseException):
+    """SIGTERM, raised in the main thread as Ctrl-C raises KeyboardInterrupt."""
+
+
+def terminate(signal_number, frame):
+    raise Terminated
 
 
 @dataclass
@@ -39,6 +53,8 @@ class Job:
     meta: dict = field(default_factory=dict)
     # keys of an arc deck's rows in step order; such a deck is cached row by row, never whole
     row_keys: list | None = None
+    # a bench deck that must fail on FAILED records, such as the self-test's never-crossed row
+    meant_to_fail: bool = False
 
 
 @dataclass
@@ -74,8 +90,15 @@ def worker_folder(base):
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.is_file():
-        init.write_text(SPICEINIT)
+        write_text(init, SPICEINIT)
     return folder
+
+
+def _start_worker():
+    # each worker leads its own process group, so a terminal's Ctrl-C reaches only this process
+    os.setpgrp()
+    # a forked worker keeps the handler of knoll, which would turn SIGTERM into an exception
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
 def simulate(job, base=None):
@@ -83,7 +106,7 @@ def simulate(job, base=None):
     folder = worker_folder(base or RUN_DIR)
     deck = folder / f"{job.name}.sp"
     log = folder / f"{job.name}.log"
-    deck.write_text(job.text)
+    write_text(deck, job.text)
     if log.exists():
         log.unlink()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -137,8 +160,7 @@ def run(jobs, use_cache=True, progress=sys.stderr):
     if not todo:
         return [outcomes[job.name] for job in jobs]
 
-    # each worker leads its own process group, so a terminal's Ctrl-C reaches only this process
-    executor = ProcessPoolExecutor(max_workers=jobs_count(), initializer=os.setpgrp)
+    executor = ProcessPoolExecutor(max_workers=jobs_count(), initializer=_start_worker)
     futures = {}
     stored = 0
     try:
@@ -158,21 +180,34 @@ def run(jobs, use_cache=True, progress=sys.stderr):
             elif outcome.error is None and deck_key:
                 cache.store(deck_key, job.name, outcome.records)
                 stored += 1
-            state = "ok" if outcome.error is None else "FAILED"
             print(f"[{finished}/{len(jobs)}] {job.name}: {job.steps} rows, "
-                  f"{outcome.seconds:.1f} CPU-s, {state}", file=progress, flush=True)
-    except KeyboardInterrupt:
-        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+                  f"{outcome.seconds:.1f} CPU-s, {state(job, outcome)}", file=progress, flush=True)
+    except (KeyboardInterrupt, Terminated) as error:
+        number = signal.SIGTERM if isinstance(error, Terminated) else signal.SIGINT
+        previous = {name: signal.signal(name, signal.SIG_IGN) for name in (signal.SIGINT, signal.SIGTERM)}
         try:
-            raise stop(executor, len(todo) - stored, len(todo)) from None
+            raise stop(executor, len(todo) - stored, len(todo), number) from None
         finally:
-            signal.signal(signal.SIGINT, previous)
+            for name, handler in previous.items():
+                signal.signal(name, handler)
     finally:
         executor.shutdown(cancel_futures=True)
     return [outcomes[job.name] for job in jobs]
 
 
-def stop(executor, unsaved, count):
+def state(job, outcome):
+    """The verdict of a progress line."""
+    if outcome.error is None:
+        return "no error, though the bench means it to fail" if job.meant_to_fail else "ok"
+    if job.meant_to_fail and outcome.failed and len(outcome.failed) == len(outcome.problems):
+        return "failed as the bench intends"
+    if outcome.stalled:
+        steps = ", ".join(str(step) for step in sorted(outcome.stalled))
+        return f"step{'s' if len(outcome.stalled) > 1 else ''} {steps} stalled on a collapsed time step"
+    return "FAILED"
+
+
+def stop(executor, unsaved, count, number=signal.SIGINT):
     """Cancel the queued decks and end every worker with the ngspice runs it started."""
     # the pool cancels its own queue; a future cancelled from here trips its manager thread
     # when it then marks the pool broken
@@ -186,11 +221,13 @@ def stop(executor, unsaved, count):
             os.killpg(worker, signal.SIGKILL)
         except ProcessLookupError:
             pass
-    for pid in ended:
+
+    # a worker can start its next deck between the search and the kill, so its group is read again
+    for pid in set(ended + workers + [pid for pid, (_, group) in _processes() if group in workers]):
         _wait_gone(pid)
     return Interrupted(f"{unsaved} of {count} decks not cached, "
                        f"{len(ended)} ngspice run(s) ended; a new run takes the finished decks "
-                       f"from the cache")
+                       f"from the cache", number)
 
 
 def _processes():
@@ -213,13 +250,13 @@ def _stat(pid):
 
 
 def _wait_gone(pid, polls=250):
-    # a killed run stays a zombie until its reparented parent reaps it, which counts as gone
+    # a killed process stays a zombie until its parent reaps it, which counts as gone
     for _ in range(polls):
         stat = _stat(pid)
         if stat is None or stat[1][0] == "Z":
             return
         time.sleep(0.02)
-    raise RunError(f"ngspice run {pid} did not end after SIGKILL")
+    raise RunError(f"process {pid} did not end after SIGKILL")
 
 
 def _kill(pid):

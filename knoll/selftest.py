@@ -1,11 +1,12 @@
 import csv
+import io
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cell as cell_module
-from . import batch, converge, decks, family, kit, netlist, run
+from . import batch, converge, decks, family, files, kit, netlist, run
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report"
@@ -118,7 +119,7 @@ def never_crossed_job():
         raise SelfTestError(f"step {NEVER_STEP} of the rendered arc deck has {count} "
                             "'alterparam cl' lines, where one is needed")
     return run.Job("never_crossed", text[:start] + block + text[end:], decks.ARC_MEASUREMENTS,
-                   NEVER_ROWS, str(decks.models_path()), corner.process)
+                   NEVER_ROWS, str(decks.models_path()), corner.process, meant_to_fail=True)
 
 
 def rc_checks(record):
@@ -200,16 +201,16 @@ def benches():
 
 def write_reports(checks, lines, folder=REPORT):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "selftest.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["bench", "check", "measured", "expected", "unit", "error_pct", "verdict",
-                         "note"])
-        for check in checks:
-            writer.writerow([check.bench, check.name, _number(check.measured),
-                             _number(check.expected), check.unit, _number(check.error_pct, ".4f"),
-                             "ok" if check.ok else "FAILED", check.note])
-    (folder / "selftest.rst").write_text(rst(checks, lines))
+    table_text = io.StringIO()
+    writer = csv.writer(table_text)
+    writer.writerow(["bench", "check", "measured", "expected", "unit", "error_pct", "verdict",
+                     "note"])
+    for check in checks:
+        writer.writerow([check.bench, check.name, _number(check.measured),
+                         _number(check.expected), check.unit, _number(check.error_pct, ".4f"),
+                         "ok" if check.ok else "FAILED", check.note])
+    files.write_text(folder / "selftest.csv", table_text.getvalue())
+    files.write_text(folder / "selftest.rst", rst(checks, lines))
 
 
 def _number(value, form=".6e"):

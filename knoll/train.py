@@ -1,12 +1,14 @@
 import json
 from pathlib import Path
 
-from . import batch, decks, design, direct, family, kit, netlist
+from . import batch, decks, design, direct, family, files, kit, netlist
 from . import cell as cell_module
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "train"
 KIT_GRID = 49
+RESULT_FIELDS = ("family", "cell", "design", "rows")
+ROW_FIELDS = ("arc", "pair", "supply", "role", "slew", "load") + batch.QUANTITIES + ("cpu_s",)
 
 
 class TrainError(Exception):
@@ -62,29 +64,53 @@ def train(name, only=None, use_cache=True, design_path=None):
 
 
 def save(name, cell_name, records, design_path, directory=None):
-    directory = Path(directory or RESULTS) / name
-    directory.mkdir(parents=True, exist_ok=True)
-    path = directory / f"{cell_name}.json"
+    path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     source = design_path.resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
-    path.write_text(json.dumps({"family": name, "cell": cell_name, "design": str(shown),
-                                "rows": records}, indent=1))
-    return path
+    return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
+                                              "rows": records}, indent=1))
 
 
 def load(name, cell_name, directory=None):
     path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     if not path.is_file():
         raise TrainError(f"no training result {path}; `knoll train --family {name}` writes it")
-    return json.loads(path.read_text())
+    result, reason = files.read_json(path, lambda value: _fault(value, name, cell_name))
+    if reason:
+        raise TrainError(f"training result {path} cannot be used ({reason}); "
+                         f"`knoll train --family {name}` writes it again")
+    return result
+
+
+def _fault(result, name, cell_name):
+    """What keeps a loaded training result from use, or None."""
+    if not isinstance(result, dict):
+        return "not a JSON object"
+    missing = [field for field in RESULT_FIELDS if field not in result]
+    if missing:
+        return f"no {', '.join(missing)}"
+    if (result["family"], result["cell"]) != (name, cell_name):
+        return f"it holds {result['cell']} of {result['family']}"
+    if not isinstance(result["rows"], list):
+        return "its rows are not a list"
+    for number, row in enumerate(result["rows"]):
+        if not isinstance(row, dict):
+            return f"row {number} is not a JSON object"
+        missing = [field for field in ROW_FIELDS if field not in row]
+        if missing:
+            return f"row {number} has no {', '.join(missing)}"
+    return None
 
 
 def written_size(name, cell, arc_name):
     """Largest table of the arc among the family's built corners, and that corner, or None."""
     found = None
     for corner in family.corners(name):
+        # a corner not built yet is passed over, and a damaged result ends the command
         try:
             result = direct.load(cell.name, corner.name)
+        except direct.DamagedResult:
+            raise
         except direct.CharacterisationError:
             continue
         if arc_name not in result["arcs"]:

@@ -44,6 +44,8 @@ BAD = [
     ("train --family nokit", "invalid choice: 'nokit'"),
     ("train --family shifters --cell nokit",
      "no cell nokit in shifters; the cells are lpflow_lsbuf_lh_isowell_4"),
+    ("design --family isolation --output /", "design / is a folder"),
+    ("design --family isolation --output /nokit/isolation.csv", "folder /nokit not found"),
 ]
 
 

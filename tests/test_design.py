@@ -2,10 +2,11 @@ import math
 
 import pytest
 
-from knoll import design, kit
+from knoll import design, family, kit
 from knoll.design import DesignError
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 CASES = design.ROOT / "tests" / "cases" / "design"
 
 
@@ -113,6 +114,74 @@ def test_one_rail_region():
     assert design.region("isolation", training) == "VPWR 1.20 to 1.95 V"
 
 
+# region of fewer than three or collinear pairs
+@pytest.mark.parametrize("training, volts, within", [
+    ([(1.60, 1.60), (1.80, 1.80)], (1.80, 1.80), True),
+    ([(1.60, 1.60), (1.80, 1.80)], toward((1.80, 1.80), 10, math.pi / 4), False),
+    ([(1.60, 1.60), (1.80, 1.80)], (1.60, 1.60), True),
+    ([(1.60, 1.60), (1.80, 1.80)], (1.70, 1.70), True),
+    ([(1.60, 1.60), (1.80, 1.80)], (1.70, 1.71), False),
+    ([(1.20, 1.80), (1.50, 1.80), (1.80, 1.80)], (1.20, 1.80), True),
+    ([(1.20, 1.80), (1.50, 1.80), (1.80, 1.80)], (1.19, 1.80), False),
+    ([(1.20, 1.80), (1.50, 1.80), (1.80, 1.80)], (1.42, 1.80), True),
+    ([(1.20, 1.80), (1.50, 1.80), (1.80, 1.80)], (1.42, 1.81), False),
+    ([(1.80, 1.80)], (1.80, 1.80), True),
+    ([(1.80, 1.80)], (1.81, 1.80), False),
+    ([(1.80,)], (1.80,), True),
+    ([(1.80,)], (1.81,), False)])
+def test_segment_and_point_edges(training, volts, within):
+    assert design.inside(volts, training) == within
+
+
+@pytest.mark.parametrize("name, training, words", [
+    ("shifters", [(1.80, 1.80), (1.20, 1.80), (1.50, 1.80)], "the segment 1.20/1.80 to 1.80/1.80 (VDDL/VDDH)"),
+    ("shifters", [(1.80, 1.80), (1.60, 1.60)], "the segment 1.60/1.60 to 1.80/1.80 (VDDL/VDDH)"),
+    ("shifters", [(1.80, 1.80)], "the single pair 1.80/1.80 (VDDL/VDDH)"),
+    ("isolation", [(1.80,)], "the single pair 1.80 (VPWR)"),
+    ("isolation", [(1.80,), (1.20,)], "VPWR 1.20 to 1.80 V")])
+def test_region_in_words(name, training, words):
+    assert design.region(name, training) == words
+
+
+def test_region_refusal_of_a_segment():
+    design.check_region("shifters", [(1.20, 1.80), (1.80, 1.80)], [(1.42, 1.80)])
+    with pytest.raises(DesignError, match=r"^shifters: held-out pair 1.28/1.72 lies outside the trained "
+                                          r"region, the segment 1.20/1.80 to 1.80/1.80 \(VDDL/VDDH\)$"):
+        design.check_region("shifters", [(1.20, 1.80), (1.80, 1.80)], [(1.42, 1.80), (1.28, 1.72)])
+
+
+# region of the design CSV's own pairs, per cell
+@pytest.mark.parametrize("name, case, words", [
+    ("isolation", "isolation_no_1v20.csv",
+     f"cell {ISOLATION}: held-out pair 1.28 lies outside the trained region, VPWR 1.35 to 1.95 V"),
+    ("shifters", "shifters_no_1v60_1v60.csv",
+     f"cell {SHIFTER}: held-out pair 1.68/1.70 lies outside the trained region, the polygon "
+     f".*1.50/1.60 1.80/1.80"),
+    ("shifters", "shifters_vddh_1v80.csv",
+     r"held-out pair 1.28/1.72 lies outside the trained region, the segment 1.20/1.80 to 1.80/1.80 "
+     r"\(VDDL/VDDH\)"),
+    ("shifters", "shifters_two_pairs.csv",
+     r"held-out pair 1.28/1.72 lies outside the trained region, the segment 1.20/1.60 to 1.80/1.80 "
+     r"\(VDDL/VDDH\)"),
+    ("shifters", "shifters_one_pair.csv",
+     r"held-out pair 1.28/1.72 lies outside the trained region, the single pair 1.80/1.80 "
+     r"\(VDDL/VDDH\)")])
+def test_design_pairs_enclose_held_out(name, case, words):
+    with pytest.raises(DesignError, match=words) as caught:
+        design.read(name, CASES / case)
+    assert str(caught.value).startswith(f"{CASES / case}, ") and "\n" not in str(caught.value)
+
+
+def test_region_is_checked_per_cell(monkeypatch):
+    # inputiso1p_1 holds only 1.20 to 1.50, which encloses 1.28 but not 1.57, while the cells'
+    # pairs pooled would span 1.20 to 1.95
+    other = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    monkeypatch.setitem(family.FAMILIES["isolation"], "cells", [ISOLATION, other])
+    with pytest.raises(DesignError, match=rf"cell {other}: held-out pair 1.57 lies outside the trained "
+                                          rf"region, VPWR 1.20 to 1.50 V"):
+        design.read("isolation", CASES / "isolation_two_cells.csv")
+
+
 # rows
 def rows_by_pair(name):
     groups = {}
@@ -153,6 +222,115 @@ def test_same_seed_same_csv(name, tmp_path):
     assert design.path_of(name).read_bytes() == first
 
 
+@pytest.mark.parametrize("name", ["shifters", "isolation"])
+def test_write_to_the_design_folder(name, tmp_path, monkeypatch):
+    committed = design.path_of(name).read_bytes()
+    monkeypatch.setattr(design, "FOLDER", tmp_path)
+    assert design.write(name) == tmp_path / f"{name}.csv"
+    assert (tmp_path / f"{name}.csv").read_bytes() == committed
+
+
+# refinement
+def refinement(folder, isolation="pairs = []\nrows = []", shifters="pairs = []\nrows = []", more=""):
+    path = folder / "refinement.toml"
+    path.write_text(f'[shifters]\naxes = ["VDDL", "VDDH"]\n{shifters}\n\n'
+                    f'[isolation]\naxes = ["VPWR"]\n{isolation}\n{more}')
+    return path
+
+
+ROW = f'{{cell = "{ISOLATION}", slew_ns = 0.3, load_pf = 0.02}}'
+
+
+def test_committed_refinement_adds_nothing():
+    assert design.read_refinement() == {name: {"pairs": [], "rows": []} for name in family.FAMILIES}
+
+
+def test_added_pair_is_appended(tmp_path):
+    before = design.read("isolation")
+    added = refinement(tmp_path, isolation="pairs = [[1.53]]\nrows = []")
+    path = design.write("isolation", tmp_path / "isolation.csv", added)
+    after = design.read("isolation", path)
+    assert after[:len(before)] == before
+    new = after[len(before):]
+    assert len(new) == design.ROWS_PER_PAIR
+    assert {(row.cell, row.pair, row.supply) for row in new} == {(ISOLATION, 6, (("VPWR", 1.53),))}
+    slews, loads = kit.read_indices(ISOLATION)
+    expected = design.box_rows(slews, loads, design.sobol_segment(6))
+    assert [(row.role, row.slew) for row in new] == [(role, float(design.number(slew)))
+                                                     for role, slew, _ in expected]
+    assert str(added) in path.read_text().splitlines()[0]
+
+
+def test_added_row_is_placed_at_every_pair(tmp_path):
+    before = design.read("isolation")
+    path = design.write("isolation", tmp_path / "isolation.csv",
+                        refinement(tmp_path, isolation=f"pairs = [[1.53]]\nrows = [{ROW}]"))
+    after = design.read("isolation", path)
+    assert [row for row in after if row.pair < 6 and row.role != "added"] == before
+    added = [row for row in after if row.role == "added"]
+    assert [row.pair for row in added] == list(range(7))
+    assert {(row.cell, row.slew, row.load) for row in added} == {(ISOLATION, 0.3, 0.02)}
+
+
+def test_missing_refinement(tmp_path):
+    with pytest.raises(DesignError, match="refinement file .* not found"):
+        design.text("isolation", str(tmp_path / "none.toml"))
+
+
+@pytest.mark.parametrize("isolation, more, words", [
+    ("pairs = [[1.53]\nrows = []", "", "not readable TOML"),
+    ("pairs = []\nrows = []", '[nokit]\naxes = ["VPWR"]\npairs = []\nrows = []\n',
+     "family nokit: unknown family nokit"),
+    ("pairs = [[1.53, 1.60]]\nrows = []", "", r"family isolation: pair \[1.53, 1.6\] is not 1 voltage"),
+    ("pairs = [[1.97]]\nrows = []", "", "family isolation: isolation: VPWR 1.97 V lies outside"),
+    ("pairs = [[1.55]]\nrows = []", "",
+     "family isolation: isolation: training pair 1.55 lies 20.0 mV from held-out pair 1.57"),
+    ("pairs = [[1.50]]\nrows = []", "", "family isolation: pair 1.50 is a lattice pair already"),
+    ("pairs = [[1.525]]\nrows = []", "", "family isolation: pair 1.525 is not on the 10 mV step"),
+    ("pairs = [[1.53], [1.53]]\nrows = []", "", "family isolation: pair 1.53 is given twice"),
+    (f'pairs = []\nrows = [{{cell = "{ISOLATION}", slew_ns = 1.6, load_pf = 0.02}}]', "",
+     f"family isolation, row of {ISOLATION}: slew 1.6 ns, load 0.02 pF lies outside the box"),
+    ('pairs = []\nrows = [{cell = "nokit", slew_ns = 0.3, load_pf = 0.02}]', "",
+     "family isolation: cell nokit is not in isolation"),
+    (f'pairs = []\nrows = [{{cell = "{ISOLATION}", slew_ns = 0.3}}]', "",
+     "must hold exactly cell, slew_ns and load_pf"),
+    (f"pairs = []\nrows = [{ROW}, {ROW}]", "", f"row {ISOLATION} 0.3 ns 0.02 pF is given twice"),
+    ("pairs = []", "", "family isolation: must hold exactly axes, pairs and rows")])
+def test_garbled_refinement(tmp_path, isolation, more, words):
+    path = refinement(tmp_path, isolation, more=more)
+    for name in ("isolation", "shifters"):
+        with pytest.raises(DesignError, match=words) as caught:
+            design.text(name, path)
+        assert str(caught.value).startswith(str(path)) and "\n" not in str(caught.value)
+
+
+def test_refinement_without_a_family(tmp_path):
+    path = tmp_path / "refinement.toml"
+    path.write_text('[shifters]\naxes = ["VDDL", "VDDH"]\npairs = []\nrows = []\n')
+    with pytest.raises(DesignError, match=f"{path}: no table for isolation"):
+        design.text("shifters", path)
+
+
+# output of knoll design
+def test_output_folder_refused(tmp_path):
+    with pytest.raises(DesignError, match=f"design {tmp_path} is a folder"):
+        design.write("isolation", tmp_path)
+
+
+def test_output_under_missing_folder_refused(tmp_path):
+    with pytest.raises(DesignError, match=f"folder {tmp_path / 'none'} not found"):
+        design.write("isolation", tmp_path / "none" / "isolation.csv")
+    assert not (tmp_path / "none").exists()
+
+
+def test_output_write_error_is_one_line(tmp_path):
+    path = tmp_path / ("x" * 300 + ".csv")
+    with pytest.raises(DesignError, match="not written: File name too long") as caught:
+        design.write("isolation", path)
+    assert "\n" not in str(caught.value)
+    assert list(tmp_path.iterdir()) == []
+
+
 # garbled and missing inputs
 def test_missing_design(tmp_path):
     with pytest.raises(DesignError, match=r"not found; `knoll design --family shifters` writes it"):
@@ -178,6 +356,13 @@ def test_garbled_design(case, words):
 def test_missing_held_out(tmp_path):
     with pytest.raises(DesignError, match="held-out file .* not found"):
         design.read_held_out(tmp_path / "none.toml")
+    with pytest.raises(DesignError, match="held-out file .* not found"):
+        design.read_held_out(str(tmp_path / "none.toml"))
+
+
+def test_garbled_held_out_named_by_text():
+    with pytest.raises(DesignError, match="not readable TOML"):
+        design.read_held_out(str(CASES / "garbled.toml"))
 
 
 @pytest.mark.parametrize("case, words", [

@@ -1,6 +1,8 @@
+import argparse
+
 import pytest
 
-from knoll import family
+from knoll import cli, family
 from knoll.family import FamilyError
 
 
@@ -63,3 +65,16 @@ def test_families_by_rail_count():
 def test_unknown_family():
     with pytest.raises(FamilyError, match="unknown family nokit; the families are isolation, shifters"):
         family.get("nokit")
+
+
+def test_convergence_stays_at_two_corners(monkeypatch):
+    # a default build that grows by a held-out corner leaves the step convergence where it was
+    grown = dict(family.FAMILIES["isolation"], corners=[(1.80,), (1.20,), (1.57,)])
+    monkeypatch.setitem(family.FAMILIES, "isolation", grown)
+    arguments = argparse.Namespace(family="isolation", cell=None, corner=None)
+    chosen = cli._selection(arguments, family.convergence_corners)
+    assert [corner.name for corner in chosen[0][1]] == ["tt_025C_1v80", "tt_025C_1v20"]
+    assert [corner.name for corner in cli._selection(arguments)[0][1]][-1] == "tt_025C_1v57"
+    shifters = argparse.Namespace(family="shifters", cell=None, corner=None)
+    assert ([corner.name for corner in cli._selection(shifters, family.convergence_corners)[0][1]]
+            == ["tt_025C_1v80_1v80", "tt_025C_1v20_1v80"])

@@ -1,3 +1,4 @@
+import io
 import json
 import os
 import re
@@ -7,9 +8,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
+from knoll import cell, decks, design, run
+
 ROOT = Path(__file__).resolve().parent.parent
-COMMAND = ["-m", "knoll.cli", "characterise", "--family", "isolation", "--corner", "tt_025C_1v80"]
-PROGRESS = re.compile(r"^\[\d+/\d+\] (\S+): (\d+) rows, \S+ CPU-s, (ok|FAILED)$")
+CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+DESIGN = Path("tests/cases/design/interrupt_isolation.csv")
+COMMAND = ["-m", "knoll.cli", "train", "--family", "isolation", "--cell", "lpflow_inputiso0p_1",
+           "--design", str(DESIGN)]
+# two arcs of 8 rows, split for 2 workers into 2 decks each
+DECKS = 4
+PROGRESS = re.compile(r"^\[\d+/(\d+)\] (\S+): (\d+) rows, \S+ CPU-s, (.+)$")
 
 
 def ngspice_runs(under):
@@ -28,6 +38,20 @@ def ngspice_runs(under):
     return found
 
 
+def children(parent):
+    found = []
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            text = Path(f"/proc/{entry}/stat").read_text()
+        except OSError:
+            continue
+        if int(text[text.rindex(")") + 2:].split()[1]) == parent:
+            found.append(int(entry))
+    return found
+
+
 def alive(pid):
     try:
         text = Path(f"/proc/{pid}/stat").read_text()
@@ -36,73 +60,190 @@ def alive(pid):
     return text[text.rindex(")") + 2] != "Z"
 
 
+def end(pid):
+    try:
+        os.kill(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def progress_lines(lines):
+    return [match for match in map(PROGRESS.match, lines) if match]
+
+
 def reported(lines):
     """Rows of each deck that a progress line reports ok."""
-    found = {}
-    for line in lines:
-        match = PROGRESS.match(line)
-        if match and match.group(3) == "ok":
-            found[match.group(1)] = int(match.group(2))
-    return found
+    return {match.group(2): int(match.group(3)) for match in progress_lines(lines)
+            if match.group(4) == "ok"}
 
 
 def cached_rows(folder):
-    """(deck, step) of each cached arc row by its file; pin capacitance decks are left out."""
+    """(deck, step) of each cached row by its file, each read back whole."""
     found = {}
     for path in folder.glob("*.json"):
-        deck, _, step = json.loads(path.read_text())["deck"].partition(" step ")
-        if step:
-            found[path] = (deck, int(step))
+        entry = json.loads(path.read_text())
+        deck, _, step = entry["deck"].partition(" step ")
+        assert len(entry["records"]) == 1 and set(decks.ARC_MEASUREMENTS) <= set(entry["records"][0]), path
+        found[path] = (deck, int(step))
     return found
 
 
-def start(copy):
-    environment = dict(os.environ, KNOLL_JOBS="2", PYTHONPATH=str(copy))
+def project(tmp_path):
+    copy = tmp_path / "knoll"
+    for folder in ("knoll", "cells", "design"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / DESIGN).parent.mkdir(parents=True)
+    shutil.copy(ROOT / DESIGN, copy / DESIGN)
+    return copy
+
+
+def start(copy, jobs=2):
+    environment = dict(os.environ, KNOLL_JOBS=str(jobs), PYTHONPATH=str(copy))
     # a shell's background job ignores SIGINT and hands that on, so the run gets the default back
     return subprocess.Popen([sys.executable, *COMMAND], cwd=copy, env=environment, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
 
-def test_interrupt_then_resume(tmp_path):
-    copy = tmp_path / "knoll"
-    for folder in ("knoll", "cells"):
-        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+def stop_midway(copy, number):
+    """Signal a first run once its first deck is cached, while the others run or wait.
 
-    # interrupt once the first deck is cached, while the others run or wait
+    Returns its exit status, progress lines, the rest of its stderr, and the workers and ngspice
+    runs that outlived it; those are ended here, so a failed check leaves none behind."""
     first = start(copy)
     progress = []
     while not progress or not progress[-1].endswith(", ok"):
         line = first.stderr.readline()
         assert line, "the run ended before any deck finished:\n" + "".join(progress)
         progress.append(line.rstrip("\n"))
+    workers = children(first.pid)
     running = ngspice_runs(copy)
-    assert running, "no ngspice run left to interrupt"
-    os.kill(first.pid, signal.SIGINT)
+    assert workers, "no worker seen"
+    assert running, "no ngspice run left to stop"
+    os.kill(first.pid, number)
+
+    try:
+        first.wait(timeout=120)
+    finally:
+        left = [pid for pid in workers if alive(pid)]
+        for pid in left:
+            end(pid)
+        runs = [pid for pid in set(running + ngspice_runs(copy)) if alive(pid)]
+        for pid in runs:
+            end(pid)
+        if first.returncode is None:
+            first.kill()
     _, rest = first.communicate(timeout=120)
+    return first.returncode, progress, rest.splitlines(), left + runs
 
-    # one line, no traceback, every started run ended
-    assert first.returncode == 130
-    lines = [line for line in rest.splitlines() if not line.startswith("[")]
-    assert len(lines) == 1 and lines[0].startswith("knoll: interrupted; "), rest
-    assert not [pid for pid in running if alive(pid)]
-    assert not [pid for pid in ngspice_runs(copy) if alive(pid)]
 
-    # every row of a deck reported ok is cached
+def resume(copy, progress, rest, total):
+    """Every row of a deck reported ok is cached, and a second run runs only the others."""
+    lines = progress + rest
+    assert {int(match.group(1)) for match in progress_lines(lines)} == {DECKS}, lines
     folder = copy / "build" / "cache"
-    finished = reported(progress + rest.splitlines())
     cached = cached_rows(folder)
-    reported_rows = {(deck, step) for deck, count in finished.items() for step in range(count)}
+    reported_rows = {(deck, step) for deck, count in reported(lines).items() for step in range(count)}
     assert reported_rows <= set(cached.values())
-    assert not list((copy / "build" / "lib").glob("fragments/*/*.lib"))
+    assert not list((copy / "build" / "train").glob("*/*.json"))
     stamps = {path: path.stat().st_mtime_ns for path in cached}
 
-    # a second run takes the cached rows as they are and runs each of the others once
-    second = start(copy)
-    output, errors = second.communicate(timeout=1200)
+    # with more workers than decks, the rest of each arc is one deck, so both run at once
+    second = start(copy, jobs=8)
+    output, errors = second.communicate(timeout=600)
     assert second.returncode == 0, errors
-    assert "tt_025C_1v80" in output
+    assert "results: " in output
     assert {path: path.stat().st_mtime_ns for path in cached} == stamps
-    grid = [deck for deck, _ in cached_rows(folder).values() if ".grid" in deck]
-    rerun = sum(count for deck, count in reported(errors.splitlines()).items() if ".grid" in deck)
-    assert len(cached) < len(grid) == len(cached) + rerun, errors
+    decks_run = progress_lines(errors.splitlines())
+    assert all(match.group(4) == "ok" for match in decks_run), errors
+    rerun = sum(int(match.group(3)) for match in decks_run)
+    assert 0 < len(cached) < total == len(cached) + rerun == len(cached_rows(folder)), errors
+
+
+@pytest.fixture(scope="module")
+def total():
+    """Rows of every arc of the small design."""
+    rows = design.read("isolation", ROOT / DESIGN)
+    assert {row.cell for row in rows} == {CELL}
+    return len(rows) * len(cell.load(CELL).arcs)
+
+
+def test_design_is_small(total):
+    rows = design.read("isolation", ROOT / DESIGN)
+    pairs = sorted({tuple(volts for _, volts in row.supply) for row in rows})
+    assert pairs == [(1.2,), (1.8,)]
+    assert all(design.inside(held, pairs) for held in design.read_held_out()["isolation"])
+    assert total == 16
+    lines = (ROOT / DESIGN).read_text().splitlines()
+    assert lines[:2] == (ROOT / "design" / "isolation.csv").read_text().splitlines()[:2]
+
+
+def test_interrupt_then_resume(tmp_path, total):
+    copy = project(tmp_path)
+    status, progress, rest, left = stop_midway(copy, signal.SIGINT)
+
+    # one line, no traceback, every started run ended
+    assert status == 130
+    lines = [line for line in rest if not PROGRESS.match(line)]
+    assert len(lines) == 1 and lines[0].startswith("knoll: interrupted; "), rest
+    assert not left
+    resume(copy, progress, rest, total)
+
+
+def test_terminate_then_resume(tmp_path, total):
+    copy = project(tmp_path)
+    status, progress, rest, left = stop_midway(copy, signal.SIGTERM)
+
+    # as Ctrl-C, with the status of SIGTERM
+    assert status == 143, rest
+    lines = [line for line in rest if not PROGRESS.match(line)]
+    assert len(lines) == 1 and lines[0].startswith("knoll: terminated; "), rest
+    assert not left, f"outlived knoll: {left}"
+    resume(copy, progress, rest, total)
+
+
+def raise_on_term(number, frame):
+    raise RuntimeError("SIGTERM")
+
+
+def sigterm_handler(job, base=None):
+    """Stand-in for simulate that reports how the worker takes SIGTERM."""
+    default = signal.getsignal(signal.SIGTERM) == signal.SIG_DFL
+    return run.Outcome(job.name, [{}], None, "", 0.0, meta={"default": default})
+
+
+def test_workers_take_sigterm_by_default(monkeypatch):
+    monkeypatch.setenv("KNOLL_JOBS", "2")
+    monkeypatch.setattr(run, "simulate", sigterm_handler)
+    previous = signal.signal(signal.SIGTERM, raise_on_term)
+    try:
+        outcomes = run.run([run.Job(f"deck{number}", "", (), 1) for number in range(2)],
+                           use_cache=False, progress=io.StringIO())
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+    assert [outcome.meta for outcome in outcomes] == [{"default": True}] * 2
+
+
+def corners(values):
+    """Exit status, stdout and stderr of `knoll corners` under each KNOLL_JOBS value, run side by side."""
+    started = {value: subprocess.Popen([sys.executable, "-m", "knoll.cli", "corners", "isolation"],
+                                       cwd=ROOT, env=dict(os.environ, KNOLL_JOBS=value, PYTHONPATH=str(ROOT)),
+                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+               for value in values}
+    found = {}
+    for value, process in started.items():
+        output, errors = process.communicate(timeout=120)
+        found[value] = (process.returncode, output, errors)
+    return found
+
+
+def test_bad_job_count_is_refused_first():
+    # corners runs no deck, so only a check ahead of every command refuses the count
+    for value, (status, output, errors) in corners(["abc", "0", "-1"]).items():
+        assert (status, output) == (1, ""), value
+        assert errors.splitlines() == [f"knoll: KNOLL_JOBS must be a positive count, not {value!r}"]
+
+
+def test_job_count_is_taken():
+    for value, (status, output, errors) in corners(["1", "2"]).items():
+        assert status == 0 and output.split() and not errors, (value, errors)

@@ -17,7 +17,7 @@ Each library holds cell_rise, cell_fall, rise_transition and fall_transition of 
 
 ## Commands
 
-Two commands serve a fresh clone, from the project root. Each creates .venv from pyproject.toml when it is missing, so no other setup step and no activated shell are needed.
+Two commands serve a fresh clone, from the project root. Each creates .venv from pyproject.toml when it is missing, so no other setup step and no activated shell are needed. The knoll commands below run as `.venv/bin/knoll` once either has set up .venv.
 
 Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER.lib):
 
@@ -41,13 +41,13 @@ A corner is named by process, temperature and then each rail in volts with v for
 | shifters | VDDL (LOWLVPWR), VDDH (VPWR) | VDDL 1.20 to 1.80 V, VDDH 1.60 to 1.95 V, VDDL at most VDDH |
 | isolation | VPWR | 1.20 to 1.95 V |
 
-These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `knoll COMMAND --help` lists every option.
+These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `.venv/bin/knoll COMMAND --help` lists every option.
 
-The training rows of a family are written by `knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `knoll train --family F` runs them and stores the results in build/train/F/. The document Training design gives the lattices, the held-out pairs and the rule that keeps them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval.
+The training rows of a family are written by `.venv/bin/knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `.venv/bin/knoll train --family F` runs them and stores the results in build/train/F/ (`--design PATH` trains another CSV). Pairs and rows that refinement adds are kept in the committed design/refinement.toml, which `knoll design` reads, and are appended after the lattice so that no earlier row moves. The document Training design gives the lattices, the held-out pairs of design/held_out.toml and the rules that keep them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval, and `knoll train` refuses a design CSV whose own pairs for a cell leave a held-out pair outside the region they enclose.
 
-The self-test (`knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class. It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
+The self-test (`.venv/bin/knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class at the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20). It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
-`KNOLL_JOBS` sets the number of ngspice workers (default: one per core). Ctrl-C cancels the queued decks, ends the ngspice runs that knoll started and exits with one line. Arc results are cached row by row, and only rows of decks that finished, so the next run picks up from there and a change of `KNOLL_JOBS` reruns nothing. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core), and a value that is not a positive count is refused before anything else. Ctrl-C and SIGTERM cancel the queued decks, end the workers and ngspice runs that knoll started and exit with one line, with status 130 and 143. Every file that knoll writes is written to a uniquely named temporary file beside it and then renamed, so a kill never leaves half a file. A cache entry that does not parse is run again, and any other file of build/ that does not parse, a fragment included, ends the command with one line that names it. Arc results are cached row by row, and only rows of decks that finished, so the next run picks up from there and a change of `KNOLL_JOBS` reruns nothing. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
@@ -60,9 +60,11 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 | netlists | knoll/netlist.py, build/netlists/ |
 | decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2, and bench.j2 (input ramp, crossing and energy cards, swept control loop) |
 | corners and their ranges | knoll/family.py |
-| training design and held-out pairs | knoll/design.py, design/held_out.toml, design/FAMILY.csv |
+| training design and held-out pairs | knoll/design.py, design/held_out.toml, design/refinement.toml, design/FAMILY.csv |
 | training runs | knoll/train.py, build/train/ |
 | runs and cache | knoll/run.py, knoll/cache.py, build/run/, build/cache/ |
+| deck queue, row cache and stall retry | knoll/batch.py |
+| file writes | knoll/files.py |
 | log parser | knoll/parse.py |
 | grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
 | Liberty | knoll/liberty.py, Makefile, build/lib/ |

@@ -27,7 +27,7 @@ Run the tests, the self-test and sign-off on what was built, and print the pendi
 
     make check
 
-`make libs` on a fresh clone, creating .venv first and training both families from an empty cache, took 573 s on two cores of this machine's 8-core host (the CI run of commit f4ec318, 2026-12-20, pinned with taskset).
+`make libs` on a fresh clone, creating .venv first and training both families from an empty cache, took 628 s on two cores of this machine's 8-core host (the CI run of commit 54089be, 2026-12-20, pinned with taskset).
 
 A library at another pair is written by two knoll commands, the first of which simulates and the second of which merges the family's fragments:
 
@@ -78,11 +78,11 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit f4ec318, 2026-12-20 |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 54089be, 2026-12-20 |
 | median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.977% | `signoff run signoff/isolation.toml` in the same run |
 | rows run per arc and corner by the direct route | 133 to 145 | `make libs` in the CI run of commit 45a89d1, 2026-12-19 (see the document Measurement) |
 | training rows per arc and pair, against a full grid of the written size | 16 against 70 to 110 (416 rows in all against 2,200) | `make libs` in the CI run of commit f4ec318 (see the document Training design) |
 | self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 6f354d5 |
-| CI on a fresh clone, pinned to two cores of an 8-core host | 1,364 s | the CI run of commit f4ec318 |
+| CI on a fresh clone, pinned to two cores of an 8-core host | 1,307 s | the CI run of commit 54089be |
 
 In doc/, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

@@ -3,12 +3,6 @@ PYTHON ?= $(VENV)/bin/python
 # the project root comes first on the path, so a copy of the project runs its own knoll
 KNOLL = PYTHONPATH=$(CURDIR) $(PYTHON) -m knoll.cli
 
-# corners of the default build, listed by knoll once its packages are installed; make
-# reads the list after building it, so a fresh clone needs no setup step
-ifeq ($(filter clean,$(MAKECMDGOALS)),)
-include build/corners.mk
-endif
-
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -17,36 +11,26 @@ $(VENV)/installed: pyproject.toml
 # a PYTHON given on the command line is used as it stands
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-build/corners.mk: $(SETUP) knoll/family.py
-	@mkdir -p build
-	@shifters=$$($(KNOLL) corners shifters) && isolation=$$($(KNOLL) corners isolation) && \
-	test -n "$$shifters" -a -n "$$isolation" && \
-	printf 'SHIFTERS := %s\nISOLATION := %s\n' "$$shifters" "$$isolation" > $@
-
-LIBS := $(SHIFTERS:%=build/lib/shifters/knoll_shifters_%.lib) \
-        $(ISOLATION:%=build/lib/isolation/knoll_isolation_%.lib)
 SOURCES := $(wildcard knoll/*.py knoll/templates/*.j2 cells/*.toml)
 DESIGNS := design/shifters.csv design/isolation.csv design/held_out.toml
 CONFIGS := signoff/shifters.toml signoff/isolation.toml
 
-.PHONY: libs design samples check test selftest converge signoff pending fault-build clean
+.PHONY: libs design samples check test selftest converge prove signoff pending fault-build clean
 
-libs: $(LIBS) build/train.stamp
+# the default build: training rows, a model per cell, and the libraries written from the models
+# at the PDK's own pair, the 1.20 V low rail and every held-out pair
+libs: build/lib.stamp
 
-build/lib/fragments.stamp: $(SOURCES)
-	$(KNOLL) characterise
-	@touch $@
-
-build/lib/shifters/knoll_shifters_%.lib: build/lib/fragments.stamp
-	$(KNOLL) merge --family shifters --corner $*
-
-build/lib/isolation/knoll_isolation_%.lib: build/lib/fragments.stamp
-	$(KNOLL) merge --family isolation --corner $*
-
-# the training rows of each family; the count table reads the tables written above
-build/train.stamp: build/lib/fragments.stamp $(DESIGNS)
+build/train.stamp: $(SETUP) $(SOURCES) $(DESIGNS)
 	$(KNOLL) train --family shifters
 	$(KNOLL) train --family isolation
+	@mkdir -p build && touch $@
+
+build/lib.stamp: build/train.stamp
+	$(KNOLL) fit --family shifters
+	$(KNOLL) fit --family isolation
+	$(KNOLL) lib --family shifters
+	$(KNOLL) lib --family isolation
 	@touch $@
 
 # the committed design CSVs, written afresh from the lattice, the held-out pairs and the seed
@@ -60,7 +44,7 @@ samples: libs
 	cp build/lib/shifters/*.lib samples/shifters/
 	cp build/lib/isolation/*.lib samples/isolation/
 
-# one cell at one corner, for a planted fault
+# one cell at one corner on the direct grid, for a planted fault
 fault-build:
 	@test -n "$(FAMILY)" -a -n "$(CELL)" -a -n "$(CORNER)" || { echo "fault-build needs FAMILY, CELL and CORNER"; exit 2; }
 	$(KNOLL) characterise --family $(FAMILY) --cell $(CELL) --corner $(CORNER)
@@ -77,6 +61,10 @@ selftest:
 converge:
 	$(KNOLL) converge
 
+# direct runs at the held-out pairs against the written libraries
+prove: libs
+	$(KNOLL) prove
+
 signoff: libs
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -87,6 +75,7 @@ check: libs
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory selftest || status=1; \
+	$(MAKE) --no-print-directory prove || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

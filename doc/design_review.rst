@@ -19,12 +19,12 @@ First review
      - high
      - The SLEEP to X cell_fall of lpflow_isobufsrc_8 is about -81 ps at 1.5 ns slew, 0.5 fF and VPWR 1.80 V. A logarithmic fit of that training corner is undefined, and a relative test near zero never stops.
      - Delays are fitted as ln(delay + half the 0 to 100% input ramp). Every relative test has the absolute floor of the bound (the midpoint rule of the direct grid has its 0.4 ps floor).
-     - Not covered yet. The cell and the regression are not built.
+     - Covered in part. tests/test_surrogate.py fits a synthetic SLEEP to X cell_fall of -81 ps at 1.80 V and +62 ps at 1.50 V (1.5 ns, 0.5 fF) and one that falls to -0.45 of the half ramp, predicts finite tables, and predicts a left-out row and a held-out pair within the bound. A delay at or below minus half the ramp is refused. The real arc and its proof point at VPWR 1.57 V come with lpflow_isobufsrc_8 (signoff/pending row knoll:review:DR-1).
    * - DR-2
      - high
      - Nine slew and load points per pair missed the bound on 29 of 35 kit tables, up to 36 times the bound.
      - The design grows by count until the leave-one-pair-out error is under half the bound, and rows are simulated with a converged step (DR-15).
-     - Not covered yet. The training design's first sixteen rows per pair are built (document Training design), but the regression and the refinement that grows them are not.
+     - ``knoll fit`` writes the leave-one-row-out and leave-one-pair-out error of every training row to build/report/fit_F.csv, ``knoll refine`` grows the design from them, and ``knoll prove`` runs in CI at the seven held-out pairs of both families. The document Fit, libraries and proof gives the figures.
    * - DR-3
      - high
      - With VDDL and VDDH swapped, or the isolation enable inverted, a transition target is never crossed and the deck crashes, which is no catch.
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - Leaving one supply pair out widens the rail gap to 0.30 V, so extra slew and load rows cannot lower the leave-one-pair-out error, and refinement runs to the full grid (about 1,764 rows for the isolation family).
      - Refinement adds supply pairs, never held-out ones, where the error comes from rail spacing, adds slew and load rows only for slew or load error, and judges end pairs on their own.
-     - Not built yet. The rule needs the fit and stands in the signoff/pending row knoll:design:refinement.
+     - tests/test_refine.py: a synthetic rail error adds a pair between lattice pairs, a local slew error adds six rows in its interval and no pair, and no plan comes nearer a held-out pair than a quarter of the local interval. The isolation design was grown by ``knoll refine`` (document Fit, libraries and proof).
    * - SR-2
      - high
      - A pin capacitance doubled by the template would pass the proof, which runs the same template, and signoff compares capacitance only within a factor of 1.35.
@@ -124,7 +124,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - Equal rails near 1.60 V are inside the stated range but outside the region the training pairs enclose, and no held-out pair tests it.
      - Add 1.60/1.60 to the shifters and kapwr lattices, add a held-out pair near the equal-rail edge, and refuse requests outside the trained region.
-     - Covered in part. tests/test_design.py (test_equal_rail_pair_holds_the_edge) shows that 1.68/1.70 lies inside the trained region with 1.60/1.60 in the shifters lattice and outside it without, and that the design is then refused. test_every_family_design_holds checks every held-out pair of the four families against its lattice. Requests are refused outside the region only once ``knoll lib`` exists, and the proof at the edge pairs is not built, so the row knoll:design:equal_rails stays in signoff/pending.
+     - tests/test_design.py (test_equal_rail_pair_holds_the_edge) shows that 1.68/1.70 lies inside the trained region with 1.60/1.60 in the shifters lattice and outside it without, and that the design is then refused. test_every_family_design_holds checks every held-out pair of the four families against its lattice. tests/test_surrogate.py refuses pairs outside the isolation pairs 1.35 to 1.80 V and outside a polygon of shifter pairs, with the region named, through the check that ``knoll lib`` calls before any table is predicted. ``knoll prove`` runs at 1.68/1.70 in CI.
 
 Review of the second turn's changes
 -----------------------------------
@@ -144,7 +144,7 @@ One reviewer read the changed parts of the plan: the per-row cache, the ramp-win
      - high
      - Below 40 ps the bound is the 2 ps floor, so a uniform 3% rail error is 0.36 of the bound at 23.7 ps but 0.6 at 96 ps. It never spans the whole slew and load plane, a rule that looks at the plane calls it local, and rows are added up to the full grid.
      - The cause is told point by point. A leave-one-pair-out error much larger than the leave-one-row-out error at the same rows adds a supply pair, and a leave-one-row-out error over half the bound adds rows.
-     - Not covered yet. The fit and its refinement are not built (signoff/pending row knoll:review:TR-1).
+     - tests/test_refine.py: a rail error confined to small delays adds a pair (test_rail_error_at_small_delays_adds_a_pair_between_lattice_pairs), and a slew bump on the delays adds six rows in its interval and no pair. The same rail error also adds six rows at the box corner 1.80 V, 0.01 ns, 0.5 fF, whose row left out misses by 0.507 of the bound. test_rail_error_at_small_delays_adds_no_rows lists that as a miss.
    * - TR-2
      - high
      - The ramp-window pin capacitance moves with slew (7.92/7.39 fF rise/fall at 0.01 ns against 8.99/8.98 fF at 1.5 ns on the keep-alive inverter's input), so a settled-charge second bench misses it by 12 to 18%, and where the two agree rise equals fall.
@@ -159,7 +159,7 @@ One reviewer read the changed parts of the plan: the per-row cache, the ramp-win
      - medium
      - A refinement that splits an interval lands 5 to 7 mV from held-out pairs (1.425/1.80, 1.575/1.875), and a shifters_hl lattice with 1.40 sat 20 mV from the held-out 1.42/1.80, where the proof tests about a third of the worst interpolation error. The equal-rail pairs are end pairs on both axes, so leaving one pair out never tests the edge where 1.68/1.70 sits.
      - Every held-out pair stays at least a quarter of the local lattice interval from every training pair, and knoll/design.py refuses a design or a design CSV that comes closer. The shifters_hl lattice is 1.20, 1.35, 1.55, 1.75 and 1.95 V. Leaving the diagonal pairs out along the diagonal comes with the fit.
-     - tests/test_design.py: 37 mV refused and 38 mV accepted at a 150 mV step on one rail and in four directions on two rails, 1.40/1.80 refused by 1.42/1.80, a design CSV row 30 mV from 1.42/1.80 refused, and every family's held-out pairs checked against its lattice. The diagonal rule stands in signoff/pending with the refinement.
+     - tests/test_design.py: 37 mV refused and 38 mV accepted at a 150 mV step on one rail and in four directions on two rails, 1.40/1.80 refused by 1.42/1.80, a design CSV row 30 mV from 1.42/1.80 refused, and every family's held-out pairs checked against its lattice. The shifters lattice's equal-rail pairs 1.60/1.60 and 1.80/1.80 are both corners of the trained region, so leaving one out along the diagonal would extrapolate. They are judged by their own rows, and the proof at 1.68/1.70 tests that edge. tests/test_refine.py places the split between 1.35/1.80 and 1.50/1.80 at 1.46/1.80, off the held-out 1.42/1.80.
    * - TR-5
      - medium
      - If a row's window or step depended on the slowest row of its deck, or on a fitted model, the same row would get a new key in every deck or after every refit, or its cached value would come from a deck that was never hashed.
@@ -184,7 +184,7 @@ One reviewer read the plan's new rows (the Batch module, training, atomic writes
      - high
      - Each pair's Sobol segment was numbered by its place in the lattice, and ``knoll design`` rewrote the CSV from the lattice alone. A refinement pair inserted at VPWR 1.53 would move 24 of lpflow_inputiso0p_1's 96 rows and lose their cache entries, and a later ``knoll design`` would drop refinement rows.
      - Added pairs are numbered after the lattice, never inserted, and take the Sobol segment of their own number. Added pairs and rows are kept in design/refinement.toml, which ``knoll design`` reads, so the CSV is reproduced whole.
-     - tests/test_design.py: test_added_pair_is_appended adds VPWR 1.53 and finds every earlier row unchanged and the new pair numbered 6, test_added_row_is_placed_at_every_pair does the same for an added row, and test_committed_refinement_adds_nothing holds the committed CSVs byte for byte.
+     - tests/test_design.py: test_added_pair_is_appended adds VPWR 1.53 and finds every earlier row unchanged and the new pair numbered 6, test_added_row_is_placed_at_every_pair does the same for an added row, test_committed_refinement_only_appends finds every lattice row of the committed isolation design unchanged after three refinement pairs and their rows, and test_same_seed_same_csv holds the committed CSVs byte for byte.
    * - UR-2
      - high
      - If lpflow_isobufsrc_8 is characterised from its CDL (its netlists differ by up to 80 ps on SLEEP to X), signoff still simulates the SPICE netlist and misses at every corner while the proof passes.

@@ -1,7 +1,7 @@
 Training design
 ===============
 
-The surrogate of each arc is trained on a sparse set of direct runs over input slew, output load and the supply pair. The rows of a family are written once by ``knoll design --family F`` to design/F.csv, which is committed, and ``knoll train --family F`` simulates exactly the rows of that file through the arc deck, the runner and the parser that the direct grid uses. Results go to build/train/F/CELL.json, one record per arc and row with cell_rise, cell_fall, rise_transition and fall_transition in library units.
+The surrogate of each arc is trained on a sparse set of direct runs over input slew, output load and the supply pair. The rows of a family are written once by ``knoll design --family F`` to design/F.csv, which is committed, and ``knoll train --family F`` simulates exactly the rows of that file through the arc deck, the runner and the parser that the direct grid uses. Results go to build/train/F/CELL.json, one record per arc and row with cell_rise, cell_fall, rise_transition and fall_transition in library units, and the rise and fall capacitance of every input pin at every pair of the cell, from one pin capacitance deck per cell. The document Fit, libraries and proof describes the models fitted to them.
 
 Supply lattices
 ---------------
@@ -82,6 +82,8 @@ Supply pairs and rows added by refinement are kept in design/refinement.toml, wh
      - Contents
    * - axes
      - the family's axes, in order
+   * - rounds
+     - the count of ``knoll refine`` rounds that added to the family
    * - pairs
      - added supply pairs, each a list of voltages in axis order
    * - rows
@@ -89,7 +91,7 @@ Supply pairs and rows added by refinement are kept in design/refinement.toml, wh
 
 Added pairs and rows are appended, never inserted. The k-th added pair (counting from zero) is numbered after the lattice, as the lattice's count of pairs plus k, and takes the Sobol segment of that number and the same 16 rows per cell as a lattice pair. An added row is placed at every pair of the family, lattice and added pairs alike, for its cell only. No earlier row changes its cell, pair number, voltages, role, slew or load, so every earlier row keeps its cached result.
 
-An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds no pair and no row to shifters or isolation.
+An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds three pairs (VPWR 1.43, 1.24 and 1.32 V) and 60 rows per pair to isolation in three rounds, and nothing to shifters. The document Fit, libraries and proof gives the reason for each.
 
 Per-row cache
 -------------

@@ -149,7 +149,11 @@ class Batch:
         if not todo:
             return
 
-        for number, part in enumerate(run.chunks(todo, run.jobs_count())):
+        # a second call for the same arc, scope and label takes the next numbers, so that no
+        # deck's rows are overwritten
+        first = sum(1 for job in self.jobs if job.name.startswith(name)
+                    and job.name[len(name):].isdigit())
+        for number, part in enumerate(run.chunks(todo, run.jobs_count()), start=first):
             rows = [point for point, _ in part]
             text, _ = decks.render_arc(cell, arc, rows, self.header, netlist_text, corner,
                                        self.step_scale)

@@ -2,14 +2,16 @@ import argparse
 import signal
 import sys
 
-from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, run
-from . import selftest, table, train
+import time
+
+from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, prove
+from . import refine, run, selftest, surrogate, table, train
 from . import cell as cell_module
 
 ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, design.DesignError,
           direct.CharacterisationError, family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
-          parse.ParseError, run.RunError, selftest.SelfTestError, table.TableError,
-          train.TrainError)
+          parse.ParseError, prove.ProofError, refine.RefineError, run.RunError,
+          selftest.SelfTestError, surrogate.SurrogateError, table.TableError, train.TrainError)
 INTERRUPTED = 128 + signal.SIGINT
 TERMINATED = 128 + signal.SIGTERM
 CONVERGENCE = "the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20)"
@@ -115,6 +117,89 @@ def training(arguments):
         print(line)
 
 
+def fitting(arguments):
+    fitted = refine.fit_family(arguments.family, arguments.cell)
+    for entry in fitted:
+        state = "fitted" if entry.refitted else "loaded, its training data unchanged"
+        print(f"{entry.cell.short}: model {state} ({surrogate.model_path(arguments.family, entry.cell.name)})")
+    for line in refine.summary(fitted):
+        print(line)
+    print(f"log: {refine.write_log(arguments.family, fitted)}")
+
+
+def refining(arguments):
+    if arguments.rounds < 1:
+        raise refine.RefineError(f"--rounds must be a count of at least 1, not {arguments.rounds}")
+    # every round starts from the design as it stands, trained; cached rows are not run again
+    for _ in range(arguments.rounds):
+        train.train(arguments.family)
+        _, added = refine.refine(arguments.family)
+        if not added:
+            return
+    train.train(arguments.family)
+    print(f"{arguments.family}: {arguments.rounds} round(s) run; the design is trained, and "
+          f"`knoll fit --family {arguments.family}` gives the errors of its fit")
+
+
+def pair_of(name, text):
+    axes = family.get(name)["axes"]
+    try:
+        volts = [float(part) for part in text.split("/")]
+    except ValueError:
+        raise family.FamilyError(f"pair {text} is not {'/'.join(axes)} in volts, like "
+                                 f"{'/'.join(['1.33', '1.75'][:len(axes)])}") from None
+    return family.corner(name, volts)
+
+
+def build_corners(name):
+    """The default build: the PDK's own pair, the 1.20 V low rail, and every held-out pair."""
+    corners = family.corners(name)
+    for volts in design.read_held_out()[name]:
+        corner = family.corner(name, volts)
+        if corner not in corners:
+            corners.append(corner)
+    return corners
+
+
+def library(arguments):
+    name = arguments.family
+    corners = [pair_of(name, arguments.pair)] if arguments.pair else build_corners(name)
+    header = kit.read_header()
+    started = time.perf_counter()
+    cells = train.cells_of(name)
+    models = []
+    for cell in cells:
+        result = train.load(name, cell.name)
+        train.check_current(result)
+        models.append(surrogate.load(name, cell.name, result))
+    for corner in corners:
+        sizes = []
+        for cell, model in zip(cells, models):
+            result = surrogate.table_result(model, cell, corner, header)
+            liberty.write_fragment(cell, result)
+            pairs = len(model.pairs)
+            sizes += [f"{cell.short} {arc} {len(entry['index_1'])}x{len(entry['index_2'])}, fitted on "
+                      f"{entry['rows']} rows at {pairs} pairs where a full grid of this size takes "
+                      f"{len(entry['index_1']) * len(entry['index_2']) * pairs}"
+                      for arc, entry in result["arcs"].items()]
+        # a pair outside the default build goes apart, so that signoff's rebuilt check sees only
+        # the default build's libraries
+        output = None
+        if corner not in build_corners(name):
+            output = liberty.LIBRARIES / "pairs" / name / f"{liberty.library_name(name, corner.name)}.lib"
+        print(f"{corner.name}: {liberty.merge(name, corner.name, cells, output=output)} "
+              f"({'; '.join(sizes)})")
+    print(f"{len(corners)} librar{'y' if len(corners) == 1 else 'ies'} of {name} written from the "
+          f"model in {time.perf_counter() - started:.2f} s, with no ngspice run")
+
+
+def proving(arguments):
+    names = [arguments.family] if arguments.family else list(family.FAMILIES)
+    for name in names:
+        family.get(name)
+    return prove.main_prove(names)
+
+
 def corners(arguments):
     print(" ".join(corner.name for corner in family.corners(arguments.family)))
 
@@ -183,6 +268,46 @@ def parser():
     command.add_argument("--no-cache", action="store_true",
                          help="simulate every row again, even one whose record is cached")
     command.set_defaults(handler=training)
+
+    command = commands.add_parser("fit", help="fit or load each cell's model, and report its "
+                                               "leave-one-out errors",
+                                  description="A model is fitted again only when its training data, "
+                                              "its method or the fitting packages change.")
+    command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
+                         help="the family whose training result is fitted")
+    command.add_argument("--cell", help="only this cell, with or without the sky130_fd_sc_hd__ prefix")
+    command.set_defaults(handler=fitting)
+
+    command = commands.add_parser("refine", help="add supply pairs and rows where the fit misses, "
+                                                  "and train them",
+                                  description=f"Each round fits the family, adds rows where a row left "
+                                              f"out misses half the bound and pairs where a pair left "
+                                              f"out misses it and its rows do not, writes them to "
+                                              f"design/refinement.toml and the design CSV, and trains "
+                                              f"the design. At most {refine.MAX_ROUNDS} rounds are kept "
+                                              f"per family.")
+    command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
+                         help="the family to refine")
+    command.add_argument("--rounds", type=int, default=1, help="rounds to run now (default 1)")
+    command.set_defaults(handler=refining)
+
+    command = commands.add_parser("lib", help="libraries written from the model, with no ngspice run",
+                                  description=f"Corner ranges: {ranges}. A pair outside the region "
+                                              f"that the training pairs enclose is refused.")
+    command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
+                         help="the family whose library is written")
+    command.add_argument("--pair", help="the rail voltages in the family's axis order, like 1.33/1.75 "
+                                        "(VDDL/VDDH) or 1.50 (VPWR); default the PDK's own pair, the "
+                                        "1.20 V low rail and every held-out pair")
+    command.set_defaults(handler=library)
+
+    command = commands.add_parser("prove", help="direct runs at the held-out pairs against the written "
+                                                "libraries",
+                                  description="Every point must lie within the larger of 5% and 2 ps "
+                                              "(delay and transition) or 5% and 0.1 fF (pin "
+                                              "capacitance); any miss exits 1.")
+    command.add_argument("--family", choices=sorted(family.FAMILIES), help="only this family")
+    command.set_defaults(handler=proving)
 
     command = commands.add_parser("corners", help="corners of the default build")
     command.add_argument("family", choices=sorted(family.FAMILIES), help="the family whose corners are listed")

@@ -292,6 +292,12 @@ def read_refinement(path=REFINEMENT, held_out_path=HELD_OUT):
     added = {}
     for name, entry in data.items():
         where = f"{path}, family {name}"
+        # the count of refinement rounds is kept beside the pairs and rows it added
+        if isinstance(entry, dict) and "rounds" in entry:
+            rounds = entry["rounds"]
+            if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 0:
+                raise DesignError(f"{where}: rounds must be a count, not {rounds!r}")
+            entry = {key: value for key, value in entry.items() if key != "rounds"}
         axes = _axes(name, entry, ("axes", "pairs", "rows"), where)
         pairs = _supply_pairs(name, axes, entry["pairs"], where)
         known = lattice(name)

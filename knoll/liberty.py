@@ -227,7 +227,8 @@ def merge(family, corner_name, cells, directory=None, output=None):
     templates = set()
     for cell in cells:
         path = fragment_path(cell.name, corner_name, directory)
-        remedy = f"knoll characterise --family {family} --corner {corner_name} writes it"
+        pair = "/".join(f"{volts:.2f}" for _, volts in corner.supply)
+        remedy = f"knoll lib --family {family} --pair {pair} writes it"
         if not path.is_file():
             raise LibertyError(f"no fragment of {cell.short} at {corner_name} ({path}); {remedy}")
         body = read_fragment(cell, path, remedy + " again")

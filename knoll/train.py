@@ -1,3 +1,4 @@
+import hashlib
 import json
 from pathlib import Path
 
@@ -7,8 +8,9 @@ from .cell import ROOT
 
 RESULTS = ROOT / "build" / "train"
 KIT_GRID = 49
-RESULT_FIELDS = ("family", "cell", "design", "rows")
+RESULT_FIELDS = ("family", "cell", "design", "design_sha256", "rows", "pincap")
 ROW_FIELDS = ("arc", "pair", "supply", "role", "slew", "load") + batch.QUANTITIES + ("cpu_s",)
+PINCAP_FIELDS = ("pair", "supply", "pin", "rise", "fall")
 
 
 class TrainError(Exception):
@@ -48,6 +50,13 @@ def train(name, only=None, use_cache=True, design_path=None):
         plans.append((cell, mine, points))
     values = work.run()
 
+    # pin capacitance at every pair of each cell, one deck per cell
+    corners_of = {cell.name: _pair_corners(name, [row for row in rows if row.cell == cell.name])
+                  for cell in cells}
+    pincaps = direct.pin_capacitances(cells, lambda cell: [corner for _, corner in
+                                                           corners_of[cell.name]], header,
+                                      use_cache)
+
     paths = []
     for cell, mine, points in plans:
         records = []
@@ -59,16 +68,44 @@ def train(name, only=None, use_cache=True, design_path=None):
                 record.update({quantity: found[quantity] for quantity in batch.QUANTITIES})
                 record["cpu_s"] = found[decks.CPU]
                 records.append(record)
-        paths.append(save(name, cell.name, records, design_path))
+        capacitances = []
+        for pair, corner in corners_of[cell.name]:
+            for pin, edges in sorted(pincaps[(cell.name, corner.name)].items()):
+                capacitances.append({"pair": pair, "supply": dict(corner.supply), "pin": pin,
+                                     "rise": edges["rise"], "fall": edges["fall"]})
+        paths.append(save(name, cell.name, records, design_path, capacitances))
     return plans, paths
 
 
-def save(name, cell_name, records, design_path, directory=None):
+def _pair_corners(name, rows):
+    """(pair number, corner) of each pair of a cell's rows, in design order."""
+    found = {}
+    for row in rows:
+        if row.pair not in found:
+            found[row.pair] = family.corner(name, [volts for _, volts in row.supply])
+    return list(found.items())
+
+
+def save(name, cell_name, records, design_path, capacitances, directory=None):
     path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     source = design_path.resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
-                                              "rows": records}, indent=1))
+                                              "design_sha256": design_digest(design_path),
+                                              "rows": records, "pincap": capacitances}, indent=1))
+
+
+def design_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def check_current(result):
+    """Refuse a training result whose design CSV has changed since it was trained."""
+    path = Path(result["design"])
+    path = path if path.is_absolute() else ROOT / path
+    if not path.is_file() or design_digest(path) != result["design_sha256"]:
+        raise TrainError(f"the training result of {result['cell']} was made from another version of "
+                         f"{result['design']}; `knoll train --family {result['family']}` trains it")
 
 
 def load(name, cell_name, directory=None):
@@ -99,6 +136,14 @@ def _fault(result, name, cell_name):
         missing = [field for field in ROW_FIELDS if field not in row]
         if missing:
             return f"row {number} has no {', '.join(missing)}"
+    if not isinstance(result["pincap"], list):
+        return "its pin capacitances are not a list"
+    for number, row in enumerate(result["pincap"]):
+        if not isinstance(row, dict):
+            return f"pin capacitance {number} is not a JSON object"
+        missing = [field for field in PINCAP_FIELDS if field not in row]
+        if missing:
+            return f"pin capacitance {number} has no {', '.join(missing)}"
     return None
 
 

@@ -93,3 +93,17 @@ def test_other_error_is_no_retry(monkeypatch, queued):
     with pytest.raises(batch.CharacterisationError, match="unparsed line"):
         work.run()
     assert len(calls) == 1
+
+
+def test_second_call_for_one_arc_keeps_both(monkeypatch, queued):
+    work, points = queued
+    cell = cell_module.load(CELL)
+    corner = family.corner("isolation", (1.8,))
+    more = [decks.Point(slew, 0.0242979, corner.supply) for slew in (0.05, 0.7)]
+    work.add_arc(cell, cell.arcs[0], corner, more, netlist.text(cell), "grid")
+    names = [job.name for job in work.jobs]
+    assert len(names) == len(set(names))
+
+    fake_runs(monkeypatch, [clean])
+    values = work.run()
+    assert {key[2] for key in values} == set(points + more)

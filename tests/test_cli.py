@@ -46,6 +46,16 @@ BAD = [
      "no cell nokit in shifters; the cells are lpflow_lsbuf_lh_isowell_4"),
     ("design --family isolation --output /", "design / is a folder"),
     ("design --family isolation --output /nokit/isolation.csv", "folder /nokit not found"),
+    ("fit --family nokit", "invalid choice: 'nokit'"),
+    ("fit --family shifters --cell nokit", "no cell nokit in shifters"),
+    ("refine --family nokit", "invalid choice: 'nokit'"),
+    ("refine --family isolation --rounds 0", "--rounds must be a count of at least 1, not 0"),
+    ("lib --family nokit", "invalid choice: 'nokit'"),
+    ("lib --family shifters --pair 1.80/1.60", f"VDDL 1.80 V lies above VDDH 1.60 V, where {RANGES}"),
+    ("lib --family shifters --pair 1.20/1.99", f"VDDH 1.99 V lies outside {RANGES}"),
+    ("lib --family isolation --pair 1.2x", "pair 1.2x is not VPWR in volts, like 1.33"),
+    ("lib --family isolation --pair 1.50/1.80", "isolation takes 1 rail voltage(s) (VPWR), not 2"),
+    ("prove --family nokit", "invalid choice: 'nokit'"),
 ]
 
 
@@ -75,7 +85,7 @@ def test_bad_input(arguments, says):
 def test_merge_names_the_command():
     result = knoll("merge --family shifters --corner tt_025C_1v37_1v83")
     assert result.stderr.strip().endswith(
-        "knoll characterise --family shifters --corner tt_025C_1v37_1v83 writes it")
+        "knoll lib --family shifters --pair 1.37/1.83 writes it")
 
 
 def options(parser):

@@ -270,14 +270,23 @@ def training_records():
              "fall_transition": 0.04, "cpu_s": 0.5}]
 
 
-@pytest.mark.parametrize("damage", [cut, "rows", "slew"], ids=["half", "no rows", "row without slew"])
+def training_capacitances():
+    return [{"pair": 0, "supply": {"VPWR": 1.2}, "pin": "A", "rise": 0.0017, "fall": 0.0016}]
+
+
+@pytest.mark.parametrize("damage", [cut, "rows", "slew", "pincap", "rise"],
+                         ids=["half", "no rows", "row without slew", "no capacitances",
+                              "capacitance without rise"])
 def test_damaged_training_result(tmp_path, damage):
     records = training_records()
+    capacitances = training_capacitances()
     if damage == "slew":
         del records[0]["slew"]
-    path = train.save("isolation", CELL, records, TWO_ROWS, directory=tmp_path)
-    if damage == "rows":
-        path.write_text(without("rows")(path.read_text()))
+    if damage == "rise":
+        del capacitances[0]["rise"]
+    path = train.save("isolation", CELL, records, TWO_ROWS, capacitances, directory=tmp_path)
+    if damage in ("rows", "pincap"):
+        path.write_text(without(damage)(path.read_text()))
     elif callable(damage):
         damage(path)
     with pytest.raises(train.TrainError) as error:
@@ -286,9 +295,11 @@ def test_damaged_training_result(tmp_path, damage):
 
 
 def test_whole_training_result_loads(tmp_path):
-    train.save("isolation", CELL, training_records(), TWO_ROWS, directory=tmp_path)
+    train.save("isolation", CELL, training_records(), TWO_ROWS, training_capacitances(),
+               directory=tmp_path)
     result = train.load("isolation", CELL, directory=tmp_path)
     assert result["rows"] == training_records()
+    assert result["pincap"] == training_capacitances()
     assert result["design"] == "tests/cases/design/isolation_two_rows.csv"
 
 

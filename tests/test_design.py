@@ -184,9 +184,12 @@ def test_region_is_checked_per_cell(monkeypatch):
 
 # rows
 def rows_by_pair(name):
+    """Rows of the committed design at each lattice pair, less the rows that refinement added."""
     groups = {}
+    lattice = len(design.lattice(name))
     for row in design.read(name):
-        groups.setdefault((row.cell, row.pair), []).append(row)
+        if row.pair < lattice and row.role != "added":
+            groups.setdefault((row.cell, row.pair), []).append(row)
     return groups
 
 
@@ -241,12 +244,22 @@ def refinement(folder, isolation="pairs = []\nrows = []", shifters="pairs = []\n
 ROW = f'{{cell = "{ISOLATION}", slew_ns = 0.3, load_pf = 0.02}}'
 
 
-def test_committed_refinement_adds_nothing():
-    assert design.read_refinement() == {name: {"pairs": [], "rows": []} for name in family.FAMILIES}
+def base_design(folder):
+    """The isolation design of the lattice alone, with no refinement."""
+    folder.mkdir(exist_ok=True)
+    return design.read("isolation", design.write("isolation", folder / "base.csv", refinement(folder)))
+
+
+def test_committed_refinement_only_appends(tmp_path):
+    committed = design.read("isolation")
+    before = base_design(tmp_path / "base")
+    lattice = len(design.lattice("isolation"))
+    assert [row for row in committed if row.pair < lattice and row.role != "added"] == before
+    assert all(row.role == "added" or row.pair >= lattice for row in set(committed) - set(before))
 
 
 def test_added_pair_is_appended(tmp_path):
-    before = design.read("isolation")
+    before = base_design(tmp_path / "base")
     added = refinement(tmp_path, isolation="pairs = [[1.53]]\nrows = []")
     path = design.write("isolation", tmp_path / "isolation.csv", added)
     after = design.read("isolation", path)
@@ -262,7 +275,7 @@ def test_added_pair_is_appended(tmp_path):
 
 
 def test_added_row_is_placed_at_every_pair(tmp_path):
-    before = design.read("isolation")
+    before = base_design(tmp_path / "base")
     path = design.write("isolation", tmp_path / "isolation.csv",
                         refinement(tmp_path, isolation=f"pairs = [[1.53]]\nrows = [{ROW}]"))
     after = design.read("isolation", path)

@@ -82,6 +82,9 @@ def cached_rows(folder):
     found = {}
     for path in folder.glob("*.json"):
         entry = json.loads(path.read_text())
+        # the pin capacitance deck that follows the arc decks is cached whole
+        if entry["deck"].endswith(".pincap"):
+            continue
         deck, _, step = entry["deck"].partition(" step ")
         assert len(entry["records"]) == 1 and set(decks.ARC_MEASUREMENTS) <= set(entry["records"][0]), path
         found[path] = (deck, int(step))
@@ -156,7 +159,7 @@ def resume(copy, progress, rest, total):
     assert {path: path.stat().st_mtime_ns for path in cached} == stamps
     decks_run = progress_lines(errors.splitlines())
     assert all(match.group(4) == "ok" for match in decks_run), errors
-    rerun = sum(int(match.group(3)) for match in decks_run)
+    rerun = sum(int(match.group(3)) for match in decks_run if not match.group(2).endswith(".pincap"))
     assert 0 < len(cached) < total == len(cached) + rerun == len(cached_rows(folder)), errors
 
 
@@ -175,7 +178,9 @@ def test_design_is_small(total):
     assert all(design.inside(held, pairs) for held in design.read_held_out()["isolation"])
     assert total == 16
     lines = (ROOT / DESIGN).read_text().splitlines()
-    assert lines[:2] == (ROOT / "design" / "isolation.csv").read_text().splitlines()[:2]
+    committed = (ROOT / "design" / "isolation.csv").read_text().splitlines()
+    assert lines[0].startswith(design.GENERATOR.format("isolation") + ":")
+    assert lines[1] == committed[1]
 
 
 def test_interrupt_then_resume(tmp_path, total):

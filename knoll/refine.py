@@ -1,0 +1,340 @@
+import csv
+import io
+import math
+import tomllib
+import warnings
+from bisect import bisect_right
+from dataclasses import dataclass, field
+
+import numpy
+from scipy.stats import qmc
+from threadpoolctl import threadpool_limits
+
+from . import design, family, files, kit, surrogate, train
+from .cell import ROOT
+
+REPORT = ROOT / "build" / "report"
+HALF = 0.5
+# a left-out pair's error this many times its rows' own error comes from the rail spacing
+RAIL_RATIO = 2.0
+ADDED_ROWS = 6
+# rows added in one region also lower the errors of its neighbours, so a round takes the worst
+# regions only and the next fit judges the rest again
+REGIONS_PER_ROUND = 2
+MAX_ROUNDS = 8
+STEP = 0.01
+# gaps within a millivolt are taken as equal
+TIE = 0.001
+LOG_FIELDS = ("cell", "arc", "quantity", "pair", "volts", "role", "slew_ns", "load_pf", "value_ns",
+              "row_share", "pair_share", "pair_judged")
+
+
+class RefineError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    cell: object
+    result: dict
+    model: object
+    errors: list
+    capacitance: list
+    refitted: bool
+
+
+def fit_family(name, only=None, header=None):
+    """Each cell's model, loaded or fitted, with the leave-one-out errors of its training rows."""
+    header = header or kit.read_header()
+    fitted = []
+    # matrices of a few hundred rows gain nothing from BLAS threads, which only contend for cores
+    with threadpool_limits(limits=1):
+        for cell in train.cells_of(name, only):
+            result = train.load(name, cell.name)
+            train.check_current(result)
+            model, refitted = surrogate.fitted(name, cell, result, header)
+            fitted.append(Cell(cell, result, model, surrogate.errors(model, cell, result, header),
+                               surrogate.capacitance_errors(model, cell, result, header), refitted))
+    return fitted
+
+
+def shown(volts):
+    return "/".join(f"{value:.2f}" for value in volts)
+
+
+def write_log(name, fitted, folder=REPORT):
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(LOG_FIELDS)
+    for entry in fitted:
+        for error in entry.errors:
+            writer.writerow([entry.cell.short, error.arc, error.quantity, error.pair, shown(error.volts),
+                             error.role, f"{error.slew:.7g}", f"{error.load:.7g}",
+                             f"{error.value:.7g}", f"{error.by_row:.4f}", f"{error.by_pair:.4f}",
+                             "yes" if error.pair_judged else "no"])
+    return files.write_text(folder / f"fit_{name}.csv", out.getvalue())
+
+
+def summary(fitted):
+    """Per arc and quantity: rows trained, worst leave-one-row-out share, and per pair the worst
+    leave-one-pair-out share, where leaving the pair out interpolates."""
+    lines = []
+    for entry in fitted:
+        for arc in entry.cell.arcs:
+            for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                mine = [error for error in entry.errors
+                        if error.arc == arc.name and error.quantity == quantity]
+                row = surrogate.worst(mine, key=lambda error: error.by_row)
+                pairs = {}
+                for error in mine:
+                    if error.pair_judged:
+                        pairs[error.volts] = max(pairs.get(error.volts, 0.0), error.by_pair)
+                ends = sorted({error.volts for error in mine if not error.pair_judged})
+                by_pair = ", ".join(f"{shown(volts)} {value:.2f}" for volts, value in sorted(pairs.items()))
+                lines.append(f"{entry.cell.short} {arc.name} {quantity}: {entry.model.rows[arc.name]} rows; "
+                             f"row left out worst {row.by_row:.2f} of the bound (slew {row.slew:.4g}, "
+                             f"load {row.load:.4g}, {shown(row.volts)}); pair left out {by_pair or 'none'}; "
+                             f"end pairs judged by their rows {', '.join(shown(v) for v in ends) or 'none'}")
+        worst = surrogate.worst(entry.capacitance, key=lambda item: item[3] if item[4] else 0.0)
+        lines.append(f"{entry.cell.short} pin capacitance: pair left out worst {worst[3]:.2f} of the bound "
+                     f"({worst[0]} {worst[1]} at {shown(worst[2])})")
+    return lines
+
+
+# refinement
+
+@dataclass
+class Plan:
+    pairs: list = field(default_factory=list)
+    rows: list = field(default_factory=list)  # (cell, slew, load)
+    reasons: list = field(default_factory=list)
+    limits: list = field(default_factory=list)
+    waiting: list = field(default_factory=list)
+
+
+def kit_cell(axis, value):
+    """Index of the kit interval that holds a value; the last index belongs to the last interval."""
+    return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
+
+
+def region_rows(slews, loads, slew_cell, load_cell, segment):
+    """Six rows inside one interval of each kit index, spread by their own Sobol draw."""
+    sampler = qmc.Sobol(d=2, scramble=True, seed=design.SEED + 1)
+    if segment:
+        sampler.fast_forward(8 * segment)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", UserWarning)
+        unit = sampler.random(8)[:ADDED_ROWS]
+    low_slew, high_slew = math.log(slews[slew_cell]), math.log(slews[slew_cell + 1])
+    low_load, high_load = math.log(loads[load_cell]), math.log(loads[load_cell + 1])
+    return [(float(f"{math.exp(low_slew + u * (high_slew - low_slew)):.7g}"),
+             float(f"{math.exp(low_load + v * (high_load - low_load)):.7g}")) for u, v in unit]
+
+
+def neighbours(volts, pairs):
+    """The nearest pair on each side along each axis, and along the equal-rail diagonal."""
+    found = []
+    directions = [tuple(1.0 if k == axis else 0.0 for k in range(len(volts))) for axis in range(len(volts))]
+    if len(volts) == 2:
+        directions.append((1.0, 1.0))
+    for direction in directions:
+        for sign in (1.0, -1.0):
+            best = None
+            for other in pairs:
+                offset = [b - a for a, b in zip(volts, other)]
+                steps = [o / d for o, d in zip(offset, direction) if d]
+                if any(abs(o) > design.TOLERANCE for o, d in zip(offset, direction) if not d):
+                    continue
+                if max(steps) - min(steps) > design.TOLERANCE or sign * steps[0] <= design.TOLERANCE:
+                    continue
+                if best is None or abs(steps[0]) < abs(best[0]):
+                    best = (steps[0], other)
+            if best:
+                found.append(best[1])
+    return found
+
+
+def wider_sides(volts, found):
+    """Of the neighbours on the two sides of a line through the pair, the farther one, because
+    the pair's own interval is split where the gap is widest; both where the gaps are equal."""
+    lines = {}
+    for other in found:
+        offset = numpy.subtract(other, volts)
+        direction = tuple(numpy.round(numpy.abs(offset) / numpy.abs(offset).max(), 6))
+        lines.setdefault(direction, []).append((round(float(numpy.linalg.norm(offset)), 6), other))
+    chosen = []
+    for sides in lines.values():
+        widest = max(gap for gap, _ in sides)
+        chosen += [other for gap, other in sides if gap >= widest - TIE]
+    return chosen
+
+
+def split_pair(name, volts, other, pairs, held_out):
+    """A 10 mV point between two pairs, nearest their midpoint, kept off every held-out pair."""
+    count = round(max(abs(b - a) for a, b in zip(volts, other)) / STEP)
+    candidates = []
+    for k in range(1, count):
+        point = tuple(round(a + k / count * (b - a), 2) for a, b in zip(volts, other))
+        middle = tuple(0.5 * (a + b) for a, b in zip(volts, other))
+        candidates.append((design.distance(point, middle), point))
+    for _, point in sorted(candidates):
+        if any(design.distance(point, pair) <= design.TOLERANCE for pair in pairs):
+            continue
+        try:
+            family.check(name, tuple(zip(family.supply(name)["axes"], point)))
+            design.check_distance(name, [point], held_out)
+        except (family.FamilyError, design.DesignError):
+            continue
+        return point
+    return None
+
+
+def plan(name, fitted, held_out, added, rows_limit=None):
+    """Pairs and rows to add, told point by point from the two leave-out errors."""
+    result = Plan()
+    pairs = sorted({pair for entry in fitted for pair in entry.model.pairs})
+    local = {}
+    rail = {}
+    for entry in fitted:
+        for error in entry.errors:
+            if error.by_row > HALF:
+                slews, loads = kit.read_indices(entry.cell.name)
+                key = (entry.cell.name, kit_cell(slews, error.slew), kit_cell(loads, error.load))
+                local.setdefault(key, []).append(error)
+            if error.pair_judged and error.by_pair > HALF and error.by_pair > RAIL_RATIO * error.by_row:
+                rail.setdefault(error.volts, []).append(error)
+
+    # rows where a row left out misses, the worst region first, so that a limit drops the least
+    limits = {}
+    for (cell_name, slew_cell, load_cell), found in sorted(
+            local.items(), key=lambda item: (-max(error.by_row for error in item[1]), item[0])):
+        slews, loads = kit.read_indices(cell_name)
+        mine = next(entry for entry in fitted if entry.cell.name == cell_name)
+        if cell_name not in limits:
+            limits[cell_name] = rows_limit or written_size(mine.model, mine.cell)
+        limit = limits[cell_name]
+        per_pair = _rows_per_pair(mine.result)
+        taken = len([row for row in result.rows if row[0] == cell_name])
+        worst = max(found, key=lambda error: error.by_row)
+        where = (f"slew {slews[slew_cell]:g} to {slews[slew_cell + 1]:g} ns, load "
+                 f"{loads[load_cell]:g} to {loads[load_cell + 1]:g} pF")
+        if per_pair + taken + ADDED_ROWS > limit:
+            result.limits.append(f"{mine.cell.short}: no rows in {where} (worst row left out "
+                                 f"{worst.by_row:.2f} of the bound, {worst.arc} {worst.quantity} at "
+                                 f"{shown(worst.volts)}), because six more would take its "
+                                 f"{per_pair + taken} rows per pair past the {limit} of the full "
+                                 f"written grid")
+            continue
+        if taken >= REGIONS_PER_ROUND * ADDED_ROWS:
+            result.waiting.append(f"{mine.cell.short}: {where} (worst row left out {worst.by_row:.2f} "
+                                  f"of the bound)")
+            continue
+        segment = len([row for row in added["rows"] if row[0] == cell_name]) // ADDED_ROWS + taken // ADDED_ROWS
+        for slew, load in region_rows(slews, loads, slew_cell, load_cell, segment):
+            result.rows.append((cell_name, slew, load))
+        result.reasons.append(
+            f"{mine.cell.short}: six rows at every pair in {where}, where {len(found)} row(s) left out miss half the bound (worst {worst.by_row:.2f}, "
+            f"{worst.arc} {worst.quantity} at {shown(worst.volts)})")
+
+    # pairs where a pair left out misses and its rows do not
+    split = set()
+    for volts, found in sorted(rail.items()):
+        worst = max(found, key=lambda error: error.by_pair)
+        for other in wider_sides(volts, neighbours(volts, pairs)):
+            # two neighbouring pairs that both miss split the interval between them once
+            interval = tuple(sorted([volts, other]))
+            if interval in split:
+                continue
+            split.add(interval)
+            point = split_pair(name, volts, other, pairs + result.pairs, held_out)
+            if point is None:
+                result.limits.append(f"no 10 mV pair between {shown(volts)} and {shown(other)} keeps "
+                                     f"off the held-out pairs")
+                continue
+            result.pairs.append(point)
+            result.reasons.append(
+                f"pair {shown(point)} between {shown(volts)} and {shown(other)}, where {len(found)} "
+                f"row(s) of {shown(volts)} left out miss half the bound and their rows left out do "
+                f"not (worst {worst.by_pair:.2f} against {worst.by_row:.2f}, {worst.arc} "
+                f"{worst.quantity}, slew {worst.slew:.4g}, load {worst.load:.4g})")
+    return result
+
+
+def written_size(model, cell, header=None):
+    """Entries of the cell's largest table written from the model at its family's default corners."""
+    header = header or kit.read_header()
+    slews, loads = kit.read_indices(cell.name)
+    largest = 0
+    for corner in family.corners(model.family) + [family.corner(model.family, volts) for volts
+                                                   in design.read_held_out()[model.family]]:
+        volts = tuple(corner.volts[axis] for axis in model.axes)
+        for arc in cell.arcs:
+            index_1, index_2 = surrogate.index_grid(model, arc.name, slews, loads, volts, header)
+            largest = max(largest, len(index_1) * len(index_2))
+    return largest
+
+
+def _rows_per_pair(result):
+    counts = {}
+    arc = result["rows"][0]["arc"]
+    for row in result["rows"]:
+        if row["arc"] == arc:
+            counts[row["pair"]] = counts.get(row["pair"], 0) + 1
+    return max(counts.values())
+
+
+# the committed file of added pairs and rows
+
+def read_rounds(path=design.REFINEMENT):
+    data = tomllib.loads(path.read_text())
+    return {name: entry.get("rounds", 0) for name, entry in data.items()}
+
+
+def refinement_text(added, rounds, path=design.REFINEMENT):
+    """The refinement file with its opening comment kept and every family's table written out."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("#"):
+            break
+        lines.append(line)
+    for name in sorted(added):
+        axes = family.supply(name)["axes"]
+        lines += ["", f"[{name}]", "axes = [" + ", ".join(f'"{axis}"' for axis in axes) + "]",
+                  f"rounds = {rounds.get(name, 0)}",
+                  "pairs = [" + ", ".join("[" + ", ".join(f"{v:.2f}" for v in pair) + "]"
+                                          for pair in added[name]["pairs"]) + "]"]
+        if added[name]["rows"]:
+            lines.append("rows = [")
+            lines += [f'    {{cell = "{cell}", slew_ns = {slew:.7g}, load_pf = {load:.7g}}},'
+                      for cell, slew, load in added[name]["rows"]]
+            lines.append("]")
+        else:
+            lines.append("rows = []")
+    return "\n".join(lines) + "\n"
+
+
+def refine(name, path=design.REFINEMENT, header=None, log=print):
+    """One round: fit, plan, and append what the plan adds to the refinement file and the design."""
+    fitted = fit_family(name, header=header)
+    added = design.read_refinement(path)
+    rounds = read_rounds(path)
+    held_out = design.read_held_out()[name]
+    found = plan(name, fitted, held_out, added[name])
+    for line in found.reasons:
+        log(f"{name}: add {line}")
+    for line in found.limits:
+        log(f"{name}: limit: {line}")
+    for line in found.waiting:
+        log(f"{name}: next round: {line}")
+    if not found.pairs and not found.rows:
+        log(f"{name}: nothing to add after {rounds.get(name, 0)} round(s)")
+        return fitted, False
+    if rounds.get(name, 0) >= MAX_ROUNDS:
+        log(f"{name}: the limit of {MAX_ROUNDS} rounds is reached, so nothing is added")
+        return fitted, False
+    added[name]["pairs"] += found.pairs
+    added[name]["rows"] += found.rows
+    rounds[name] = rounds.get(name, 0) + 1
+    files.write_text(path, refinement_text(added, rounds, path))
+    design.write(name)
+    return fitted, True

@@ -1,0 +1,516 @@
+import hashlib
+import json
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+import sklearn
+from scipy.linalg import LinAlgError, cho_factor, cho_solve
+from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+
+from . import batch, decks, design, files, kit, table
+from .cell import ROOT
+
+MODELS = ROOT / "build" / "models"
+# raise to refit every model after a change of method
+VERSION = 1
+RANDOM_STATE = 0
+# the optimiser starts once, from unit length scales; on the isolation cell's rows two random
+# restarts found the same hyperparameters at three times the cost
+RESTARTS = 0
+AMPLITUDE_BOUNDS = (1e-3, 1e4)
+LENGTH_BOUNDS = (1e-2, 1e4)
+NOISE = 1e-6
+# a floor on the noise keeps the covariance of close rows well conditioned; it is a thousandth
+# of the residual's deviation, far below any bound
+NOISE_BOUNDS = (1e-6, 1e-2)
+# added to the diagonal as the regressor does, so that left-out solves match the full fit
+JITTER = 1e-10
+# pin capacitance bound: the larger of 5% and 0.1 fF
+CAPACITANCE_PCT = 5.0
+CAPACITANCE_FF = 0.1
+MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap")
+FIT_FIELDS = ("kind", "centre", "scale", "trend", "residual_scale", "theta", "inputs", "weights")
+KINDS = ("delay", "transition", "capacitance")
+
+
+class SurrogateError(Exception):
+    pass
+
+
+def kind_of(quantity):
+    return "delay" if quantity.startswith("cell_") else "transition"
+
+
+def kernel(dimensions):
+    return (ConstantKernel(1.0, AMPLITUDE_BOUNDS)
+            * Matern(length_scale=numpy.ones(dimensions), length_scale_bounds=LENGTH_BOUNDS, nu=2.5)
+            + WhiteKernel(NOISE, NOISE_BOUNDS))
+
+
+def forward(kind, values, half_ramps=None):
+    """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C)."""
+    values = numpy.asarray(values, dtype=float)
+    shifted = values + half_ramps if kind == "delay" else values
+    if not numpy.all(numpy.isfinite(shifted)) or numpy.any(shifted <= 0):
+        worst = float(numpy.min(shifted))
+        raise SurrogateError(f"a {kind} of {worst:g} after its shift cannot be fitted as a logarithm")
+    return numpy.log(shifted)
+
+
+def backward(kind, targets, half_ramps=None):
+    values = numpy.exp(numpy.asarray(targets, dtype=float))
+    return values - half_ramps if kind == "delay" else values
+
+
+def half_ramps(slews, header):
+    """Half the 0 to 100% input ramp of each slew, in library time units."""
+    return numpy.array([0.5 * decks.ramp_seconds(slew, header) / header.time_scale for slew in slews])
+
+
+def raw_inputs(slews, loads, volts):
+    """ln slew, ln load and the rail voltages, one row per point."""
+    slews = numpy.asarray(slews, dtype=float)
+    loads = numpy.asarray(loads, dtype=float)
+    return numpy.column_stack([numpy.log(slews), numpy.log(loads), numpy.asarray(volts, dtype=float)])
+
+
+@dataclass
+class Fit:
+    """One quantity of one arc (or one pin and edge): a least-squares trend and a GP on its residuals."""
+    kind: str
+    centre: numpy.ndarray
+    scale: numpy.ndarray
+    trend: numpy.ndarray
+    residual_scale: float
+    theta: numpy.ndarray
+    inputs: numpy.ndarray
+    weights: numpy.ndarray
+    dimensions: int = 0
+
+    def __post_init__(self):
+        self.dimensions = len(self.centre)
+        self.covariance = kernel(self.dimensions).clone_with_theta(numpy.asarray(self.theta))
+
+    def standard(self, raw):
+        return (numpy.atleast_2d(raw) - self.centre) / self.scale
+
+    def target(self, raw):
+        x = self.standard(raw)
+        # the white-noise term belongs to the training rows alone, so only the Matern part is taken
+        cross = self.covariance.k1(x, self.inputs)
+        return basis(x) @ self.trend + self.residual_scale * (cross @ self.weights)
+
+    def predict(self, raw, shifts=None):
+        return backward(self.kind, self.target(raw), shifts)
+
+    def to_json(self):
+        return {"kind": self.kind, "centre": self.centre.tolist(), "scale": self.scale.tolist(),
+                "trend": self.trend.tolist(), "residual_scale": self.residual_scale,
+                "theta": numpy.asarray(self.theta).tolist(), "inputs": self.inputs.tolist(),
+                "weights": self.weights.tolist()}
+
+    @classmethod
+    def from_json(cls, entry):
+        arrays = {name: numpy.asarray(entry[name], dtype=float)
+                  for name in ("centre", "scale", "trend", "theta", "inputs", "weights")}
+        return cls(entry["kind"], residual_scale=float(entry["residual_scale"]), **arrays)
+
+
+def _standardise(raw):
+    centre = raw.mean(axis=0)
+    scale = raw.std(axis=0)
+    # a rail held at one value carries no information, so it is left unscaled
+    scale[scale <= 1e-12] = 1.0
+    return centre, scale
+
+
+def basis(x):
+    """Terms of the trend: a constant and each standardised input."""
+    x = numpy.atleast_2d(x)
+    return numpy.column_stack([numpy.ones(len(x)), x])
+
+
+def _trend(x, targets):
+    terms = basis(x)
+    coefficients, *_ = numpy.linalg.lstsq(terms, targets, rcond=None)
+    return coefficients, targets - terms @ coefficients
+
+
+def fit(kind, raw, targets):
+    """Trend and GP on standardised inputs; the kernel's hyperparameters by maximum likelihood."""
+    raw = numpy.asarray(raw, dtype=float)
+    targets = numpy.asarray(targets, dtype=float)
+    if len(raw) != len(targets) or len(raw) < basis(raw[:1]).shape[1] + 1:
+        raise SurrogateError(f"{len(targets)} rows cannot fit {raw.shape[1]} inputs and a trend")
+    centre, scale = _standardise(raw)
+    x = (raw - centre) / scale
+    trend, residuals = _trend(x, targets)
+    residual_scale = float(residuals.std()) or 1.0
+    regressor = GaussianProcessRegressor(kernel(x.shape[1]), n_restarts_optimizer=RESTARTS,
+                                         random_state=RANDOM_STATE, alpha=JITTER)
+    # bounds reached by the optimiser are expected on smooth tables, where a length grows long
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        regressor.fit(x, residuals / residual_scale)
+    return Fit(kind, centre, scale, trend, residual_scale, regressor.kernel_.theta, x,
+               regressor.alpha_)
+
+
+def left_out(model, raw, targets, groups):
+    """Targets predicted with each group of rows left out, the kernel held at the full fit's.
+
+    The trend and the GP's weights are solved again without the group; the hyperparameters are
+    not searched again, which would cost a full fit per group. Both solves use the inverses of
+    the full fit, so a group costs a solve of its own size (leave-one-out of least squares, and
+    of a Gaussian process as in Rasmussen and Williams, section 5.4.2, with its trend taken out)."""
+    raw = numpy.asarray(raw, dtype=float)
+    targets = numpy.asarray(targets, dtype=float)
+    x = model.standard(raw)
+    terms = basis(x)
+    if len(x) - max(len(group) for group in groups) < terms.shape[1] + 1:
+        raise SurrogateError(f"too few rows are left to fit after leaving {max(map(len, groups))} out")
+    scale = model.residual_scale
+    gram = numpy.linalg.inv(terms.T @ terms)
+    trend = gram @ terms.T @ targets
+    residuals = targets - terms @ trend
+    hat = terms @ gram @ terms.T
+    try:
+        factor = cho_factor(model.covariance(x) + JITTER * numpy.eye(len(x)), lower=True)
+    except LinAlgError as error:
+        raise SurrogateError(f"the covariance of {len(x)} rows cannot be factored ({error})") from None
+    inverse = cho_solve(factor, numpy.eye(len(x)))
+    weights = inverse @ residuals / scale
+    across = inverse @ terms
+    predicted = numpy.empty(len(targets))
+    for group in groups:
+        group = numpy.asarray(group)
+        # the trend without the group, as a change of the full trend
+        shift = gram @ terms[group].T @ numpy.linalg.solve(
+            numpy.eye(len(group)) - hat[numpy.ix_(group, group)], residuals[group])
+        own = (residuals[group] + terms[group] @ shift) / scale
+        solved = weights[group] + across[group] @ shift / scale
+        mean = own - numpy.linalg.solve(inverse[numpy.ix_(group, group)], solved)
+        predicted[group] = terms[group] @ (trend - shift) + scale * mean
+    return predicted
+
+
+def share(kind, predicted, actual, header):
+    """Errors as shares of the proof's bound: 5% or 2 ps for timing, 5% or 0.1 fF for capacitance."""
+    predicted = numpy.asarray(predicted, dtype=float)
+    actual = numpy.asarray(actual, dtype=float)
+    if kind == "capacitance":
+        scale = header.capacitance_scale / 1e-15
+        bounds = numpy.maximum(CAPACITANCE_PCT / 100 * numpy.abs(actual) * scale, CAPACITANCE_FF)
+    else:
+        scale = header.time_scale / 1e-12
+        bounds = numpy.array([table.bound(value) for value in numpy.abs(actual) * scale])
+    return numpy.abs(predicted - actual) * scale / bounds
+
+
+# training data of a cell
+
+def _pair_volts(supply, axes):
+    return tuple(supply[axis] for axis in axes)
+
+
+def arc_data(result, arc_name, axes):
+    rows = [row for row in result["rows"] if row["arc"] == arc_name]
+    if not rows:
+        raise SurrogateError(f"training result of {result['cell']} has no row of arc {arc_name}")
+    slews = [row["slew"] for row in rows]
+    loads = [row["load"] for row in rows]
+    volts = [_pair_volts(row["supply"], axes) for row in rows]
+    return rows, raw_inputs(slews, loads, volts), numpy.array(slews), [row["pair"] for row in rows]
+
+
+def pincap_data(result, pin, edge, axes):
+    rows = [row for row in result["pincap"] if row["pin"] == pin]
+    if not rows:
+        raise SurrogateError(f"training result of {result['cell']} has no capacitance of pin {pin}")
+    volts = numpy.array([_pair_volts(row["supply"], axes) for row in rows], dtype=float)
+    return rows, volts, numpy.array([row[edge] for row in rows], dtype=float)
+
+
+def digest(result):
+    """Hash of what a model is fitted on: the training rows, the method's settings and the versions
+    of the fitting packages."""
+    method = {"version": VERSION, "random_state": RANDOM_STATE, "restarts": RESTARTS,
+              "amplitude": AMPLITUDE_BOUNDS, "length": LENGTH_BOUNDS, "noise": NOISE,
+              "noise_bounds": NOISE_BOUNDS, "jitter": JITTER}
+    text = json.dumps({"rows": result["rows"], "pincap": result["pincap"], "method": method,
+                       "sklearn": sklearn.__version__, "numpy": numpy.__version__},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+@dataclass
+class Model:
+    family: str
+    cell: str
+    axes: tuple
+    data: str
+    pairs: list
+    rows: dict
+    fits: dict  # (arc, quantity) -> Fit
+    pincap: dict  # (pin, edge) -> Fit
+
+    def timing(self, arc, quantity, slews, loads, volts, header):
+        if (arc, quantity) not in self.fits:
+            raise SurrogateError(f"model of {self.cell} has no {quantity} of arc {arc}")
+        volts = numpy.broadcast_to(numpy.asarray(volts, dtype=float), (len(slews), len(self.axes)))
+        raw = raw_inputs(slews, loads, volts)
+        return self.fits[(arc, quantity)].predict(raw, half_ramps(slews, kit_header(header)))
+
+    def capacitance(self, pin, edge, volts):
+        if (pin, edge) not in self.pincap:
+            raise SurrogateError(f"model of {self.cell} has no {edge} capacitance of pin {pin}")
+        return float(self.pincap[(pin, edge)].predict(numpy.atleast_2d(volts))[0])
+
+    def to_json(self):
+        return {"family": self.family, "cell": self.cell, "version": VERSION, "data": self.data,
+                "axes": list(self.axes), "pairs": [list(pair) for pair in self.pairs],
+                "rows": self.rows,
+                "fits": [dict(arc=arc, quantity=quantity, **fit.to_json())
+                         for (arc, quantity), fit in self.fits.items()],
+                "pincap": [dict(pin=pin, edge=edge, **fit.to_json())
+                           for (pin, edge), fit in self.pincap.items()]}
+
+
+def kit_header(header):
+    return header if header is not None else kit.read_header()
+
+
+def _fit_cell(family, cell, result, header):
+    axes = tuple(result["rows"][0]["supply"])
+    fits = {}
+    rows = {}
+    for arc in cell.arcs:
+        records, raw, slews, _ = arc_data(result, arc.name, axes)
+        rows[arc.name] = len(records)
+        shifts = half_ramps(slews, header)
+        for quantity in batch.QUANTITIES:
+            kind = kind_of(quantity)
+            targets = forward(kind, [row[quantity] for row in records], shifts)
+            fits[(arc.name, quantity)] = fit(kind, raw, targets)
+    pincap = {}
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            _, volts, values = pincap_data(result, pin.name, edge, axes)
+            pincap[(pin.name, edge)] = fit("capacitance", volts, forward("capacitance", values))
+    pairs = sorted({_pair_volts(row["supply"], axes) for row in result["rows"]})
+    return Model(family, cell.name, axes, digest(result), pairs, rows, fits, pincap)
+
+
+def model_path(family, cell_name, directory=None):
+    return Path(directory or MODELS) / family / f"{cell_name}.json"
+
+
+def _fault(value, family, cell_name):
+    if not isinstance(value, dict):
+        return "not a JSON object"
+    missing = [name for name in MODEL_FIELDS if name not in value]
+    if missing:
+        return f"no {', '.join(missing)}"
+    if (value["family"], value["cell"]) != (family, cell_name):
+        return f"it holds {value['cell']} of {value['family']}"
+    for group in ("fits", "pincap"):
+        if not isinstance(value[group], list):
+            return f"its {group} are not a list"
+        for number, entry in enumerate(value[group]):
+            if not isinstance(entry, dict):
+                return f"entry {number} of its {group} is not a JSON object"
+            absent = [name for name in FIT_FIELDS if name not in entry]
+            if absent:
+                return f"entry {number} of its {group} has no {', '.join(absent)}"
+            if entry["kind"] not in KINDS:
+                return f"entry {number} of its {group} has the unknown kind {entry['kind']}"
+    return None
+
+
+def load(family, cell_name, result=None, directory=None):
+    """The saved model of a cell; with a training result, only if it was fitted on that data."""
+    path = model_path(family, cell_name, directory)
+    remedy = f"`knoll fit --family {family}` writes it"
+    if not path.is_file():
+        raise SurrogateError(f"no model {path}; {remedy}")
+    value, reason = files.read_json(path, lambda entry: _fault(entry, family, cell_name))
+    if reason is None:
+        try:
+            model = Model(family, cell_name, tuple(value["axes"]), value["data"],
+                          [tuple(pair) for pair in value["pairs"]], value["rows"],
+                          {(entry["arc"], entry["quantity"]): Fit.from_json(entry)
+                           for entry in value["fits"]},
+                          {(entry["pin"], entry["edge"]): Fit.from_json(entry)
+                           for entry in value["pincap"]})
+        except (KeyError, TypeError, ValueError) as error:
+            reason = f"an entry does not read ({error})"
+    if reason:
+        raise SurrogateError(f"model {path} cannot be used ({reason}); {remedy} again")
+    if value["version"] != VERSION:
+        raise SurrogateError(f"model {path} was fitted by method {value['version']}, not "
+                             f"{VERSION}; {remedy} again")
+    if result is not None and model.data != digest(result):
+        raise SurrogateError(f"model {path} was fitted on other training data; {remedy} again")
+    return model
+
+
+def fitted(family, cell, result, header=None, directory=None):
+    """The cell's model: loaded while its training data is unchanged, else fitted and saved."""
+    header = kit_header(header)
+    path = model_path(family, cell.name, directory)
+    if path.is_file():
+        try:
+            return load(family, cell.name, result, directory), False
+        except SurrogateError:
+            pass
+    model = _fit_cell(family, cell, result, header)
+    files.write_text(path, json.dumps(model.to_json()))
+    return model, True
+
+
+# leave-one-out errors of a fitted cell
+
+@dataclass(frozen=True)
+class Error:
+    arc: str
+    quantity: str
+    pair: int
+    volts: tuple
+    slew: float
+    load: float
+    role: str
+    value: float
+    by_row: float  # share of the bound with the row left out
+    by_pair: float  # share of the bound with the row's pair left out
+    pair_judged: bool  # the pair lies inside the region of the others, so leaving it out interpolates
+
+
+def errors(model, cell, result, header=None):
+    """Leave-one-row-out and leave-one-pair-out error of every row of every arc and quantity."""
+    header = kit_header(header)
+    axes = model.axes
+    found = []
+    for arc in cell.arcs:
+        records, raw, slews, numbers = arc_data(result, arc.name, axes)
+        shifts = half_ramps(slews, header)
+        pairs = {}
+        for index, record in enumerate(records):
+            pairs.setdefault(_pair_volts(record["supply"], axes), []).append(index)
+        judged = {}
+        for volts in pairs:
+            others = [other for other in pairs if other != volts]
+            judged[volts] = len(others) > 0 and design.inside(volts, others)
+        rows = [[index] for index in range(len(records))]
+        for quantity in batch.QUANTITIES:
+            fit_ = model.fits[(arc.name, quantity)]
+            kind = kind_of(quantity)
+            actual = numpy.array([record[quantity] for record in records])
+            targets = forward(kind, actual, shifts)
+            by_row = share(kind, backward(kind, left_out(fit_, raw, targets, rows), shifts),
+                           actual, header)
+            by_pair = share(kind, backward(kind, left_out(fit_, raw, targets,
+                                                          list(pairs.values())), shifts),
+                            actual, header)
+            for index, record in enumerate(records):
+                volts = _pair_volts(record["supply"], axes)
+                found.append(Error(arc.name, quantity, numbers[index], volts, record["slew"],
+                                   record["load"], record["role"], float(actual[index]),
+                                   float(by_row[index]), float(by_pair[index]), judged[volts]))
+    return found
+
+
+def capacitance_errors(model, cell, result, header=None):
+    """Leave-one-pair-out error of each pin capacitance, as (pin, edge, volts, share, judged)."""
+    header = kit_header(header)
+    found = []
+    for (pin, edge), fit_ in model.pincap.items():
+        _, volts, values = pincap_data(result, pin, edge, model.axes)
+        targets = forward("capacitance", values)
+        groups = [[index] for index in range(len(values))]
+        shares = share("capacitance", backward("capacitance", left_out(fit_, volts, targets, groups)),
+                       values, header)
+        for index, point in enumerate(volts):
+            others = [tuple(other) for j, other in enumerate(volts) if j != index]
+            found.append((pin, edge, tuple(point), float(shares[index]),
+                          bool(others) and design.inside(tuple(point), others)))
+    return found
+
+
+def worst(items, key):
+    """The item with the largest key; at least one is needed."""
+    items = list(items)
+    if not items:
+        raise SurrogateError("no errors to compare")
+    return max(items, key=key)
+
+
+# tables at a supply pair
+
+def midpoints(axis):
+    return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
+
+
+def _grid(model, arc, slews, loads, volts, header):
+    """Every quantity on a grid, in ps, as {quantity: rows over slew of values over load}."""
+    points = [(slew, load) for slew in slews for load in loads]
+    tables = {}
+    for quantity in batch.QUANTITIES:
+        values = model.timing(arc, quantity, [p[0] for p in points], [p[1] for p in points], volts,
+                              header)
+        tables[quantity] = numpy.reshape(values, (len(slews), len(loads)))
+    return tables
+
+
+def index_grid(model, arc, slews, loads, volts, header):
+    """The kit's index plus each interval midpoint where linear interpolation of the model misses
+    the model's own midpoint value by more than a fifth of the bound."""
+    scale = header.time_scale / 1e-12
+    base = _grid(model, arc, slews, loads, volts, header)
+    across = _grid(model, arc, midpoints(slews), loads, volts, header)
+    down = _grid(model, arc, slews, midpoints(loads), volts, header)
+    extra_slews = [middle for i, middle in enumerate(midpoints(slews))
+                   if any(table.needs_midpoint(scale * base[q][i][j], scale * base[q][i + 1][j],
+                                               scale * across[q][i][j])
+                          for q in batch.QUANTITIES for j in range(len(loads)))]
+    extra_loads = [middle for j, middle in enumerate(midpoints(loads))
+                   if any(table.needs_midpoint(scale * base[q][i][j], scale * base[q][i][j + 1],
+                                               scale * down[q][i][j])
+                          for q in batch.QUANTITIES for i in range(len(slews)))]
+    return sorted(slews + extra_slews), sorted(loads + extra_loads)
+
+
+def check_pair(model, volts):
+    """Refuse a pair outside the region that the model's training pairs enclose."""
+    if not design.inside(volts, model.pairs):
+        raise SurrogateError(f"{model.cell}: pair {'/'.join(f'{v:.2f}' for v in volts)} lies outside "
+                             f"the trained region, {design.region(model.family, model.pairs)}, and "
+                             f"is not extrapolated")
+
+
+def table_result(model, cell, corner, header=None):
+    """A cell's tables and pin capacitances at a corner, in the form that the writer takes."""
+    header = kit_header(header)
+    volts = tuple(corner.volts[axis] for axis in model.axes)
+    check_pair(model, volts)
+    slews, loads = kit.read_indices(cell.name)
+    arcs = {}
+    for arc in cell.arcs:
+        index_1, index_2 = index_grid(model, arc.name, slews, loads, volts, header)
+        tables = _grid(model, arc.name, index_1, index_2, volts, header)
+        arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                          "when": arc.when_string, "index_1": index_1, "index_2": index_2,
+                          "rows": model.rows[arc.name]}
+        for quantity in batch.QUANTITIES:
+            values = tables[quantity]
+            if not numpy.all(numpy.isfinite(values)):
+                raise SurrogateError(f"{cell.name} {arc.name} {quantity} at {corner.name}: the model "
+                                     f"gives a value that is not finite")
+            arcs[arc.name][quantity] = [[float(value) for value in row] for row in values]
+    pincap = {pin.name: {edge: model.capacitance(pin.name, edge, volts) for edge in ("rise", "fall")}
+              for pin in cell.inputs}
+    return {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
+            "pincap": pincap}

@@ -1,0 +1,326 @@
+import io
+from pathlib import Path
+
+import pytest
+
+from knoll import cell as cell_module
+from knoll import batch, decks, family, kit, liberty, prove, table
+from knoll.cell import Arc
+from knoll.prove import ProofError
+
+CASES = Path(__file__).parent / "cases" / "prove"
+CELL = "sky130_fd_sc_hd__nokit_proof"
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5]
+LOADS = [0.0005, 0.0013, 0.0035, 0.0094, 0.0255, 0.0690, 0.1694]
+
+
+def header():
+    return kit.read_header()
+
+
+def line(share, quantity="cell_rise"):
+    return {"class": "isolation data A to X", "corner": "tt_025C_1v57", "quantity": quantity,
+            "share": share}
+
+
+# proof points
+
+@pytest.mark.parametrize("segment", [0, 1, 7, 40])
+def test_points_lie_off_the_grid(segment):
+    found = prove.points(SLEWS, LOADS, segment)
+    assert len(found) == 15
+    assert [kind for kind, _, _ in found].count("sobol") == 12
+    for kind, slew, load in found:
+        assert SLEWS[0] < slew < SLEWS[-1] and LOADS[0] < load < LOADS[-1], kind
+        assert all(abs(slew - index) > 1e-6 * index for index in SLEWS), kind
+        assert all(abs(load - index) > 1e-6 * index for index in LOADS), kind
+
+
+def test_last_intervals_and_last_cell():
+    found = {kind: (slew, load) for kind, slew, load in prove.points(SLEWS, LOADS, 3)
+             if kind != "sobol"}
+    last_slew = 0.5 * (SLEWS[-2] + SLEWS[-1])
+    last_load = 0.5 * (LOADS[-2] + LOADS[-1])
+    assert found["last_slew"] == pytest.approx((last_slew, 0.5 * (LOADS[0] + LOADS[1])))
+    assert found["last_load"] == pytest.approx((0.5 * (SLEWS[0] + SLEWS[1]), last_load))
+    assert found["last_cell"] == pytest.approx((last_slew, last_load))
+
+
+def test_segments_draw_their_own_points():
+    assert prove.points(SLEWS, LOADS, 5) == prove.points(SLEWS, LOADS, 5)
+    first = [point for point in prove.points(SLEWS, LOADS, 5) if point[0] == "sobol"]
+    second = [point for point in prove.points(SLEWS, LOADS, 6) if point[0] == "sobol"]
+    assert not set(first) & set(second)
+
+
+def test_point_on_the_grid_is_refused(monkeypatch):
+    monkeypatch.setattr(prove, "sobol", lambda segment: [(0.5, 0.0)] * 12)
+    with pytest.raises(ProofError, match="sobol point of segment 2 .* lies on the table grid"):
+        prove.points(SLEWS, LOADS, 2)
+
+
+@pytest.mark.parametrize("index_1, index_2, message", [
+    ([0.1], LOADS, "index_1 .* needs two values"),
+    ([0.4, 0.1], LOADS, "index_1 .* is not positive and strictly increasing"),
+    (SLEWS, [0.0, 0.01], "index_2 .* is not positive and strictly increasing"),
+])
+def test_points_refuse_a_bad_axis(index_1, index_2, message):
+    with pytest.raises(ProofError, match=message):
+        prove.points(index_1, index_2, 0)
+
+
+def test_segments_follow_families_pairs_cells_and_arcs():
+    held = {"shifters": [(1.28, 1.72), (1.42, 1.80)], "isolation": [(1.28,), (1.57,)]}
+    numbers = prove.segments(held)
+    assert sorted(numbers.values()) == list(range(6))
+    assert numbers[("isolation", (1.57,), ISOLATION, "SLEEP_X")] == 5
+    assert prove.segments({"isolation": held["isolation"]})[("isolation", (1.57,), ISOLATION,
+                                                              "SLEEP_X")] == 3
+
+
+# verdicts
+
+@pytest.mark.parametrize("direct_ps, table_ps, ok", [
+    (100.0, 105.01, False), (100.0, 104.99, True), (100.0, 94.99, False), (100.0, 95.01, True),
+    (30.0, 32.01, False), (30.0, 31.99, True), (30.0, 27.99, False), (30.0, 28.01, True),
+])
+def test_judge_timing(direct_ps, table_ps, ok):
+    error, bound, share, within = prove.judge(direct_ps, table_ps)
+    assert within is ok
+    assert error == pytest.approx(abs(table_ps - direct_ps))
+    assert bound == pytest.approx(table.bound(direct_ps))
+    assert share == pytest.approx(error / bound)
+
+
+@pytest.mark.parametrize("direct_ff, table_ff, ok", [
+    (1.0, 1.101, False), (1.0, 1.099, True), (1.0, 0.899, False), (1.0, 0.901, True),
+    (4.0, 4.201, False), (4.0, 4.199, True),
+])
+def test_judge_capacitance(direct_ff, table_ff, ok):
+    error, bound, share, within = prove.judge_capacitance(direct_ff, table_ff)
+    assert within is ok
+    assert bound == pytest.approx(max(0.05 * direct_ff, 0.1))
+
+
+def test_worst_either_order():
+    small, large = line(0.2), line(0.7, "cell_fall")
+    assert prove.worst([small, large]) is large
+    assert prove.worst([large, small]) is large
+
+
+def test_worst_needs_lines():
+    with pytest.raises(ProofError, match="no proof lines"):
+        prove.worst([])
+
+
+def test_main_prove_counts_and_names_misses(monkeypatch):
+    lines = prove.read_proof(CASES / "proof.csv")
+    monkeypatch.setattr(prove, "prove", lambda families: lines)
+    out = io.StringIO()
+    assert prove.main_prove(["isolation"], out) == 1
+    printed = out.getvalue().splitlines()
+    assert printed[0].startswith("isolation data A to X, timing at tt_025C_1v57: worst error 1.767 "
+                                 "of 5.062 ps (0.349 of the bound), cell_rise at sobol")
+    assert printed[1].startswith("isolation enable SLEEP to X, capacitance at tt_025C_1v57: worst "
+                                 "error 0.189 of 0.100 fF")
+    assert printed[2].startswith("2 values at 1 pairs, 1 outside the bound")
+    assert printed[3].startswith("MISS isolation lpflow_inputiso0p_1 SLEEP tt_025C_1v57 fall_capacitance")
+    assert len(printed) == 4
+
+    monkeypatch.setattr(prove, "prove", lambda families: lines[:1])
+    assert prove.main_prove(["isolation"], io.StringIO()) == 0
+
+
+# proof table
+
+def test_proof_table_round_trip(tmp_path):
+    written = [{"family": "isolation", "cell": "lpflow_inputiso0p_1", "arc": "A_X",
+                "class": "isolation data A to X", "corner": "tt_025C_1v57", "quantity": "cell_rise",
+                "kind": "sobol", "slew_ns": 0.25, "load_pf": 0.0125, "direct": 100.0, "table": 103.0,
+                "error": 3.0, "bound": 5.0, "share": 0.6, "verdict": "ok"}]
+    path = prove.write_proof(written, tmp_path / "proof.csv")
+    assert prove.read_proof(path) == written
+
+
+def test_read_proof_reads_the_case():
+    lines = prove.read_proof(CASES / "proof.csv")
+    assert [line["verdict"] for line in lines] == ["ok", "MISS"]
+    assert lines[1]["direct"] == pytest.approx(1.0112)
+    assert lines[1]["quantity"] == "fall_capacitance"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nothing.csv", r"proof table .*nothing\.csv not found"),
+    ("bad_header.csv", r"bad_header\.csv, line 1: the columns must be family,cell,arc"),
+    ("short_row.csv", r"short_row\.csv, line 3: 14 fields where 15 are expected"),
+    ("text_number.csv", r"text_number\.csv, line 2: table 'n/a' is not a number"),
+])
+def test_read_proof_refuses(name, message):
+    with pytest.raises(ProofError, match=message):
+        prove.read_proof(CASES / name)
+
+
+# written tables
+
+def library(name="tables.lib"):
+    path = CASES / name
+    return path, prove.cell_group(path, prove.read_library(path, header()), CELL)
+
+
+@pytest.mark.parametrize("related, when, base", [("A", {"B": 0}, 1.0), ("A", {"B": 1}, 12.0),
+                                                 ("B", {}, 23.0)])
+def test_arc_found_by_related_pin_and_when(related, when, base):
+    path, group = library()
+    tables = prove.arc_tables(path, group, CELL, Arc(related, "X", "positive_unate", when))
+    for offset, quantity in enumerate(batch.QUANTITIES):
+        index_1, index_2, values = tables[quantity]
+        assert index_1 == [0.1, 0.4] and index_2 == [0.002, 0.01, 0.05]
+        first = base + offset
+        corners = [(0.1, 0.002, first), (0.1, 0.05, first + 0.02), (0.4, 0.002, first + 0.03),
+                   (0.4, 0.05, first + 0.05)]
+        for slew, load, value in corners:
+            assert table.bilinear(index_1, index_2, values, slew, load) == pytest.approx(value)
+
+
+def test_missing_arc_is_named():
+    path, group = library()
+    with pytest.raises(ProofError, match=r"tables\.lib: no timing group of cell \S+ arc B_X "
+                                         r"\(related_pin B, when A\)"):
+        prove.arc_tables(path, group, CELL, Arc("B", "X", "positive_unate", {"A": 1}))
+    with pytest.raises(ProofError, match="has no pin Y"):
+        prove.arc_tables(path, group, CELL, Arc("A", "Y", "positive_unate", {"B": 0}))
+
+
+def test_missing_table_is_named():
+    path, group = library("no_fall_transition.lib")
+    with pytest.raises(ProofError, match=r"no_fall_transition\.lib: cell \S+ arc A_X \(related_pin A, "
+                                         r"when !B\) has no fall_transition"):
+        prove.arc_tables(path, group, CELL, Arc("A", "X", "positive_unate", {"B": 0}))
+
+
+def test_pin_capacitance():
+    path, group = library()
+    assert prove.pin_capacitance(path, group, CELL, "A") == {"rise": 0.0012, "fall": 0.0011}
+    with pytest.raises(ProofError, match="pin B has no numeric fall_capacitance"):
+        prove.pin_capacitance(path, group, CELL, "B")
+    with pytest.raises(ProofError, match="has no pin C"):
+        prove.pin_capacitance(path, group, CELL, "C")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nothing.lib", r"library \S+nothing\.lib not found"),
+    ("garbled.lib", r"library \S+garbled\.lib does not parse"),
+    ("proof.csv", r"library \S+proof\.csv does not parse"),
+])
+def test_unreadable_library(name, message):
+    with pytest.raises(ProofError, match=message):
+        prove.read_library(CASES / name, header())
+
+
+def test_missing_cell():
+    path = CASES / "tables.lib"
+    with pytest.raises(ProofError, match=r"tables\.lib: no cell sky130_fd_sc_hd__nokit_other"):
+        prove.cell_group(path, prove.read_library(path, header()), "sky130_fd_sc_hd__nokit_other")
+
+
+def test_missing_library_names_its_commands(tmp_path):
+    with pytest.raises(ProofError, match=r"library \S+/isolation/knoll_isolation_tt_025C_1v57\.lib "
+                                         r"not found; knoll lib --family isolation writes it"):
+        prove.plan(["isolation"], {"isolation": [(1.57,)]}, header(), tmp_path)
+
+
+# end to end with ngspice: a library written from a small box at one held-out pair
+
+BOX_SLEWS = [0.1, 0.15]
+BOX_LOADS = [0.01, 0.015]
+
+
+def write_library(folder, cell, corner, tables, capacitances):
+    arcs = {}
+    for arc in cell.arcs:
+        arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                          "when": arc.when_string, "index_1": BOX_SLEWS, "index_2": BOX_LOADS,
+                          "rows": 4, **tables[arc.name]}
+    result = {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
+              "pincap": capacitances}
+    liberty.write_fragment(cell, result, folder / "fragments")
+    liberty.merge("isolation", corner.name, [cell], folder / "fragments",
+                  prove.library_path("isolation", corner, folder / "lib"))
+    return folder / "lib"
+
+
+@pytest.fixture(scope="module")
+def box(tmp_path_factory):
+    """Direct runs of the box corners and of the proof points of A_X at VPWR 1.57 V, in one batch.
+
+    The proof points depend on the table indices alone, so they are drawn from a first library
+    with the box's indices and placeholder values. Its pin capacitances are written from the
+    proof's own run, so they check the units and nothing more."""
+    folder = tmp_path_factory.mktemp("box")
+    kit_header = header()
+    cell = cell_module.load(ISOLATION)
+    corner = family.corner("isolation", (1.57,))
+    held = {"isolation": [(1.57,)]}
+    pins = {pin.name: {"rise": 0.001, "fall": 0.001} for pin in cell.inputs}
+
+    def plan(libraries):
+        arcs, pin_proofs = prove.plan(["isolation"], held, kit_header, libraries)
+        return [proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs
+
+    flat = {arc.name: {quantity: [[0.1, 0.2], [0.3, 0.4]] for quantity in batch.QUANTITIES}
+            for arc in cell.arcs}
+    arcs, pin_proofs = plan(write_library(folder, cell, corner, flat, pins))
+    corners = [prove.ArcProof("isolation", corner, cell, arc, {},
+                              [("box", slew, load) for slew in BOX_SLEWS for load in BOX_LOADS])
+               for arc in cell.arcs]
+    values, capacitances = prove.simulate(arcs + corners, pin_proofs, kit_header, use_cache=False)
+
+    def lines(time_scale=1.0, load_scale=1.0):
+        def scaled(arc, quantity):
+            return [[time_scale * values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
+                     [quantity] for load in BOX_LOADS] for slew in BOX_SLEWS]
+
+        tables = {arc.name: {quantity: scaled(arc, quantity) for quantity in batch.QUANTITIES}
+                  for arc in cell.arcs}
+        written = {pin: {edge: load_scale * value for edge, value in edges.items()}
+                   for pin, edges in capacitances[(cell.name, corner.name)].items()}
+        arcs, pin_proofs = plan(write_library(folder, cell, corner, tables, written))
+        return prove.compare(arcs, pin_proofs, values, capacitances, kit_header)
+
+    return lines, folder
+
+
+def test_units_end_to_end(box):
+    lines, folder = box
+    found = lines()
+    timing = [line for line in found if line["quantity"] in batch.QUANTITIES]
+    capacitance = [line for line in found if line["quantity"] in prove.CAPACITANCES]
+    assert len(timing) == 15 * 4 and len(capacitance) == 4
+    assert [line for line in found if line["verdict"] != "ok"] == []
+
+    # ps, ns and pF of the isolation cell at a 0.1 ns ramp and about 12 fF
+    for line in timing:
+        assert 5.0 < line["direct"] < 500.0, line
+        assert BOX_SLEWS[0] < line["slew_ns"] < BOX_SLEWS[1], line
+        assert BOX_LOADS[0] < line["load_pf"] < BOX_LOADS[1], line
+    # fF of a minimum-size input
+    for line in capacitance:
+        assert 0.5 < line["direct"] < 3.0, line
+        assert line["error"] == pytest.approx(0.0, abs=1e-3)
+
+    path = prove.write_proof(found, folder / "proof.csv")
+    assert [line["verdict"] for line in prove.read_proof(path)] == ["ok"] * len(found)
+    assert prove.summary(found)[0].startswith("isolation data A to X, timing at tt_025C_1v57: worst")
+
+
+@pytest.mark.parametrize("time_scale, load_scale, missed", [
+    (2.0, 1.0, "timing"), (0.5, 1.0, "timing"), (1000.0, 1.0, "timing"), (0.001, 1.0, "timing"),
+    (1.0, 2.0, "capacitance"), (1.0, 1000.0, "capacitance"), (1.0, 0.001, "capacitance"),
+])
+def test_scaled_library_misses(box, time_scale, load_scale, missed):
+    lines, _ = box
+    found = lines(time_scale, load_scale)
+    for line in found:
+        expected = "MISS" if prove.quantity_class(line) == missed else "ok"
+        assert line["verdict"] == expected, line

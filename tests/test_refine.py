@@ -1,0 +1,373 @@
+import dataclasses
+import math
+
+import numpy
+import pytest
+from threadpoolctl import threadpool_limits
+
+from knoll import batch, cell as cell_module, design, kit, refine, surrogate
+
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+HELD_OUT = [(1.28,), (1.57,), (1.72,)]
+NOTHING_ADDED = {"pairs": [], "rows": []}
+SLEWS, LOADS = kit.read_indices(ISOLATION)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header()
+
+
+@pytest.fixture(scope="module")
+def isolation():
+    return cell_module.load(ISOLATION)
+
+
+# synthetic training results
+
+def training(cell, pairs, value):
+    """A training result as train.save writes it, 16 rows per pair from the design's own box rows."""
+    axes = list(cell.axes)
+    rows = []
+    for arc in cell.arcs:
+        for index, volts in enumerate(pairs):
+            for role, slew, load in design.box_rows(SLEWS, LOADS, design.sobol_segment(index)):
+                slew, load = float(design.number(slew)), float(design.number(load))
+                row = {"arc": arc.name, "pair": index, "supply": dict(zip(axes, volts)), "role": role,
+                       "slew": slew, "load": load}
+                row.update({quantity: value(quantity, slew, load, volts) for quantity in batch.QUANTITIES})
+                row["cpu_s"] = 0.5
+                rows.append(row)
+    pincap = [{"pair": index, "supply": dict(zip(axes, volts)), "pin": pin.name,
+               "rise": 0.0017 * (1 + 0.02 * volts[-1] + 0.03 * (volts[-1] - 1.5) ** 2),
+               "fall": 0.0016 * (1 + 0.03 * volts[-1])}
+              for index, volts in enumerate(pairs) for pin in cell.inputs]
+    return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
+            "pincap": pincap}
+
+
+def plain(quantity, slew, load, volts):
+    """Delay and transition that scale as 1/VDD, affine in slew and load (ns, pF)."""
+    speed = 1.8 / volts[-1]
+    if quantity.startswith("cell_"):
+        return speed * (0.1 + 4.0 * load + 0.3 * slew)
+    return speed * (0.04 + 8.0 * load + 0.3 * slew)
+
+
+def power_law(quantity, slew, load, volts):
+    """Delay plus half the ramp, and transition, as power laws of slew and load with a cross term."""
+    u, w = math.log(slew / 0.01), math.log(load / 0.0005)
+    speed = 1.8 / volts[-1]
+    if quantity.startswith("cell_"):
+        return 0.12 * speed * math.exp(0.55 * u + 0.35 * w - 0.03 * u * w) - 0.5 * slew / 0.6
+    return 0.04 * speed * math.exp(0.2 * u + 0.55 * w - 0.02 * u * w)
+
+
+def rail_bump(quantity, slew, load, volts):
+    """A 10 ps bump in VPWR at 1.65 V, 50 mV wide, on delays at small slew and load only."""
+    value = power_law(quantity, slew, load, volts)
+    if not quantity.startswith("cell_"):
+        return value
+    small = math.exp(-(slew / 0.02 + load / 0.002))
+    return value + 0.010 * math.exp(-0.5 * ((volts[-1] - 1.65) / 0.05) ** 2) * small
+
+
+# the bump sits at the log centre of kit interval (3, 2), the same at every pair
+BUMP_SLEW = math.sqrt(SLEWS[3] * SLEWS[4])
+BUMP_LOAD = math.sqrt(LOADS[2] * LOADS[3])
+
+
+def slew_bump(quantities):
+    """A 50 ps bump, narrow in ln slew (0.15) and wider in ln load (0.6), on the given quantities."""
+    def value(quantity, slew, load, volts):
+        base = power_law(quantity, slew, load, volts)
+        if quantity not in quantities:
+            return base
+        return base + 0.050 * math.exp(-0.5 * (math.log(slew / BUMP_SLEW) / 0.15) ** 2
+                                       - 0.5 * (math.log(load / BUMP_LOAD) / 0.6) ** 2)
+    return value
+
+
+SCENARIOS = {
+    "plain": plain,
+    "power_law": power_law,
+    "rail": rail_bump,
+    "slew_delay": slew_bump(("cell_rise", "cell_fall")),
+    "slew_every_quantity": slew_bump(batch.QUANTITIES),
+}
+
+
+@pytest.fixture(scope="module")
+def scenario(isolation, header):
+    """Fitted cell entry and plan of a named scenario, each fitted once."""
+    fitted_scenarios = {}
+
+    def get(name):
+        if name not in fitted_scenarios:
+            result = training(isolation, design.lattice("isolation"), SCENARIOS[name])
+            with threadpool_limits(limits=1):
+                model = surrogate._fit_cell("isolation", isolation, result, header)
+                errors = surrogate.errors(model, isolation, result, header)
+                capacitance = surrogate.capacitance_errors(model, isolation, result, header)
+            entry = refine.Cell(isolation, result, model, errors, capacitance, True)
+            fitted_scenarios[name] = entry, refine.plan("isolation", [entry], HELD_OUT, NOTHING_ADDED)
+        return fitted_scenarios[name]
+    return get
+
+
+def interval(pair, lattice):
+    """The two lattice values on either side of a one-rail pair, or None on a lattice value."""
+    values = sorted(volts for volts, in lattice)
+    if any(abs(pair[0] - value) <= design.TOLERANCE for value in values):
+        return None
+    upper = next(value for value in values if value > pair[0])
+    return values[values.index(upper) - 1], upper
+
+
+def check_keeps_off(plan):
+    for pair in plan.pairs:
+        assert pair not in HELD_OUT
+        for kept in HELD_OUT:
+            assert design.distance(pair, kept) >= design.keep_off("isolation", kept) - design.TOLERANCE, pair
+
+
+# refinement on synthetic data (TR-1, SR-1)
+
+@pytest.mark.parametrize("name", ["plain", "power_law"])
+def test_smooth_function_adds_nothing(scenario, name):
+    entry, plan = scenario(name)
+    assert (plan.pairs, plan.rows, plan.limits) == ([], [], [])
+    assert max(error.by_row for error in entry.errors) <= refine.HALF
+
+
+def test_rail_error_at_small_delays_adds_a_pair_between_lattice_pairs(scenario):
+    entry, plan = scenario("rail")
+    lattice = design.lattice("isolation")
+    assert plan.pairs
+    for pair in plan.pairs:
+        assert interval(pair, lattice) is not None, pair
+        assert abs(100 * pair[0] - round(100 * pair[0])) < 1e-6
+    assert any(1.50 < pair[0] < 1.80 for pair in plan.pairs), plan.pairs
+    flagged = [error for error in entry.errors if error.volts == (1.65,) and error.by_pair > refine.HALF]
+    assert flagged and all(error.by_pair > refine.RAIL_RATIO * error.by_row for error in flagged)
+    check_keeps_off(plan)
+
+
+@pytest.mark.xfail(strict=True, reason="the row at 1.80 V, 0.01 ns, 0.5 fF left out misses 0.507 of the "
+                                       "bound, so six rows are added in slew 0.01 to 0.0230506 ns, load "
+                                       "0.0005 to 0.00132014 pF")
+def test_rail_error_at_small_delays_adds_no_rows(scenario):
+    _, plan = scenario("rail")
+    assert plan.rows == [], plan.reasons
+
+
+def test_rail_error_splits_each_interval_once(scenario):
+    _, plan = scenario("rail")
+    lattice = design.lattice("isolation")
+    intervals = [interval(pair, lattice) for pair in plan.pairs]
+    assert len(intervals) == len(set(intervals)), plan.pairs
+
+
+def in_bump_interval(row):
+    cell_name, slew, load = row
+    return (cell_name == ISOLATION and SLEWS[3] <= slew <= SLEWS[4] and LOADS[2] <= load <= LOADS[3])
+
+
+def test_local_slew_error_adds_six_rows_in_its_interval(scenario):
+    entry, plan = scenario("slew_delay")
+    assert plan.pairs == []
+    assert len(plan.rows) == refine.ADDED_ROWS == 6
+    assert all(in_bump_interval(row) for row in plan.rows), plan.rows
+    assert len(set(plan.rows)) == 6
+    assert len(plan.reasons) == 1
+    assert f"slew {SLEWS[3]:g} to {SLEWS[4]:g} ns, load {LOADS[2]:g} to {LOADS[3]:g} pF" in plan.reasons[0]
+
+
+@pytest.mark.xfail(strict=True, reason="with the bump on transitions too, the leave-one-row-out errors "
+                                       "spread from interval (3, 2) to (1, 2), (5, 2), (1, 3) and (2, 2) "
+                                       "(worst 2.06 of the bound), so the plan adds 30 rows")
+def test_local_slew_error_on_every_quantity_adds_rows_in_its_interval_alone(scenario):
+    _, plan = scenario("slew_every_quantity")
+    assert plan.pairs == []
+    assert len(plan.rows) == 6 and all(in_bump_interval(row) for row in plan.rows), plan.reasons
+
+
+def test_local_slew_error_on_every_quantity_takes_its_interval_first(scenario):
+    _, plan = scenario("slew_every_quantity")
+    assert plan.pairs == []
+    assert all(in_bump_interval(row) for row in plan.rows[:6])
+
+
+@pytest.mark.parametrize("name", sorted(SCENARIOS))
+def test_plan_keeps_off_the_held_out_pairs(scenario, name):
+    _, plan = scenario(name)
+    check_keeps_off(plan)
+    for cell_name, slew, load in plan.rows:
+        assert SLEWS[0] <= slew <= SLEWS[-1] and LOADS[0] <= load <= LOADS[-1]
+
+
+# rows limit
+
+def error(slew, load, by_row, volts=(1.50,)):
+    return surrogate.Error("A_X", "cell_rise", 2, volts, slew, load, "sobol", 0.2, by_row, by_row, True)
+
+
+class Linear:
+    """A stand-in fit, linear in slew and load, whose tables need no midpoint (ns, pF)."""
+
+    def predict(self, raw, shifts=None):
+        return 0.05 + 0.3 * numpy.exp(raw[:, 0]) + 4.0 * numpy.exp(raw[:, 1])
+
+
+def limited_entry(isolation, rows_per_pair, errors):
+    """A cell entry whose result holds rows_per_pair rows at each pair, with the given errors.
+
+    Its model writes the kit's own 7 by 7 grid at every corner."""
+    lattice = design.lattice("isolation")
+    rows = [{"arc": arc.name, "pair": index, "supply": {"VPWR": volts[0]}}
+            for arc in isolation.arcs for index, volts in enumerate(lattice) for _ in range(rows_per_pair)]
+    fits = {(arc.name, quantity): Linear() for arc in isolation.arcs for quantity in batch.QUANTITIES}
+    model = surrogate.Model("isolation", ISOLATION, ("VPWR",), "", lattice, {}, fits, {})
+    return refine.Cell(isolation, {"rows": rows}, model, errors, [], False)
+
+
+# a lesser miss in interval (1, 1) and the worst in (4, 4), which sorts after it
+TWO_REGIONS = [error(0.03, 0.002, 0.9), error(0.03, 0.0025, 0.7), error(0.4, 0.04, 3.0)]
+
+
+def test_rows_past_the_kit_grid_are_not_added(isolation):
+    plan = refine.plan("isolation", [limited_entry(isolation, 44, TWO_REGIONS)], HELD_OUT, NOTHING_ADDED)
+    assert (plan.rows, plan.pairs, plan.reasons) == ([], [], [])
+    assert len(plan.limits) == 2
+    assert all("would take its 44 rows per pair past the 49 of the" in line for line in plan.limits)
+    assert f"slew {SLEWS[4]:g} to {SLEWS[5]:g} ns" in plan.limits[0]
+    assert f"slew {SLEWS[1]:g} to {SLEWS[2]:g} ns" in plan.limits[1]
+
+
+def test_worst_region_is_taken_first_when_only_one_fits(isolation):
+    plan = refine.plan("isolation", [limited_entry(isolation, 38, TWO_REGIONS)], HELD_OUT, NOTHING_ADDED)
+    assert len(plan.rows) == 6
+    assert all(SLEWS[4] <= slew <= SLEWS[5] and LOADS[4] <= load <= LOADS[5] for _, slew, load in plan.rows)
+    assert len(plan.limits) == 1
+    assert f"slew {SLEWS[1]:g} to {SLEWS[2]:g} ns" in plan.limits[0]
+    assert "would take its 44 rows per pair past the 49 of the" in plan.limits[0]
+
+
+def test_both_regions_fit_below_the_kit_grid(isolation):
+    plan = refine.plan("isolation", [limited_entry(isolation, 37, TWO_REGIONS)], HELD_OUT, NOTHING_ADDED)
+    assert len(plan.rows) == 12 and plan.limits == []
+    assert len(set(plan.rows)) == 12
+
+
+def test_fitted_local_error_past_the_written_grid_is_not_added(scenario):
+    """The limit is the largest table that the model writes at the default corners."""
+    entry, _ = scenario("slew_delay")
+    limit = refine.written_size(entry.model, entry.cell)
+    first = [row for row in entry.result["rows"] if row["arc"] == entry.cell.arcs[0].name]
+    per_pair = len(first) // len(entry.model.pairs)
+    # one row short of the limit after six more, then exactly at it
+    for extra, added in ((limit - refine.ADDED_ROWS - per_pair + 1, False),
+                         (limit - refine.ADDED_ROWS - per_pair, True)):
+        by_pair = {}
+        for row in first:
+            by_pair.setdefault(row["pair"], []).append(row)
+        rows = list(entry.result["rows"])
+        for own in by_pair.values():
+            rows += [own[k % len(own)] for k in range(extra)]
+        plan = refine.plan("isolation", [dataclasses.replace(entry, result=dict(entry.result, rows=rows))],
+                           HELD_OUT, NOTHING_ADDED)
+        if added:
+            assert len(plan.rows) == refine.ADDED_ROWS and plan.limits == []
+        else:
+            assert plan.rows == [] and len(plan.limits) == 1
+            assert f"past the {limit} of the full written grid" in plan.limits[0]
+
+
+# neighbours and split pairs
+
+def test_neighbours_on_one_rail():
+    lattice = design.lattice("isolation")
+    assert refine.neighbours((1.65,), lattice) == [(1.80,), (1.50,)]
+    assert refine.neighbours((1.20,), lattice) == [(1.35,)]
+    assert refine.neighbours((1.95,), lattice) == [(1.80,)]
+
+
+def test_neighbours_on_two_rails():
+    lattice = design.lattice("shifters")
+    assert refine.neighbours((1.50, 1.80), lattice) == [
+        (1.65, 1.80), (1.35, 1.80), (1.50, 1.95), (1.50, 1.60), (1.65, 1.95)]
+    assert refine.neighbours((1.60, 1.60), lattice) == [(1.50, 1.60), (1.80, 1.80)]
+
+
+def test_split_pair_moves_off_a_held_out_pair():
+    lattice = design.lattice("isolation")
+    assert refine.split_pair("isolation", (1.20,), (1.35,), lattice, HELD_OUT) == (1.24,)
+    assert refine.split_pair("isolation", (1.35,), (1.50,), lattice, HELD_OUT) in [(1.42,), (1.43,)]
+
+
+def test_split_pair_on_two_rails_keeps_off_1v42_1v80():
+    lattice = design.lattice("shifters")
+    held = design.read_held_out()["shifters"]
+    assert (1.42, 1.80) in held
+    point = refine.split_pair("shifters", (1.35, 1.80), (1.50, 1.80), lattice, held)
+    assert point == (1.46, 1.80)
+    assert design.distance(point, (1.42, 1.80)) >= design.keep_off("shifters", (1.42, 1.80))
+    # with 1.42/1.80 not held out, the midpoint 1.425 rounds to a 10 mV neighbour
+    assert refine.split_pair("shifters", (1.35, 1.80), (1.50, 1.80), lattice, [(1.57, 1.88)]) in [
+        (1.42, 1.80), (1.43, 1.80)]
+
+
+def test_split_pair_without_room_gives_none():
+    assert refine.split_pair("isolation", (1.20,), (1.22,), [(1.20,), (1.22,)], [(1.21,)]) is None
+
+
+# refinement file
+
+OPENING = "# Pairs and rows added by refinement.\n# One table per family.\n"
+
+
+def test_refinement_text_round_trips(tmp_path):
+    path = tmp_path / "refinement.toml"
+    path.write_text(OPENING + "\n[isolation]\naxes = [\"VPWR\"]\npairs = []\nrows = []\n")
+    rows = [(ISOLATION, 0.02094076, 0.0005567899), (ISOLATION, 1.324838, 0.005328857)]
+    added = {"isolation": {"pairs": [(1.43,), (1.24,)], "rows": rows},
+             "shifters": {"pairs": [(1.46, 1.80)], "rows": [(SHIFTER, 0.2, 0.01)]}}
+    rounds = {"isolation": 2, "shifters": 1}
+    text = refine.refinement_text(added, rounds, path)
+    assert text.startswith(OPENING + "\n[isolation]\n")
+    path.write_text(text)
+    assert design.read_refinement(path) == added
+    assert refine.read_rounds(path) == rounds
+    assert refine.refinement_text(design.read_refinement(path), rounds, path) == text
+
+
+def test_refinement_text_of_nothing_added(tmp_path):
+    path = tmp_path / "refinement.toml"
+    path.write_text(OPENING)
+    added = {"isolation": {"pairs": [], "rows": []}, "shifters": {"pairs": [], "rows": []}}
+    path.write_text(refine.refinement_text(added, {}, path))
+    assert design.read_refinement(path) == added
+    assert refine.read_rounds(path) == {"isolation": 0, "shifters": 0}
+
+
+# regions per round
+
+THREE_REGIONS = TWO_REGIONS + [error(1.2, 0.1, 1.5)]
+
+
+def test_a_round_takes_the_two_worst_regions():
+    isolation = cell_module.load(ISOLATION)
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, THREE_REGIONS)], HELD_OUT, NOTHING_ADDED)
+    assert len(plan.rows) == 2 * refine.ADDED_ROWS and plan.limits == []
+    # the worst (3.0) and the next (1.5) are taken, and the region of 0.9 waits
+    assert any(SLEWS[4] <= slew <= SLEWS[5] for _, slew, _ in plan.rows)
+    assert any(SLEWS[5] <= slew <= SLEWS[6] for _, slew, _ in plan.rows)
+    assert len(plan.waiting) == 1 and "worst row left out 0.90" in plan.waiting[0]
+
+
+def test_a_round_takes_the_two_worst_regions_in_either_order():
+    isolation = cell_module.load(ISOLATION)
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, list(reversed(THREE_REGIONS)))],
+                       HELD_OUT, NOTHING_ADDED)
+    assert len(plan.waiting) == 1 and "worst row left out 0.90" in plan.waiting[0]

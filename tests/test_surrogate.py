@@ -1,0 +1,459 @@
+import dataclasses
+import json
+import math
+
+import numpy
+import pytest
+from sklearn.gaussian_process import GaussianProcessRegressor
+from threadpoolctl import threadpool_limits
+
+from knoll import batch, cell as cell_module, design, family, kit, surrogate
+from knoll.surrogate import SurrogateError
+
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+HALF_RAMP_SHARE = 0.5 / 0.6  # half the 0 to 100% ramp per ns of 20-80% slew
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header()
+
+
+@pytest.fixture(scope="module")
+def isolation():
+    return cell_module.load(ISOLATION)
+
+
+@pytest.fixture(scope="module")
+def shifter():
+    return cell_module.load(SHIFTER)
+
+
+# synthetic training results
+
+def plain(arc, quantity, slew, load, volts):
+    """Delay and transition that scale as 1/VDD, affine in slew and load (ns, pF)."""
+    speed = 1.8 / volts[-1]
+    if quantity.startswith("cell_"):
+        return speed * (0.1 + 4.0 * load + 0.3 * slew)
+    return speed * (0.04 + 8.0 * load + 0.3 * slew)
+
+
+def training(cell, pairs, value, rows_per_pair=16):
+    """A training result as train.save writes it, every row from value(arc, quantity, slew, load, volts)."""
+    slews, loads = kit.read_indices(cell.name)
+    axes = list(cell.axes)
+    rows = []
+    for arc in cell.arcs:
+        for index, volts in enumerate(pairs):
+            unit = design.sobol_segment(index, rows_per_pair - design.FIXED_ROWS)
+            for role, slew, load in design.box_rows(slews, loads, unit):
+                slew, load = float(design.number(slew)), float(design.number(load))
+                row = {"arc": arc.name, "pair": index, "supply": dict(zip(axes, volts)), "role": role,
+                       "slew": slew, "load": load}
+                row.update({quantity: value(arc.name, quantity, slew, load, volts)
+                            for quantity in batch.QUANTITIES})
+                row["cpu_s"] = 0.5
+                rows.append(row)
+    pincap = []
+    for index, volts in enumerate(pairs):
+        for pin in cell.inputs:
+            rail = volts[-1]
+            pincap.append({"pair": index, "supply": dict(zip(axes, volts)), "pin": pin.name,
+                           "rise": 0.0017 * (1 + 0.02 * rail + 0.03 * (rail - 1.5) ** 2),
+                           "fall": 0.0016 * (1 + 0.03 * rail - 0.02 * (rail - 1.5) ** 2)})
+    return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
+            "pincap": pincap}
+
+
+def fit_cell(cell, result, header):
+    with threadpool_limits(limits=1):
+        return surrogate._fit_cell(cell.family, cell, result, header)
+
+
+# forward and backward transforms
+
+def test_delay_round_trips_through_its_shifted_logarithm(header):
+    slews = [0.01, 0.122474, 1.5, 1.5]
+    delays = numpy.array([0.21, 0.05, -0.081, 0.062])
+    shifts = surrogate.half_ramps(slews, header)
+    assert shifts == pytest.approx([0.01 * HALF_RAMP_SHARE, 0.122474 * HALF_RAMP_SHARE, 1.25, 1.25])
+    targets = surrogate.forward("delay", delays, shifts)
+    assert targets == pytest.approx(numpy.log(delays + shifts), rel=1e-15)
+    assert surrogate.backward("delay", targets, shifts) == pytest.approx(delays, rel=1e-12, abs=1e-15)
+    for kind in ("transition", "capacitance"):
+        values = numpy.array([0.04, 1.7, 0.0017])
+        assert surrogate.backward(kind, surrogate.forward(kind, values)) == pytest.approx(values, rel=1e-12)
+
+
+@pytest.mark.parametrize("below", [0.0, 1e-6, 0.3])
+def test_delay_at_or_below_minus_half_the_ramp_is_refused(header, below):
+    shifts = surrogate.half_ramps([1.5, 0.05], header)
+    delays = numpy.array([0.2, -shifts[1] - below])
+    with pytest.raises(SurrogateError, match="a delay of .* after its shift cannot be fitted as a logarithm"):
+        surrogate.forward("delay", delays, shifts)
+
+
+@pytest.mark.parametrize("kind, value", [("transition", 0.0), ("transition", -0.01),
+                                         ("capacitance", 0.0), ("delay", math.nan)])
+def test_value_without_a_logarithm_is_refused(header, kind, value):
+    shifts = surrogate.half_ramps([0.05], header) if kind == "delay" else None
+    with pytest.raises(SurrogateError, match=f"a {kind} of"):
+        surrogate.forward(kind, [value], shifts)
+
+
+# negative delays (DR-1)
+
+def negative_fall(slope):
+    """SLEEP_X cell_fall that turns negative at large slew and small load as the rail rises.
+
+    The slope is the fall of the slew coefficient per volt above 1.50 V."""
+    def value(arc, quantity, slew, load, volts):
+        if arc == "SLEEP_X" and quantity == "cell_fall":
+            rail = volts[-1]
+            return (1.8 / rail) * (0.03 + 4.0 * load) + slew * (0.0157 - slope * (rail - 1.5))
+        return plain(arc, quantity, slew, load, volts)
+    return value
+
+
+# 0.3033 /V gives isobufsrc_8's figures (-81 ps at 1.80 V, +62 ps at 1.50 V, 1.5 ns, 0.5 fF);
+# 0.912 /V takes the delay at 1.95 V to minus 0.45 of the half ramp
+NEGATIVE = {"isobufsrc": negative_fall(0.3033), "deep": negative_fall(0.912)}
+
+
+@pytest.fixture(scope="module", params=sorted(NEGATIVE))
+def negative(request, isolation, header):
+    value = NEGATIVE[request.param]
+    result = training(isolation, design.lattice("isolation"), value)
+    return request.param, value, result, fit_cell(isolation, result, header)
+
+
+def test_negative_delays_are_what_the_case_names():
+    isobufsrc, deep = NEGATIVE["isobufsrc"], NEGATIVE["deep"]
+    assert isobufsrc("SLEEP_X", "cell_fall", 1.5, 0.0005, (1.80,)) == pytest.approx(-0.081, abs=5e-4)
+    assert isobufsrc("SLEEP_X", "cell_fall", 1.5, 0.0005, (1.50,)) == pytest.approx(0.062, abs=5e-4)
+    assert deep("SLEEP_X", "cell_fall", 1.5, 0.0005, (1.95,)) / 1.25 == pytest.approx(-0.45, abs=0.01)
+
+
+def test_negative_delay_fits_and_predicts_finite_tables(negative, isolation, header):
+    _, _, _, model = negative
+    slews, loads = kit.read_indices(ISOLATION)
+    dense_slews = sorted(slews + surrogate.midpoints(slews))
+    points = [(slew, load) for slew in dense_slews for load in loads]
+    for step in range(76):
+        volts = (round(1.20 + 0.01 * step, 2),)
+        values = model.timing("SLEEP_X", "cell_fall", [p[0] for p in points], [p[1] for p in points],
+                              volts, header)
+        assert numpy.all(numpy.isfinite(values)), volts
+    tables = surrogate.table_result(model, isolation, family.corner("isolation", [1.72]), header)
+    fall = numpy.array(tables["arcs"]["SLEEP_X"]["cell_fall"])
+    assert numpy.all(numpy.isfinite(fall)) and fall.min() < 0
+
+
+@pytest.mark.parametrize("volts", [1.57, 1.72])
+def test_negative_delay_at_a_held_out_pair_within_the_bound(negative, header, volts):
+    _, value, _, model = negative
+    actual = value("SLEEP_X", "cell_fall", 1.5, 0.0005, (volts,))
+    predicted = model.timing("SLEEP_X", "cell_fall", [1.5], [0.0005], (volts,), header)
+    assert surrogate.share("delay", predicted, [actual], header)[0] <= 1.0
+
+
+def test_negative_delay_of_a_left_out_row_within_the_bound(negative, header):
+    _, _, result, _ = negative
+    rows, raw, slews, _ = surrogate.arc_data(result, "SLEEP_X", ("VPWR",))
+    shifts = surrogate.half_ramps(slews, header)
+    actual = numpy.array([row["cell_fall"] for row in rows])
+    targets = surrogate.forward("delay", actual, shifts)
+    index = next(i for i, row in enumerate(rows)
+                 if (row["slew"], row["load"], row["supply"]["VPWR"]) == (1.5, 0.0005, 1.80))
+    assert actual[index] < 0
+    kept = numpy.arange(len(rows)) != index
+    with threadpool_limits(limits=1):
+        partial = surrogate.fit("delay", raw[kept], targets[kept])
+    predicted = partial.predict(raw[index:index + 1], shifts[index:index + 1])
+    assert numpy.isfinite(predicted[0])
+    assert surrogate.share("delay", predicted, actual[index:index + 1], header)[0] <= 1.0
+
+
+# leave-one-out against a refit with the kernel held
+
+def test_left_out_matches_a_refit_with_the_kernel_held(negative, header):
+    _, _, result, model = negative
+    fit = model.fits[("SLEEP_X", "cell_fall")]
+    rows, raw, slews, _ = surrogate.arc_data(result, "SLEEP_X", ("VPWR",))
+    targets = surrogate.forward("delay", [row["cell_fall"] for row in rows],
+                                surrogate.half_ramps(slews, header))
+    predicted = surrogate.left_out(fit, raw, targets, [[index] for index in range(len(rows))])
+    x = fit.standard(raw)
+    for index in (5, len(rows) - 3):
+        kept = numpy.arange(len(rows)) != index
+        terms = surrogate.basis(x[kept])
+        trend, *_ = numpy.linalg.lstsq(terms, targets[kept], rcond=None)
+        residuals = targets[kept] - terms @ trend
+        regressor = GaussianProcessRegressor(kernel=fit.covariance, optimizer=None, alpha=surrogate.JITTER)
+        regressor.fit(x[kept], residuals / fit.residual_scale)
+        brute = (surrogate.basis(x[index:index + 1])[0] @ trend
+                 + fit.residual_scale * regressor.predict(x[index:index + 1])[0])
+        assert predicted[index] == pytest.approx(brute, abs=1e-8)
+
+
+# model file
+
+@pytest.fixture(scope="module")
+def small(isolation):
+    return training(isolation, design.lattice("isolation"), plain, rows_per_pair=10)
+
+
+def predictions(model, header):
+    slews, loads = kit.read_indices(ISOLATION)
+    found = []
+    for (arc, quantity) in sorted(model.fits):
+        for volts in ((1.28,), (1.57,), (1.72,)):
+            found.append(model.timing(arc, quantity, slews, loads, volts, header).tolist())
+    for (pin, edge) in sorted(model.pincap):
+        found.append(model.capacitance(pin, edge, (1.57,)))
+    return found
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory, isolation, small, header):
+    folder = tmp_path_factory.mktemp("models")
+    with threadpool_limits(limits=1):
+        model, refitted = surrogate.fitted("isolation", isolation, small, header, directory=folder)
+    assert refitted
+    return model, surrogate.model_path("isolation", ISOLATION, folder).read_text()
+
+
+@pytest.fixture
+def saved(tmp_path, first):
+    """A folder of its own holding the model that the first fit saved."""
+    model, text = first
+    (tmp_path / "isolation").mkdir()
+    (tmp_path / "isolation" / f"{ISOLATION}.json").write_text(text)
+    return tmp_path, model
+
+
+def test_model_is_saved_under_the_hash_of_its_data(saved, small):
+    folder, model = saved
+    path = folder / "isolation" / f"{ISOLATION}.json"
+    assert surrogate.model_path("isolation", ISOLATION, folder) == path
+    entry = json.loads(path.read_text())
+    assert entry["data"] == model.data == surrogate.digest(small)
+    assert (entry["family"], entry["cell"], entry["version"]) == ("isolation", ISOLATION, surrogate.VERSION)
+
+
+def test_model_is_loaded_until_a_training_value_changes(saved, isolation, small, header):
+    folder, model = saved
+    again, refitted = surrogate.fitted("isolation", isolation, small, header, directory=folder)
+    assert not refitted
+    assert predictions(again, header) == predictions(model, header)
+
+    changed = json.loads(json.dumps(small))
+    changed["rows"][7]["cell_rise"] *= 1.001
+    assert surrogate.digest(changed) != surrogate.digest(small)
+    with threadpool_limits(limits=1):
+        refit, refitted = surrogate.fitted("isolation", isolation, changed, header, directory=folder)
+    assert refitted and refit.data == surrogate.digest(changed)
+    assert surrogate.load("isolation", ISOLATION, changed, folder).data == refit.data
+
+
+def test_model_of_other_training_data_is_refused(saved, small):
+    folder, _ = saved
+    changed = json.loads(json.dumps(small))
+    changed["pincap"][0]["rise"] += 1e-6
+    with pytest.raises(SurrogateError, match="was fitted on other training data"):
+        surrogate.load("isolation", ISOLATION, changed, folder)
+
+
+def test_saved_model_predicts_exactly_what_the_fit_did(saved, header):
+    folder, model = saved
+    loaded = surrogate.load("isolation", ISOLATION, directory=folder)
+    assert loaded.pairs == model.pairs and loaded.rows == model.rows
+    assert predictions(loaded, header) == predictions(model, header)
+
+
+def test_missing_model(tmp_path):
+    path = tmp_path / "isolation" / f"{ISOLATION}.json"
+    with pytest.raises(SurrogateError) as error:
+        surrogate.load("isolation", ISOLATION, directory=tmp_path)
+    assert str(error.value) == f"no model {path}; `knoll fit --family isolation` writes it"
+
+
+def damage_missing_field(text):
+    entry = json.loads(text)
+    del entry["pairs"]
+    return json.dumps(entry)
+
+
+def damage_fit_field(text):
+    entry = json.loads(text)
+    del entry["fits"][2]["weights"]
+    return json.dumps(entry)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda text: "model of the isolation cell\n", "not JSON"),
+    (lambda text: text[:len(text) // 2], "not JSON"),
+    (lambda text: "[1, 2]", "not a JSON object"),
+    (damage_missing_field, "no pairs"),
+    (damage_fit_field, "entry 2 of its fits has no weights"),
+], ids=["text", "cut", "list", "no_pairs", "no_weights"])
+def test_damaged_model_is_refused(saved, damage, reason):
+    folder, _ = saved
+    path = folder / "isolation" / f"{ISOLATION}.json"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(SurrogateError) as error:
+        surrogate.load("isolation", ISOLATION, directory=folder)
+    message = str(error.value)
+    assert message.startswith(f"model {path} cannot be used (")
+    assert reason in message
+    assert message.endswith("`knoll fit --family isolation` writes it again")
+
+
+@pytest.fixture(scope="module")
+def shifter_model(shifter, header):
+    pairs = [(1.20, 1.80), (1.80, 1.80), (1.20, 1.95), (1.80, 1.95), (1.50, 1.88)]
+    return fit_cell(shifter, training(shifter, pairs, plain, rows_per_pair=10), header)
+
+
+def test_model_of_another_cell_is_refused(saved, shifter_model):
+    folder, _ = saved
+    path = folder / "isolation" / f"{ISOLATION}.json"
+    path.write_text(json.dumps(shifter_model.to_json()))
+    with pytest.raises(SurrogateError) as error:
+        surrogate.load("isolation", ISOLATION, directory=folder)
+    assert str(error.value).startswith(f"model {path} cannot be used (it holds {SHIFTER} of shifters)")
+
+
+# shares of the bound
+
+@pytest.mark.parametrize("actual, error, over", [
+    (0.100, 0.00501, True), (0.100, 0.00499, False), (0.100, -0.00501, True),
+    (0.030, 0.00201, True), (0.030, 0.00199, False), (0.030, -0.00201, True)])
+def test_timing_share(header, actual, error, over):
+    for kind in ("delay", "transition"):
+        value = surrogate.share(kind, [actual + error], [actual], header)[0]
+        assert (value > 1.0) == over, value
+
+
+@pytest.mark.parametrize("error, over", [(0.000101, True), (0.000099, False)])
+def test_capacitance_share(header, error, over):
+    value = surrogate.share("capacitance", [0.001 + error], [0.001], header)[0]
+    assert (value > 1.0) == over, value
+
+
+def test_share_follows_the_library_units(header):
+    assert (header.time_scale, header.capacitance_scale) == (1e-9, 1e-12)
+    fine = dataclasses.replace(header, time_scale=1e-12, capacitance_scale=1e-15)
+    assert surrogate.share("delay", [105.01, 104.99], [100.0, 100.0], fine) == pytest.approx(
+        surrogate.share("delay", [0.10501, 0.10499], [0.1, 0.1], header))
+    assert surrogate.share("capacitance", [1.101], [1.0], fine) == pytest.approx(
+        surrogate.share("capacitance", [0.001101], [0.001], header))
+    assert surrogate.share("delay", [32.01], [30.0], fine)[0] == pytest.approx(2.01 / 2.0)
+
+
+# worst item
+
+def test_worst_takes_the_larger_in_either_order():
+    small, large = ("a", 0.4), ("b", 1.7)
+    assert surrogate.worst([small, large], key=lambda item: item[1]) == large
+    assert surrogate.worst([large, small], key=lambda item: item[1]) == large
+    with pytest.raises(SurrogateError, match="no errors to compare"):
+        surrogate.worst([], key=lambda item: item[1])
+
+
+# trained region (SR-4)
+
+def bare_model(name, cell_name, axes, pairs, fits=None):
+    return surrogate.Model(name, cell_name, axes, "", pairs, {"A_X": 16}, fits or {}, {})
+
+
+@pytest.mark.parametrize("volts", [1.28, 1.90, 1.20, 1.95])
+def test_pair_outside_the_isolation_pairs_is_refused(volts):
+    model = bare_model("isolation", ISOLATION, ("VPWR",), [(1.35,), (1.50,), (1.65,), (1.80,)])
+    with pytest.raises(SurrogateError) as error:
+        surrogate.check_pair(model, (volts,))
+    message = str(error.value)
+    assert f"pair {volts:.2f} lies outside the trained region, VPWR 1.35 to 1.80 V," in message
+    assert "not extrapolated" in message
+
+
+@pytest.mark.parametrize("volts", [1.35, 1.57, 1.72, 1.80])
+def test_pair_inside_the_isolation_pairs_is_taken(volts):
+    model = bare_model("isolation", ISOLATION, ("VPWR",), [(1.35,), (1.50,), (1.65,), (1.80,)])
+    surrogate.check_pair(model, (volts,))
+
+
+def test_pair_outside_the_shifter_polygon_is_refused(shifter_model):
+    region = design.region("shifters", shifter_model.pairs)
+    assert region.startswith("the polygon ") and region.endswith("(VDDL/VDDH)")
+    for volts in ((1.42, 1.70), (1.68, 1.70), (1.20, 1.60)):
+        with pytest.raises(SurrogateError) as error:
+            surrogate.check_pair(shifter_model, volts)
+        assert f"lies outside the trained region, {region}," in str(error.value)
+        assert "1.80/1.95" in region and "1.20/1.80" in region
+    for volts in ((1.57, 1.88), (1.28, 1.80), (1.42, 1.80)):
+        surrogate.check_pair(shifter_model, volts)
+
+
+def test_tables_outside_the_region_are_refused_before_any_fit(isolation, header):
+    model = bare_model("isolation", ISOLATION, ("VPWR",), [(1.35,), (1.50,), (1.65,), (1.80,)])
+    with pytest.raises(SurrogateError, match="VPWR 1.35 to 1.80 V"):
+        surrogate.table_result(model, isolation, family.corner("isolation", [1.95]), header)
+
+
+# index grid
+
+class Function:
+    """A stand-in fit whose prediction is a function of slew and load (ns, pF)."""
+
+    def __init__(self, function):
+        self.function = function
+
+    def predict(self, raw, shifts=None):
+        raw = numpy.atleast_2d(raw)
+        return numpy.array([self.function(math.exp(slew), math.exp(load)) for slew, load, *_ in raw])
+
+
+def function_model(function):
+    fits = {("A_X", quantity): Function(function) for quantity in batch.QUANTITIES}
+    return bare_model("isolation", ISOLATION, ("VPWR",), [(1.20,), (1.95,)], fits)
+
+
+def test_linear_model_adds_no_midpoint(header):
+    slews, loads = kit.read_indices(ISOLATION)
+    model = function_model(lambda slew, load: 0.05 + 0.3 * slew + 4.0 * load + 2.0 * slew * load)
+    assert surrogate.index_grid(model, "A_X", slews, loads, (1.57,), header) == (slews, loads)
+
+
+def test_bend_in_the_last_slew_interval_adds_its_midpoint(header):
+    slews, loads = kit.read_indices(ISOLATION)
+    model = function_model(lambda slew, load: 0.05 + 0.3 * slew + 4.0 * load + 2.0 * max(0.0, slew - 1.0))
+    index_1, index_2 = surrogate.index_grid(model, "A_X", slews, loads, (1.57,), header)
+    assert index_1 == sorted(slews + [surrogate.midpoints(slews)[-1]])
+    assert index_2 == loads
+
+
+def ripple(slew, load):
+    return 0.5 + 0.4 * math.sin(3 * math.log(slew)) * math.cos(3 * math.log(load))
+
+
+@pytest.mark.parametrize("function", [
+    lambda slew, load: 0.3 * math.sqrt(slew) + 2.0 * math.sqrt(load),
+    ripple,
+    lambda slew, load: 0.05 + 0.3 * slew + 4.0 * load,
+], ids=["root", "ripple", "linear"])
+def test_index_grid_holds_at_most_thirteen_points(header, function):
+    slews, loads = kit.read_indices(ISOLATION)
+    index_1, index_2 = surrogate.index_grid(function_model(function), "A_X", slews, loads, (1.57,), header)
+    assert len(index_1) <= 13 and len(index_2) <= 13
+    assert set(slews) <= set(index_1) and set(loads) <= set(index_2)
+    assert index_1 == sorted(index_1) and index_2 == sorted(index_2)
+
+
+def test_curved_model_takes_every_midpoint(header):
+    slews, loads = kit.read_indices(ISOLATION)
+    model = function_model(ripple)
+    index_1, index_2 = surrogate.index_grid(model, "A_X", slews, loads, (1.57,), header)
+    assert (len(index_1), len(index_2)) == (13, 13)

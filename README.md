@@ -2,16 +2,14 @@
 
 knoll characterises cells of the sky130_fd_sc_hd lpflow set at supply pairs that the PDK does not ship, and writes Liberty with complete pg_pin data for OpenSTA and Yosys. Every table comes from the project's own ngspice runs on the PDK's transistor netlists. No table is copied from the PDK's libraries, and a failed run never becomes a number.
 
-This release builds two cells, each simulated directly on the kit grid without the regression:
+This release builds two cells. Each is simulated at a sparse set of training rows over slew, load and the supply pair, a regression is fitted per arc and quantity, and every written table is predicted from that fit:
 
 | cell | family | netlist | corners written |
 |---|---|---|---|
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80, and the held-out pairs 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20, and the held-out pairs 1.28, 1.57 and 1.72 |
 
-The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with internal power, leakage, the regression, the proof at held-out pairs and everything else not built yet.
-
-The sparse training design of both families is built and run by `make libs` (16 rows per arc and supply pair, at 14 shifter pairs and 6 isolation pairs), but no regression is fitted to it yet, so every written table still comes from the direct grid. The held-out pairs of all four families are fixed in design/held_out.toml.
+The held-out pairs are never trained on. `make check` proves the libraries written there against direct ngspice runs at points off the table grid, and signoff judges every corner. The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with internal power, leakage and everything else not built yet.
 
 Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
 
@@ -19,17 +17,19 @@ Each library holds cell_rise, cell_fall, rise_transition and fall_transition of 
 
 Two commands serve a fresh clone, from the project root. Each creates .venv from pyproject.toml when it is missing, so no other setup step and no activated shell are needed. The knoll commands below run as `.venv/bin/knoll` once either has set up .venv.
 
-Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER.lib):
+Build the libraries of the default corners (build/lib/FAMILY/knoll_FAMILY_CORNER.lib): train both families, fit their models and write the libraries from them.
 
     make libs
 
-Run the tests, the self-test and sign-off on what was built, and print the pending list (.ci/run calls this after `make libs`):
+Run the tests, the self-test, the proof at the held-out pairs and sign-off on what was built, and print the pending list (.ci/run calls this after `make libs`):
 
     make check
 
-`make libs` on a fresh clone, creating .venv first and training both families from an empty cache, took 628 s on two cores of this machine's 8-core host (the CI run of commit 54089be, 2026-12-20, pinned with taskset).
+A library at any other pair inside the trained region is written from the models alone, with no ngspice run, to build/lib/pairs/FAMILY/ (the pair is given in the family's axis order):
 
-A library at another pair is written by two knoll commands, the first of which simulates and the second of which merges the family's fragments:
+    .venv/bin/knoll lib --family shifters --pair 1.33/1.75
+
+The direct grid remains as two commands for comparisons. The first simulates the PDK's 7 by 7 grid and its midpoints at one corner, and the second merges the family's fragments of that corner into build/lib/FAMILY/. Neither is part of the default build, and a library merged that way replaces the default build's at its corner until the next `make libs`:
 
     .venv/bin/knoll characterise --family shifters --corner tt_025C_1v50_1v80
     .venv/bin/knoll merge --family shifters --corner tt_025C_1v50_1v80
@@ -43,7 +43,7 @@ A corner is named by process, temperature and then each rail in volts with v for
 
 These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `.venv/bin/knoll COMMAND --help` lists every option.
 
-The training rows of a family are written by `.venv/bin/knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `.venv/bin/knoll train --family F` runs them and stores the results in build/train/F/ (`--design PATH` trains another CSV). Pairs and rows that refinement adds are kept in the committed design/refinement.toml, which `knoll design` reads, and are appended after the lattice so that no earlier row moves. The document Training design gives the lattices, the held-out pairs of design/held_out.toml and the rules that keep them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval, and `knoll train` refuses a design CSV whose own pairs for a cell leave a held-out pair outside the region they enclose.
+The training rows of a family are written by `.venv/bin/knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `.venv/bin/knoll train --family F` runs them and stores the results in build/train/F/ (`--design PATH` trains another CSV). Pairs and rows that refinement adds are kept in the committed design/refinement.toml, which `knoll design` reads, and are appended after the lattice so that no earlier row moves. The document Training design gives the lattices, the held-out pairs of design/held_out.toml and the rules that keep them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval, and `knoll train` refuses a design CSV whose own pairs for a cell leave a held-out pair outside the region they enclose. `.venv/bin/knoll fit --family F` fits or loads the family's models and prints the leave-out errors per arc, quantity and pair, and `.venv/bin/knoll refine --family F --rounds 2` runs two rounds of refinement, each of which appends what it adds to design/refinement.toml and design/F.csv and trains them. A model is fitted again only when its training rows, the method's settings or the fitting packages change. `.venv/bin/knoll prove --family F` proves one family.
 
 The self-test (`.venv/bin/knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class at the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20). It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
@@ -51,7 +51,9 @@ The self-test (`.venv/bin/knoll selftest`, also `make selftest`) runs an RC benc
 
 ## How a library is made
 
-The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. For every arc and corner, knoll runs the 49 grid points and every interval midpoint of both axes. A midpoint is kept where linear interpolation between its neighbours misses its direct value by more than the larger of 1% and 0.4 ps, and the crossings of the kept midpoints are run too. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no value by more than the larger of 0.5% and 0.2 ps. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
+The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. `knoll train` simulates the rows of the committed design CSV of each family, 16 per supply pair from the lattice and the rows and pairs that refinement added, and the pin capacitance at every pair. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no value by more than the larger of 0.5% and 0.2 ps. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
+
+`knoll fit` fits one regression per cell, arc and quantity: a least-squares trend in ln slew, ln load and the rail voltages with a Gaussian process on its residuals, delays as ln(delay + half the input ramp) and transitions and pin capacitances as logarithms. It reports every row's error with the row left out and with its supply pair left out. `knoll refine` adds rows where a row left out misses half the proof's bound and supply pairs where a pair left out misses it while its rows do not, and keeps them in design/refinement.toml. `knoll lib` predicts each table on the PDK's index and adds the midpoint of an interval where linear interpolation departs from the model by more than a fifth of the bound. It refuses a pair outside the region that the training pairs enclose. `knoll prove` simulates 15 points off the grid per arc at every held-out pair and fails on any value outside the larger of 5% and 2 ps of the table's bilinear value, and on any pin capacitance outside the larger of 5% and 0.1 fF. The document Fit, libraries and proof gives the method and its figures.
 
 | stage | module |
 |---|---|
@@ -66,13 +68,16 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 | deck queue, row cache and stall retry | knoll/batch.py |
 | file writes | knoll/files.py |
 | log parser | knoll/parse.py |
-| grid and midpoints | knoll/direct.py, knoll/table.py, build/results/ |
+| regression and leave-out errors | knoll/surrogate.py, build/models/, build/report/fit_FAMILY.csv |
+| refinement | knoll/refine.py, design/refinement.toml |
 | Liberty | knoll/liberty.py, Makefile, build/lib/ |
+| proof at the held-out pairs | knoll/prove.py, build/report/proof.csv |
+| direct grid and bilinear lookup | knoll/direct.py, knoll/table.py, build/results/ |
 | self-test | knoll/selftest.py, knoll/converge.py, knoll/templates/selftest_rc.sp.j2, glitch.sp.j2, build/report/ |
 
 ## Tools
 
-knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 with its venv module (make installs the packages of pyproject.toml into .venv), the sky130A PDK under `$PDK_ROOT`, and `signoff`. signoff is the project's sign-off tool: it reads every library with OpenSTA and Yosys, compares the tables with fresh ngspice runs on and between grid points and with the PDK's own tables, and plants the faults of signoff/*.toml. Only a run whose last line is SIGNOFF PASS is signed off.
+knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 with its venv module (make installs the packages of pyproject.toml into .venv), the sky130A PDK under `$PDK_ROOT`, and `signoff`. Python packages come from PyPI as pyproject.toml names them, scikit-learn and scipy for the fit among them. signoff is the project's sign-off tool: it reads every library with OpenSTA and Yosys, compares the tables with fresh ngspice runs on and between grid points and with the PDK's own tables, and plants the faults of signoff/*.toml. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Figures
 

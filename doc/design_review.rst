@@ -200,3 +200,55 @@ One reviewer read the plan's new rows (the Batch module, training, atomic writes
      - The Ctrl-C test characterised the whole isolation family in a copy, a SIGTERM test would train it, and convergence ran every default corner. With three cells and five corners these would add about 1,260 s on two cores.
      - Both interrupt tests train one cell from a design of eight rows (tests/cases/design/interrupt_isolation.csv). Convergence runs at the PDK's own pair and the 1.20 V low rail only, whatever the default build holds.
      - tests/test_interrupt.py (test_interrupt_then_resume, test_terminate_then_resume) and tests/test_family.py (test_convergence_stays_at_two_corners). CI time per part is given in the closing note of the change.
+
+Review of the fit, the libraries and the proof
+----------------------------------------------
+
+One reviewer read the regression, refinement, library and proof sections of the plan and the code and documents that build them, ran the refinement plan and the leave-out errors in memory on the committed training data, and worked the other cases from the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - VR-1
+     - medium
+     - Refinement limited slew and load regions per round but not pairs. With every judged shifters pair missing, one round added 20 pairs, and repeating the plan on its output gave 82, 234 and 717 (run in memory). At 16 rows a pair and 0.72 CPU-s a row, three rounds would cost about 2,700 CPU-s for one arc.
+     - At most two pairs a round, the worst first, as for regions. No limit in seconds is set, because every limit of refinement is a count. The CI time of each part is recorded with every change.
+     - tests/test_refine.py: test_a_round_adds_at_most_two_pairs_the_worst_first (four missing pairs, two split, three waiting in order of their error).
+   * - VR-2
+     - medium
+     - ``knoll refine`` wrote design/refinement.toml before it read the new text back and before it wrote the CSV. A file that already held pairs the trained model lacked (after a kill between the two writes, or a hand edit) led the plan to propose them again, and the file then failed every later ``knoll design`` with "given twice" (run on a copy).
+     - ``knoll refine`` refuses to start when the design CSV is not what the refinement file gives, and it reads the new file back and writes the design from it in memory before it stores either.
+     - tests/test_refine.py: test_refine_refuses_a_design_that_is_not_its_refinement and test_refused_plan_writes_nothing (both files byte for byte unchanged).
+   * - VR-3
+     - medium
+     - ``knoll lib --pair 1.575`` took the corner name tt_025C_1v57 of the held-out pair, overwrote its fragment with tables at 1.575 V, and wrote 1.57 V into the library's conditions (reasoned from the code; the names were checked in memory).
+     - A pair off the 10 mV step of corner names is refused.
+     - tests/test_cli.py: ``lib --pair 1.575`` and ``lib --pair 1.284/1.716`` refused in one line with build/ unchanged.
+   * - VR-4
+     - medium
+     - A proof miss ends CI but does not leave the arc or corner out of the written library or add its row to signoff/pending, which the plan's Proof section asks for (reasoned).
+     - Not built. A miss fails ``make check``, and the arc or corner is then to be left out by hand with its row. No held-out point misses in this release.
+     - Not covered yet (signoff/pending row knoll:review:VR-4).
+   * - VR-5
+     - low
+     - The training result hashed its design CSV after the runs, so a design rewritten during a ``make libs`` was stamped as trained (reasoned).
+     - The hash is taken of the file before it is read for the runs.
+     - tests/test_train.py: test_design_rewritten_during_the_runs_is_not_taken_as_trained.
+   * - VR-6
+     - low
+     - The document gave kernel bounds that the code no longer used, listed 1.50/1.60 as a corner of the shifters region, and said two regions per round where the code takes two per cell. Three isolation fits stopped at the constant's bound of 1e4 behind a silenced warning (run).
+     - The document is corrected, and the ``knoll fit`` summary names every hyperparameter on a bound. Raising the bound to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound (run by the reviewer).
+     - tests/test_surrogate.py: test_hyperparameters_on_a_bound_are_named. The summary line in the CI log.
+   * - VR-7
+     - low
+     - ``knoll train`` reports the full grid as the PDK's 7 by 7 on a fresh clone, while ``knoll lib`` then writes tables up to 11 by 10 (reasoned).
+     - ``knoll train`` says that the written size comes from ``knoll lib``, and the documents take the written size from it.
+     - The CI log of ``make libs``.
+
+The reviewer found no fault in the leave-out formula (within 8.8e-8 of a brute-force refit in fit units), in holding the hyperparameters for the leave-out errors (searching them again without each judged pair raised no error past half the bound, worst 0.37 of the bound), in the placement of split pairs on two rails, in the trained region that ``knoll lib`` checks, or in the proof points, which never coincide with training rows.

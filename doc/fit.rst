@@ -32,15 +32,15 @@ The kernel is a constant times an anisotropic Matern kernel with nu 2.5, plus a 
      - Bounds
    * - constant
      - 1
-     - 1e-3 to 1e6
+     - 1e-3 to 1e4
    * - length scale per input (standardised units)
      - 1
      - 1e-2 to 1e4
    * - white noise (of the standardised residual)
      - 1e-6
-     - 1e-10 to 1e-2
+     - 1e-6 to 1e-2
 
-The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores.
+The noise floor of 1e-6 keeps the covariance of close rows well conditioned. With a floor of 1e-10 and a constant of up to 1e6, the covariance of the isolation cell's 608 rows of an earlier design could not be factored. The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores. The ``knoll fit`` summary names every hyperparameter that the optimiser left on a bound. In a fit of the committed design on this machine (``knoll fit``, the rows and settings of commit 97190bc) the constant of three isolation fits (SLEEP to X cell_fall, rise_transition and fall_transition) stopped at 1e4 and the noise of 16 of 18 fits at its floor. A review run with the constant's bound raised to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound.
 
 A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data and a file that does not read, in one line that names it.
 
@@ -61,7 +61,7 @@ Leave-out errors
 
 Both refit the trend and the weights of the Gaussian process without the rows left out, with the kernel's hyperparameters held at those of the full fit. Searching the hyperparameters again would cost a full fit per row or pair.
 
-A pair's leave-one-pair-out error counts only where the pair lies inside the region that the other pairs enclose, so that leaving it out interpolates. An end pair of an axis, a corner of the shifters region (1.20/1.60, 1.50/1.60, 1.60/1.60, 1.80/1.80, 1.80/1.95, 1.20/1.95) or the isolation ends 1.20 and 1.95 V are judged by their own leave-one-row-out error, and the summary names them. A pair that lies on an edge between two others, such as 1.20/1.80 between 1.20/1.60 and 1.20/1.95, is left out along that edge. The shifters lattice holds two equal-rail pairs, 1.60/1.60 and 1.80/1.80, and both are corners of the region, so neither can be left out along the diagonal without extrapolation. The held-out pair 1.68/1.70 tests that edge in the proof.
+A pair's leave-one-pair-out error counts only where the pair lies inside the region that the other pairs enclose, so that leaving it out interpolates. A corner of the shifters region (1.20/1.60, 1.60/1.60, 1.80/1.80, 1.80/1.95, 1.20/1.95) and the isolation ends 1.20 and 1.95 V are judged by their own leave-one-row-out error, and the summary names them. A pair that lies on an edge between two others, such as 1.20/1.80 between 1.20/1.60 and 1.20/1.95, or 1.50/1.60 between 1.35/1.60 and 1.60/1.60, is left out along that edge. The shifters lattice holds two equal-rail pairs, 1.60/1.60 and 1.80/1.80, and both are corners of the region, so neither can be left out along the diagonal without extrapolation. The held-out pair 1.68/1.70 tests that edge in the proof.
 
 Refinement
 ----------
@@ -83,7 +83,7 @@ Refinement
 
 The 2 ps floor hides a rail error at small delays, so the cause is told at each row and never from the share of the plane that misses. An added pair lies on the 10 mV step nearest the midpoint of its interval that keeps at least a quarter of the local lattice interval from every held-out pair. 1.275 V, for example, becomes 1.24 V, because 1.28 V is held out. Where the two gaps beside a pair are equal within 1 mV, both are split, and an interval that two missing pairs share is split once.
 
-A round adds rows in the two worst regions only, and the next fit judges the others again, because rows in one region also lower the errors of its neighbours. The first fit of the isolation cell flagged twelve regions, which taken at once would have given 88 of the 90 rows per pair that its largest written table holds. The limits are counts: at most 8 rounds per family, two regions per round, and never more rows per pair than the cell's full written grid, the largest table that the model writes at the default corners.
+A round adds rows in the two worst regions of each cell and at most two pairs, the worst first, and the next fit judges the others again, because rows in one region also lower the errors of its neighbours. The first fit of the isolation cell flagged fifteen regions. Taken at once, the worst twelve would have given 88 of the 90 rows per pair that its largest written table holds, and the limit would have stopped the other three. The limits are counts: at most 8 rounds per family, two regions per cell and two pairs per round, and never more rows per pair than the cell's full written grid, the largest table that the model writes at the default corners. ``knoll refine`` refuses to start when the design CSV is not the one that design/refinement.toml gives, and it writes neither file until the new pairs and rows have been read back and the design written from them in memory.
 
 Libraries
 ---------
@@ -91,3 +91,162 @@ Libraries
 ``knoll lib`` predicts each arc on the PDK's 7 by 7 index of that cell and adds the midpoint of an interval of either axis where linear interpolation between the two neighbours departs from the model's own midpoint value by more than a fifth of the bound (the larger of 1% and 0.4 ps), for any quantity at any index value of the other axis. An axis therefore holds at most 13 points. The midpoint rule controls interpolation error only. Model error is measured by the leave-out errors and by the proof.
 
 A pair outside the family's range is refused as by every other command. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/, so that signoff's rebuilt check compares the default build alone.
+
+Proof
+-----
+
+``knoll prove`` reads each library that the default build wrote at a held-out pair and runs ngspice at 15 points per arc, all off the table's grid in both axes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Slew
+     - Load
+   * - last_slew
+     - midpoint of the last slew interval of the written table
+     - midpoint of the first load interval
+   * - last_load
+     - midpoint of the first slew interval
+     - midpoint of the last load interval
+   * - last_cell
+     - midpoint of the last slew interval
+     - midpoint of the last load interval
+   * - sobol (12)
+     - a scrambled Sobol draw (scipy.stats.qmc, seed 20261220) in ln slew between the first and last index, a segment of 12 points per family, pair, cell and arc
+     - the same draw in ln load
+
+Each direct value is compared with the bilinear value of the written table in the index values, which is how OpenSTA reads a table inside its range. Every point must lie within the larger of 5% and 2 ps of the direct value. The rise and fall capacitance of every input pin, simulated at the pair, must lie within the larger of 5% and 0.1 fF of the written value. Every value goes to build/report/proof.csv with its error, bound, share of the bound and verdict, the worst share per arc class, quantity class and pair is printed, and any miss ends the command with status 1. CI runs it in ``make check``.
+
+Figures
+-------
+
+The figures below come from the CI run of commit 97190bc (2026-12-20, a fresh clone pinned to two cores), unless a row names another run. Shares are of the proof's bound at the row's or point's own value.
+
+Refinement of the committed design, by ``knoll refine --family isolation --rounds 8`` from an empty refinement file (run on this machine before that commit, eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Added
+     - Why (worst share that asked for it)
+   * - 1
+     - rows in slew 0.122 to 0.282 ns, load 1.32 to 3.49 fF, and in slew 0.651 to 1.5 ns, load 1.32 to 3.49 fF; pairs VPWR 1.43 and 1.24 V
+     - rows left out 2.28 (A to X fall_transition at 1.20 V) and 2.09 (A to X cell_rise at 1.95 V); pair 1.35 V left out 0.73 where its row left out gave 0.27 (A to X rise_transition), with equal gaps on both sides
+   * - 2
+     - rows in slew 0.0531 to 0.122 ns, load 64.2 to 169 fF, and in slew 0.651 to 1.5 ns, load 9.20 to 24.3 fF; pair VPWR 1.32 V
+     - rows left out 1.01 (SLEEP to X cell_rise) and 1.00 (SLEEP to X cell_fall); pair 1.24 V left out 0.51 where its row left out gave 0.22 (A to X fall_transition)
+   * - 3
+     - nothing
+     - every row left out and every pair left out within half the bound
+
+The shifters design needed no round. The first isolation fit flagged fifteen regions (0.53 to 2.28), two were taken in each round, and the other eleven were within half the bound after the second round without rows of their own.
+
+Rows trained per arc, against a full grid of the written size at the same pairs (``knoll train`` and ``knoll lib`` in CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Pairs
+     - Rows per pair
+     - Rows trained
+     - Largest written table
+     - Full grid of that size at the same pairs
+   * - lpflow_lsbuf_lh_isowell_4
+     - A to X
+     - 14
+     - 16
+     - 224
+     - 10 by 8
+     - 1,120
+   * - lpflow_inputiso0p_1
+     - A to X
+     - 9
+     - 40
+     - 360
+     - 11 by 10
+     - 990
+   * - lpflow_inputiso0p_1
+     - SLEEP to X
+     - 9
+     - 40
+     - 360
+     - 10 by 7
+     - 630
+
+Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timing quantities:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Row left out, worst
+     - Pair left out, worst per pair
+   * - level shifter A to X
+     - 0.48 (cell_fall, 1.50/1.95, 1.33 ns, 73.0 fF)
+     - 1.20/1.80 0.37, 1.35/1.60 0.18, 1.35/1.80 0.20, 1.35/1.95 0.20, 1.50/1.60 0.13, 1.50/1.80 0.19, 1.50/1.95 0.47, 1.65/1.80 0.20, 1.65/1.95 0.17
+   * - isolation data A to X
+     - 0.45 (fall_transition, 1.20 V, 0.867 ns, 1.33 fF)
+     - 1.24 0.38, 1.32 0.29, 1.35 0.08, 1.43 0.18, 1.50 0.17, 1.65 0.20, 1.80 0.24
+   * - isolation enable SLEEP to X
+     - 0.20 (cell_fall, 1.95 V, 1.5 ns, 0.5 fF)
+     - 1.24 0.08, 1.32 0.11, 1.35 0.06, 1.43 0.04, 1.50 0.06, 1.65 0.13, 1.80 0.19
+
+Pin capacitance left out by pair stayed under 0.01 of the bound for every pin and edge.
+
+Proof at the held-out pairs (``knoll prove`` in CI, 620 values at 7 pairs, none outside the bound), the worst timing share per arc class and pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Pair
+     - Worst share
+     - Where
+   * - level shifter A to X
+     - 1.28/1.72
+     - 0.246
+     - cell_fall, 0.496 ns, 66.8 fF
+   * - level shifter A to X
+     - 1.42/1.80
+     - 0.212
+     - cell_fall, 0.414 ns, 47.3 fF
+   * - level shifter A to X
+     - 1.57/1.88
+     - 0.162
+     - cell_fall, 0.259 ns, 25.2 fF
+   * - level shifter A to X
+     - 1.68/1.70
+     - 0.287
+     - cell_fall, 0.217 ns, 505 fF
+   * - isolation data A to X
+     - 1.28
+     - 0.455
+     - fall_transition, 0.445 ns, 2.51 fF
+   * - isolation data A to X
+     - 1.57
+     - 0.225
+     - fall_transition, 1.30 ns, 14.3 fF
+   * - isolation data A to X
+     - 1.72
+     - 0.197
+     - fall_transition, 1.29 ns (last_slew), 0.91 fF
+   * - isolation enable SLEEP to X
+     - 1.28
+     - 0.136
+     - cell_rise, 0.270 ns, 0.78 fF
+   * - isolation enable SLEEP to X
+     - 1.57
+     - 0.175
+     - cell_fall, 0.226 ns, 3.96 fF
+   * - isolation enable SLEEP to X
+     - 1.72
+     - 0.197
+     - cell_fall, 0.0165 ns, 4.35 fF
+
+Every pin capacitance of the proof lay within 0.001 of its bound (0.1 fF for the isolation cell's pins, 0.27 to 0.28 fF for the shifter's A).
+
+``knoll lib`` at a new pair (shifters 1.33/1.75, isolation VPWR 1.33 V) took a median of 3.4 s and 2.9 s of wall time (fastest 2.7 s and 2.8 s) as a whole process, five runs after one warm-up, pinned to one core of this machine at a load average of about 1, with the models of commit 97190bc. Most of it is the start of Python and the import of scikit-learn and scipy, because ``knoll --help`` alone took a median of 2.8 s in the same session. The command itself reports 0.2 to 0.3 s for predicting and writing the tables. The target is under 5 s.

@@ -1,7 +1,7 @@
 Measurement
 ===========
 
-Every table of a written library is a direct ngspice run of the arc deck. A row drives the related pin with a straight ramp that rises at t1 and falls at t2, holds every side input at the level that the arc's ``when`` names, and loads the output with a capacitor. Delays are taken from the input's threshold crossing to the output's, and transitions between the slew thresholds of the output, with the thresholds and the slew derate of the PDK's tt_025C_1v80 header. The 0 to 100% time of the ramp is the slew times the derate over the threshold span (slew / 0.6 for the PDK's 20% and 80%). Every figure below comes from the CI run of commit 45a89d1 on a fresh clone with two cores, 2026-12-19, unless its section names another run.
+Every training row, proof point and direct-grid table entry is a direct ngspice run of the arc deck, and every table of the default build is predicted from a fit to such rows (document Fit, libraries and proof). A row drives the related pin with a straight ramp that rises at t1 and falls at t2, holds every side input at the level that the arc's ``when`` names, and loads the output with a capacitor. Delays are taken from the input's threshold crossing to the output's, and transitions between the slew thresholds of the output, with the thresholds and the slew derate of the PDK's tt_025C_1v80 header. The 0 to 100% time of the ramp is the slew times the derate over the threshold span (slew / 0.6 for the PDK's 20% and 80%). Every figure below comes from the CI run of commit 45a89d1 on a fresh clone with two cores, 2026-12-19, unless its section names another run.
 
 Grid and midpoints
 ------------------

@@ -101,42 +101,4 @@ Each row is keyed by the SHA-256 of the arc deck rendered for that row alone, wi
 Simulations
 -----------
 
-``knoll train`` prints the rows trained per arc and pair, and the rows that a full grid of the written size would take at the same pairs. The written size is the largest table that the direct route wrote for that arc at the built corners (the PDK's 7 by 7 plus the midpoints the writer kept). The table below is the output of ``make libs`` in the CI run of commit f4ec318 (2026-12-20, two cores).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Arc
-     - Pairs
-     - Rows per pair
-     - Written size
-     - Full grid per pair
-     - Rows trained
-     - Full grid at the same pairs
-   * - lpflow_lsbuf_lh_isowell_4
-     - A to X
-     - 14
-     - 16
-     - 10 by 8
-     - 80
-     - 224
-     - 1,120
-   * - lpflow_inputiso0p_1
-     - A to X
-     - 6
-     - 16
-     - 10 by 11
-     - 110
-     - 96
-     - 660
-   * - lpflow_inputiso0p_1
-     - SLEEP to X
-     - 6
-     - 16
-     - 10 by 7
-     - 70
-     - 96
-     - 420
-
-The design trains 416 rows where full grids of the written size would take 2,200, and where the direct route, which also runs every candidate midpoint before it keeps some, ran 133 to 145 rows per arc at each of its corners.
+``knoll train`` prints the rows trained per arc and pair. It compares them with a full grid of the written size where the direct route has left results in build/results, and with the PDK's 7 by 7 otherwise, which is the case in the default build. ``knoll lib`` prints each written table's size with the rows its model was fitted on and the rows a full grid of that size would take at the same pairs. The document Fit, libraries and proof gives those figures for the committed design (224 rows of the level shifter against 1,120, and 360 rows per arc of the isolation cell against 990 and 630, in the CI run of commit 97190bc). The first design of sixteen rows per pair took 416 rows against 2,200 in the CI run of commit f4ec318, when the direct route wrote the tables.

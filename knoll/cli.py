@@ -148,6 +148,10 @@ def pair_of(name, text):
     except ValueError:
         raise family.FamilyError(f"pair {text} is not {'/'.join(axes)} in volts, like "
                                  f"{'/'.join(['1.33', '1.75'][:len(axes)])}") from None
+    # a corner is named to 10 mV, so a finer pair would take the name, fragment and conditions of
+    # its neighbour on that step
+    if any(abs(100 * v - round(100 * v)) > 1e-6 for v in volts):
+        raise family.FamilyError(f"pair {text} is not on the 10 mV step that corner names keep")
     return family.corner(name, volts)
 
 

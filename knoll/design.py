@@ -361,7 +361,7 @@ def _shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def text(name, refinement=REFINEMENT):
+def text(name, refinement=REFINEMENT, named=None):
     """The design CSV of a family, exactly as committed.
 
     Pairs that refinement added are numbered after the lattice, and rows that it added go at every
@@ -376,7 +376,8 @@ def text(name, refinement=REFINEMENT):
     out = io.StringIO()
     source = ""
     if added["pairs"] or added["rows"]:
-        source = f", added pairs and rows from {_shown(refinement)}"
+        # a trial copy of the refinement file is named as the file it will replace
+        source = f", added pairs and rows from {_shown(named or refinement)}"
     out.write(f"{GENERATOR.format(name)}: seed {SEED}, {ROWS_PER_PAIR} rows per pair{source}; "
               f"do not edit\n")
     writer = csv.writer(out, lineterminator="\n")

@@ -1,10 +1,12 @@
 import csv
 import io
 import math
+import tempfile
 import tomllib
 import warnings
 from bisect import bisect_right
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 from scipy.stats import qmc
@@ -21,6 +23,7 @@ ADDED_ROWS = 6
 # rows added in one region also lower the errors of its neighbours, so a round takes the worst
 # regions only and the next fit judges the rest again
 REGIONS_PER_ROUND = 2
+PAIRS_PER_ROUND = 2
 MAX_ROUNDS = 8
 STEP = 0.01
 # gaps within a millivolt are taken as equal
@@ -95,6 +98,14 @@ def summary(fitted):
                              f"row left out worst {row.by_row:.2f} of the bound (slew {row.slew:.4g}, "
                              f"load {row.load:.4g}, {shown(row.volts)}); pair left out {by_pair or 'none'}; "
                              f"end pairs judged by their rows {', '.join(shown(v) for v in ends) or 'none'}")
+        bounded = [f"{arc} {quantity} ({', '.join(names)})"
+                   for (arc, quantity), fit_ in entry.model.fits.items()
+                   if (names := [name for name in surrogate.at_bounds(fit_) if not name.startswith("noise")])]
+        floor = sum(1 for fit_ in list(entry.model.fits.values()) + list(entry.model.pincap.values())
+                    if any(name.startswith("noise") for name in surrogate.at_bounds(fit_)))
+        lines.append(f"{entry.cell.short} hyperparameters on a bound: {'; '.join(bounded) or 'none'}; "
+                     f"noise on a bound in {floor} of "
+                     f"{len(entry.model.fits) + len(entry.model.pincap)} fits")
         worst = surrogate.worst(entry.capacitance, key=lambda item: item[3] if item[4] else 0.0)
         lines.append(f"{entry.cell.short} pin capacitance: pair left out worst {worst[3]:.2f} of the bound "
                      f"({worst[0]} {worst[1]} at {shown(worst[2])})")
@@ -238,8 +249,13 @@ def plan(name, fitted, held_out, added, rows_limit=None):
 
     # pairs where a pair left out misses and its rows do not
     split = set()
-    for volts, found in sorted(rail.items()):
+    for volts, found in sorted(rail.items(),
+                               key=lambda item: (-max(error.by_pair for error in item[1]), item[0])):
         worst = max(found, key=lambda error: error.by_pair)
+        if len(result.pairs) >= PAIRS_PER_ROUND:
+            result.waiting.append(f"a pair beside {shown(volts)} (worst pair left out "
+                                  f"{worst.by_pair:.2f} of the bound)")
+            continue
         for other in wider_sides(volts, neighbours(volts, pairs)):
             # two neighbouring pairs that both miss split the interval between them once
             interval = tuple(sorted([volts, other]))
@@ -315,6 +331,10 @@ def refinement_text(added, rounds, path=design.REFINEMENT):
 
 def refine(name, path=design.REFINEMENT, header=None, log=print):
     """One round: fit, plan, and append what the plan adds to the refinement file and the design."""
+    current = design.path_of(name)
+    if not current.is_file() or current.read_text() != design.text(name, path):
+        raise RefineError(f"{current} is not what {path} gives; `knoll design --family {name}` "
+                          f"writes it, and `knoll train --family {name}` trains it")
     fitted = fit_family(name, header=header)
     added = design.read_refinement(path)
     rounds = read_rounds(path)
@@ -335,6 +355,18 @@ def refine(name, path=design.REFINEMENT, header=None, log=print):
     added[name]["pairs"] += found.pairs
     added[name]["rows"] += found.rows
     rounds[name] = rounds.get(name, 0) + 1
-    files.write_text(path, refinement_text(added, rounds, path))
-    design.write(name)
+
+    # the new file is read back and the design written from it in memory before either is stored
+    text = refinement_text(added, rounds, path)
+    with tempfile.TemporaryDirectory() as folder:
+        trial = Path(folder) / path.name
+        files.write_text(trial, text)
+        try:
+            design.read_refinement(trial)
+            content = design.text(name, trial, named=path)
+        except design.DesignError as error:
+            raise RefineError(f"the pairs and rows planned for {name} are refused, and nothing is "
+                              f"written ({error})") from None
+    files.write_text(path, text)
+    files.write_text(current, content)
     return fitted, True

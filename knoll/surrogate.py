@@ -160,6 +160,18 @@ def fit(kind, raw, targets):
                regressor.alpha_)
 
 
+def at_bounds(fit_):
+    """Names of the hyperparameters that the optimiser left on a bound, with that bound."""
+    names = ["amplitude"] + [f"length {k + 1}" for k in range(fit_.dimensions)] + ["noise"]
+    bounds = [AMPLITUDE_BOUNDS] + [LENGTH_BOUNDS] * fit_.dimensions + [NOISE_BOUNDS]
+    found = []
+    for name, value, (low, high) in zip(names, numpy.exp(fit_.theta), bounds):
+        for limit in (low, high):
+            if abs(numpy.log(value / limit)) < 1e-3:
+                found.append(f"{name} at {limit:g}")
+    return found
+
+
 def left_out(model, raw, targets, groups):
     """Targets predicted with each group of rows left out, the kernel held at the full fit's.
 

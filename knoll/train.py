@@ -31,6 +31,8 @@ def cells_of(name, only=None):
 def train(name, only=None, use_cache=True, design_path=None):
     """Every row of the family's design through the arc decks; one result file per cell."""
     design_path = Path(design_path or design.path_of(name))
+    # the digest of the file as read, so a design rewritten during the runs is not taken as trained
+    digest = design_digest(design_path) if design_path.is_file() else None
     rows = design.read(name, design_path)
     cells = cells_of(name, only)
     header = kit.read_header()
@@ -73,7 +75,7 @@ def train(name, only=None, use_cache=True, design_path=None):
             for pin, edges in sorted(pincaps[(cell.name, corner.name)].items()):
                 capacitances.append({"pair": pair, "supply": dict(corner.supply), "pin": pin,
                                      "rise": edges["rise"], "fall": edges["fall"]})
-        paths.append(save(name, cell.name, records, design_path, capacitances))
+        paths.append(save(name, cell.name, records, design_path, capacitances, digest=digest))
     return plans, paths
 
 
@@ -86,12 +88,12 @@ def _pair_corners(name, rows):
     return list(found.items())
 
 
-def save(name, cell_name, records, design_path, capacitances, directory=None):
+def save(name, cell_name, records, design_path, capacitances, directory=None, digest=None):
     path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     source = design_path.resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
-                                              "design_sha256": design_digest(design_path),
+                                              "design_sha256": digest or design_digest(design_path),
                                               "rows": records, "pincap": capacitances}, indent=1))
 
 
@@ -184,7 +186,7 @@ def count(name, plans):
                          f"at {corner}")
             else:
                 grid, direct_rows = KIT_GRID, None
-                basis = "7 by 7 only, because no table has been written yet"
+                basis = "the PDK's 7 by 7, because no direct table has been written; knoll lib prints the written size"
             for supply, group in pairs.items():
                 table.append((cell.short, arc.name, "/".join(f"{volts:.2f}" for _, volts in supply),
                               len(group), grid))

@@ -56,6 +56,9 @@ BAD = [
     ("lib --family isolation --pair 1.2x", "pair 1.2x is not VPWR in volts, like 1.33"),
     ("lib --family isolation --pair 1.50/1.80", "isolation takes 1 rail voltage(s) (VPWR), not 2"),
     ("prove --family nokit", "invalid choice: 'nokit'"),
+    ("lib --family isolation --pair 1.575", "pair 1.575 is not on the 10 mV step that corner names keep"),
+    ("lib --family shifters --pair 1.284/1.716",
+     "pair 1.284/1.716 is not on the 10 mV step that corner names keep"),
 ]
 
 

@@ -371,3 +371,80 @@ def test_a_round_takes_the_two_worst_regions_in_either_order():
     plan = refine.plan("isolation", [limited_entry(isolation, 16, list(reversed(THREE_REGIONS)))],
                        HELD_OUT, NOTHING_ADDED)
     assert len(plan.waiting) == 1 and "worst row left out 0.90" in plan.waiting[0]
+
+
+# thresholds
+
+def rail_error(by_row, by_pair, volts=(1.50,)):
+    return surrogate.Error("A_X", "cell_rise", 2, volts, 0.3, 0.02, "sobol", 0.2, by_row, by_pair, True)
+
+
+@pytest.mark.parametrize("by_row, added", [(0.501, True), (0.499, False)])
+def test_row_left_out_just_past_half_the_bound_adds_rows(by_row, added):
+    isolation = cell_module.load(ISOLATION)
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, [error(0.3, 0.02, by_row)])], HELD_OUT,
+                       NOTHING_ADDED)
+    assert len(plan.rows) == (refine.ADDED_ROWS if added else 0)
+
+
+@pytest.mark.parametrize("by_row, by_pair, added", [(0.29, 0.6, True), (0.31, 0.6, False),
+                                                    (0.1, 0.501, True), (0.1, 0.499, False)])
+def test_pair_left_out_past_half_the_bound_and_twice_its_row_adds_a_pair(by_row, by_pair, added):
+    isolation = cell_module.load(ISOLATION)
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, [rail_error(by_row, by_pair)])],
+                       HELD_OUT, NOTHING_ADDED)
+    assert bool(plan.pairs) == added
+    assert plan.rows == []
+
+
+def test_end_pair_is_not_judged_by_leaving_it_out():
+    isolation = cell_module.load(ISOLATION)
+    end = surrogate.Error("A_X", "cell_rise", 0, (1.20,), 0.3, 0.02, "sobol", 0.2, 0.1, 3.0, False)
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, [end])], HELD_OUT, NOTHING_ADDED)
+    assert (plan.pairs, plan.rows) == ([], [])
+
+
+# pairs per round
+
+def test_a_round_adds_at_most_two_pairs_the_worst_first():
+    isolation = cell_module.load(ISOLATION)
+    misses = [rail_error(0.1, share, (volts,)) for volts, share in
+              ((1.35, 0.6), (1.50, 0.9), (1.65, 0.7), (1.80, 0.8))]
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, misses)], HELD_OUT, NOTHING_ADDED)
+    assert len(plan.pairs) == refine.PAIRS_PER_ROUND == 2
+    # 1.50 V (0.9) has equal gaps, so both are split, and 1.80, 1.65 and 1.35 wait in that order
+    assert sorted(plan.pairs) == [(1.43,), (1.61,)]
+    assert all("between 1.50 and" in line for line in plan.reasons)
+    assert [line.split()[3] for line in plan.waiting] == ["1.80", "1.65", "1.35"]
+
+
+# the committed files of a refusing round
+
+def test_refine_refuses_a_design_that_is_not_its_refinement(tmp_path, monkeypatch):
+    folder = tmp_path / "design"
+    folder.mkdir()
+    refinement = folder / "refinement.toml"
+    refinement.write_text(design.REFINEMENT.read_text())
+    stale = design.path_of("isolation").read_text().splitlines()
+    (folder / "isolation.csv").write_text("\n".join(stale[:-1]) + "\n")
+    monkeypatch.setattr(design, "FOLDER", folder)
+    monkeypatch.setattr(refine, "fit_family", lambda *a, **k: pytest.fail("fitted a stale design"))
+    with pytest.raises(refine.RefineError, match="is not what .* gives; `knoll design --family isolation`"):
+        refine.refine("isolation", path=refinement, log=lambda line: None)
+
+
+def test_refused_plan_writes_nothing(tmp_path, monkeypatch):
+    folder = tmp_path / "design"
+    folder.mkdir()
+    refinement = folder / "refinement.toml"
+    refinement.write_text(design.REFINEMENT.read_text())
+    design.write("isolation", folder / "isolation.csv", refinement)
+    monkeypatch.setattr(design, "FOLDER", folder)
+    before = {path: path.read_bytes() for path in folder.iterdir()}
+    # a pair that the file holds already, as a plan from a model that lacks it would give
+    listed = design.read_refinement(refinement)["isolation"]["pairs"][0]
+    monkeypatch.setattr(refine, "fit_family", lambda *a, **k: [])
+    monkeypatch.setattr(refine, "plan", lambda *a, **k: refine.Plan(pairs=[listed], reasons=["trial"]))
+    with pytest.raises(refine.RefineError, match="refused, and nothing is written .*given twice"):
+        refine.refine("isolation", path=refinement, log=lambda line: None)
+    assert {path: path.read_bytes() for path in folder.iterdir()} == before

@@ -457,3 +457,20 @@ def test_curved_model_takes_every_midpoint(header):
     model = function_model(ripple)
     index_1, index_2 = surrogate.index_grid(model, "A_X", slews, loads, (1.57,), header)
     assert (len(index_1), len(index_2)) == (13, 13)
+
+
+# hyperparameters on a bound
+
+def test_hyperparameters_on_a_bound_are_named():
+    base = surrogate.kernel(2)
+    theta = numpy.log([surrogate.AMPLITUDE_BOUNDS[1], 1.0, surrogate.LENGTH_BOUNDS[0],
+                       surrogate.NOISE_BOUNDS[0]])
+    fit = surrogate.Fit("delay", numpy.zeros(2), numpy.ones(2), numpy.zeros(3), 1.0, theta,
+                        numpy.zeros((1, 2)), numpy.zeros(1))
+    assert base.theta.shape == theta.shape
+    assert surrogate.at_bounds(fit) == [f"amplitude at {surrogate.AMPLITUDE_BOUNDS[1]:g}",
+                                        f"length 2 at {surrogate.LENGTH_BOUNDS[0]:g}",
+                                        f"noise at {surrogate.NOISE_BOUNDS[0]:g}"]
+    inside = surrogate.Fit("delay", numpy.zeros(2), numpy.ones(2), numpy.zeros(3), 1.0,
+                           numpy.log([10.0, 1.0, 2.0, 1e-4]), numpy.zeros((1, 2)), numpy.zeros(1))
+    assert surrogate.at_bounds(inside) == []

@@ -80,3 +80,42 @@ def test_count_against_a_hand_count(monkeypatch):
 def test_unknown_cell():
     with pytest.raises(train.TrainError, match="no cell nokit in isolation; the cells are lpflow_inputiso0p_1"):
         train.cells_of("isolation", "nokit")
+
+
+def fake_runs(monkeypatch, during=None):
+    """Arc and pin capacitance runs that return fixed values; during() is called while they run."""
+    def arcs(self, retry=True):
+        if during:
+            during()
+        return {(cell.name, arc.name, point): {**{name: 0.1 for name in batch.QUANTITIES}, "tran_seconds": 0.5}
+                for cell, arc, point in self.queued}
+
+    original = batch.Batch.add_arc
+
+    def add_arc(self, cell, arc, corner, points, *rest, **options):
+        self.queued = getattr(self, "queued", []) + [(cell, arc, point) for point in points]
+        return original(self, cell, arc, corner, points, *rest, **options)
+
+    monkeypatch.setattr(batch.Batch, "add_arc", add_arc)
+    monkeypatch.setattr(batch.Batch, "run", arcs)
+    monkeypatch.setattr(direct, "pin_capacitances", lambda cells, corners_of, header, use_cache=True: {
+        (cell.name, corner.name): {pin.name: {"rise": 0.0017, "fall": 0.0016} for pin in cell.inputs}
+        for cell in cells for corner in corners_of(cell)})
+
+
+def test_result_of_the_design_as_read_is_current(scratch, monkeypatch, tmp_path):
+    design_path = tmp_path / "isolation.csv"
+    design_path.write_text(TWO_ROWS.read_text())
+    fake_runs(monkeypatch)
+    train.train("isolation", design_path=design_path)
+    train.check_current(train.load("isolation", CELL))
+
+
+def test_design_rewritten_during_the_runs_is_not_taken_as_trained(scratch, monkeypatch, tmp_path):
+    design_path = tmp_path / "isolation.csv"
+    design_path.write_text(TWO_ROWS.read_text())
+    fake_runs(monkeypatch, lambda: design_path.write_text(TWO_ROWS.read_text() + TWO_ROWS.read_text()
+                                                          .splitlines()[-1] + "\n"))
+    train.train("isolation", design_path=design_path)
+    with pytest.raises(train.TrainError, match="made from another version of"):
+        train.check_current(train.load("isolation", CELL))

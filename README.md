@@ -83,11 +83,14 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.336% | `signoff run signoff/shifters.toml` in the CI run of commit 54089be, 2026-12-20 |
-| median error against the PDK tables, isolation at 1.80 (limit 25%) | 15.977% | `signoff run signoff/isolation.toml` in the same run |
-| rows run per arc and corner by the direct route | 133 to 145 | `make libs` in the CI run of commit 45a89d1, 2026-12-19 (see the document Measurement) |
-| training rows per arc and pair, against a full grid of the written size | 16 against 70 to 110 (416 rows in all against 2,200) | `make libs` in the CI run of commit f4ec318 (see the document Training design) |
-| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 6f354d5 |
-| CI on a fresh clone, pinned to two cores of an 8-core host | 1,307 s | the CI run of commit 54089be |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.372% | `signoff run signoff/shifters.toml` in the CI run of commit 97190bc, 2026-12-20 |
+| median error against the PDK tables, isolation at 1.80 (limit 25%) | 17.180% | `signoff run signoff/isolation.toml` in the same run |
+| worst proof error at the held-out pairs, as a share of the bound | 0.455 (isolation A to X fall_transition at VPWR 1.28 V); level shifter 0.287 at 1.68/1.70 | `knoll prove` in the same run, 620 values at 7 pairs |
+| worst leave-one-pair-out error of the fit, as a share of the bound | 0.47 (level shifter cell_fall, 1.50/1.95); isolation 0.38 (A to X fall_transition, 1.24 V) | `knoll fit` in the same run |
+| training rows per arc, against a full grid of the largest written table at the same pairs | level shifter 224 against 1,120; isolation 360 against 990 (A to X) and 630 (SLEEP to X) | `knoll train` and `knoll lib` in the same run |
+| `knoll lib` at a new pair, whole process on one core (target under 5 s) | 3.4 s (shifters 1.33/1.75), 2.9 s (isolation 1.33) | median of five timed runs after a warm-up on this machine, with the models of commit 97190bc |
+| `make libs` on a fresh clone, creating .venv and training from an empty cache | 569 s | the same CI run |
+| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit 97190bc |
+| CI on a fresh clone, pinned to two cores of an 8-core host | 1,722 s (make libs 569 s, tests 463 s, self-test 98 s, proof 147 s, signoff 204 s and 237 s) | the CI run of commit 97190bc |
 
-In doc/, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.
+In doc/, the document Fit, libraries and proof gives the model, the refinement and every figure of the proof, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc of the direct grid, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

@@ -42,7 +42,7 @@ The kernel is a constant times an anisotropic Matern kernel with nu 2.5, plus a 
 
 The noise floor of 1e-6 keeps the covariance of close rows well conditioned. With a floor of 1e-10 and a constant of up to 1e6, the covariance of the isolation cell's 608 rows of an earlier design could not be factored. The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores. The ``knoll fit`` summary names every hyperparameter that the optimiser left on a bound. In a fit of the committed design on this machine (``knoll fit``, the rows and settings of commit 97190bc) the constant of three isolation fits (SLEEP to X cell_fall, rise_transition and fall_transition) stopped at 1e4 and the noise of 16 of 18 fits at its floor. A review run with the constant's bound raised to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound.
 
-A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data and a file that does not read, in one line that names it.
+A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and settings (bounds, starts, random_state, noise and jitter) and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data and a file that does not read, in one line that names it.
 
 Leave-out errors
 ----------------
@@ -90,7 +90,7 @@ Libraries
 
 ``knoll lib`` predicts each arc on the PDK's 7 by 7 index of that cell and adds the midpoint of an interval of either axis where linear interpolation between the two neighbours departs from the model's own midpoint value by more than a fifth of the bound (the larger of 1% and 0.4 ps), for any quantity at any index value of the other axis. An axis therefore holds at most 13 points. The midpoint rule controls interpolation error only. Model error is measured by the leave-out errors and by the proof.
 
-A pair outside the family's range is refused as by every other command. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/, so that signoff's rebuilt check compares the default build alone.
+A pair outside the family's range is refused as by every other command, and so is a pair off the 10 mV step of corner names, which would take the name and fragment of its neighbour on that step. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/, so that signoff's rebuilt check compares the default build alone.
 
 Proof
 -----

@@ -12,6 +12,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
 from . import batch, decks, design, files, kit, table
+from .direct import midpoints
 from .cell import ROOT
 
 MODELS = ROOT / "build" / "models"
@@ -461,10 +462,6 @@ def worst(items, key):
 
 
 # tables at a supply pair
-
-def midpoints(axis):
-    return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
-
 
 def _grid(model, arc, slews, loads, volts, header):
     """Every quantity on a grid, in ps, as {quantity: rows over slew of values over load}."""

@@ -130,22 +130,19 @@ def _fault(result, name, cell_name):
         return f"no {', '.join(missing)}"
     if (result["family"], result["cell"]) != (name, cell_name):
         return f"it holds {result['cell']} of {result['family']}"
-    if not isinstance(result["rows"], list):
-        return "its rows are not a list"
-    for number, row in enumerate(result["rows"]):
-        if not isinstance(row, dict):
-            return f"row {number} is not a JSON object"
-        missing = [field for field in ROW_FIELDS if field not in row]
+    return (_records_fault(result["rows"], ROW_FIELDS, "row")
+            or _records_fault(result["pincap"], PINCAP_FIELDS, "pin capacitance"))
+
+
+def _records_fault(records, fields, what):
+    if not isinstance(records, list):
+        return f"its {what}s are not a list"
+    for number, record in enumerate(records):
+        if not isinstance(record, dict):
+            return f"{what} {number} is not a JSON object"
+        missing = [field for field in fields if field not in record]
         if missing:
-            return f"row {number} has no {', '.join(missing)}"
-    if not isinstance(result["pincap"], list):
-        return "its pin capacitances are not a list"
-    for number, row in enumerate(result["pincap"]):
-        if not isinstance(row, dict):
-            return f"pin capacitance {number} is not a JSON object"
-        missing = [field for field in PINCAP_FIELDS if field not in row]
-        if missing:
-            return f"pin capacitance {number} has no {', '.join(missing)}"
+            return f"{what} {number} has no {', '.join(missing)}"
     return None
 
 

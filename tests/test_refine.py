@@ -14,16 +14,6 @@ NOTHING_ADDED = {"pairs": [], "rows": []}
 SLEWS, LOADS = kit.read_indices(ISOLATION)
 
 
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header()
-
-
-@pytest.fixture(scope="module")
-def isolation():
-    return cell_module.load(ISOLATION)
-
-
 # synthetic training results
 
 def training(cell, pairs, value):

@@ -16,16 +16,6 @@ HALF_RAMP_SHARE = 0.5 / 0.6  # half the 0 to 100% ramp per ns of 20-80% slew
 
 
 @pytest.fixture(scope="module")
-def header():
-    return kit.read_header()
-
-
-@pytest.fixture(scope="module")
-def isolation():
-    return cell_module.load(ISOLATION)
-
-
-@pytest.fixture(scope="module")
 def shifter():
     return cell_module.load(SHIFTER)
 

@@ -61,9 +61,11 @@ selftest:
 converge:
 	$(KNOLL) converge
 
-# direct runs at the held-out pairs against the written libraries
+# direct runs at the held-out pairs against the written libraries, then the energies at the
+# PDK's own pair beside the PDK's tables, for information
 prove: libs
 	$(KNOLL) prove
+	$(KNOLL) kit-energy
 
 signoff: libs
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -79,7 +79,7 @@ First review
      - medium
      - At 0.42 pF a 0.1% error in the supply charge is about 1.7 fJ, near the 2 fJ floor.
      - Energy decks integrate with reltol 1e-4 (the arc decks already run with it), and the RC self-test holds the energy measurement to 0.1%.
-     - Covered in part. The RC bench of ``knoll selftest`` in CI measures C V^2 from the source and its half in R with the energy cards of knoll/templates/bench.j2 at reltol 1e-4, each within 0.1%, and a 1 uW standing load on a DC rail whose quiet power those cards must cancel to 0.1% of C V^2. tests/test_selftest.py holds each figure to its limit. The proof's energy rows come with internal energy, which is not built yet.
+     - The RC bench of ``knoll selftest`` in CI measures C V^2 from the source and its half in R with the energy cards of knoll/templates/bench.j2 at reltol 1e-4, each within 0.1%, and a 1 uW standing load on a DC rail whose quiet power those cards must cancel to 0.1% of C V^2. tests/test_selftest.py holds each figure to its limit, and tests/test_energy.py finds reltol=1e-4 and the energy cards of every supplying rail in the rendered arc and toggle decks. ``knoll prove`` in CI holds every arc energy and input-pin energy at the held-out pairs to the larger of 5% and 2 fJ, and tests/test_energy_method.py compares the level shifter's energies at 1.80/1.80 and 1.20/1.95, 0.549 pF, with an integration of its own deck's rail currents in numpy (document Internal energy).
    * - DR-14
      - low
      - ngspice runs at 27 C unless told, while signoff runs the corner's 25 C.
@@ -114,7 +114,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - high
      - A pin capacitance doubled by the template would pass the proof, which runs the same template, and signoff compares capacitance only within a factor of 1.35.
      - One point of each such figure is compared with a separately written bench.
-     - tests/test_pincap_bench.py charges the pins of lpflow_inputiso0p_1 at 1.80 V from a constant current source and compares within 15%. Leakage and energy are not measured yet.
+     - tests/test_pincap_bench.py charges the pins of lpflow_inputiso0p_1 at 1.80 V from a constant current source and compares within 15%. tests/test_energy_method.py integrates the rail currents of its own decks in numpy and compares each energy within 0.1 fJ, for lpflow_lsbuf_lh_isowell_4 at 1.80/1.80 and 1.20/1.95 (0.549 pF), where a factor of 2, a missing or doubled C V^2, swapped edges and swapped rails each miss by more, and for the input-pin energies of lpflow_inputiso0p_1 at 1.95 V. Leakage is not measured yet.
    * - SR-3
      - medium
      - The plan does not say which rail drives input A of lpflow_clkinvkapwr_4. A driven from VPWR while the cell runs on KAPWR gives an optimistic cell_fall.
@@ -252,3 +252,55 @@ One reviewer read the regression, refinement, library and proof sections of the 
      - The CI log of ``make libs``.
 
 The reviewer found no fault in the leave-out formula (within 8.8e-8 of a brute-force refit in fit units), in holding the hyperparameters for the leave-out errors (searching them again without each judged pair raised no error past half the bound, worst 0.37 of the bound), in the placement of split pairs on two rails, in the trained region that ``knoll lib`` checks, or in the proof points, which never coincide with training rows.
+
+Review of internal energy
+-------------------------
+
+One reviewer read the energy measurement, the toggle deck, the fit, the writer and the proof with their tests, worked the level shifter and the isolation cell at their corner pairs through them, and ran decks of its own in ngspice (multi-row against single-row, two reltols, raw files integrated in numpy, tails extended to 1 us, and a planted reversed ramp on a copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - ER-1
+     - medium
+     - A toggle deck whose pin ramp ran from the rail down swapped every input-pin energy's edges (SLEEP at 1.80 V and 0.053 ns went from 0.821/2.865 to 3.126/0.818 fJ), and every test, the proof (which runs the same template) and signoff's rise plus fall comparison passed (run on a copy).
+     - A second method for the input-pin energies.
+     - tests/test_energy_method.py: test_input_pin_energy_matches_second_method (A and SLEEP of lpflow_inputiso0p_1 at 1.95 V within 0.1 fJ, swapped edges miss by 3.3 and 2.4 fJ).
+   * - ER-2
+     - medium
+     - The second method ran only at 1.80/1.80, where both rails are equal, so C V dv taken at the input rail's voltage moved nothing there, while at 1.20/1.95 and 0.549 pF it would move rise_power_VPWR by about 800 fJ. signoff compares energy at 0.5 fF only, where the move is 0.73 fJ (reasoned and run).
+     - The second method also runs at 1.20/1.95, and a unit test calls the product's arc energy at unequal rails.
+     - tests/test_energy_method.py at 1.20/1.95 (the wrong rail misses by 803 fJ); tests/test_energy.py: test_arc_energies_take_the_load_charge_at_the_output_rail.
+   * - ER-3
+     - low
+     - An input-pin energy whose row left out missed half the bound led refinement to add six arc rows per pair in the first load interval (run in memory with one error of 0.6), which cannot lower it, because input-pin rows sit at fixed slews. The worst such share of the committed design is 0.15.
+     - Such a miss is listed by ``knoll refine`` and adds no rows.
+     - tests/test_refine.py: test_input_pin_miss_adds_no_arc_rows (unequal misses in both orders) and test_input_pin_within_half_the_bound_is_not_listed.
+   * - ER-4
+     - low
+     - Only the output's level is checked at a window's end. An internal node of lpflow_inputiso0p_1 that floats while SLEEP is asserted is pulled to -0.36 V when A falls at 1.95 V, and 0.15 fJ more arrives within 1 us after the window (0.07 fJ after an A to X edge).
+     - None. Both are under a tenth of the 2 fJ floor, and the document Internal energy gives them.
+     - The reviewer's runs, with the windows extended to 1 us.
+   * - ER-5
+     - low
+     - The document gave the longest window as 19.5 ns and the quiet power as at most 0.015 nW, where the isolation cell's window at 1.5 ns and 0.169 pF is 57.6 ns and the level shifter's quiet power is 0.047 nW (run).
+     - Corrected. The leakage held over the window stays below 0.003 fJ.
+     - The document Internal energy.
+   * - ER-6
+     - low
+     - Toggle decks were cached whole, under a key that follows the chunking, so a change of core count or one more pair reran all 144 input-pin rows (reasoned).
+     - Input-pin rows are cached row by row under the key of the deck of that row alone, as arc rows are.
+     - tests/test_rowcache.py: test_toggle_rows_come_back_from_the_cache (a second call runs no ngspice, one more slew runs only that row).
+   * - ER-7
+     - low
+     - The second method's tolerance, 0.1% of C V^2 (1.78 fJ), was about a thousand times its agreement with the product and would pass a dropped VPB term (-0.45/+0.43 fJ at that row).
+     - The numpy result is compared within 0.1 fJ. 0.1% of C V^2 is kept for the hand figure alone.
+     - tests/test_energy_method.py (largest difference 0.046 fJ).
+
+The reviewer found no fault in the windows of a multi-row deck (three rows together matched each row alone), in the settling at the level shifter's corner pairs, in the rail, edge and sign of each term, in the units, in the written tables against direct runs at 1.80/1.80, in the toggle states, or in the proof points. Going from reltol 1e-4 to 1e-6 moved no energy by more than 0.247 fJ (1.20/1.95, 0.01 ns, 0.549 pF), inside a tenth of the bound, and CI does not measure it.

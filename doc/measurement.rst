@@ -66,7 +66,7 @@ Self-test
 
 Before any table is used, the measurement path must return known answers. ``knoll selftest`` renders its benches from the same macros as the arc deck, runs them through the runner and reads their logs with the same parser. knoll/templates/bench.j2 holds those macros: the input ramp, the TRIG/TARG card, the energy card pair and the swept control loop, which also prints the CPU time of every row's transient (``rusage trantime``). A figure more than 0.1% from its answer fails the self-test, and CI with it.
 
-The RC bench (knoll/templates/selftest_rc.sp.j2) drives a 1 kohm resistor into 1 nF (tau = 1 us) with a ramp from 0 to 1 V that starts at 20 us and lasts 100 ps. The ramp falls again 50 tau later, and the run stops 50 tau after that. The maximum step is tau / 200 (5 ns), with reltol 1e-4 and gear integration as in the arc decks. The energy card pair integrates the power that a source delivers across a branch, (v(node) - v(back)) times the current out of the source, from 1 ps before the rising ramp to 1 ps before the falling one, and a second card reads that power at the start of the window. knoll takes the power at the start, held for the whole window, off the integral, so that a standing current on a DC rail cancels. The bench applies this to the ramp source itself (C V^2), to R1 (half of it), and to a separate 1 V rail loaded by 1 Mohm, whose 50 pJ over the window must cancel to within 0.1% of C V^2 (1 pJ). Internal energy in the arc decks must use the same card pair.
+The RC bench (knoll/templates/selftest_rc.sp.j2) drives a 1 kohm resistor into 1 nF (tau = 1 us) with a ramp from 0 to 1 V that starts at 20 us and lasts 100 ps. The ramp falls again 50 tau later, and the run stops 50 tau after that. The maximum step is tau / 200 (5 ns), with reltol 1e-4 and gear integration as in the arc decks. The energy card pair integrates the power that a source delivers across a branch, (v(node) - v(back)) times the current out of the source, from 1 ps before the rising ramp to 1 ps before the falling one, and a second card reads that power at the start of the window. knoll takes the power at the start, held for the whole window, off the integral, so that a standing current on a DC rail cancels. The bench applies this to the ramp source itself (C V^2), to R1 (half of it), and to a separate 1 V rail loaded by 1 Mohm, whose 50 pJ over the window must cancel to within 0.1% of C V^2 (1 pJ). Internal energy in the arc and toggle decks uses the same card pair (document Internal energy).
 
 The glitch bench (knoll/templates/glitch.sp.j2) adds a 2 mA current pulse into the output for 0.5 us at 2 us. In the run named below it lifted the output to 0.788 V, well above the 0.5 V threshold, 17.5 us before the input edge. A card with RISE=1 and no TD must come out negative, and the same card named by TD must give ln2 tau. A glitch that no longer reaches the threshold leaves both cards on the edge, and the first check fails.
 

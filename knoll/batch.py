@@ -64,15 +64,21 @@ def check_settled(cell, arc, rows, records, deck):
                 f"so the settling window is too short")
 
 
-def _values(record, header):
-    """The four quantities in library units, and the CPU seconds of the row's transient."""
+def _values(cell, arc, point, record, header):
+    """The four quantities and the energies in library units, and the CPU seconds of the row."""
     values = {decks.CPU: record[decks.CPU]}
     for name in QUANTITIES:
         seconds = record[name]
         if name.endswith("transition"):
             seconds /= header.slew_derate
         values[name] = seconds / header.time_scale
+    values.update(decks.arc_energies(cell, arc, point, record, header))
     return values
+
+
+def quantities(cell):
+    """Every quantity of an arc row of the cell: timing, then energy per edge and power rail."""
+    return QUANTITIES + decks.energy_quantities(cell)
 
 
 class Batch:
@@ -92,15 +98,15 @@ class Batch:
         self.contexts = {}
 
     @staticmethod
-    def _cached_record(row_key):
+    def _cached_record(row_key, cell):
         """The row's record, or None; an entry without every measurement of the row is a miss."""
-        records = cache.load(row_key, steps=1, fields=decks.ARC_MEASUREMENTS)
+        records = cache.load(row_key, steps=1, fields=decks.arc_measurements(cell))
         return None if records is None else records[0]
 
     @staticmethod
     def _sound(cell, arc, row, record, deck):
         """A row of a failed deck that holds every measurement and settles as a clean row must."""
-        if set(decks.ARC_MEASUREMENTS) - set(record):
+        if set(decks.arc_measurements(cell)) - set(record):
             return False
         try:
             check_levels(cell, arc, [row], [record], deck)
@@ -137,7 +143,7 @@ class Batch:
                 for scale in scales:
                     candidate = self.row_key(cell, arc, corner, point, netlist_text, scale)
                     row_key = row_key or candidate
-                    record = self._cached_record(candidate)
+                    record = self._cached_record(candidate, cell)
                     if record is not None:
                         break
             if record is None:
@@ -159,7 +165,7 @@ class Batch:
                                        self.step_scale)
             job_name = f"{name}{number}"
             row_keys = [row_key for _, row_key in part] if self.use_cache else None
-            self.jobs.append(run.Job(job_name, text, decks.ARC_MEASUREMENTS, len(rows),
+            self.jobs.append(run.Job(job_name, text, decks.arc_measurements(cell), len(rows),
                                      str(decks.models_path()), corner.process, meta, row_keys))
             self.rows[job_name] = rows
 
@@ -191,7 +197,7 @@ class Batch:
                 errors.append(str(error))
                 continue
             for row, record in found:
-                values[(cell.name, arc.name, row)] = _values(record, self.header)
+                values[(cell.name, arc.name, row)] = _values(cell, arc, row, record, self.header)
 
         for job, outcome in finished:
             cell, arc = job.meta["cell"], job.meta["arc"]
@@ -212,7 +218,7 @@ class Batch:
                 for step, (row, record) in enumerate(zip(rows, outcome.partial)):
                     if step in outcome.stalled:
                         continue
-                    values[(cell.name, arc.name, row)] = _values(record, self.header)
+                    values[(cell.name, arc.name, row)] = _values(cell, arc, row, record, self.header)
                     if job.row_keys is not None and self._sound(cell, arc, row, record, deck):
                         cache.store(job.row_keys[step], f"{job.name} step {step}", [record])
                 stalled.append((job, [rows[step] for step in sorted(outcome.stalled)]))
@@ -221,7 +227,7 @@ class Batch:
                 errors.append(outcome.error)
                 continue
             for row, record in zip(rows, outcome.records):
-                values[(cell.name, arc.name, row)] = _values(record, self.header)
+                values[(cell.name, arc.name, row)] = _values(cell, arc, row, record, self.header)
         if errors:
             raise CharacterisationError("\n".join(errors))
 

@@ -1,3 +1,5 @@
+import itertools
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +11,9 @@ PREFIX = "sky130_fd_sc_hd__"
 PG_TYPES = {"primary_power", "primary_ground", "backup_power", "nwell", "pwell"}
 SENSES = {"positive_unate", "negative_unate"}
 ROLES = {None, "level_shifter_data", "isolation_data", "isolation_enable"}
+POWER_TYPES = ("primary_power", "backup_power")
+GROUND_TYPES = ("primary_ground", "pwell")
+TERM = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
 
 
 class CellError(Exception):
@@ -85,6 +90,44 @@ class Cell:
                 return axis
         return None
 
+    def power_rails(self):
+        """Rails that a written internal_power names as its related_pg_pin."""
+        return [rail.name for rail in self.rails.values() if rail.pg_type in POWER_TYPES]
+
+    def root_rail(self, rail):
+        """The rail that a tied rail follows, or the rail itself."""
+        record = self.rails[rail]
+        return self.root_rail(record.tie) if record.tie else rail
+
+    def supplying_rails(self):
+        """(rail, power rail) of every rail whose source can deliver energy: the power rails and
+        the wells tied to them."""
+        found = []
+        for rail in self.rails.values():
+            root = self.root_rail(rail.name)
+            if self.rails[root].pg_type in POWER_TYPES:
+                found.append((rail.name, root))
+        return found
+
+    def evaluate(self, output, levels):
+        """An output's function at input levels given as {pin: 0 or 1}."""
+        return evaluate(self.pins[output].function, levels, f"{self.name} pin {output}")
+
+    def toggles(self):
+        """(pin, side state) of each input with a state of the others in which its toggling
+        leaves every output where it is; the first such state in sorted order."""
+        found = []
+        names = sorted(pin.name for pin in self.inputs)
+        for pin in names:
+            others = [name for name in names if name != pin]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if all(self.evaluate(out.name, {**side, pin: 0}) == self.evaluate(out.name, {**side, pin: 1})
+                       for out in self.outputs):
+                    found.append((pin, side))
+                    break
+        return found
+
     def rail_voltage(self, rail, supply):
         """Voltage of a rail at a supply point given as {axis: volts}."""
         record = self.rails[rail]
@@ -98,6 +141,56 @@ class Cell:
         if axis not in supply:
             raise CellError(f"{self.name}: supply point {supply} gives no {axis}")
         return float(supply[axis])
+
+
+def evaluate(function, levels, where):
+    """A Liberty function of ! & | and parentheses at levels given as {pin: 0 or 1}."""
+    tokens = []
+    position = 0
+    text = function.rstrip()
+    while position < len(text):
+        match = TERM.match(text, position)
+        if not match:
+            raise CellError(f"{where}: function {function!r} does not read at {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+
+    def expression(index):
+        value, index = term(index)
+        while index < len(tokens) and tokens[index] == "|":
+            right, index = term(index + 1)
+            value = value | right
+        return value, index
+
+    def term(index):
+        value, index = factor(index)
+        while index < len(tokens) and tokens[index] == "&":
+            right, index = factor(index + 1)
+            value = value & right
+        return value, index
+
+    def factor(index):
+        if index >= len(tokens):
+            raise CellError(f"{where}: function {function!r} ends early")
+        token = tokens[index]
+        if token == "!":
+            value, index = factor(index + 1)
+            return 1 - value, index
+        if token == "(":
+            value, index = expression(index + 1)
+            if index >= len(tokens) or tokens[index] != ")":
+                raise CellError(f"{where}: function {function!r} has an unclosed parenthesis")
+            return value, index + 1
+        if token in "&|)":
+            raise CellError(f"{where}: function {function!r} has {token!r} where a pin belongs")
+        if token not in levels:
+            raise CellError(f"{where}: function {function!r} names {token}, which has no level")
+        return int(bool(levels[token])), index + 1
+
+    value, index = expression(0)
+    if index != len(tokens):
+        raise CellError(f"{where}: function {function!r} has {tokens[index]!r} left over")
+    return value
 
 
 def _need(table, key, where):

@@ -5,7 +5,7 @@ import sys
 import time
 
 from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, prove
-from . import refine, run, selftest, surrogate, table, train
+from . import kitpower, refine, run, selftest, surrogate, table, train
 from . import cell as cell_module
 
 ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, design.DesignError,
@@ -204,6 +204,11 @@ def proving(arguments):
     return prove.main_prove(names)
 
 
+def kit_energy(arguments):
+    names = [arguments.family] if arguments.family else list(family.FAMILIES)
+    return kitpower.main_kit_energy(names)
+
+
 def corners(arguments):
     print(" ".join(corner.name for corner in family.corners(arguments.family)))
 
@@ -312,6 +317,16 @@ def parser():
                                               "capacitance); any miss exits 1.")
     command.add_argument("--family", choices=sorted(family.FAMILIES), help="only this family")
     command.set_defaults(handler=proving)
+
+    command = commands.add_parser("kit-energy", help="internal energy at the PDK's own pair against the "
+                                                     "PDK's tables",
+                                  description="knoll's rise plus fall energy, summed over its power rails, "
+                                              "against the PDK's rise plus fall at the PDK's index points, "
+                                              "per arc and input pin. Points where the PDK's sum lies within "
+                                              f"{kitpower.NEAR_ZERO_FJ:g} fJ of zero give no ratio. The report "
+                                              "is for information and never fails a run.")
+    command.add_argument("--family", choices=sorted(family.FAMILIES), help="only this family")
+    command.set_defaults(handler=kit_energy)
 
     command = commands.add_parser("corners", help="corners of the default build")
     command.add_argument("family", choices=sorted(family.FAMILIES), help="the family whose corners are listed")

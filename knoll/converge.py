@@ -7,8 +7,9 @@ from .cell import ROOT
 REPORT = ROOT / "build" / "report" / "convergence.csv"
 CLASSES = {"level_shifter_data": "level shifter", "isolation_data": "isolation data",
            "isolation_enable": "isolation enable"}
-FIELDS = ("class", "cell", "arc", "corner", "slew_ns", "load_pf", "quantity", "step_ps",
-          "half_step_ps", "move_ps", "limit_ps", "verdict", "step_cpu_s", "half_step_cpu_s")
+# values are in ps for timing and in fJ for energy, as the unit column says
+FIELDS = ("class", "cell", "arc", "corner", "slew_ns", "load_pf", "quantity", "unit", "step",
+          "half_step", "move", "limit", "verdict", "step_cpu_s", "half_step_cpu_s")
 
 
 def arc_class(cell, arc):
@@ -22,24 +23,33 @@ def corner_rows(slews, loads):
     return [(slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
 
 
-def compare(coarse, fine):
-    """Every quantity of every row: (row, quantity, coarse ps, fine ps, move ps, within)."""
+def compare(coarse, fine, names=batch.QUANTITIES, femtojoules=None):
+    """Every quantity of every row: (row, quantity, coarse, fine, move, limit, within), timing in ps
+    from ns and energy in fJ from femtojoules per library unit."""
     if len(coarse) != len(fine):
         raise table.TableError(f"{len(coarse)} coarse rows against {len(fine)} fine rows")
     lines = []
     for row, (first, second) in enumerate(zip(coarse, fine)):
-        for name in batch.QUANTITIES:
+        for name in names:
             if name not in first or name not in second:
                 raise table.TableError(f"row {row} has no {name} in both runs")
-            coarse_ps, fine_ps = 1000 * first[name], 1000 * second[name]
-            move, within = table.step_move(coarse_ps, fine_ps)
-            lines.append((row, name, coarse_ps, fine_ps, move, within))
+            if "_power_" in name:
+                if femtojoules is None:
+                    raise table.TableError(f"{name} is an energy, and no energy unit was given")
+                before, after = femtojoules * first[name], femtojoules * second[name]
+                move = abs(after - before)
+                limit = table.energy_bound(after, table.STEP_SHARE)
+            else:
+                before, after = 1000 * first[name], 1000 * second[name]
+                move, _ = table.step_move(before, after)
+                limit = table.bound(after, table.STEP_SHARE)
+            lines.append((row, name, before, after, move, limit, move <= limit))
     return lines
 
 
 def share(line):
     """A line's move as a share of its limit."""
-    return float(line["move_ps"]) / float(line["limit_ps"])
+    return float(line["move"]) / float(line["limit"])
 
 
 def worst(lines):
@@ -73,13 +83,15 @@ def converge(cells, corners_of, output=REPORT):
     for cell, arc, corner, points, text in plans:
         coarse = [results["step"][(cell.name, arc.name, point)] for point in points]
         fine = [results["half"][(cell.name, arc.name, point)] for point in points]
-        for row, name, coarse_ps, fine_ps, move, within in compare(coarse, fine):
+        found = compare(coarse, fine, batch.quantities(cell), kit.femtojoules(header))
+        for row, name, before, after, move, limit, within in found:
             point = points[row]
             lines.append({
                 "class": arc_class(cell, arc), "cell": cell.short, "arc": arc.name,
                 "corner": corner.name, "slew_ns": point.slew, "load_pf": point.load,
-                "quantity": name, "step_ps": f"{coarse_ps:.3f}", "half_step_ps": f"{fine_ps:.3f}",
-                "move_ps": f"{move:.4f}", "limit_ps": f"{table.bound(fine_ps, table.STEP_SHARE):.4f}",
+                "quantity": name, "unit": "fJ" if "_power_" in name else "ps",
+                "step": f"{before:.3f}", "half_step": f"{after:.3f}",
+                "move": f"{move:.4f}", "limit": f"{limit:.4f}",
                 "verdict": "ok" if within else "MOVED",
                 "step_cpu_s": f"{coarse[row][decks.CPU]:.3f}",
                 "half_step_cpu_s": f"{fine[row][decks.CPU]:.3f}"})
@@ -101,7 +113,7 @@ def summary(lines):
     out = []
     for (name, corner), group in groups.items():
         top = worst(group)
-        out.append(f"{name} at {corner}: largest move {float(top['move_ps']):.4f} of "
-                   f"{float(top['limit_ps']):.4f} ps ({share(top):.3f} of the limit), "
+        out.append(f"{name} at {corner}: largest move {float(top['move']):.4f} of "
+                   f"{float(top['limit']):.4f} {top['unit']} ({share(top):.3f} of the limit), "
                    f"{top['quantity']} at {top['slew_ns']} ns, {top['load_pf']} pF")
     return out

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import parse
+from . import kit, parse
 
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -19,6 +19,9 @@ SETTLE_EDGES = 8
 CPU = parse.CPU
 ARC_MEASUREMENTS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                     "settle_1", "settle_2", "settle_3", CPU)
+# each edge's window runs from just before its input ramp to the end of its settling time
+WINDOWS = (("t1-1p", "t2-1p"), ("t2-1p", "tend-1p"))
+EDGE_MARGIN = 1e-12
 # tighter than the ngspice default, because a 0.1% error in the supply charge is fJ at large loads
 ARC_OPTIONS = "reltol=1e-4 method=gear"
 
@@ -125,6 +128,71 @@ def arc_row(cell, point, header, step_scale=1.0):
     return row
 
 
+def energy_cards(cell):
+    """INTEG and quiet-power cards of every supplying rail over each edge's window."""
+    return [{"name": f"e{edge}_{rail.lower()}", "rail": rail, "start": start, "stop": stop}
+            for edge, (start, stop) in enumerate(WINDOWS, start=1)
+            for rail, _ in cell.supplying_rails()]
+
+
+def energy_measurements(cell):
+    names = []
+    for card in energy_cards(cell):
+        names += [card["name"], f"{card['name']}_quiet"]
+    return tuple(names)
+
+
+def arc_measurements(cell):
+    return ARC_MEASUREMENTS + energy_measurements(cell)
+
+
+def output_edges(arc):
+    """Output edge after the related pin rises, and after it falls."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def energy_quantities(cell, edges=("rise", "fall")):
+    """Names of the energies per edge and power rail, as the writer's rise_power and fall_power."""
+    return tuple(f"{edge}_power_{rail}" for edge in edges for rail in cell.power_rails())
+
+
+def window_times(row):
+    """(start, stop) in seconds of each edge's window of a rendered row."""
+    t2, tend = float(row["t2"]), float(row["tend"])
+    return ((T1 - EDGE_MARGIN, t2 - EDGE_MARGIN), (t2 - EDGE_MARGIN, tend - EDGE_MARGIN))
+
+
+def rail_energies(cell, record, windows, edges, levels, header, output=None):
+    """Energy per edge and power rail in library units: each rail's integral over the window,
+    less its quiet power held for the window, and on the output's rail for a rising output,
+    less the charge C (v_end - v_start) that the load took at the rail's voltage.
+
+    levels are the output's settled levels at the window bounds; output is (pin, load in F, rail
+    voltage) or None where no output moves."""
+    scale = kit.femtojoules(header) * 1e-15
+    found = {}
+    for edge_index, ((start, stop), edge) in enumerate(zip(windows, edges), start=1):
+        for rail in cell.power_rails():
+            found[f"{edge}_power_{rail}"] = 0.0
+        for source, rail in cell.supplying_rails():
+            found[f"{edge}_power_{rail}"] += window_energy(record, f"e{edge_index}_{source.lower()}",
+                                                           start, stop)
+        if output is not None and edge == "rise":
+            pin, load, volts = output
+            rail = cell.root_rail(cell.pins[pin].power)
+            found[f"{edge}_power_{rail}"] -= load * volts * (levels[edge_index] - levels[edge_index - 1])
+    return {name: value / scale for name, value in found.items()}
+
+
+def arc_energies(cell, arc, point, record, header):
+    """Internal energy per output edge and power rail of one arc row, in library units."""
+    row = arc_row(cell, point, header)
+    volts = cell.rail_voltage(cell.pins[arc.output].power, dict(point.supply))
+    levels = [record[f"settle_{index}"] for index in (1, 2, 3)]
+    return rail_energies(cell, record, window_times(row), output_edges(arc), levels, header,
+                         (arc.output, float(row["load"]), volts))
+
+
 def threshold(header, kind, edge):
     return header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100.0
 
@@ -139,8 +207,7 @@ def crossing(name, trig, targ, td):
 
 def arc_cards(arc, header, vin, vout):
     """Delay and transition cards of one arc; the first edge follows t1, the second t2."""
-    output_first = "rise" if arc.sense == "positive_unate" else "fall"
-    output_second = "fall" if output_first == "rise" else "rise"
+    output_first, output_second = output_edges(arc)
     cards = []
     for index, (input_edge, output_edge) in enumerate((("rise", output_first),
                                                        ("fall", output_second))):
@@ -185,7 +252,7 @@ def render_arc(cell, arc, points, header, netlist_text, corner, step_scale=1.0):
         ports=ports(netlist_text, cell),
         cards=arc_cards(arc, header, rail_expression(cell, related.power),
                         rail_expression(cell, cell.pins[arc.output].power)),
-        options=ARC_OPTIONS)
+        energy=energy_cards(cell), options=ARC_OPTIONS)
     return text, rows
 
 

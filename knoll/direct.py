@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import decks, files, kit, netlist, run, table
-from .batch import QUANTITIES, Batch, CharacterisationError
+from .batch import QUANTITIES, Batch, CharacterisationError, quantities
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "results"
@@ -17,6 +17,16 @@ class DamagedResult(CharacterisationError):
 
 def midpoints(axis):
     return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
+
+
+def needs(name, left, right, middle, header):
+    """Whether linear interpolation between two values misses the middle one by more than a fifth
+    of the bound: values in library units, judged in ps for timing and in fJ for energy."""
+    if "_power_" in name:
+        scale = kit.femtojoules(header)
+        return table.needs_energy_midpoint(scale * left, scale * right, scale * middle)
+    scale = header.time_scale / 1e-12
+    return table.needs_midpoint(scale * left, scale * right, scale * middle)
 
 
 def grid_points(slews, loads, supply):
@@ -52,15 +62,13 @@ def characterise(cells, corners_of, use_cache=True):
                 return values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
             extra_slews = []
             for low, high, middle in zip(slews, slews[1:], midpoints(slews)):
-                if any(table.needs_midpoint(1000 * at(low, load)[name], 1000 * at(high, load)[name],
-                                            1000 * at(middle, load)[name])
-                       for load in loads for name in QUANTITIES):
+                if any(needs(name, at(low, load)[name], at(high, load)[name], at(middle, load)[name], header)
+                       for load in loads for name in quantities(cell)):
                     extra_slews.append(middle)
             extra_loads = []
             for low, high, middle in zip(loads, loads[1:], midpoints(loads)):
-                if any(table.needs_midpoint(1000 * at(slew, low)[name], 1000 * at(slew, high)[name],
-                                            1000 * at(slew, middle)[name])
-                       for slew in slews for name in QUANTITIES):
+                if any(needs(name, at(slew, low)[name], at(slew, high)[name], at(slew, middle)[name], header)
+                       for slew in slews for name in quantities(cell)):
                     extra_loads.append(middle)
             crossings = grid_points(extra_slews, extra_loads, corner.supply)
             if crossings:
@@ -82,7 +90,7 @@ def characterise(cells, corners_of, use_cache=True):
             arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                               "when": arc.when_string, "index_1": index_1, "index_2": index_2,
                               "rows": simulated}
-            for name in QUANTITIES:
+            for name in quantities(cell):
                 arcs[arc.name][name] = [[values[(cell.name, arc.name,
                                                  decks.Point(slew, load, corner.supply))][name]
                                          for load in index_2] for slew in index_1]

@@ -59,6 +59,19 @@ class Header:
     driver_model: str | None
 
 
+def voltage_scale(header):
+    """Volts in one voltage_unit."""
+    match = re.fullmatch(rf"\s*({NUMBER})\s*(mV|V)\s*", header.voltage_unit)
+    if not match:
+        raise KitError(f"voltage_unit {header.voltage_unit!r} is not a number followed by mV or V")
+    return float(match.group(1)) * (1e-3 if match.group(2) == "mV" else 1.0)
+
+
+def femtojoules(header):
+    """fJ in one library energy unit, capacitive_load_unit times voltage_unit squared."""
+    return header.capacitance_scale * voltage_scale(header) ** 2 / 1e-15
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -9,6 +9,7 @@ from .cell import ROOT
 FRAGMENTS = ROOT / "build" / "lib" / "fragments"
 LIBRARIES = ROOT / "build" / "lib"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 class LibertyError(Exception):
@@ -28,6 +29,10 @@ def template_name(index_1, index_2):
     return f"knoll_delay_{len(index_1)}x{len(index_2)}"
 
 
+def power_template_name(*indices):
+    return "knoll_power_" + "x".join(str(len(index)) for index in indices)
+
+
 def library_name(family, corner):
     return f"knoll_{family}_{corner}"
 
@@ -36,20 +41,86 @@ def _function(expression):
     return expression.replace(" ", "")
 
 
-def _table(name, index_1, index_2, values, indent):
+def _table(name, index_1, index_2, values, indent, template=None):
     pad = " " * indent
     rows = (",\n" + pad + "    ").join(vector(row) for row in values)
-    return (f"{pad}{name} (\"{template_name(index_1, index_2)}\") {{\n"
+    return (f"{pad}{name} (\"{template or template_name(index_1, index_2)}\") {{\n"
             f"{pad}  index_1 ({vector(index_1)});\n"
             f"{pad}  index_2 ({vector(index_2)});\n"
             f"{pad}  values ({rows});\n"
             f"{pad}}}\n")
 
 
+def _vector_table(name, index_1, values, indent):
+    pad = " " * indent
+    return (f"{pad}{name} (\"{power_template_name(index_1)}\") {{\n"
+            f"{pad}  index_1 ({vector(index_1)});\n"
+            f"{pad}  values ({vector(values)});\n"
+            f"{pad}}}\n")
+
+
+def _energy(entry, quantity, where):
+    """One energy table of a result entry, once it is there and has the entry's own indices."""
+    if quantity not in entry:
+        raise LibertyError(f"{where}: no {quantity} in the result")
+    values = entry[quantity]
+    if "index_2" in entry:
+        rows, columns = len(entry["index_1"]), len(entry["index_2"])
+        fits = len(values) == rows and all(len(row) == columns for row in values)
+        size = f"{rows} by {columns}"
+    else:
+        fits = len(values) == len(entry["index_1"])
+        size = f"{len(entry['index_1'])} long"
+    if not fits:
+        raise LibertyError(f"{where}: {quantity} is not {size} as its indices are")
+    return values
+
+
+def _arc_power(cell, arc_name, arc):
+    """internal_power groups of one arc, one per power rail."""
+    index_1, index_2 = arc["index_1"], arc["index_2"]
+    template = power_template_name(index_1, index_2)
+    where = f"{cell.name} arc {arc_name}"
+    lines = []
+    for rail in cell.power_rails():
+        lines.append("    internal_power () {")
+        lines.append(f'      related_pin : "{arc["related"]}";')
+        lines.append(f'      related_pg_pin : "{rail}";')
+        if arc["when"]:
+            lines.append(f'      when : "{arc["when"]}";')
+        for edge in POWER_TABLES:
+            values = _energy(arc, f"{edge}_{rail}", where)
+            lines.append(_table(edge, index_1, index_2, values, 6, template).rstrip("\n"))
+        lines.append("    }")
+    return lines
+
+
+def _toggle_power(cell, pin_name, toggle):
+    """internal_power groups of an input that toggles with the outputs held, one per power rail."""
+    index_1 = toggle["index_1"]
+    where = f"{cell.name} pin {pin_name} toggle"
+    lines = []
+    for rail in cell.power_rails():
+        lines.append("    internal_power () {")
+        lines.append(f'      related_pg_pin : "{rail}";')
+        if toggle.get("when"):
+            lines.append(f'      when : "{toggle["when"]}";')
+        for edge in POWER_TABLES:
+            values = _energy(toggle, f"{edge}_{rail}", where)
+            lines.append(_vector_table(edge, index_1, values, 6).rstrip("\n"))
+        lines.append("    }")
+    return lines
+
+
 def cell_group(cell, result, area):
     """The cell group of one cell at one corner, from its characterisation result."""
     if result["cell"] != cell.name:
         raise LibertyError(f"result of {result['cell']} given for {cell.name}")
+    toggles = result.get("toggles", {})
+    inputs = {pin.name for pin in cell.inputs}
+    strays = sorted(set(toggles) - inputs)
+    if strays:
+        raise LibertyError(f"{cell.name}: toggles of {', '.join(strays)}, which is no input of the cell")
     lines = [f'cell ("{cell.name}") {{', f"  area : {number(area)};"]
 
     if cell.level_shifter:
@@ -104,8 +175,11 @@ def cell_group(cell, result, area):
                 lines.append("    isolation_cell_data_pin : true;")
             if pin.role == "isolation_enable":
                 lines.append("    isolation_cell_enable_pin : true;")
+            if pin.name in toggles:
+                lines += _toggle_power(cell, pin.name, toggles[pin.name])
         else:
-            arcs = [arc for arc in result["arcs"].values() if arc["output"] == pin.name]
+            named = {name: arc for name, arc in result["arcs"].items() if arc["output"] == pin.name}
+            arcs = list(named.values())
             if not arcs:
                 raise LibertyError(f"{cell.name}: output {pin.name} has no arc in the result")
             lines.append(f'    function : "{_function(pin.function)}";')
@@ -127,6 +201,8 @@ def cell_group(cell, result, area):
                 for name in TABLES:
                     lines.append(_table(name, arc["index_1"], arc["index_2"], arc[name], 6).rstrip("\n"))
                 lines.append("    }")
+            for name, arc in named.items():
+                lines += _arc_power(cell, name, arc)
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"
@@ -161,7 +237,7 @@ def read_fragment(cell, path, remedy):
     return text
 
 
-def header(family, corner, header, rails, templates):
+def header(family, corner, header, rails, templates, power_templates=()):
     """Library header: units, thresholds and driver waveform from the kit, conditions from the corner."""
     name = library_name(family, corner.name)
     thresholds = "\n".join(f"  {key} : {number(value)};" for key, value in sorted(header.thresholds.items()))
@@ -215,6 +291,14 @@ def header(family, corner, header, rails, templates):
         lines.append(f"    index_1 ({vector(range(1, rows + 1))});")
         lines.append(f"    index_2 ({vector(range(1, columns + 1))});")
         lines.append("  }")
+    for size in sorted(power_templates):
+        lines.append(f'  power_lut_template ("knoll_power_{"x".join(map(str, size))}") {{')
+        lines.append("    variable_1 : input_transition_time;")
+        if len(size) == 2:
+            lines.append("    variable_2 : total_output_net_capacitance;")
+        for axis, count in enumerate(size, start=1):
+            lines.append(f"    index_{axis} ({vector(range(1, count + 1))});")
+        lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
@@ -225,6 +309,7 @@ def merge(family, corner_name, cells, directory=None, output=None):
     rails = {}
     bodies = []
     templates = set()
+    power_templates = set()
     for cell in cells:
         path = fragment_path(cell.name, corner_name, directory)
         pair = "/".join(f"{volts:.2f}" for _, volts in corner.supply)
@@ -237,11 +322,14 @@ def merge(family, corner_name, cells, directory=None, output=None):
             rails[rail] = cell.rail_voltage(rail, corner.volts)
         for line in body.splitlines():
             stripped = line.strip()
-            if stripped.startswith(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+            if stripped.startswith(TABLES):
                 size = stripped.split('"')[1].removeprefix("knoll_delay_")
                 rows, columns = size.split("x")
                 templates.add((int(rows), int(columns)))
-    text = header(family, corner, kit_header, rails, templates)
+            elif stripped.startswith(POWER_TABLES):
+                size = stripped.split('"')[1].removeprefix("knoll_power_")
+                power_templates.add(tuple(int(count) for count in size.split("x")))
+    text = header(family, corner, kit_header, rails, templates, power_templates)
     text += "".join("\n" + "\n".join("  " + line if line else line for line in body.splitlines()) + "\n"
                     for body in bodies)
     text += "}\n"

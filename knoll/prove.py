@@ -3,30 +3,33 @@ import io
 import math
 import sys
 import warnings
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import ParserError, parse_liberty
 from scipy.stats import qmc
 
-from . import batch, converge, decks, design, direct, family, files, kit, liberty, netlist, table
+from . import batch, converge, decks, design, direct, family, files, kit, liberty, netlist, table, toggle
 from . import cell as cell_module
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report" / "proof.csv"
 PROOF_SEED = 20261220
 SOBOL_POINTS = 12
+TOGGLE_SOBOL_POINTS = 4
 # a point this near an index value, relative to it, counts as on the grid
 ON_GRID = 1e-6
 CAPACITANCE_PCT = 5.0
 CAPACITANCE_FF = 0.1
 PS = 1e-12
 FF = 1e-15
+EDGES = ("rise", "fall")
 CAPACITANCES = ("rise_capacitance", "fall_capacitance")
 FIELDS = ("family", "cell", "arc", "class", "corner", "quantity", "kind", "slew_ns", "load_pf",
           "direct", "table", "error", "bound", "share", "verdict")
 NUMBERS = ("slew_ns", "load_pf", "direct", "table", "error", "bound", "share")
 VERDICTS = ("ok", "MISS")
+UNITS = {"timing": "ps", "capacitance": "fF", "energy": "fJ"}
 
 
 class ProofError(Exception):
@@ -39,7 +42,7 @@ class ArcProof:
     corner: family.Corner
     cell: cell_module.Cell
     arc: cell_module.Arc
-    tables: dict  # quantity: (index_1, index_2, values), in library units
+    tables: dict  # quantity: (index_1, index_2, values), in library units, timing and energy
     points: list  # (kind, slew, load), in library units
 
 
@@ -51,6 +54,17 @@ class PinProof:
     written: dict  # pin: {"rise": capacitance, "fall": capacitance}, in library units
 
 
+@dataclass
+class ToggleProof:
+    family: str
+    corner: family.Corner
+    cell: cell_module.Cell
+    pin: str
+    state: dict = field(default_factory=dict)  # other inputs: level
+    tables: dict = field(default_factory=dict)  # quantity: (index_1, values), in library units
+    points: list = field(default_factory=list)  # (kind, slew), in library units
+
+
 # proof points
 
 def _check_axis(axis, name):
@@ -60,13 +74,13 @@ def _check_axis(axis, name):
         raise ProofError(f"{name} {axis} is not positive and strictly increasing")
 
 
-def sobol(segment, count=SOBOL_POINTS):
+def sobol(segment, count=SOBOL_POINTS, dimensions=2):
     """The segment-th run of count points of the proof's scrambled Sobol sequence."""
-    sampler = qmc.Sobol(d=2, scramble=True, seed=PROOF_SEED)
+    sampler = qmc.Sobol(d=dimensions, scramble=True, seed=PROOF_SEED)
     if segment:
         sampler.fast_forward(segment * count)
-    # twelve points break the power-of-two balance that scipy warns of on a first draw,
-    # and the proof needs only a spread, so the warning is silenced
+    # twelve points, or a run that starts off a power of two, break the balance that scipy
+    # warns of, and the proof needs only a spread, so the warning is silenced
     with warnings.catch_warnings():
         warnings.filterwarnings("ignore", message="The balance properties of Sobol")
         return sampler.random(count)
@@ -100,6 +114,22 @@ def points(index_1, index_2, segment):
     return found
 
 
+def slew_points(index_1, segment):
+    """(kind, slew) of one toggled input at one pair: the last and first intervals and the Sobol points."""
+    _check_axis(index_1, "index_1")
+    found = [("last_slew", 0.5 * (index_1[-2] + index_1[-1])),
+             ("first_slew", 0.5 * (index_1[0] + index_1[1]))]
+
+    low, high = math.log(index_1[0]), math.log(index_1[-1])
+    for (u,) in sobol(segment, TOGGLE_SOBOL_POINTS, dimensions=1):
+        found.append(("sobol", math.exp(low + u * (high - low))))
+
+    for kind, slew in found:
+        if _on_grid(slew, index_1):
+            raise ProofError(f"{kind} point of segment {segment} at slew {slew:g} lies on the table grid")
+    return found
+
+
 def segments(held):
     """The Sobol segment of each (family, volts, cell, arc), numbered over every built family.
 
@@ -112,6 +142,18 @@ def segments(held):
             for cell in cells:
                 for arc in cell.arcs:
                     numbers[(name, tuple(volts), cell.name, arc.name)] = len(numbers)
+    return numbers
+
+
+def toggle_segments(held):
+    """The Sobol segment of each (family, volts, cell, toggled pin), numbered as segments() numbers arcs."""
+    numbers = {}
+    for name, entry in family.FAMILIES.items():
+        cells = [cell_module.load(cell_name) for cell_name in entry["cells"]]
+        for volts in held.get(name, []):
+            for cell in cells:
+                for pin, _ in cell.toggles():
+                    numbers[(name, tuple(volts), cell.name, pin)] = len(numbers)
     return numbers
 
 
@@ -128,6 +170,15 @@ def judge_capacitance(direct_ff, table_ff):
     """(error, bound, share of the bound, within) of a pin capacitance, in fF."""
     error = abs(table_ff - direct_ff)
     limit = max(CAPACITANCE_PCT / 100.0 * abs(direct_ff), CAPACITANCE_FF)
+    return error, limit, error / limit, error <= limit
+
+
+def judge_energy(direct_fj, table_fj):
+    """(error, bound, share of the bound, within) of an internal energy, in fJ.
+
+    Energies are compared with their sign, because a rail can return charge on an edge."""
+    error = abs(table_fj - direct_fj)
+    limit = table.energy_bound(direct_fj)
     return error, limit, error / limit, error <= limit
 
 
@@ -176,6 +227,19 @@ def read_library(path, header, remedy=""):
     return library
 
 
+def check_voltage_unit(path, library, header):
+    """A library's energies are in capacitive_load_unit times voltage_unit squared, so its voltage
+    unit must be the kit's, in which the direct energies are made."""
+    try:
+        _, value, suffix = kit.unit(path, library, "voltage_unit", kit.UNIT_SUFFIXES["voltage_unit"])
+    except kit.KitError as error:
+        raise ProofError(f"library {error}") from None
+    volts = value * (1e-3 if suffix == "mV" else 1.0)
+    if not math.isclose(volts, kit.voltage_scale(header)):
+        raise ProofError(f"library {path}: voltage_unit {value:g}{suffix} is not the kit's "
+                         f"{header.voltage_unit}, in which the direct energies are made")
+
+
 def _named(groups, name):
     return [group for group in groups if [str(kit.plain(arg)) for arg in group.args] == [name]]
 
@@ -195,9 +259,48 @@ def _pin_group(path, group, cell_name, pin_name):
     return found[0]
 
 
-def _when(timing):
-    value = timing.get_attribute("when")
+def _when(group):
+    value = group.get_attribute("when")
     return "" if value is None else "".join(str(kit.plain(value)).split())
+
+
+def _text(group, name):
+    value = group.get_attribute(name)
+    return "" if value is None else str(kit.plain(value))
+
+
+def _one(path, group, name, what):
+    groups = group.get_groups(name)
+    if len(groups) != 1:
+        raise ProofError(f"library {path}: {what} has {len(groups) or 'no'} {name}")
+    return groups[0]
+
+
+def _grid_table(path, group, where):
+    """(index_1, index_2, values) of a slew by load table."""
+    try:
+        index_1 = kit.vector(path, group, "index_1", where)
+        index_2 = kit.vector(path, group, "index_2", where)
+        values = kit.table(path, group, where)
+    except kit.KitError as error:
+        raise ProofError(f"library {error}") from None
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise ProofError(f"library {path}: {where} values are not {len(index_1)} by {len(index_2)}")
+    return index_1, index_2, values
+
+
+def _slew_table(path, group, where):
+    """(index_1, values) of a table in slew alone."""
+    if group.get_attributes("index_2"):
+        raise ProofError(f"library {path}: {where} has an index_2, where a table in slew alone belongs")
+    try:
+        index_1 = kit.vector(path, group, "index_1", where)
+        values = kit.table(path, group, where)
+    except kit.KitError as error:
+        raise ProofError(f"library {error}") from None
+    if len(values) != 1 or len(values[0]) != len(index_1):
+        raise ProofError(f"library {path}: {where} values are not one row of {len(index_1)}")
+    return index_1, values[0]
 
 
 def arc_tables(path, group, cell_name, arc):
@@ -214,25 +317,63 @@ def arc_tables(path, group, cell_name, arc):
 
     tables = {}
     for quantity in batch.QUANTITIES:
-        groups = found[0].get_groups(quantity)
-        if len(groups) != 1:
-            raise ProofError(f"library {path}: {what} has {len(groups) or 'no'} {quantity}")
-        where = f"{what} {quantity}"
-        try:
-            index_1 = kit.vector(path, groups[0], "index_1", where)
-            index_2 = kit.vector(path, groups[0], "index_2", where)
-            values = kit.table(path, groups[0], where)
-        except kit.KitError as error:
-            raise ProofError(f"library {error}") from None
-        if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-            raise ProofError(f"library {path}: {where} values are not {len(index_1)} by {len(index_2)}")
-        tables[quantity] = (index_1, index_2, values)
+        tables[quantity] = _grid_table(path, _one(path, found[0], quantity, what), f"{what} {quantity}")
 
     # the proof points are drawn once per arc, so every table must share the first one's grid
     first = batch.QUANTITIES[0]
     for quantity, (index_1, index_2, _) in tables.items():
         if (index_1, index_2) != tables[first][:2]:
             raise ProofError(f"library {path}: {what} {quantity} indices differ from its {first}")
+    return tables
+
+
+def arc_energy_tables(path, group, cell, arc, grid):
+    """rise_power and fall_power of an arc per power rail, found by output pin, related_pin,
+    related_pg_pin and when, each on the grid (index_1, index_2) of the arc's timing tables."""
+    pin = _pin_group(path, group, cell.name, arc.output)
+    tables = {}
+    for rail in cell.power_rails():
+        what = (f"cell {cell.name} arc {arc.name} (related_pin {arc.related}, related_pg_pin {rail}, "
+                f"when {arc.when_string or 'none'})")
+        found = [power for power in pin.get_groups("internal_power")
+                 if _text(power, "related_pin") == arc.related
+                 and _text(power, "related_pg_pin") == rail and _when(power) == arc.when_string]
+        if len(found) != 1:
+            count = "no internal_power group" if not found else f"{len(found)} internal_power groups"
+            raise ProofError(f"library {path}: {count} of {what}")
+        for edge in EDGES:
+            name = f"{edge}_power"
+            table_found = _grid_table(path, _one(path, found[0], name, what), f"{what} {name}")
+            # the proof points are drawn once per arc, from its timing grid
+            if tuple(table_found[:2]) != tuple(grid):
+                raise ProofError(f"library {path}: {what} {name} indices differ from its timing tables")
+            tables[f"{name}_{rail}"] = table_found
+    return tables
+
+
+def toggle_tables(path, group, cell, pin_name, state):
+    """rise_power and fall_power of a toggled input per power rail, found by related_pg_pin and when."""
+    pin = _pin_group(path, group, cell.name, pin_name)
+    when = toggle.when_string(state)
+    tables = {}
+    for rail in cell.power_rails():
+        what = f"cell {cell.name} pin {pin_name} (related_pg_pin {rail}, when {when or 'none'})"
+        found = [power for power in pin.get_groups("internal_power")
+                 if _text(power, "related_pg_pin") == rail and _when(power) == when]
+        if len(found) != 1:
+            count = "no internal_power group" if not found else f"{len(found)} internal_power groups"
+            raise ProofError(f"library {path}: {count} of {what}")
+        for edge in EDGES:
+            name = f"{edge}_power"
+            tables[f"{name}_{rail}"] = _slew_table(path, _one(path, found[0], name, what),
+                                                   f"{what} {name}")
+
+    # the proof slews are drawn once per pin
+    first, (index_1, _) = next(iter(tables.items()))
+    for quantity, (other, _) in tables.items():
+        if other != index_1:
+            raise ProofError(f"library {path}: cell {cell.name} pin {pin_name} {quantity} indices "
+                             f"differ from its {first}")
     return tables
 
 
@@ -254,10 +395,13 @@ def library_path(name, corner, libraries=None):
 
 
 def plan(families, held, header, libraries=None):
-    """Arc and pin proofs of every family asked for at its held-out pairs, every library read first."""
+    """Arc, pin capacitance and input-pin energy proofs of every family asked for at its held-out
+    pairs, every library read first."""
     numbers = segments(held)
+    toggle_numbers = toggle_segments(held)
     arcs = []
     pins = []
+    toggles = []
     for name in families:
         cells = [cell_module.load(cell_name) for cell_name in family.get(name)["cells"]]
         if not held.get(name):
@@ -266,11 +410,13 @@ def plan(families, held, header, libraries=None):
             corner = family.corner(name, volts)
             path = library_path(name, corner, libraries)
             library = read_library(path, header, f"knoll lib --family {name} writes it")
+            check_voltage_unit(path, library, header)
             for cell in cells:
                 group = cell_group(path, library, cell.name)
                 for arc in cell.arcs:
                     tables = arc_tables(path, group, cell.name, arc)
                     index_1, index_2, _ = tables[batch.QUANTITIES[0]]
+                    tables.update(arc_energy_tables(path, group, cell, arc, (index_1, index_2)))
                     segment = numbers[(name, tuple(volts), cell.name, arc.name)]
                     try:
                         found = points(index_1, index_2, segment)
@@ -281,15 +427,28 @@ def plan(families, held, header, libraries=None):
                 written = {pin.name: pin_capacitance(path, group, cell.name, pin.name)
                            for pin in cell.inputs}
                 pins.append(PinProof(name, corner, cell, written))
-    return arcs, pins
+
+                for pin, state in cell.toggles():
+                    tables = toggle_tables(path, group, cell, pin, state)
+                    index_1, _ = next(iter(tables.values()))
+                    segment = toggle_numbers[(name, tuple(volts), cell.name, pin)]
+                    try:
+                        found = slew_points(index_1, segment)
+                    except ProofError as error:
+                        raise ProofError(f"library {path}: cell {cell.name} pin {pin}: {error}") from None
+                    toggles.append(ToggleProof(name, corner, cell, pin, state, tables, found))
+    return arcs, pins, toggles
 
 
 # direct runs
 
-def simulate(arcs, pins, header, use_cache=True):
-    """Every proof point of every arc in one batch, then the pin capacitances of every cell."""
+def simulate(arcs, pins, toggles, header, use_cache=True):
+    """Every proof point of every arc in one batch, the pin capacitances of every cell, and
+    every toggled input's proof slews in one more call.
+
+    The arc values hold the energies of each point, as well as its timing."""
     cells = {}
-    for proof in arcs + pins:
+    for proof in arcs + pins + toggles:
         cells.setdefault(proof.cell.name, proof.cell)
     texts = {}
     for name, cell in cells.items():
@@ -318,7 +477,18 @@ def simulate(arcs, pins, header, use_cache=True):
     if corners:
         capacitances = direct.pin_capacitances([cells[name] for name in corners],
                                                lambda cell: corners[cell.name], header, use_cache)
-    return values, capacitances
+
+    # slews of one pin and corner are merged, so that no row runs twice
+    requests = {}
+    for proof in toggles:
+        entry = requests.setdefault((proof.cell.name, proof.pin, proof.corner), (proof, {}))
+        for _, slew in proof.points:
+            entry[1][slew] = None
+    energies = {}
+    if requests:
+        energies = toggle.run_toggles([(proof.cell, proof.pin, proof.state, proof.corner, list(slews))
+                                       for proof, slews in requests.values()], header, use_cache)
+    return values, capacitances, energies
 
 
 # comparison
@@ -352,10 +522,36 @@ def timing_lines(proof, values, header):
     return lines
 
 
-def capacitance_lines(proof, capacitances, header):
-    """Rise and fall capacitance of every input pin, direct against the written value, in fF.
+def energy_lines(proof, values, header):
+    """Every energy of an arc at every proof point, direct against the written table, in fJ."""
+    class_name = converge.arc_class(proof.cell, proof.arc)
+    scale = kit.femtojoules(header)
+    lines = []
+    for kind, slew, load in proof.points:
+        found = values.get((proof.cell.name, proof.arc.name, decks.Point(slew, load, proof.corner.supply)))
+        if found is None:
+            raise ProofError(f"no direct run of {proof.cell.short} {proof.arc.name} at "
+                             f"{proof.corner.name}, slew {slew:g}, load {load:g}")
+        for quantity in decks.energy_quantities(proof.cell):
+            index_1, index_2, written = proof.tables[quantity]
+            direct_fj = found[quantity] * scale
+            table_fj = table.bilinear(index_1, index_2, written, slew, load) * scale
+            lines.append(_line(proof, proof.arc.name, class_name, quantity, kind,
+                               slew * header.time_scale / 1e-9, load * header.capacitance_scale / 1e-12,
+                               direct_fj, table_fj, judge_energy(direct_fj, table_fj)))
+    return lines
 
-    A pin's lines take the class of the first arc that it starts."""
+
+def pin_class(cell, pin):
+    """A pin's lines take the class of the first arc that it starts."""
+    arc = next((arc for arc in cell.arcs if arc.related == pin), None)
+    if arc is None:
+        raise ProofError(f"{cell.short} pin {pin} starts no arc, so its proof lines have no class")
+    return converge.arc_class(cell, arc)
+
+
+def capacitance_lines(proof, capacitances, header):
+    """Rise and fall capacitance of every input pin, direct against the written value, in fF."""
     found = capacitances.get((proof.cell.name, proof.corner.name), {})
     slew = kit.read_indices(proof.cell.name)[0][direct.PINCAP_SLEW_INDEX]
     lines = []
@@ -363,22 +559,46 @@ def capacitance_lines(proof, capacitances, header):
         if pin not in found:
             raise ProofError(f"no direct pin capacitance of {proof.cell.short} {pin} at "
                              f"{proof.corner.name}")
-        arc = next(arc for arc in proof.cell.arcs if arc.related == pin)
-        for edge, quantity in zip(("rise", "fall"), CAPACITANCES):
+        for edge, quantity in zip(EDGES, CAPACITANCES):
             direct_ff = found[pin][edge] * header.capacitance_scale / FF
             table_ff = written[edge] * header.capacitance_scale / FF
-            lines.append(_line(proof, pin, converge.arc_class(proof.cell, arc), quantity, "pin",
+            lines.append(_line(proof, pin, pin_class(proof.cell, pin), quantity, "pin",
                                slew * header.time_scale / 1e-9, 0.0, direct_ff, table_ff,
                                judge_capacitance(direct_ff, table_ff)))
     return lines
 
 
-def compare(arcs, pins, values, capacitances, header):
+def toggle_lines(proof, energies, header):
+    """Every energy of a toggled input at every proof slew, direct against the written table, in fJ.
+
+    The load column holds 0, as no output moves."""
+    class_name = pin_class(proof.cell, proof.pin)
+    scale = kit.femtojoules(header)
+    lines = []
+    for kind, slew in proof.points:
+        found = energies.get((proof.cell.name, proof.pin, tuple(proof.corner.supply), slew))
+        if found is None:
+            raise ProofError(f"no direct toggle of {proof.cell.short} {proof.pin} at "
+                             f"{proof.corner.name}, slew {slew:g}")
+        for quantity in toggle.quantities(proof.cell):
+            index_1, written = proof.tables[quantity]
+            direct_fj = found[quantity] * scale
+            table_fj = table.linear(index_1, written, slew) * scale
+            lines.append(_line(proof, proof.pin, class_name, quantity, kind,
+                               slew * header.time_scale / 1e-9, 0.0, direct_fj, table_fj,
+                               judge_energy(direct_fj, table_fj)))
+    return lines
+
+
+def compare(arcs, pins, toggles, values, capacitances, energies, header):
     lines = []
     for proof in arcs:
         lines += timing_lines(proof, values, header)
+        lines += energy_lines(proof, values, header)
     for proof in pins:
         lines += capacitance_lines(proof, capacitances, header)
+    for proof in toggles:
+        lines += toggle_lines(proof, energies, header)
     return lines
 
 
@@ -433,7 +653,20 @@ def read_proof(path):
 # command
 
 def quantity_class(line):
-    return "capacitance" if line["quantity"] in CAPACITANCES else "timing"
+    if line["quantity"] in CAPACITANCES:
+        return "capacitance"
+    if line["quantity"].startswith(tuple(f"{edge}_power_" for edge in EDGES)):
+        return "energy"
+    return "timing"
+
+
+def _where(line):
+    """Where a line's value was taken: a pin, a slew of a toggled pin, or a slew and load."""
+    if quantity_class(line) == "capacitance":
+        return f"{line['quantity']} of pin {line['arc']}"
+    if quantity_class(line) == "energy" and line["load_pf"] == 0.0:
+        return f"{line['quantity']} of pin {line['arc']} at {line['kind']} {line['slew_ns']:.4g} ns"
+    return f"{line['quantity']} at {line['kind']} {line['slew_ns']:.4g} ns, {line['load_pf']:.4g} pF"
 
 
 def summary(lines):
@@ -444,15 +677,8 @@ def summary(lines):
     out = []
     for (name, kind, corner), group in groups.items():
         top = worst(group)
-        if kind == "timing":
-            unit = "ps"
-            where = (f"{top['quantity']} at {top['kind']} {top['slew_ns']:.4g} ns, "
-                     f"{top['load_pf']:.4g} pF")
-        else:
-            unit = "fF"
-            where = f"{top['quantity']} of pin {top['arc']}"
         out.append(f"{name}, {kind} at {corner}: worst error {top['error']:.3f} of "
-                   f"{top['bound']:.3f} {unit} ({top['share']:.3f} of the bound), {where}")
+                   f"{top['bound']:.3f} {UNITS[kind]} ({top['share']:.3f} of the bound), {_where(top)}")
     return out
 
 
@@ -461,7 +687,7 @@ def misses(lines):
 
 
 def miss_line(line):
-    unit = "fF" if quantity_class(line) == "capacitance" else "ps"
+    unit = UNITS[quantity_class(line)]
     return (f"MISS {line['family']} {line['cell']} {line['arc']} {line['corner']} {line['quantity']} "
             f"{line['kind']} at {line['slew_ns']:.4g} ns, {line['load_pf']:.4g} pF: direct "
             f"{line['direct']:.3f}, table {line['table']:.3f}, error {line['error']:.3f} of "
@@ -474,9 +700,9 @@ def prove(families, held=None, libraries=None, output=REPORT, use_cache=True):
         family.get(name)
     header = kit.read_header()
     held = design.read_held_out() if held is None else held
-    arcs, pins = plan(families, held, header, libraries)
-    values, capacitances = simulate(arcs, pins, header, use_cache)
-    lines = compare(arcs, pins, values, capacitances, header)
+    arcs, pins, toggles = plan(families, held, header, libraries)
+    values, capacitances, energies = simulate(arcs, pins, toggles, header, use_cache)
+    lines = compare(arcs, pins, toggles, values, capacitances, energies, header)
     write_proof(lines, output)
     return lines
 

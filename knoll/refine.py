@@ -28,7 +28,8 @@ MAX_ROUNDS = 8
 STEP = 0.01
 # gaps within a millivolt are taken as equal
 TIE = 0.001
-LOG_FIELDS = ("cell", "arc", "quantity", "pair", "volts", "role", "slew_ns", "load_pf", "value_ns",
+# value is in ns for timing and in pJ for energy; arc holds the pin of an input-pin energy
+LOG_FIELDS = ("cell", "arc", "quantity", "pair", "volts", "role", "slew_ns", "load_pf", "value",
               "row_share", "pair_share", "pair_judged")
 
 
@@ -79,33 +80,35 @@ def write_log(name, fitted, folder=REPORT):
 
 
 def summary(fitted):
-    """Per arc and quantity: rows trained, worst leave-one-row-out share, and per pair the worst
+    """Per arc (or input pin) and quantity: rows trained, worst leave-one-row-out share, and per pair the worst
     leave-one-pair-out share, where leaving the pair out interpolates."""
     lines = []
     for entry in fitted:
-        for arc in entry.cell.arcs:
-            for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                mine = [error for error in entry.errors
-                        if error.arc == arc.name and error.quantity == quantity]
-                row = surrogate.worst(mine, key=lambda error: error.by_row)
-                pairs = {}
-                for error in mine:
-                    if error.pair_judged:
-                        pairs[error.volts] = max(pairs.get(error.volts, 0.0), error.by_pair)
-                ends = sorted({error.volts for error in mine if not error.pair_judged})
-                by_pair = ", ".join(f"{shown(volts)} {value:.2f}" for volts, value in sorted(pairs.items()))
-                lines.append(f"{entry.cell.short} {arc.name} {quantity}: {entry.model.rows[arc.name]} rows; "
-                             f"row left out worst {row.by_row:.2f} of the bound (slew {row.slew:.4g}, "
-                             f"load {row.load:.4g}, {shown(row.volts)}); pair left out {by_pair or 'none'}; "
-                             f"end pairs judged by their rows {', '.join(shown(v) for v in ends) or 'none'}")
+        groups = {}
+        for error in entry.errors:
+            groups.setdefault((error.arc, error.quantity), []).append(error)
+        for (arc, quantity), mine in groups.items():
+            rows = entry.model.rows.get(arc, len(mine))
+            row = surrogate.worst(mine, key=lambda error: error.by_row)
+            pairs = {}
+            for error in mine:
+                if error.pair_judged:
+                    pairs[error.volts] = max(pairs.get(error.volts, 0.0), error.by_pair)
+            ends = sorted({error.volts for error in mine if not error.pair_judged})
+            by_pair = ", ".join(f"{shown(volts)} {value:.2f}" for volts, value in sorted(pairs.items()))
+            lines.append(f"{entry.cell.short} {arc} {quantity}: {rows} rows; "
+                         f"row left out worst {row.by_row:.2f} of the bound (slew {row.slew:.4g}, "
+                         f"load {row.load:.4g}, {shown(row.volts)}); pair left out {by_pair or 'none'}; "
+                         f"end pairs judged by their rows {', '.join(shown(v) for v in ends) or 'none'}")
         bounded = [f"{arc} {quantity} ({', '.join(names)})"
                    for (arc, quantity), fit_ in entry.model.fits.items()
                    if (names := [name for name in surrogate.at_bounds(fit_) if not name.startswith("noise")])]
-        floor = sum(1 for fit_ in list(entry.model.fits.values()) + list(entry.model.pincap.values())
+        every = (list(entry.model.fits.values()) + list(entry.model.pincap.values())
+                 + list(entry.model.toggles.values()))
+        floor = sum(1 for fit_ in every
                     if any(name.startswith("noise") for name in surrogate.at_bounds(fit_)))
         lines.append(f"{entry.cell.short} hyperparameters on a bound: {'; '.join(bounded) or 'none'}; "
-                     f"noise on a bound in {floor} of "
-                     f"{len(entry.model.fits) + len(entry.model.pincap)} fits")
+                     f"noise on a bound in {floor} of {len(every)} fits")
         worst = surrogate.worst(entry.capacitance, key=lambda item: item[3] if item[4] else 0.0)
         lines.append(f"{entry.cell.short} pin capacitance: pair left out worst {worst[3]:.2f} of the bound "
                      f"({worst[0]} {worst[1]} at {shown(worst[2])})")
@@ -206,14 +209,25 @@ def plan(name, fitted, held_out, added, rows_limit=None):
     pairs = sorted({pair for entry in fitted for pair in entry.model.pairs})
     local = {}
     rail = {}
+    toggled = {}
     for entry in fitted:
         for error in entry.errors:
-            if error.by_row > HALF:
+            # input-pin rows sit at fixed slews, so arc rows cannot lower their error
+            if error.by_row > HALF and error.role == surrogate.TOGGLE_ROLE:
+                key = (entry.cell.short, error.arc, error.quantity)
+                if key not in toggled or error.by_row > toggled[key].by_row:
+                    toggled[key] = error
+            elif error.by_row > HALF:
                 slews, loads = kit.read_indices(entry.cell.name)
                 key = (entry.cell.name, kit_cell(slews, error.slew), kit_cell(loads, error.load))
                 local.setdefault(key, []).append(error)
             if error.pair_judged and error.by_pair > HALF and error.by_pair > RAIL_RATIO * error.by_row:
                 rail.setdefault(error.volts, []).append(error)
+
+    for (short, pin, quantity), worst in sorted(toggled.items()):
+        result.limits.append(f"{short}: input {pin} {quantity} with a row left out misses "
+                             f"{worst.by_row:.2f} of the bound (slew {worst.slew:g} ns at "
+                             f"{shown(worst.volts)}); refinement adds no input-pin slews")
 
     # rows where a row left out misses, the worst region first, so that a limit drops the least
     limits = {}

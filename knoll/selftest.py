@@ -118,7 +118,7 @@ def never_crossed_job():
     if count != 1:
         raise SelfTestError(f"step {NEVER_STEP} of the rendered arc deck has {count} "
                             "'alterparam cl' lines, where one is needed")
-    return run.Job("never_crossed", text[:start] + block + text[end:], decks.ARC_MEASUREMENTS,
+    return run.Job("never_crossed", text[:start] + block + text[end:], decks.arc_measurements(cell),
                    NEVER_ROWS, str(decks.models_path()), corner.process, meant_to_fail=True)
 
 
@@ -163,8 +163,9 @@ def never_crossed_checks(outcome):
     others = sorted({(step, reason) for step, reason, _ in outcome.problems if reason != "FAILED"},
                     key=str)
     records = outcome.partial or []
+    cell = cell_module.load(NEVER_CELL)
     short = [step for step in range(NEVER_ROWS) if step != NEVER_STEP
-             and (step >= len(records) or set(decks.ARC_MEASUREMENTS) - set(records[step]))]
+             and (step >= len(records) or set(decks.arc_measurements(cell)) - set(records[step]))]
     crossed = [name for name in batch.QUANTITIES
                if len(records) > NEVER_STEP and name in records[NEVER_STEP]]
     if outcome.error is None:
@@ -233,7 +234,7 @@ def rst(checks, lines):
         top = converge.worst(list(found.values()))
         any_line = next(iter(found.values()))
         body.append([name, corner, f"{slew:g}", f"{load:g}"]
-                    + [f"{found[quantity]['step_ps']} / {found[quantity]['half_step_ps']}"
+                    + [f"{found[quantity]['step']} / {found[quantity]['half_step']}"
                        for quantity in batch.QUANTITIES]
                     + [f"{converge.share(top):.3f} ({top['quantity']})",
                        f"{any_line['step_cpu_s']} / {any_line['half_step_cpu_s']}"])

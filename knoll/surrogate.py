@@ -11,13 +11,13 @@ from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
-from . import batch, decks, design, files, kit, table
-from .direct import midpoints
+from . import batch, decks, design, files, kit, table, toggle
+from .direct import midpoints, needs
 from .cell import ROOT
 
 MODELS = ROOT / "build" / "models"
 # raise to refit every model after a change of method
-VERSION = 1
+VERSION = 2
 RANDOM_STATE = 0
 # the optimiser starts once, from unit length scales; on the isolation cell's rows two random
 # restarts found the same hyperparameters at three times the cost
@@ -33,9 +33,11 @@ JITTER = 1e-10
 # pin capacitance bound: the larger of 5% and 0.1 fF
 CAPACITANCE_PCT = 5.0
 CAPACITANCE_FF = 0.1
-MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap")
+MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap", "toggles")
 FIT_FIELDS = ("kind", "centre", "scale", "trend", "residual_scale", "theta", "inputs", "weights")
-KINDS = ("delay", "transition", "capacitance")
+KINDS = ("delay", "transition", "capacitance", "energy")
+# the role of an input-pin energy's row in the leave-out errors
+TOGGLE_ROLE = "toggle"
 
 
 class SurrogateError(Exception):
@@ -43,7 +45,9 @@ class SurrogateError(Exception):
 
 
 def kind_of(quantity):
-    return "delay" if quantity.startswith("cell_") else "transition"
+    if quantity.startswith("cell_"):
+        return "delay"
+    return "energy" if "_power_" in quantity else "transition"
 
 
 def kernel(dimensions):
@@ -53,8 +57,13 @@ def kernel(dimensions):
 
 
 def forward(kind, values, half_ramps=None):
-    """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C)."""
+    """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C), and
+    energy as it is, because it changes sign."""
     values = numpy.asarray(values, dtype=float)
+    if kind == "energy":
+        if not numpy.all(numpy.isfinite(values)):
+            raise SurrogateError("an energy that is not finite cannot be fitted")
+        return values
     shifted = values + half_ramps if kind == "delay" else values
     if not numpy.all(numpy.isfinite(shifted)) or numpy.any(shifted <= 0):
         worst = float(numpy.min(shifted))
@@ -63,6 +72,8 @@ def forward(kind, values, half_ramps=None):
 
 
 def backward(kind, targets, half_ramps=None):
+    if kind == "energy":
+        return numpy.asarray(targets, dtype=float)
     values = numpy.exp(numpy.asarray(targets, dtype=float))
     return values - half_ramps if kind == "delay" else values
 
@@ -77,6 +88,12 @@ def raw_inputs(slews, loads, volts):
     slews = numpy.asarray(slews, dtype=float)
     loads = numpy.asarray(loads, dtype=float)
     return numpy.column_stack([numpy.log(slews), numpy.log(loads), numpy.asarray(volts, dtype=float)])
+
+
+def slew_inputs(slews, volts):
+    """ln slew and the rail voltages, for an input pin's energy, which no load changes."""
+    slews = numpy.asarray(slews, dtype=float)
+    return numpy.column_stack([numpy.log(slews), numpy.asarray(volts, dtype=float)])
 
 
 @dataclass
@@ -212,10 +229,14 @@ def left_out(model, raw, targets, groups):
 
 
 def share(kind, predicted, actual, header):
-    """Errors as shares of the proof's bound: 5% or 2 ps for timing, 5% or 0.1 fF for capacitance."""
+    """Errors as shares of the proof's bound: 5% or 2 ps for timing, 5% or 0.1 fF for capacitance,
+    5% or 2 fJ for energy."""
     predicted = numpy.asarray(predicted, dtype=float)
     actual = numpy.asarray(actual, dtype=float)
-    if kind == "capacitance":
+    if kind == "energy":
+        scale = kit.femtojoules(header)
+        bounds = numpy.array([table.energy_bound(value) for value in actual * scale])
+    elif kind == "capacitance":
         scale = header.capacitance_scale / 1e-15
         bounds = numpy.maximum(CAPACITANCE_PCT / 100 * numpy.abs(actual) * scale, CAPACITANCE_FF)
     else:
@@ -240,6 +261,15 @@ def arc_data(result, arc_name, axes):
     return rows, raw_inputs(slews, loads, volts), numpy.array(slews), [row["pair"] for row in rows]
 
 
+def toggle_data(result, pin, axes):
+    rows = [row for row in result["toggles"] if row["pin"] == pin]
+    if not rows:
+        raise SurrogateError(f"training result of {result['cell']} has no input-pin energy of {pin}")
+    volts = [_pair_volts(row["supply"], axes) for row in rows]
+    slews = [row["slew"] for row in rows]
+    return rows, slew_inputs(slews, volts)
+
+
 def pincap_data(result, pin, edge, axes):
     rows = [row for row in result["pincap"] if row["pin"] == pin]
     if not rows:
@@ -254,7 +284,8 @@ def digest(result):
     method = {"version": VERSION, "random_state": RANDOM_STATE, "restarts": RESTARTS,
               "amplitude": AMPLITUDE_BOUNDS, "length": LENGTH_BOUNDS, "noise": NOISE,
               "noise_bounds": NOISE_BOUNDS, "jitter": JITTER}
-    text = json.dumps({"rows": result["rows"], "pincap": result["pincap"], "method": method,
+    text = json.dumps({"rows": result["rows"], "pincap": result["pincap"],
+                       "toggles": result["toggles"], "method": method,
                        "sklearn": sklearn.__version__, "numpy": numpy.__version__},
                       sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
@@ -270,6 +301,7 @@ class Model:
     rows: dict
     fits: dict  # (arc, quantity) -> Fit
     pincap: dict  # (pin, edge) -> Fit
+    toggles: dict  # (pin, quantity) -> Fit
 
     def timing(self, arc, quantity, slews, loads, volts, header):
         if (arc, quantity) not in self.fits:
@@ -277,6 +309,13 @@ class Model:
         volts = numpy.broadcast_to(numpy.asarray(volts, dtype=float), (len(slews), len(self.axes)))
         raw = raw_inputs(slews, loads, volts)
         return self.fits[(arc, quantity)].predict(raw, half_ramps(slews, kit_header(header)))
+
+    def energy(self, pin, quantity, slews, volts):
+        """An input pin's energy over slews at one pair."""
+        if (pin, quantity) not in self.toggles:
+            raise SurrogateError(f"model of {self.cell} has no {quantity} of input {pin}")
+        volts = numpy.broadcast_to(numpy.asarray(volts, dtype=float), (len(slews), len(self.axes)))
+        return self.toggles[(pin, quantity)].predict(slew_inputs(slews, volts))
 
     def capacitance(self, pin, edge, volts):
         if (pin, edge) not in self.pincap:
@@ -290,7 +329,9 @@ class Model:
                 "fits": [dict(arc=arc, quantity=quantity, **fit.to_json())
                          for (arc, quantity), fit in self.fits.items()],
                 "pincap": [dict(pin=pin, edge=edge, **fit.to_json())
-                           for (pin, edge), fit in self.pincap.items()]}
+                           for (pin, edge), fit in self.pincap.items()],
+                "toggles": [dict(pin=pin, quantity=quantity, **fit.to_json())
+                            for (pin, quantity), fit in self.toggles.items()]}
 
 
 def kit_header(header):
@@ -305,17 +346,23 @@ def _fit_cell(family, cell, result, header):
         records, raw, slews, _ = arc_data(result, arc.name, axes)
         rows[arc.name] = len(records)
         shifts = half_ramps(slews, header)
-        for quantity in batch.QUANTITIES:
+        for quantity in batch.quantities(cell):
             kind = kind_of(quantity)
             targets = forward(kind, [row[quantity] for row in records], shifts)
             fits[(arc.name, quantity)] = fit(kind, raw, targets)
+    toggles = {}
+    for pin, _ in cell.toggles():
+        records, raw = toggle_data(result, pin, axes)
+        for quantity in toggle.quantities(cell):
+            toggles[(pin, quantity)] = fit("energy", raw, forward("energy", [row[quantity]
+                                                                            for row in records]))
     pincap = {}
     for pin in cell.inputs:
         for edge in ("rise", "fall"):
             _, volts, values = pincap_data(result, pin.name, edge, axes)
             pincap[(pin.name, edge)] = fit("capacitance", volts, forward("capacitance", values))
     pairs = sorted({_pair_volts(row["supply"], axes) for row in result["rows"]})
-    return Model(family, cell.name, axes, digest(result), pairs, rows, fits, pincap)
+    return Model(family, cell.name, axes, digest(result), pairs, rows, fits, pincap, toggles)
 
 
 def model_path(family, cell_name, directory=None):
@@ -330,7 +377,7 @@ def _fault(value, family, cell_name):
         return f"no {', '.join(missing)}"
     if (value["family"], value["cell"]) != (family, cell_name):
         return f"it holds {value['cell']} of {value['family']}"
-    for group in ("fits", "pincap"):
+    for group in ("fits", "pincap", "toggles"):
         if not isinstance(value[group], list):
             return f"its {group} are not a list"
         for number, entry in enumerate(value[group]):
@@ -358,7 +405,9 @@ def load(family, cell_name, result=None, directory=None):
                           {(entry["arc"], entry["quantity"]): Fit.from_json(entry)
                            for entry in value["fits"]},
                           {(entry["pin"], entry["edge"]): Fit.from_json(entry)
-                           for entry in value["pincap"]})
+                           for entry in value["pincap"]},
+                          {(entry["pin"], entry["quantity"]): Fit.from_json(entry)
+                           for entry in value["toggles"]})
         except (KeyError, TypeError, ValueError) as error:
             reason = f"an entry does not read ({error})"
     if reason:
@@ -410,15 +459,9 @@ def errors(model, cell, result, header=None):
     for arc in cell.arcs:
         records, raw, slews, numbers = arc_data(result, arc.name, axes)
         shifts = half_ramps(slews, header)
-        pairs = {}
-        for index, record in enumerate(records):
-            pairs.setdefault(_pair_volts(record["supply"], axes), []).append(index)
-        judged = {}
-        for volts in pairs:
-            others = [other for other in pairs if other != volts]
-            judged[volts] = len(others) > 0 and design.inside(volts, others)
+        pairs, judged = _judged([_pair_volts(record["supply"], axes) for record in records])
         rows = [[index] for index in range(len(records))]
-        for quantity in batch.QUANTITIES:
+        for quantity in batch.quantities(cell):
             fit_ = model.fits[(arc.name, quantity)]
             kind = kind_of(quantity)
             actual = numpy.array([record[quantity] for record in records])
@@ -433,6 +476,41 @@ def errors(model, cell, result, header=None):
                 found.append(Error(arc.name, quantity, numbers[index], volts, record["slew"],
                                    record["load"], record["role"], float(actual[index]),
                                    float(by_row[index]), float(by_pair[index]), judged[volts]))
+    found += toggle_errors(model, cell, result, header)
+    return found
+
+
+def _judged(volts_of_rows):
+    """Row indices of each pair, and whether each pair lies inside the region of the others."""
+    pairs = {}
+    for index, volts in enumerate(volts_of_rows):
+        pairs.setdefault(volts, []).append(index)
+    judged = {}
+    for volts in pairs:
+        others = [other for other in pairs if other != volts]
+        judged[volts] = len(others) > 0 and design.inside(volts, others)
+    return pairs, judged
+
+
+def toggle_errors(model, cell, result, header):
+    """Leave-one-row-out and leave-one-pair-out error of every input-pin energy; the pin stands
+    in the arc's place and the load is 0."""
+    found = []
+    for pin, _ in cell.toggles():
+        records, raw = toggle_data(result, pin, model.axes)
+        pairs, judged = _judged([_pair_volts(record["supply"], model.axes) for record in records])
+        rows = [[index] for index in range(len(records))]
+        for quantity in toggle.quantities(cell):
+            fit_ = model.toggles[(pin, quantity)]
+            actual = numpy.array([record[quantity] for record in records])
+            by_row = share("energy", left_out(fit_, raw, actual, rows), actual, header)
+            by_pair = share("energy", left_out(fit_, raw, actual, list(pairs.values())), actual,
+                            header)
+            for index, record in enumerate(records):
+                volts = _pair_volts(record["supply"], model.axes)
+                found.append(Error(pin, quantity, record["pair"], volts, record["slew"], 0.0,
+                                   TOGGLE_ROLE, float(actual[index]), float(by_row[index]),
+                                   float(by_pair[index]), judged[volts]))
     return found
 
 
@@ -463,11 +541,15 @@ def worst(items, key):
 
 # tables at a supply pair
 
+def quantities_of(model, arc):
+    return [quantity for name, quantity in model.fits if name == arc]
+
+
 def _grid(model, arc, slews, loads, volts, header):
-    """Every quantity on a grid, in ps, as {quantity: rows over slew of values over load}."""
+    """Every quantity on a grid, as {quantity: rows over slew of values over load}."""
     points = [(slew, load) for slew in slews for load in loads]
     tables = {}
-    for quantity in batch.QUANTITIES:
+    for quantity in quantities_of(model, arc):
         values = model.timing(arc, quantity, [p[0] for p in points], [p[1] for p in points], volts,
                               header)
         tables[quantity] = numpy.reshape(values, (len(slews), len(loads)))
@@ -477,19 +559,26 @@ def _grid(model, arc, slews, loads, volts, header):
 def index_grid(model, arc, slews, loads, volts, header):
     """The kit's index plus each interval midpoint where linear interpolation of the model misses
     the model's own midpoint value by more than a fifth of the bound."""
-    scale = header.time_scale / 1e-12
     base = _grid(model, arc, slews, loads, volts, header)
     across = _grid(model, arc, midpoints(slews), loads, volts, header)
     down = _grid(model, arc, slews, midpoints(loads), volts, header)
     extra_slews = [middle for i, middle in enumerate(midpoints(slews))
-                   if any(table.needs_midpoint(scale * base[q][i][j], scale * base[q][i + 1][j],
-                                               scale * across[q][i][j])
-                          for q in batch.QUANTITIES for j in range(len(loads)))]
+                   if any(needs(q, base[q][i][j], base[q][i + 1][j], across[q][i][j], header)
+                          for q in base for j in range(len(loads)))]
     extra_loads = [middle for j, middle in enumerate(midpoints(loads))
-                   if any(table.needs_midpoint(scale * base[q][i][j], scale * base[q][i][j + 1],
-                                               scale * down[q][i][j])
-                          for q in batch.QUANTITIES for i in range(len(slews)))]
+                   if any(needs(q, base[q][i][j], base[q][i][j + 1], down[q][i][j], header)
+                          for q in base for i in range(len(slews)))]
     return sorted(slews + extra_slews), sorted(loads + extra_loads)
+
+
+def slew_grid(model, pin, slews, volts, header):
+    """The kit's slew index plus each midpoint that an input pin's energies need, as index_grid."""
+    names = [quantity for name, quantity in model.toggles if name == pin]
+    base = {q: model.energy(pin, q, slews, volts) for q in names}
+    middle = {q: model.energy(pin, q, midpoints(slews), volts) for q in names}
+    extra = [point for i, point in enumerate(midpoints(slews))
+             if any(needs(q, base[q][i], base[q][i + 1], middle[q][i], header) for q in names)]
+    return sorted(slews + extra)
 
 
 def check_pair(model, volts):
@@ -513,13 +602,24 @@ def table_result(model, cell, corner, header=None):
         arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                           "when": arc.when_string, "index_1": index_1, "index_2": index_2,
                           "rows": model.rows[arc.name]}
-        for quantity in batch.QUANTITIES:
+        for quantity in batch.quantities(cell):
             values = tables[quantity]
-            if not numpy.all(numpy.isfinite(values)):
-                raise SurrogateError(f"{cell.name} {arc.name} {quantity} at {corner.name}: the model "
-                                     f"gives a value that is not finite")
+            _finite(values, f"{cell.name} {arc.name} {quantity} at {corner.name}")
             arcs[arc.name][quantity] = [[float(value) for value in row] for row in values]
     pincap = {pin.name: {edge: model.capacitance(pin.name, edge, volts) for edge in ("rise", "fall")}
               for pin in cell.inputs}
+    toggles = {}
+    for pin, state in cell.toggles():
+        index_1 = slew_grid(model, pin, slews, volts, header)
+        toggles[pin] = {"when": toggle.when_string(state), "index_1": index_1}
+        for quantity in toggle.quantities(cell):
+            values = model.energy(pin, quantity, index_1, volts)
+            _finite(values, f"{cell.name} input {pin} {quantity} at {corner.name}")
+            toggles[pin][quantity] = [float(value) for value in values]
     return {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
-            "pincap": pincap}
+            "pincap": pincap, "toggles": toggles}
+
+
+def _finite(values, what):
+    if not numpy.all(numpy.isfinite(values)):
+        raise SurrogateError(f"{what}: the model gives a value that is not finite")

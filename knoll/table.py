@@ -3,6 +3,9 @@ from bisect import bisect_right
 # the proof's bound on delay and transition, and the shares of it used here
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
+# the proof's bound on internal energy
+ENERGY_PCT = 5.0
+ENERGY_FJ = 2.0
 MIDPOINT_SHARE = 0.2
 STEP_SHARE = 0.1
 
@@ -14,6 +17,11 @@ class TableError(Exception):
 def bound(value_ps, share=1.0):
     """Allowed error in ps at a value in ps: the larger of the percentage and the floor."""
     return share * max(BOUND_PCT / 100.0 * abs(value_ps), BOUND_PS)
+
+
+def energy_bound(value_fj, share=1.0):
+    """Allowed error in fJ at an energy in fJ, of either sign."""
+    return share * max(ENERGY_PCT / 100.0 * abs(value_fj), ENERGY_FJ)
 
 
 def _bracket(axis, value):
@@ -37,6 +45,14 @@ def bilinear(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def linear(index_1, values, x):
+    """Lookup in a table of one index, linear between the neighbours of x."""
+    if len(values) != len(index_1):
+        raise TableError("table shape does not match its index")
+    i, u = _bracket(index_1, x)
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
 def midpoint_miss(left, right, middle):
     """How far linear interpolation at an interval midpoint misses the direct value there."""
     return abs(0.5 * (left + right) - middle)
@@ -44,6 +60,10 @@ def midpoint_miss(left, right, middle):
 
 def needs_midpoint(left_ps, right_ps, middle_ps):
     return midpoint_miss(left_ps, right_ps, middle_ps) > bound(middle_ps, MIDPOINT_SHARE)
+
+
+def needs_energy_midpoint(left_fj, right_fj, middle_fj):
+    return midpoint_miss(left_fj, right_fj, middle_fj) > energy_bound(middle_fj, MIDPOINT_SHARE)
 
 
 def step_move(coarse_ps, fine_ps):

@@ -2,15 +2,16 @@ import hashlib
 import json
 from pathlib import Path
 
-from . import batch, decks, design, direct, family, files, kit, netlist
+from . import batch, decks, design, direct, family, files, kit, netlist, toggle
 from . import cell as cell_module
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "train"
 KIT_GRID = 49
-RESULT_FIELDS = ("family", "cell", "design", "design_sha256", "rows", "pincap")
+RESULT_FIELDS = ("family", "cell", "design", "design_sha256", "rows", "pincap", "toggles")
 ROW_FIELDS = ("arc", "pair", "supply", "role", "slew", "load") + batch.QUANTITIES + ("cpu_s",)
 PINCAP_FIELDS = ("pair", "supply", "pin", "rise", "fall")
+TOGGLE_FIELDS = ("pin", "when", "pair", "supply", "slew", "cpu_s")
 
 
 class TrainError(Exception):
@@ -59,6 +60,12 @@ def train(name, only=None, use_cache=True, design_path=None):
                                                            corners_of[cell.name]], header,
                                       use_cache)
 
+    # input-pin energy at every pair
+    requests = [(cell, pin, state, corner, toggle.training_slews(cell))
+                for cell in cells for pin, state in cell.toggles()
+                for _, corner in corners_of[cell.name]]
+    toggled = toggle.run_toggles(requests, header, use_cache)
+
     paths = []
     for cell, mine, points in plans:
         records = []
@@ -67,15 +74,28 @@ def train(name, only=None, use_cache=True, design_path=None):
                 found = values[(cell.name, arc.name, point)]
                 record = {"arc": arc.name, "pair": row.pair, "supply": dict(row.supply),
                           "role": row.role, "slew": row.slew, "load": row.load}
-                record.update({quantity: found[quantity] for quantity in batch.QUANTITIES})
+                record.update({quantity: found[quantity] for quantity in batch.quantities(cell)})
                 record["cpu_s"] = found[decks.CPU]
                 records.append(record)
+        toggles = []
+        for toggled_cell, pin, state, corner, slews in requests:
+            if toggled_cell is not cell:
+                continue
+            pair = next(number for number, known in corners_of[cell.name] if known is corner)
+            for slew in slews:
+                found = toggled[(cell.name, pin, tuple(corner.supply), slew)]
+                entry = {"pin": pin, "when": toggle.when_string(state), "pair": pair,
+                         "supply": dict(corner.supply), "slew": slew}
+                entry.update({quantity: found[quantity] for quantity in toggle.quantities(cell)})
+                entry["cpu_s"] = found[decks.CPU]
+                toggles.append(entry)
         capacitances = []
         for pair, corner in corners_of[cell.name]:
             for pin, edges in sorted(pincaps[(cell.name, corner.name)].items()):
                 capacitances.append({"pair": pair, "supply": dict(corner.supply), "pin": pin,
                                      "rise": edges["rise"], "fall": edges["fall"]})
-        paths.append(save(name, cell.name, records, design_path, capacitances, digest=digest))
+        paths.append(save(name, cell.name, records, design_path, capacitances, toggles,
+                          digest=digest))
     return plans, paths
 
 
@@ -88,13 +108,14 @@ def _pair_corners(name, rows):
     return list(found.items())
 
 
-def save(name, cell_name, records, design_path, capacitances, directory=None, digest=None):
+def save(name, cell_name, records, design_path, capacitances, toggles, directory=None, digest=None):
     path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     source = design_path.resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
                                               "design_sha256": digest or design_digest(design_path),
-                                              "rows": records, "pincap": capacitances}, indent=1))
+                                              "rows": records, "pincap": capacitances,
+                                              "toggles": toggles}, indent=1))
 
 
 def design_digest(path):
@@ -130,8 +151,13 @@ def _fault(result, name, cell_name):
         return f"no {', '.join(missing)}"
     if (result["family"], result["cell"]) != (name, cell_name):
         return f"it holds {result['cell']} of {result['family']}"
-    return (_records_fault(result["rows"], ROW_FIELDS, "row")
-            or _records_fault(result["pincap"], PINCAP_FIELDS, "pin capacitance"))
+    try:
+        energies = decks.energy_quantities(cell_module.load(cell_name))
+    except cell_module.CellError as error:
+        return f"its cell does not load ({error})"
+    return (_records_fault(result["rows"], ROW_FIELDS + energies, "row")
+            or _records_fault(result["pincap"], PINCAP_FIELDS, "pin capacitance")
+            or _records_fault(result["toggles"], TOGGLE_FIELDS + energies, "input-pin energy"))
 
 
 def _records_fault(records, fields, what):

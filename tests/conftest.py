@@ -17,3 +17,27 @@ def header():
 @pytest.fixture(scope="module")
 def isolation():
     return cell_module.load("sky130_fd_sc_hd__lpflow_inputiso0p_1")
+
+
+# smooth synthetic energies (pJ) for training results that test other quantities
+
+def energy(quantity, slew, load, volts):
+    rail = volts[-1]
+    base = 0.004 + 0.002 * slew + 0.01 * load
+    return (1.0 if quantity.startswith("rise") else 1.3) * base * rail ** 2
+
+
+def toggles(cell, pairs):
+    """Input-pin energy rows as train.save writes them, at the kit's slews at every pair."""
+    from knoll import toggle
+    entries = []
+    for pin, state in cell.toggles():
+        for index, volts in enumerate(pairs):
+            for slew in toggle.training_slews(cell):
+                entry = {"pin": pin, "when": toggle.when_string(state), "pair": index,
+                         "supply": dict(zip(cell.axes, volts)), "slew": slew}
+                entry.update({quantity: 0.5 * energy(quantity, slew, 0.0, volts)
+                              for quantity in toggle.quantities(cell)})
+                entry["cpu_s"] = 0.5
+                entries.append(entry)
+    return entries

@@ -7,7 +7,8 @@ from knoll import batch, decks, family, kit, netlist, run
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_transition": 4e-11,
-        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5}
+        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5,
+        **{name: 1e-15 for name in decks.energy_measurements(cell_module.load(CELL))}}
 
 
 @pytest.fixture

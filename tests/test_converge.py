@@ -14,8 +14,8 @@ def row(value_ns):
 
 def line(quantity, move, limit):
     return {"class": "isolation data A to X", "corner": "tt_025C_1v80", "slew_ns": 0.01,
-            "load_pf": 0.0005, "quantity": quantity, "move_ps": f"{move:.4f}",
-            "limit_ps": f"{limit:.4f}"}
+            "load_pf": 0.0005, "quantity": quantity, "unit": "ps", "move": f"{move:.4f}",
+            "limit": f"{limit:.4f}"}
 
 
 # a tenth of the larger of 5% and 2 ps
@@ -27,7 +27,7 @@ def line(quantity, move, limit):
 ])
 def test_compare_limit(fine_ns, coarse_ns, within):
     found = converge.compare([row(coarse_ns)], [row(fine_ns)])
-    assert [entry[5] for entry in found] == [within] * 4
+    assert [entry[6] for entry in found] == [within] * 4
     assert found[0][4] == pytest.approx(1000 * abs(coarse_ns - fine_ns))
 
 
@@ -36,7 +36,7 @@ def test_compare_flags_the_row_that_moved(moved):
     coarse = [row(0.1), row(0.1)]
     coarse[moved] = row(0.1006)   # 0.6 ps against 0.5 ps
     found = converge.compare(coarse, [row(0.1), row(0.1)])
-    flagged = {entry[0] for entry in found if not entry[5]}
+    flagged = {entry[0] for entry in found if not entry[6]}
     assert flagged == {moved}
 
 
@@ -103,3 +103,26 @@ def test_corner_rows():
 
 def test_step_share_is_a_tenth():
     assert table.STEP_SHARE == 0.1
+
+
+# energy: a tenth of the larger of 5% and 2 fJ, in library units of 1 pJ
+
+ENERGY = ("rise_power_VPWR",)
+
+
+@pytest.mark.parametrize("fine_fj, coarse_fj, within", [
+    (10.0, 10.21, False), (10.0, 10.19, True),
+    (-10.0, -10.21, False), (-10.0, -9.81, True),
+    (100.0, 100.51, False), (100.0, 99.51, True),
+])
+def test_compare_energy_limit(fine_fj, coarse_fj, within):
+    found = converge.compare([{ENERGY[0]: coarse_fj / 1000}], [{ENERGY[0]: fine_fj / 1000}],
+                             ENERGY, femtojoules=1000.0)
+    assert [entry[6] for entry in found] == [within]
+    assert found[0][4] == pytest.approx(abs(coarse_fj - fine_fj))
+    assert found[0][5] == pytest.approx(0.1 * max(0.05 * abs(fine_fj), 2.0))
+
+
+def test_compare_energy_needs_its_unit():
+    with pytest.raises(TableError, match="no energy unit"):
+        converge.compare([{ENERGY[0]: 0.01}], [{ENERGY[0]: 0.01}], ENERGY)

@@ -53,7 +53,7 @@ def isolation_result(corner=CORNER):
         arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                           "when": arc.when_string, "index_1": [0.01, 0.5],
                           "index_2": [0.0005, 0.005], "rows": 4}
-        for offset, name in enumerate(batch.QUANTITIES):
+        for offset, name in enumerate(batch.quantities(target)):
             base = 0.1 * (number + 1) + 0.01 * offset
             arcs[arc.name][name] = [[base, base + 0.05], [base + 0.2, base + 0.3]]
     volts = family.by_name("isolation", corner).volts
@@ -267,7 +267,13 @@ def test_written_size_stops_at_a_damaged_result(tmp_path, monkeypatch):
 def training_records():
     return [{"arc": "A_X", "pair": 0, "supply": {"VPWR": 1.2}, "role": "corner", "slew": 0.01,
              "load": 0.0005, "cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.03,
-             "fall_transition": 0.04, "cpu_s": 0.5}]
+             "fall_transition": 0.04, "rise_power_VPWR": 0.006, "fall_power_VPWR": 0.008,
+             "cpu_s": 0.5}]
+
+
+def training_toggles():
+    return [{"pin": "A", "when": "SLEEP", "pair": 0, "supply": {"VPWR": 1.2}, "slew": 0.01,
+             "rise_power_VPWR": -0.0014, "fall_power_VPWR": 0.0014, "cpu_s": 0.5}]
 
 
 def training_capacitances():
@@ -284,7 +290,8 @@ def test_damaged_training_result(tmp_path, damage):
         del records[0]["slew"]
     if damage == "rise":
         del capacitances[0]["rise"]
-    path = train.save("isolation", CELL, records, TWO_ROWS, capacitances, directory=tmp_path)
+    path = train.save("isolation", CELL, records, TWO_ROWS, capacitances, training_toggles(),
+                      directory=tmp_path)
     if damage in ("rows", "pincap"):
         path.write_text(without(damage)(path.read_text()))
     elif callable(damage):
@@ -296,7 +303,7 @@ def test_damaged_training_result(tmp_path, damage):
 
 def test_whole_training_result_loads(tmp_path):
     train.save("isolation", CELL, training_records(), TWO_ROWS, training_capacitances(),
-               directory=tmp_path)
+               training_toggles(), directory=tmp_path)
     result = train.load("isolation", CELL, directory=tmp_path)
     assert result["rows"] == training_records()
     assert result["pincap"] == training_capacitances()

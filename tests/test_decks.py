@@ -37,7 +37,7 @@ def lines(text):
 def cards(text):
     found = []
     for line in lines(text):
-        if not line.startswith(".meas") or line.split()[2].startswith("settle_"):
+        if not line.startswith(".meas") or line.split()[2].startswith(("settle_", "e1_", "e2_")):
             continue
         match = MEAS.match(line)
         assert match, line

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from knoll import cell, decks, design, run
+from knoll import cell, decks, design, run, toggle
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -86,7 +86,8 @@ def cached_rows(folder):
         if entry["deck"].endswith(".pincap"):
             continue
         deck, _, step = entry["deck"].partition(" step ")
-        assert len(entry["records"]) == 1 and set(decks.ARC_MEASUREMENTS) <= set(entry["records"][0]), path
+        fields = decks.ARC_MEASUREMENTS if ".toggle" not in deck else ("settle_1", decks.CPU)
+        assert len(entry["records"]) == 1 and set(fields) <= set(entry["records"][0]), path
         found[path] = (deck, int(step))
     return found
 
@@ -160,7 +161,10 @@ def resume(copy, progress, rest, total):
     decks_run = progress_lines(errors.splitlines())
     assert all(match.group(4) == "ok" for match in decks_run), errors
     rerun = sum(int(match.group(3)) for match in decks_run if not match.group(2).endswith(".pincap"))
-    assert 0 < len(cached) < total == len(cached) + rerun == len(cached_rows(folder)), errors
+    # the input-pin energy rows follow the arc decks at both pairs, so the first run cached none
+    target = cell.load(CELL)
+    toggled = len(target.toggles()) * 2 * len(toggle.training_slews(target))
+    assert 0 < len(cached) < total + toggled == len(cached) + rerun == len(cached_rows(folder)), errors
 
 
 @pytest.fixture(scope="module")

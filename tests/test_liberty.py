@@ -2,7 +2,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from knoll import cell as cell_module
-from knoll import family, kit, liberty
+from knoll import decks, family, kit, liberty
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -45,7 +45,8 @@ def result(name):
         arcs[arc_name] = {"related": related, "output": output, "sense": sense, "when": when,
                           "index_1": list(SLEWS), "index_2": list(LOADS),
                           "rows": len(SLEWS) * len(LOADS)}
-        for table_number, table in enumerate(liberty.TABLES):
+        for table_number, table in enumerate(liberty.TABLES
+                                             + decks.energy_quantities(cell_module.load(name))):
             arcs[arc_name][table] = grid(table_base(arc_number, table_number))
     _, corner, supply = CORNERS[name]
     pincap = {pin: dict(values) for pin, values in PINCAPS[name].items()}

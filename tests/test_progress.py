@@ -8,7 +8,8 @@ from knoll import batch, decks, family, kit, netlist, run, selftest
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_transition": 4e-11,
-        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5}
+        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5,
+        **{name: 1e-15 for name in decks.energy_measurements(cell_module.load(CELL))}}
 NEVER_FAILED = [(selftest.NEVER_STEP, "FAILED", name) for name in batch.QUANTITIES]
 
 
@@ -57,7 +58,7 @@ def never_crossed(error, problems, records=None, partial=None):
 
 def test_never_crossed_deck_fails_as_meant(stand_in):
     stand_in(answer)
-    full = {name: 1e-10 for name in decks.ARC_MEASUREMENTS}
+    full = {name: 1e-10 for name in decks.arc_measurements(cell_module.load(selftest.NEVER_CELL))}
     levels = {name: 0.0 for name in ("settle_1", "settle_2", "settle_3", decks.CPU)}
     job, outcome = never_crossed("4 problem(s)", NEVER_FAILED, partial=[full, levels, full])
     assert job.meant_to_fail

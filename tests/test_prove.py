@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from knoll import cell as cell_module
-from knoll import batch, decks, family, kit, liberty, prove, table
+from knoll import batch, decks, family, kit, liberty, netlist, prove, run, table, toggle
 from knoll.cell import Arc
 from knoll.prove import ProofError
 
@@ -234,16 +234,17 @@ def test_missing_library_names_its_commands(tmp_path):
 
 BOX_SLEWS = [0.1, 0.15]
 BOX_LOADS = [0.01, 0.015]
+TOGGLED = "A"
 
 
-def write_library(folder, cell, corner, tables, capacitances):
+def write_library(folder, cell, corner, tables, capacitances, toggles):
     arcs = {}
     for arc in cell.arcs:
         arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                           "when": arc.when_string, "index_1": BOX_SLEWS, "index_2": BOX_LOADS,
                           "rows": 4, **tables[arc.name]}
     result = {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
-              "pincap": capacitances}
+              "pincap": capacitances, "toggles": toggles}
     liberty.write_fragment(cell, result, folder / "fragments")
     liberty.merge("isolation", corner.name, [cell], folder / "fragments",
                   prove.library_path("isolation", corner, folder / "lib"))
@@ -252,41 +253,64 @@ def write_library(folder, cell, corner, tables, capacitances):
 
 @pytest.fixture(scope="module")
 def box(tmp_path_factory):
-    """Direct runs of the box corners and of the proof points of A_X at VPWR 1.57 V, in one batch.
+    """Direct runs of the box corners and of the proof points of A_X and of pin A at VPWR 1.57 V.
 
     The proof points depend on the table indices alone, so they are drawn from a first library
     with the box's indices and placeholder values. Its pin capacitances are written from the
-    proof's own run, so they check the units and nothing more."""
+    proof's own run, so they check the units and nothing more. The SLEEP toggle is written with
+    placeholders and is not simulated, to keep the run short."""
     folder = tmp_path_factory.mktemp("box")
     kit_header = header()
     cell = cell_module.load(ISOLATION)
     corner = family.corner("isolation", (1.57,))
     held = {"isolation": [(1.57,)]}
     pins = {pin.name: {"rise": 0.001, "fall": 0.001} for pin in cell.inputs}
+    states = dict(cell.toggles())
 
     def plan(libraries):
-        arcs, pin_proofs = prove.plan(["isolation"], held, kit_header, libraries)
-        return [proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs
+        arcs, pin_proofs, toggles = prove.plan(["isolation"], held, kit_header, libraries)
+        return ([proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs,
+                [proof for proof in toggles if proof.pin == TOGGLED])
 
-    flat = {arc.name: {quantity: [[0.1, 0.2], [0.3, 0.4]] for quantity in batch.QUANTITIES}
+    def placeholder_toggles():
+        return {pin: {"when": toggle.when_string(state), "index_1": BOX_SLEWS,
+                      **{quantity: [0.1, 0.2] for quantity in toggle.quantities(cell)}}
+                for pin, state in states.items()}
+
+    flat = {arc.name: {quantity: [[0.1, 0.2], [0.3, 0.4]] for quantity in batch.quantities(cell)}
             for arc in cell.arcs}
-    arcs, pin_proofs = plan(write_library(folder, cell, corner, flat, pins))
+    arcs, pin_proofs, toggles = plan(write_library(folder, cell, corner, flat, pins,
+                                                   placeholder_toggles()))
     corners = [prove.ArcProof("isolation", corner, cell, arc, {},
                               [("box", slew, load) for slew in BOX_SLEWS for load in BOX_LOADS])
                for arc in cell.arcs]
-    values, capacitances = prove.simulate(arcs + corners, pin_proofs, kit_header, use_cache=False)
+    toggle_corners = [prove.ToggleProof("isolation", corner, cell, TOGGLED, states[TOGGLED], {},
+                                        [("box", slew) for slew in BOX_SLEWS])]
+    # decks and netlists go to the test's own folder, so that build/ is left as it is
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(run, "RUN_DIR", folder / "run")
+        patch.setattr(netlist, "BUILD", folder / "netlists")
+        values, capacitances, energies = prove.simulate(arcs + corners, pin_proofs,
+                                                        toggles + toggle_corners, kit_header,
+                                                        use_cache=False)
 
-    def lines(time_scale=1.0, load_scale=1.0):
+    def lines(time_scale=1.0, load_scale=1.0, energy_scale=1.0):
         def scaled(arc, quantity):
-            return [[time_scale * values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
+            scale = time_scale if quantity in batch.QUANTITIES else energy_scale
+            return [[scale * values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
                      [quantity] for load in BOX_LOADS] for slew in BOX_SLEWS]
 
-        tables = {arc.name: {quantity: scaled(arc, quantity) for quantity in batch.QUANTITIES}
+        tables = {arc.name: {quantity: scaled(arc, quantity) for quantity in batch.quantities(cell)}
                   for arc in cell.arcs}
         written = {pin: {edge: load_scale * value for edge, value in edges.items()}
                    for pin, edges in capacitances[(cell.name, corner.name)].items()}
-        arcs, pin_proofs = plan(write_library(folder, cell, corner, tables, written))
-        return prove.compare(arcs, pin_proofs, values, capacitances, kit_header)
+        toggled = placeholder_toggles()
+        toggled[TOGGLED].update({quantity: [energy_scale * energies[(cell.name, TOGGLED, corner.supply,
+                                                                     slew)][quantity]
+                                            for slew in BOX_SLEWS]
+                                 for quantity in toggle.quantities(cell)})
+        arcs, pin_proofs, toggles = plan(write_library(folder, cell, corner, tables, written, toggled))
+        return prove.compare(arcs, pin_proofs, toggles, values, capacitances, energies, kit_header)
 
     return lines, folder
 
@@ -294,9 +318,10 @@ def box(tmp_path_factory):
 def test_units_end_to_end(box):
     lines, folder = box
     found = lines()
-    timing = [line for line in found if line["quantity"] in batch.QUANTITIES]
-    capacitance = [line for line in found if line["quantity"] in prove.CAPACITANCES]
-    assert len(timing) == 15 * 4 and len(capacitance) == 4
+    timing = [line for line in found if prove.quantity_class(line) == "timing"]
+    capacitance = [line for line in found if prove.quantity_class(line) == "capacitance"]
+    energy = [line for line in found if prove.quantity_class(line) == "energy"]
+    assert len(timing) == 15 * 4 and len(capacitance) == 4 and len(energy) == 15 * 2 + 6 * 2
     assert [line for line in found if line["verdict"] != "ok"] == []
 
     # ps, ns and pF of the isolation cell at a 0.1 ns ramp and about 12 fF
@@ -308,10 +333,19 @@ def test_units_end_to_end(box):
     for line in capacitance:
         assert 0.5 < line["direct"] < 3.0, line
         assert line["error"] == pytest.approx(0.0, abs=1e-3)
+    # fJ of the arcs at about 12 fF, and of pin A, whose toggles see no load
+    for line in energy:
+        assert BOX_SLEWS[0] < line["slew_ns"] < BOX_SLEWS[1], line
+        assert (line["arc"] == TOGGLED) is (line["load_pf"] == 0.0), line
+        low, high = (2.5, 50.0) if line["arc"] == "A_X" else (0.1, 5.0)
+        assert low < abs(line["direct"]) < high, line
+    assert {line["quantity"] for line in energy} == {"rise_power_VPWR", "fall_power_VPWR"}
 
     path = prove.write_proof(found, folder / "proof.csv")
     assert [line["verdict"] for line in prove.read_proof(path)] == ["ok"] * len(found)
     assert prove.summary(found)[0].startswith("isolation data A to X, timing at tt_025C_1v57: worst")
+    assert any(line.startswith("isolation data A to X, energy at tt_025C_1v57: worst") and " fJ (" in line
+               for line in prove.summary(found))
 
 
 @pytest.mark.parametrize("time_scale, load_scale, missed", [
@@ -324,3 +358,16 @@ def test_scaled_library_misses(box, time_scale, load_scale, missed):
     for line in found:
         expected = "MISS" if prove.quantity_class(line) == missed else "ok"
         assert line["verdict"] == expected, line
+
+
+@pytest.mark.parametrize("energy_scale", [2.0, 0.25, 0.001, -1.0, 1000.0])
+def test_scaled_energy_misses(box, energy_scale):
+    """The arc energies are above 2.5 fJ, so each of these scales misses them; the toggles of
+    pin A are near 1 fJ, inside the 2 fJ floor, so only a factor of 1000 misses them."""
+    lines, _ = box
+    found = lines(energy_scale=energy_scale)
+    for line in found:
+        if prove.quantity_class(line) != "energy":
+            assert line["verdict"] == "ok", line
+        elif line["arc"] == "A_X" or energy_scale == 1000.0:
+            assert line["verdict"] == "MISS", line

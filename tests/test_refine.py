@@ -5,7 +5,8 @@ import numpy
 import pytest
 from threadpoolctl import threadpool_limits
 
-from knoll import batch, cell as cell_module, design, kit, refine, surrogate
+import conftest
+from knoll import batch, cell as cell_module, decks, design, kit, refine, surrogate
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -27,6 +28,8 @@ def training(cell, pairs, value):
                 row = {"arc": arc.name, "pair": index, "supply": dict(zip(axes, volts)), "role": role,
                        "slew": slew, "load": load}
                 row.update({quantity: value(quantity, slew, load, volts) for quantity in batch.QUANTITIES})
+                row.update({quantity: conftest.energy(quantity, slew, load, volts)
+                            for quantity in decks.energy_quantities(cell)})
                 row["cpu_s"] = 0.5
                 rows.append(row)
     pincap = [{"pair": index, "supply": dict(zip(axes, volts)), "pin": pin.name,
@@ -34,7 +37,7 @@ def training(cell, pairs, value):
                "fall": 0.0016 * (1 + 0.03 * volts[-1])}
               for index, volts in enumerate(pairs) for pin in cell.inputs]
     return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
-            "pincap": pincap}
+            "pincap": pincap, "toggles": conftest.toggles(cell, pairs)}
 
 
 def plain(quantity, slew, load, volts):
@@ -218,7 +221,7 @@ def limited_entry(isolation, rows_per_pair, errors):
     rows = [{"arc": arc.name, "pair": index, "supply": {"VPWR": volts[0]}}
             for arc in isolation.arcs for index, volts in enumerate(lattice) for _ in range(rows_per_pair)]
     fits = {(arc.name, quantity): Linear() for arc in isolation.arcs for quantity in batch.QUANTITIES}
-    model = surrogate.Model("isolation", ISOLATION, ("VPWR",), "", lattice, {}, fits, {})
+    model = surrogate.Model("isolation", ISOLATION, ("VPWR",), "", lattice, {}, fits, {}, {})
     return refine.Cell(isolation, {"rows": rows}, model, errors, [], False)
 
 
@@ -242,6 +245,28 @@ def test_worst_region_is_taken_first_when_only_one_fits(isolation):
     assert len(plan.limits) == 1
     assert f"slew {SLEWS[1]:g} to {SLEWS[2]:g} ns" in plan.limits[0]
     assert "would take its 44 rows per pair past the 49 of the" in plan.limits[0]
+
+
+def toggle_error(by_row, slew=1.0):
+    return surrogate.Error("SLEEP", "fall_power_VPWR", 2, (1.50,), slew, 0.0, surrogate.TOGGLE_ROLE,
+                           0.003, by_row, by_row, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_pin_miss_adds_no_arc_rows(isolation, order):
+    """Input-pin rows sit at fixed slews, so a miss is listed and no arc row is added for it."""
+    errors = [toggle_error(0.6, 0.2), toggle_error(0.9, 1.0), toggle_error(0.5, 0.5)][::order]
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, errors)], HELD_OUT, NOTHING_ADDED)
+    assert (plan.rows, plan.pairs, plan.reasons) == ([], [], [])
+    assert plan.limits == ["lpflow_inputiso0p_1: input SLEEP fall_power_VPWR with a row left out "
+                           "misses 0.90 of the bound (slew 1 ns at 1.50); refinement adds no "
+                           "input-pin slews"]
+
+
+def test_input_pin_within_half_the_bound_is_not_listed(isolation):
+    plan = refine.plan("isolation", [limited_entry(isolation, 16, [toggle_error(0.5)])], HELD_OUT,
+                       NOTHING_ADDED)
+    assert (plan.rows, plan.limits) == ([], [])
 
 
 def test_both_regions_fit_below_the_kit_grid(isolation):

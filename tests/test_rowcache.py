@@ -4,11 +4,12 @@ import shutil
 
 import pytest
 
-from knoll import batch, cache, cell, decks, family, kit, netlist, run, selftest
+from knoll import batch, cache, cell, decks, family, kit, netlist, run, selftest, toggle
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 GOOD = {"cell_rise": 1e-10, "cell_fall": 2e-10, "rise_transition": 3e-11, "fall_transition": 4e-11,
-        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5}
+        "settle_1": 0.0, "settle_2": 1.8, "settle_3": 0.0, "tran_seconds": 0.5,
+        **{name: 1e-15 for name in decks.energy_measurements(cell.load(CELL))}}
 # the cheapest rows of the kit grid, and one more beside them
 CHEAP = ((0.01, 0.0005), (0.0230506, 0.0005), (0.01, 0.00132014))
 
@@ -46,6 +47,11 @@ def counted(tmp_path, monkeypatch):
     wrapper.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     return log
+
+
+# at module level, so that a worker can take it and say why it failed
+def refuse(*arguments, **options):
+    raise AssertionError("a cached toggle row was simulated again")
 
 
 def points(corner, pairs=CHEAP):
@@ -122,6 +128,29 @@ def test_added_row_runs_alone(isolation, fresh_cache, counted, monkeypatch):
     monkeypatch.setenv("KNOLL_JOBS", "1")
     assert characterise(rows) == values
     assert runs(counted) == [2, 1]
+
+
+def test_toggle_rows_come_back_from_the_cache(isolation, fresh_cache, counted, monkeypatch):
+    target, _, corner, header, _ = isolation
+    slews = (0.01, 0.0230506, 0.0531329)
+
+    def toggles(chosen):
+        return toggle.run_toggles([(target, "A", {"SLEEP": 1}, corner, list(chosen))], header)
+
+    monkeypatch.setenv("KNOLL_JOBS", "1")
+    first = toggles(slews[:2])
+    assert runs(counted) == [2]
+    assert len(stored(fresh_cache)) == 2
+
+    with monkeypatch.context() as patch:
+        patch.setattr(run, "simulate", refuse)
+        assert toggles(slews[:2]) == first
+    assert runs(counted) == [2]
+
+    values = toggles(slews)
+    assert runs(counted) == [2, 1]
+    assert set(values) == {(target.name, "A", corner.supply, slew) for slew in slews}
+    assert {key: values[key] for key in first} == first
 
 
 def test_failed_deck_stores_nothing(fresh_cache):

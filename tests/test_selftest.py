@@ -5,6 +5,7 @@ import stat
 import pytest
 
 from knoll import batch, decks, run, selftest
+from knoll import cell as cell_module
 
 TAU = selftest.TAU
 ENERGY = selftest.CAPACITANCE * selftest.VOLTS ** 2
@@ -96,7 +97,7 @@ def test_glitch_named_limit(offset, ok):
 EXPECTED_FAILED = [(selftest.NEVER_STEP, name) for name in batch.QUANTITIES]
 
 
-FULL = {name: 1e-10 for name in decks.ARC_MEASUREMENTS}
+FULL = {name: 1e-10 for name in decks.arc_measurements(cell_module.load(selftest.NEVER_CELL))}
 LEVELS = {name: 0.0 for name in ("settle_1", "settle_2", "settle_3", decks.CPU)}
 
 

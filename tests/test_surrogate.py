@@ -7,7 +7,8 @@ import pytest
 from sklearn.gaussian_process import GaussianProcessRegressor
 from threadpoolctl import threadpool_limits
 
-from knoll import batch, cell as cell_module, design, family, kit, surrogate
+import conftest
+from knoll import batch, cell as cell_module, decks, design, family, kit, surrogate
 from knoll.surrogate import SurrogateError
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -44,6 +45,8 @@ def training(cell, pairs, value, rows_per_pair=16):
                        "slew": slew, "load": load}
                 row.update({quantity: value(arc.name, quantity, slew, load, volts)
                             for quantity in batch.QUANTITIES})
+                row.update({quantity: conftest.energy(quantity, slew, load, volts)
+                            for quantity in decks.energy_quantities(cell)})
                 row["cpu_s"] = 0.5
                 rows.append(row)
     pincap = []
@@ -54,7 +57,7 @@ def training(cell, pairs, value, rows_per_pair=16):
                            "rise": 0.0017 * (1 + 0.02 * rail + 0.03 * (rail - 1.5) ** 2),
                            "fall": 0.0016 * (1 + 0.03 * rail - 0.02 * (rail - 1.5) ** 2)})
     return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
-            "pincap": pincap}
+            "pincap": pincap, "toggles": conftest.toggles(cell, pairs)}
 
 
 def fit_cell(cell, result, header):
@@ -333,6 +336,38 @@ def test_capacitance_share(header, error, over):
     assert (value > 1.0) == over, value
 
 
+# energy in pJ: the larger of 5% and 2 fJ, signed values on both sides of the floor
+@pytest.mark.parametrize("actual, error, over", [
+    (0.100, 0.005005, True), (0.100, 0.004995, False), (-0.100, -0.005005, True),
+    (-0.100, 0.004995, False), (0.010, 0.002002, True), (0.010, 0.001998, False),
+    (-0.010, -0.002002, True), (-0.010, 0.001998, False)])
+def test_energy_share(header, actual, error, over):
+    value = surrogate.share("energy", [actual + error], [actual], header)[0]
+    assert (value > 1.0) == over, value
+
+
+def test_energy_is_fitted_signed(header):
+    values = [-0.003, 0.0, 0.004]
+    assert list(surrogate.forward("energy", values)) == values
+    assert list(surrogate.backward("energy", values)) == values
+    with pytest.raises(SurrogateError, match="not finite"):
+        surrogate.forward("energy", [0.001, math.nan])
+
+
+def test_negative_energy_predicts_negative(header):
+    # an input rail that returns charge: every row negative, growing with slew
+    slews = numpy.array([0.01, 0.05, 0.2, 0.5, 1.0, 1.5] * 3)
+    volts = numpy.repeat([1.2, 1.5, 1.8], 6)
+    values = -0.002 - 0.001 * slews * volts
+    raw = surrogate.slew_inputs(slews, volts[:, None])
+    with threadpool_limits(limits=1):
+        fitted = surrogate.fit("energy", raw, surrogate.forward("energy", values))
+    predicted = fitted.predict(surrogate.slew_inputs([0.3], [[1.65]]))[0]
+    # a tenth of the 2 fJ floor
+    assert predicted < 0
+    assert predicted == pytest.approx(-0.002 - 0.001 * 0.3 * 1.65, abs=2e-4)
+
+
 def test_share_follows_the_library_units(header):
     assert (header.time_scale, header.capacitance_scale) == (1e-9, 1e-12)
     fine = dataclasses.replace(header, time_scale=1e-12, capacitance_scale=1e-15)
@@ -356,7 +391,7 @@ def test_worst_takes_the_larger_in_either_order():
 # trained region (SR-4)
 
 def bare_model(name, cell_name, axes, pairs, fits=None):
-    return surrogate.Model(name, cell_name, axes, "", pairs, {"A_X": 16}, fits or {}, {})
+    return surrogate.Model(name, cell_name, axes, "", pairs, {"A_X": 16}, fits or {}, {}, {})
 
 
 @pytest.mark.parametrize("volts", [1.28, 1.90, 1.20, 1.95])

@@ -1,6 +1,6 @@
 import pytest
 
-from knoll import batch, cache, direct, run, train
+from knoll import batch, cache, direct, run, toggle, train
 from knoll.design import ROOT
 
 TWO_ROWS = ROOT / "tests" / "cases" / "design" / "isolation_two_rows.csv"
@@ -87,7 +87,8 @@ def fake_runs(monkeypatch, during=None):
     def arcs(self, retry=True):
         if during:
             during()
-        return {(cell.name, arc.name, point): {**{name: 0.1 for name in batch.QUANTITIES}, "tran_seconds": 0.5}
+        return {(cell.name, arc.name, point): {**{name: 0.1 for name in batch.quantities(cell)},
+                                              "tran_seconds": 0.5}
                 for cell, arc, point in self.queued}
 
     original = batch.Batch.add_arc
@@ -101,6 +102,10 @@ def fake_runs(monkeypatch, during=None):
     monkeypatch.setattr(direct, "pin_capacitances", lambda cells, corners_of, header, use_cache=True: {
         (cell.name, corner.name): {pin.name: {"rise": 0.0017, "fall": 0.0016} for pin in cell.inputs}
         for cell in cells for corner in corners_of(cell)})
+    monkeypatch.setattr(toggle, "run_toggles", lambda requests, header, use_cache=True: {
+        (cell.name, pin, tuple(corner.supply), slew): {**{name: 0.001 for name in toggle.quantities(cell)},
+                                                       "tran_seconds": 0.5}
+        for cell, pin, _, corner, slews in requests for slew in slews})
 
 
 def test_result_of_the_design_as_read_is_current(scratch, monkeypatch, tmp_path):

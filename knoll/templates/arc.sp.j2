@@ -26,6 +26,10 @@ Cload {{ arc.output }} 0 {cl}
 {% for card in cards -%}
 {{ bench.crossing(card) }}
 {% endfor %}
+* energy from each supplying rail over each edge's window
+{% for card in energy -%}
+{{ bench.energy(card.name, "V" ~ card.rail, card.rail, "0", card.start, card.stop) }}
+{% endfor %}
 * settled output before each edge and at the end
 .meas tran settle_1 FIND v({{ arc.output }}) AT={t1-1p}
 .meas tran settle_2 FIND v({{ arc.output }}) AT={t2-1p}

@@ -44,7 +44,7 @@ First review
      - high
      - Leakage from KAPWR of lpflow_clkinvkapwr_4 is negative at KAPWR 1.20 V, VPWR 1.95 V, so a logarithmic fit fails.
      - Leakage and every quantity that can change sign is fitted on a linear scale.
-     - Not covered yet. Leakage is not measured.
+     - Covered in part. Leakage is measured, fitted, written and proven signed: tests/test_surrogate.py fits a synthetic current that changes sign over the rail and predicts a negative one, tests/test_liberty_leakage.py writes a negative current negative, and tests/test_leakage.py keeps a negative rail current negative. The real KAPWR current comes with lpflow_clkinvkapwr_4 (signoff/pending row knoll:review:DR-6).
    * - DR-7
      - medium
      - signoff ties VPB to the corner's vdd, which is KAPWR for the kapwr cell, while knoll ties VPB to VPWR. cell_rise differed by 10% at 1.72/1.42.
@@ -149,7 +149,7 @@ One reviewer read the changed parts of the plan: the per-row cache, the ramp-win
      - high
      - The ramp-window pin capacitance moves with slew (7.92/7.39 fF rise/fall at 0.01 ns against 8.99/8.98 fF at 1.5 ns on the keep-alive inverter's input), so a settled-charge second bench misses it by 12 to 18%, and where the two agree rise equals fall.
      - The capacitance is taken at one named slew (0.1225 ns). Its second method reproduces the same ramp window, at a point where rise and fall differ by more than its tolerance.
-     - Not covered yet. The ramp-window measurement is not built (signoff/pending row knoll:review:TR-2).
+     - tests/test_pincap_window.py drives A of lpflow_lsbuf_lh_isowell_4 at 1.20/1.80 through a 1 ohm sense resistor with knoll's ramp at 0.1225 ns and integrates the resistor's current over each ramp in numpy. Rise (5.049 fF) and fall (4.066 fF) differ by 24% there, the testbench agrees with knoll within 0.007% against a 1% tolerance, and the test finds that a swapped edge and a factor of 2 both miss. tests/test_pincap_check.py checks that the deck integrates each pin's source current over its two ramps.
    * - TR-3
      - high
      - With ``parasitics = "c"`` signoff keeps each label apart, so the shifter's second VGND rail stays a separate net and its output never falls, while an extraction that joins rails by label simulates another circuit.

@@ -1,7 +1,7 @@
 Fit, libraries and proof
 ========================
 
-Every written table comes from a regression fitted to the training rows of its cell (document Training design). ``knoll fit --family F`` fits one model per cell, with one regression per arc and timing quantity, one per arc, edge and power rail for internal energy, one per input pin, edge and rail for input-pin energy, and one per input pin and edge for pin capacitance, and saves it to build/models/F/CELL.json. ``knoll lib --family F`` predicts the tables of every cell at the default corners, or at one pair with ``--pair``, and writes the fragments and the merged library with no ngspice run. ``knoll prove`` runs ngspice at the held-out pairs and compares each direct value with the written table.
+Every written table comes from a regression fitted to the training rows of its cell (document Training design). ``knoll fit --family F`` fits one model per cell, with one regression per arc and timing quantity, one per arc, edge and power rail for internal energy, one per input pin, edge and rail for input-pin energy, one per input state and rail for leakage, and one per input pin and edge for pin capacitance, and saves it to build/models/F/CELL.json. ``knoll lib --family F`` predicts the tables of every cell at the default corners, or at one pair with ``--pair``, and writes the fragments and the merged library with no ngspice run. ``knoll prove`` runs ngspice at the held-out pairs and compares each direct value with the written table.
 
 Regression
 ----------
@@ -21,6 +21,8 @@ Each regression is a least-squares linear trend in the standardised inputs plus 
      - ln(capacitance), over the rail voltages alone
    * - rise_power and fall_power per power rail
      - energy as it is, signed; an input pin's over ln slew and the rails alone (document Internal energy)
+   * - leakage current per input state and power rail
+     - current in pA as it is, signed, over the rail voltages alone (document Leakage)
 
 The shifted logarithm keeps a delay that is negative at a slow ramp (lpflow_isobufsrc_8's SLEEP to X cell_fall, design review DR-1) inside the fit, because the output cannot cross before the input ramp starts. A value that is still not positive after its shift is refused with an error, never fitted.
 
@@ -118,7 +120,7 @@ Proof
      - a scrambled Sobol draw (scipy.stats.qmc, seed 20261220) in ln slew between the first and last index, a segment of 12 points per family, pair, cell and arc
      - the same draw in ln load
 
-Each direct value is compared with the bilinear value of the written table in the index values, which is how OpenSTA reads a table inside its range. Every point must lie within the larger of 5% and 2 ps of the direct value, and every arc energy measured at it within the larger of 5% and 2 fJ. Input-pin energies are proven at six slews of their own (document Internal energy). The rise and fall capacitance of every input pin, simulated at the pair, must lie within the larger of 5% and 0.1 fF of the written value. Every value goes to build/report/proof.csv with its error, bound, share of the bound and verdict, the worst share per arc class, quantity class and pair is printed, and any miss ends the command with status 1. CI runs it in ``make check``.
+Each direct value is compared with the bilinear value of the written table in the index values, which is how OpenSTA reads a table inside its range. Every point must lie within the larger of 5% and 2 ps of the direct value, and every arc energy measured at it within the larger of 5% and 2 fJ. Input-pin energies are proven at six slews of their own (document Internal energy), and the leakage of every state and rail within the larger of 5% and 50 pA of its operating point (document Leakage). The rise and fall capacitance of every input pin, simulated at the pair, must lie within the larger of 5% and 0.1 fF of the written value. Every value goes to build/report/proof.csv with its error, bound, share of the bound and verdict, the worst share per arc class, quantity class and pair is printed, and any miss ends the command with status 1. CI runs it in ``make check``.
 
 Figures
 -------

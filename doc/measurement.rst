@@ -347,7 +347,11 @@ ngspice 45 can stop a row with "Timestep too small" at the end of an input ramp 
 Pin capacitance
 ---------------
 
-The pincap deck ramps one input at a time with the slew 0.1225 ns of the PDK index, output unloaded and the other inputs at the side state of the pin's arc. The charge delivered by the pin's source over the rising edge, and returned over the falling edge, over the swing of the pin's rail, gives rise_capacitance and fall_capacitance. capacitance is their mean.
+The pincap deck ramps one input at a time, with the output unloaded and the other inputs at the side state of the pin's arc. Every pair uses the fourth slew of the PDK index (0.1225 ns, a ramp of 0.204 ns from 0 to 100%), because the figure moves with the slew. rise_capacitance is the charge that the pin's source delivers while its ramp rises (t1 to t1 + ramp), over the voltage of the pin's related power rail. fall_capacitance is the charge that the source takes back while the ramp falls (t2 to t2 + ramp), over the same voltage. capacitance is their mean.
+
+Charge that flows after the ramp has ended is not counted. Over the whole edge the pin's charge is the same on both edges, and rise and fall then differ by less than 0.1% on the level shifter (5.622 fF at 1.80/1.80). During the ramp they differ where the Miller charge of the stage that the pin drives differs between the edges. In the level shifter, A pulls net72 low through a wide n-channel device. On a falling ramp net72 rises only after the latch has flipped, about 0.2 ns after the ramp has ended at 1.20/1.80, and the charge that it couples back to A reaches the source outside the window.
+
+The figures below were run on this machine with the working tree of 2026-12-20 (``direct.pin_capacitances`` with the cache off).
 
 .. list-table::
    :header-rows: 1
@@ -360,35 +364,42 @@ The pincap deck ramps one input at a time with the slew 0.1225 ns of the PDK ind
    * - lpflow_lsbuf_lh_isowell_4
      - tt_025C_1v80_1v80
      - A
-     - 5.622
-     - 5.622
+     - 5.578
+     - 4.656
    * - lpflow_lsbuf_lh_isowell_4
      - tt_025C_1v20_1v80
      - A
-     - 5.408
-     - 5.409
+     - 5.049
+     - 4.066
+   * - lpflow_lsbuf_lh_isowell_4
+     - tt_025C_1v20_1v95
+     - A
+     - 5.047
+     - 4.066
    * - lpflow_inputiso0p_1
      - tt_025C_1v80
      - A
-     - 1.065
-     - 1.051
+     - 1.050
+     - 0.948
    * - lpflow_inputiso0p_1
      - tt_025C_1v80
      - SLEEP
-     - 1.090
-     - 1.090
+     - 1.088
+     - 1.020
    * - lpflow_inputiso0p_1
      - tt_025C_1v20
      - A
-     - 0.941
-     - 0.917
+     - 0.887
+     - 0.805
    * - lpflow_inputiso0p_1
      - tt_025C_1v20
      - SLEEP
-     - 0.972
-     - 0.972
+     - 0.956
+     - 0.809
 
-tests/test_pincap_bench.py compares the 1.80 V figures of the isolation cell with a separately written bench that charges the pin from a constant current source and times its ramp. In its run on 2026-12-19 the two methods agreed within 0.3% (A rise), 10.6% (A fall), 4.7% (SLEEP rise) and 8.4% (SLEEP fall), against the test's 15%. Both methods are about 35% below the PDK's own library, whose figures include wiring that the PDK's transistor netlist does not carry.
+tests/test_pincap_window.py checks the figure with a separately written testbench. It drives A of the level shifter at 1.20/1.80, where rise and fall differ most, through a 1 ohm sense resistor with the same ramp, writes the resistor's current with ``wrdata`` and integrates it in numpy over each ramp. In the same run it agreed with knoll within 0.007% (rise 5.0488 fF, fall 4.0656 fF) against the test's 1%, and a swapped edge or a figure off by a factor of 2 misses by more than 19%.
+
+tests/test_pincap_bench.py compares the 1.80 V figures of the isolation cell with a testbench that charges the pin from a constant current source and times its ramp between 10% and 90% of the rail, which also counts only the charge that flows while the pin moves. In the same run the two methods agreed within 1.8% (A rise), 0.8% (A fall), 4.9% (SLEEP rise) and 2.1% (SLEEP fall), against the test's 15%. Both methods are 32% to 40% below the PDK's own library (A 1.710/1.572 fF and SLEEP 1.620/1.496 fF rise/fall), whose figures include wiring that the PDK's transistor netlist does not carry. Its rise figures exceed its fall figures as knoll's do.
 
 Sign-off
 --------

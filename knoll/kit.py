@@ -67,6 +67,16 @@ def voltage_scale(header):
     return float(match.group(1)) * (1e-3 if match.group(2) == "mV" else 1.0)
 
 
+def leakage_scale(header):
+    """Watts in one leakage_power_unit."""
+    match = re.fullmatch(rf"\s*({NUMBER})\s*(pW|nW|uW|mW|W)\s*", header.leakage_power_unit)
+    if not match:
+        raise KitError(f"leakage_power_unit {header.leakage_power_unit!r} is not a number followed by "
+                       f"pW, nW, uW, mW or W")
+    prefixes = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+    return float(match.group(1)) * prefixes[match.group(2)]
+
+
 def femtojoules(header):
     """fJ in one library energy unit, capacitive_load_unit times voltage_unit squared."""
     return header.capacitance_scale * voltage_scale(header) ** 2 / 1e-15

@@ -384,12 +384,66 @@ def line(entry):
     return f"{head}: {summary}; {named}"
 
 
+def literals(when):
+    """The literals of a when string, in any order, so that !SLEEP&A and A&!SLEEP are one state."""
+    return frozenset(term for term in "".join(when.split()).split("&") if term)
+
+
+def kit_leakage(name, header=None, libraries=None, kit_path=None):
+    """knoll's leakage per state, summed over its power rails, against the PDK's leakage_power of
+    the same state at the PDK's own pair, as (cell, when, knoll, PDK) in the library's unit; a
+    state that one side lacks has None on that side."""
+    entry = family.get(name)
+    header = header or kit.read_header()
+    kit_path = kit_path or kit.liberty_path()
+    corner = family.corner(name, [KIT_VOLTS] * len(entry["axes"]))
+    path, library = knoll_library(name, corner, header, libraries)
+    text = kit.read_text(kit_path)
+    found = []
+    for cell_name in entry["cells"]:
+        mine = [group for group in library.get_groups("cell") if _name(group) == cell_name]
+        if len(mine) != 1:
+            raise KitPowerError(f"library {path}: {len(mine) or 'no'} cell {cell_name}")
+        theirs = kit_cell(kit_path, text, cell_name)
+        knoll_states = {}
+        for group in mine[0].get_groups("leakage_power"):
+            state = literals(_when(group))
+            knoll_states[state] = knoll_states.get(state, 0.0) + _value(path, group, cell_name)
+        kit_states = {}
+        for group in theirs.get_groups("leakage_power") if theirs is not None else []:
+            kit_states[literals(_when(group))] = _value(kit_path, group, cell_name)
+        for state in sorted(set(knoll_states) | set(kit_states), key=sorted):
+            found.append((cell_name, "&".join(sorted(state, key=lambda term: term.lstrip("!"))),
+                          knoll_states.get(state), kit_states.get(state)))
+    return found
+
+
+def _value(path, group, cell_name):
+    value = kit.plain(group.get_attribute("value"))
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitPowerError(f"{path}: cell {cell_name} has a leakage_power without a numeric value")
+    return float(value)
+
+
+def leakage_line(name, cell_name, when, knoll_value, kit_value, unit):
+    short = cell_name.removeprefix(cell_module.PREFIX)
+    if knoll_value is None or kit_value is None:
+        side = "knoll" if knoll_value is None else "the PDK"
+        return f"{name} {short} leakage when {when}: {side} has no such state"
+    ratio = f"{knoll_value / kit_value:.3f}" if kit_value else "no ratio (PDK value 0)"
+    return (f"{name} {short} leakage when {when}: knoll {knoll_value:.6g} {unit} over its rails, "
+            f"PDK {kit_value:.6g} {unit}, ratio {ratio}")
+
+
 def main_kit_energy(names, out=sys.stdout):
+    header = kit.read_header()
     for name in names:
-        comparisons = kit_energy(name)
+        comparisons = kit_energy(name, header)
         for entry in comparisons:
             print(line(entry), file=out)
         count = len(comparisons)
         print(f"{name}: {count} line{'' if count == 1 else 's'}, for information only; table: "
               f"{write_report(name, comparisons)}", file=out)
+        for state in kit_leakage(name, header):
+            print(leakage_line(name, *state, header.leakage_power_unit), file=out)
     return 0

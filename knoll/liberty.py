@@ -3,7 +3,7 @@ from pathlib import Path
 from liberty.parser import ParserError, parse_liberty
 
 from . import family as family_module
-from . import files, kit
+from . import files, kit, leakage, toggle
 from .cell import ROOT
 
 FRAGMENTS = ROOT / "build" / "lib" / "fragments"
@@ -112,8 +112,40 @@ def _toggle_power(cell, pin_name, toggle):
     return lines
 
 
-def cell_group(cell, result, area):
-    """The cell group of one cell at one corner, from its characterisation result."""
+def _leakage(cell, result, unit):
+    """cell_leakage_power and a leakage_power group of every input state and power rail, in
+    leakage units of unit watts. cell_leakage_power is the mean over the states of the sum over
+    the rails."""
+    currents = result["leakage"]
+    states = [toggle.when_string(state) for state in leakage.states(cell)]
+    strays = sorted(set(currents) - set(states))
+    if strays:
+        raise LibertyError(f"{cell.name}: leakage of state {', '.join(strays)}, which is no state of "
+                           f"the cell's inputs")
+    lines = []
+    totals = []
+    for when in states:
+        total = 0.0
+        for rail in cell.power_rails():
+            if rail not in currents.get(when, {}):
+                raise LibertyError(f"{cell.name}: no leakage of state {when or 'none'} on {rail} "
+                                   f"in the result")
+            value = cell.rail_voltage(rail, result["supply"]) * currents[when][rail] / unit
+            total += value
+            lines.append("  leakage_power () {")
+            if when:
+                lines.append(f'    when : "{when}";')
+            lines.append(f'    related_pg_pin : "{rail}";')
+            lines.append(f"    value : {number(value)};")
+            lines.append("  }")
+        totals.append(total)
+    return [f"  cell_leakage_power : {number(sum(totals) / len(totals))};"] + lines
+
+
+def cell_group(cell, result, area, leakage_unit=None):
+    """The cell group of one cell at one corner, from its characterisation result.
+
+    leakage_unit is the watts of the library's leakage_power_unit, by default the kit's."""
     if result["cell"] != cell.name:
         raise LibertyError(f"result of {result['cell']} given for {cell.name}")
     toggles = result.get("toggles", {})
@@ -147,6 +179,10 @@ def cell_group(cell, result, area):
         if rail.pg_type in ("nwell", "pwell"):
             lines.append("    physical_connection : device_layer;")
         lines.append("  }")
+
+    # state leakage, which the direct route does not measure
+    if "leakage" in result:
+        lines += _leakage(cell, result, leakage_unit or kit.leakage_scale(kit.read_header()))
 
     powers = [rail.name for rail in cell.rails.values() if rail.pg_type == "primary_power"]
     grounds = [rail.name for rail in cell.rails.values() if rail.pg_type == "primary_ground"]

@@ -3,13 +3,14 @@ import io
 import math
 import sys
 import warnings
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.parser import ParserError, parse_liberty
 from scipy.stats import qmc
 
-from . import batch, converge, decks, design, direct, family, files, kit, liberty, netlist, table, toggle
+from . import batch, converge, decks, design, direct, family, files, kit, leakage, liberty, netlist, table
+from . import toggle
 from . import cell as cell_module
 from .cell import ROOT
 
@@ -21,15 +22,21 @@ TOGGLE_SOBOL_POINTS = 4
 ON_GRID = 1e-6
 CAPACITANCE_PCT = 5.0
 CAPACITANCE_FF = 0.1
+LEAKAGE_PCT = 5.0
+LEAKAGE_PA = 50.0
+# cell_leakage_power and the leakage_power values are written to ten decimals
+LEAKAGE_ROUNDING = 1e-9
 PS = 1e-12
 FF = 1e-15
+PA = 1e-12
 EDGES = ("rise", "fall")
 CAPACITANCES = ("rise_capacitance", "fall_capacitance")
 FIELDS = ("family", "cell", "arc", "class", "corner", "quantity", "kind", "slew_ns", "load_pf",
           "direct", "table", "error", "bound", "share", "verdict")
 NUMBERS = ("slew_ns", "load_pf", "direct", "table", "error", "bound", "share")
 VERDICTS = ("ok", "MISS")
-UNITS = {"timing": "ps", "capacitance": "fF", "energy": "fJ"}
+UNITS = {"timing": "ps", "capacitance": "fF", "energy": "fJ", "leakage": "pA"}
+LEAKAGE_KIND = "state"
 
 
 class ProofError(Exception):
@@ -63,6 +70,14 @@ class ToggleProof:
     state: dict = field(default_factory=dict)  # other inputs: level
     tables: dict = field(default_factory=dict)  # quantity: (index_1, values), in library units
     points: list = field(default_factory=list)  # (kind, slew), in library units
+
+
+@dataclass
+class LeakageProof:
+    family: str
+    corner: family.Corner
+    cell: cell_module.Cell
+    currents: dict  # when: {power rail: current in A}, from the written leakage_power
 
 
 # proof points
@@ -179,6 +194,15 @@ def judge_energy(direct_fj, table_fj):
     Energies are compared with their sign, because a rail can return charge on an edge."""
     error = abs(table_fj - direct_fj)
     limit = table.energy_bound(direct_fj)
+    return error, limit, error / limit, error <= limit
+
+
+def judge_leakage(direct_pa, table_pa):
+    """(error, bound, share of the bound, within) of a state's leakage current on one rail, in pA.
+
+    Currents are compared with their sign, because a rail can take current in as well as deliver it."""
+    error = abs(table_pa - direct_pa)
+    limit = max(LEAKAGE_PCT / 100.0 * abs(direct_pa), LEAKAGE_PA)
     return error, limit, error / limit, error <= limit
 
 
@@ -390,18 +414,71 @@ def pin_capacitance(path, group, cell_name, pin_name):
     return found
 
 
+def leakage_unit(path, library, header):
+    """Watts in the library's own leakage_power_unit, which need not be the kit's."""
+    try:
+        text, _, _ = kit.unit(path, library, "leakage_power_unit", kit.UNIT_SUFFIXES["leakage_power_unit"])
+    except kit.KitError as error:
+        raise ProofError(f"library {error}") from None
+    return kit.leakage_scale(replace(header, leakage_power_unit=text))
+
+
+def _value(path, group, name, what):
+    value = kit.plain(group.get_attribute(name))
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ProofError(f"library {path}: {what} has no numeric {name}")
+    return float(value)
+
+
+def leakage_currents(path, group, cell, volts, watts):
+    """Current of every input state on every power rail, in A, from the written leakage_power
+    groups, once cell_leakage_power is their mean over the states of the sum over the rails."""
+    states = [toggle.when_string(state) for state in leakage.states(cell)]
+    rails = cell.power_rails()
+    groups = group.get_groups("leakage_power")
+    strays = sorted({(_when(power), _text(power, "related_pg_pin")) for power in groups}
+                    - {(when, rail) for when in states for rail in rails})
+    if strays:
+        when, rail = strays[0]
+        raise ProofError(f"library {path}: cell {cell.name} has a leakage_power group of when "
+                         f"{when or 'none'} and related_pg_pin {rail or 'none'}, which is no state "
+                         f"and power rail of the cell")
+
+    written = {}
+    currents = {}
+    for when in states:
+        currents[when] = {}
+        for rail in rails:
+            what = f"cell {cell.name} (when {when or 'none'}, related_pg_pin {rail})"
+            found = [power for power in groups
+                     if _when(power) == when and _text(power, "related_pg_pin") == rail]
+            if len(found) != 1:
+                count = "no leakage_power group" if not found else f"{len(found)} leakage_power groups"
+                raise ProofError(f"library {path}: {count} of {what}")
+            written[(when, rail)] = _value(path, found[0], "value", f"leakage_power of {what}")
+            currents[when][rail] = written[(when, rail)] * watts / cell.rail_voltage(rail, volts)
+
+    mean = sum(written.values()) / len(states)
+    total = _value(path, group, "cell_leakage_power", f"cell {cell.name}")
+    if not math.isclose(total, mean, rel_tol=0.0, abs_tol=LEAKAGE_ROUNDING):
+        raise ProofError(f"library {path}: cell {cell.name} cell_leakage_power {total:g} is not "
+                         f"{mean:g}, the mean over its states of the leakage_power of its rails")
+    return currents
+
+
 def library_path(name, corner, libraries=None):
     return Path(libraries or liberty.LIBRARIES) / name / f"{liberty.library_name(name, corner.name)}.lib"
 
 
 def plan(families, held, header, libraries=None):
-    """Arc, pin capacitance and input-pin energy proofs of every family asked for at its held-out
-    pairs, every library read first."""
+    """Arc, pin capacitance, input-pin energy and leakage proofs of every family asked for at its
+    held-out pairs, every library read first."""
     numbers = segments(held)
     toggle_numbers = toggle_segments(held)
     arcs = []
     pins = []
     toggles = []
+    leaks = []
     for name in families:
         cells = [cell_module.load(cell_name) for cell_name in family.get(name)["cells"]]
         if not held.get(name):
@@ -411,6 +488,7 @@ def plan(families, held, header, libraries=None):
             path = library_path(name, corner, libraries)
             library = read_library(path, header, f"knoll lib --family {name} writes it")
             check_voltage_unit(path, library, header)
+            watts = leakage_unit(path, library, header)
             for cell in cells:
                 group = cell_group(path, library, cell.name)
                 for arc in cell.arcs:
@@ -437,7 +515,10 @@ def plan(families, held, header, libraries=None):
                     except ProofError as error:
                         raise ProofError(f"library {path}: cell {cell.name} pin {pin}: {error}") from None
                     toggles.append(ToggleProof(name, corner, cell, pin, state, tables, found))
-    return arcs, pins, toggles
+
+                currents = leakage_currents(path, group, cell, corner.volts, watts)
+                leaks.append(LeakageProof(name, corner, cell, currents))
+    return arcs, pins, toggles, leaks
 
 
 # direct runs
@@ -489,6 +570,16 @@ def simulate(arcs, pins, toggles, header, use_cache=True):
         energies = toggle.run_toggles([(proof.cell, proof.pin, proof.state, proof.corner, list(slews))
                                        for proof, slews in requests.values()], header, use_cache)
     return values, capacitances, energies
+
+
+def simulate_leakage(leaks, use_cache=True):
+    """Leakage of every state of every cell and pair of the proof, in one call."""
+    requests = {}
+    for proof in leaks:
+        requests.setdefault((proof.cell.name, proof.corner), (proof.cell, proof.corner))
+    if not requests:
+        return {}
+    return leakage.run_leakage(list(requests.values()), use_cache)
 
 
 # comparison
@@ -590,7 +681,40 @@ def toggle_lines(proof, energies, header):
     return lines
 
 
-def compare(arcs, pins, toggles, values, capacitances, energies, header):
+def leakage_class(cell):
+    """Leakage lines are classed by the kind of cell, as arc lines are by the kind of arc."""
+    if cell.level_shifter:
+        kind = "level shifter"
+    elif cell.pin_with_role("isolation_enable"):
+        kind = "isolation"
+    else:
+        kind = cell.family
+    return f"{kind} states"
+
+
+def leakage_lines(proof, currents):
+    """Current of every state on every power rail, direct against the written leakage_power, in pA.
+
+    The slew and load columns hold 0, as nothing moves."""
+    class_name = leakage_class(proof.cell)
+    lines = []
+    for when, written in proof.currents.items():
+        found = currents.get((proof.cell.name, tuple(proof.corner.supply), when))
+        if found is None:
+            raise ProofError(f"no direct leakage of {proof.cell.short} in state {when or 'none'} at "
+                             f"{proof.corner.name}")
+        for rail, current in written.items():
+            if rail not in found:
+                raise ProofError(f"no direct leakage of {proof.cell.short} in state {when or 'none'} "
+                                 f"on {rail} at {proof.corner.name}")
+            direct_pa = found[rail] / PA
+            table_pa = current / PA
+            lines.append(_line(proof, when, class_name, f"leakage_{rail}", LEAKAGE_KIND, 0.0, 0.0,
+                               direct_pa, table_pa, judge_leakage(direct_pa, table_pa)))
+    return lines
+
+
+def compare(arcs, pins, toggles, values, capacitances, energies, header, leaks=(), currents=None):
     lines = []
     for proof in arcs:
         lines += timing_lines(proof, values, header)
@@ -599,6 +723,8 @@ def compare(arcs, pins, toggles, values, capacitances, energies, header):
         lines += capacitance_lines(proof, capacitances, header)
     for proof in toggles:
         lines += toggle_lines(proof, energies, header)
+    for proof in leaks:
+        lines += leakage_lines(proof, currents or {})
     return lines
 
 
@@ -657,13 +783,17 @@ def quantity_class(line):
         return "capacitance"
     if line["quantity"].startswith(tuple(f"{edge}_power_" for edge in EDGES)):
         return "energy"
+    if line["quantity"].startswith("leakage_"):
+        return "leakage"
     return "timing"
 
 
 def _where(line):
-    """Where a line's value was taken: a pin, a slew of a toggled pin, or a slew and load."""
+    """Where a line's value was taken: a pin, a state, a slew of a toggled pin, or a slew and load."""
     if quantity_class(line) == "capacitance":
         return f"{line['quantity']} of pin {line['arc']}"
+    if quantity_class(line) == "leakage":
+        return f"{line['quantity']} in state {line['arc']}"
     if quantity_class(line) == "energy" and line["load_pf"] == 0.0:
         return f"{line['quantity']} of pin {line['arc']} at {line['kind']} {line['slew_ns']:.4g} ns"
     return f"{line['quantity']} at {line['kind']} {line['slew_ns']:.4g} ns, {line['load_pf']:.4g} pF"
@@ -688,10 +818,12 @@ def misses(lines):
 
 def miss_line(line):
     unit = UNITS[quantity_class(line)]
+    where = f"{line['kind']} at {line['slew_ns']:.4g} ns, {line['load_pf']:.4g} pF"
+    if quantity_class(line) == "leakage":
+        where = line["kind"]
     return (f"MISS {line['family']} {line['cell']} {line['arc']} {line['corner']} {line['quantity']} "
-            f"{line['kind']} at {line['slew_ns']:.4g} ns, {line['load_pf']:.4g} pF: direct "
-            f"{line['direct']:.3f}, table {line['table']:.3f}, error {line['error']:.3f} of "
-            f"{line['bound']:.3f} {unit}")
+            f"{where}: direct {line['direct']:.3f}, table {line['table']:.3f}, error "
+            f"{line['error']:.3f} of {line['bound']:.3f} {unit}")
 
 
 def prove(families, held=None, libraries=None, output=REPORT, use_cache=True):
@@ -700,9 +832,10 @@ def prove(families, held=None, libraries=None, output=REPORT, use_cache=True):
         family.get(name)
     header = kit.read_header()
     held = design.read_held_out() if held is None else held
-    arcs, pins, toggles = plan(families, held, header, libraries)
+    arcs, pins, toggles, leaks = plan(families, held, header, libraries)
     values, capacitances, energies = simulate(arcs, pins, toggles, header, use_cache)
-    lines = compare(arcs, pins, toggles, values, capacitances, energies, header)
+    currents = simulate_leakage(leaks, use_cache)
+    lines = compare(arcs, pins, toggles, values, capacitances, energies, header, leaks, currents)
     write_proof(lines, output)
     return lines
 

@@ -45,6 +45,7 @@ class Cell:
     errors: list
     capacitance: list
     refitted: bool
+    leakage: list = field(default_factory=list)
 
 
 def fit_family(name, only=None, header=None):
@@ -58,7 +59,8 @@ def fit_family(name, only=None, header=None):
             train.check_current(result)
             model, refitted = surrogate.fitted(name, cell, result, header)
             fitted.append(Cell(cell, result, model, surrogate.errors(model, cell, result, header),
-                               surrogate.capacitance_errors(model, cell, result, header), refitted))
+                               surrogate.capacitance_errors(model, cell, result, header), refitted,
+                               surrogate.leakage_errors(model, cell, result, header)))
     return fitted
 
 
@@ -104,7 +106,7 @@ def summary(fitted):
                    for (arc, quantity), fit_ in entry.model.fits.items()
                    if (names := [name for name in surrogate.at_bounds(fit_) if not name.startswith("noise")])]
         every = (list(entry.model.fits.values()) + list(entry.model.pincap.values())
-                 + list(entry.model.toggles.values()))
+                 + list(entry.model.toggles.values()) + list(entry.model.leakage.values()))
         floor = sum(1 for fit_ in every
                     if any(name.startswith("noise") for name in surrogate.at_bounds(fit_)))
         lines.append(f"{entry.cell.short} hyperparameters on a bound: {'; '.join(bounded) or 'none'}; "
@@ -112,6 +114,10 @@ def summary(fitted):
         worst = surrogate.worst(entry.capacitance, key=lambda item: item[3] if item[4] else 0.0)
         lines.append(f"{entry.cell.short} pin capacitance: pair left out worst {worst[3]:.2f} of the bound "
                      f"({worst[0]} {worst[1]} at {shown(worst[2])})")
+        if entry.leakage:
+            worst = surrogate.worst(entry.leakage, key=lambda item: item[3] if item[4] else 0.0)
+            lines.append(f"{entry.cell.short} leakage: pair left out worst {worst[3]:.2f} of the bound "
+                         f"(state {worst[0] or 'none'}, {worst[1]} at {shown(worst[2])})")
     return lines
 
 

@@ -11,13 +11,13 @@ from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
-from . import batch, decks, design, files, kit, table, toggle
+from . import batch, decks, design, files, kit, leakage, table, toggle
 from .direct import midpoints, needs
 from .cell import ROOT
 
 MODELS = ROOT / "build" / "models"
 # raise to refit every model after a change of method
-VERSION = 2
+VERSION = 3
 RANDOM_STATE = 0
 # the optimiser starts once, from unit length scales; on the isolation cell's rows two random
 # restarts found the same hyperparameters at three times the cost
@@ -33,9 +33,14 @@ JITTER = 1e-10
 # pin capacitance bound: the larger of 5% and 0.1 fF
 CAPACITANCE_PCT = 5.0
 CAPACITANCE_FF = 0.1
-MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap", "toggles")
+# leakage bound: the larger of 5% and 50 pA; currents are fitted in pA
+LEAKAGE_PCT = 5.0
+LEAKAGE_PA = 50.0
+PICOAMPERE = 1e-12
+MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap", "toggles",
+                "leakage")
 FIT_FIELDS = ("kind", "centre", "scale", "trend", "residual_scale", "theta", "inputs", "weights")
-KINDS = ("delay", "transition", "capacitance", "energy")
+KINDS = ("delay", "transition", "capacitance", "energy", "leakage")
 # the role of an input-pin energy's row in the leave-out errors
 TOGGLE_ROLE = "toggle"
 
@@ -60,10 +65,11 @@ def forward(kind, values, half_ramps=None):
     """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C), and
     energy as it is, because it changes sign."""
     values = numpy.asarray(values, dtype=float)
-    if kind == "energy":
+    if kind in ("energy", "leakage"):
         if not numpy.all(numpy.isfinite(values)):
-            raise SurrogateError("an energy that is not finite cannot be fitted")
-        return values
+            raise SurrogateError(f"{'an' if kind == 'energy' else 'a'} {kind} that is not finite "
+                                 f"cannot be fitted")
+        return values / PICOAMPERE if kind == "leakage" else values
     shifted = values + half_ramps if kind == "delay" else values
     if not numpy.all(numpy.isfinite(shifted)) or numpy.any(shifted <= 0):
         worst = float(numpy.min(shifted))
@@ -74,6 +80,8 @@ def forward(kind, values, half_ramps=None):
 def backward(kind, targets, half_ramps=None):
     if kind == "energy":
         return numpy.asarray(targets, dtype=float)
+    if kind == "leakage":
+        return numpy.asarray(targets, dtype=float) * PICOAMPERE
     values = numpy.exp(numpy.asarray(targets, dtype=float))
     return values - half_ramps if kind == "delay" else values
 
@@ -236,6 +244,9 @@ def share(kind, predicted, actual, header):
     if kind == "energy":
         scale = kit.femtojoules(header)
         bounds = numpy.array([table.energy_bound(value) for value in actual * scale])
+    elif kind == "leakage":
+        scale = 1.0 / PICOAMPERE
+        bounds = numpy.maximum(LEAKAGE_PCT / 100 * numpy.abs(actual) * scale, LEAKAGE_PA)
     elif kind == "capacitance":
         scale = header.capacitance_scale / 1e-15
         bounds = numpy.maximum(CAPACITANCE_PCT / 100 * numpy.abs(actual) * scale, CAPACITANCE_FF)
@@ -270,6 +281,14 @@ def toggle_data(result, pin, axes):
     return rows, slew_inputs(slews, volts)
 
 
+def leakage_data(result, when, rail, axes):
+    rows = [row for row in result["leakage"] if row["when"] == when]
+    if not rows:
+        raise SurrogateError(f"training result of {result['cell']} has no leakage of state {when or 'none'}")
+    volts = numpy.array([_pair_volts(row["supply"], axes) for row in rows], dtype=float)
+    return rows, volts, numpy.array([row[rail] for row in rows], dtype=float)
+
+
 def pincap_data(result, pin, edge, axes):
     rows = [row for row in result["pincap"] if row["pin"] == pin]
     if not rows:
@@ -285,7 +304,7 @@ def digest(result):
               "amplitude": AMPLITUDE_BOUNDS, "length": LENGTH_BOUNDS, "noise": NOISE,
               "noise_bounds": NOISE_BOUNDS, "jitter": JITTER}
     text = json.dumps({"rows": result["rows"], "pincap": result["pincap"],
-                       "toggles": result["toggles"], "method": method,
+                       "toggles": result["toggles"], "leakage": result["leakage"], "method": method,
                        "sklearn": sklearn.__version__, "numpy": numpy.__version__},
                       sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
@@ -302,6 +321,7 @@ class Model:
     fits: dict  # (arc, quantity) -> Fit
     pincap: dict  # (pin, edge) -> Fit
     toggles: dict  # (pin, quantity) -> Fit
+    leakage: dict  # (when, rail) -> Fit
 
     def timing(self, arc, quantity, slews, loads, volts, header):
         if (arc, quantity) not in self.fits:
@@ -317,6 +337,12 @@ class Model:
         volts = numpy.broadcast_to(numpy.asarray(volts, dtype=float), (len(slews), len(self.axes)))
         return self.toggles[(pin, quantity)].predict(slew_inputs(slews, volts))
 
+    def current(self, when, rail, volts):
+        """Leakage current of a state and power rail at one pair, in A."""
+        if (when, rail) not in self.leakage:
+            raise SurrogateError(f"model of {self.cell} has no leakage of state {when or 'none'} on {rail}")
+        return float(self.leakage[(when, rail)].predict(numpy.atleast_2d(volts))[0])
+
     def capacitance(self, pin, edge, volts):
         if (pin, edge) not in self.pincap:
             raise SurrogateError(f"model of {self.cell} has no {edge} capacitance of pin {pin}")
@@ -331,7 +357,9 @@ class Model:
                 "pincap": [dict(pin=pin, edge=edge, **fit.to_json())
                            for (pin, edge), fit in self.pincap.items()],
                 "toggles": [dict(pin=pin, quantity=quantity, **fit.to_json())
-                            for (pin, quantity), fit in self.toggles.items()]}
+                            for (pin, quantity), fit in self.toggles.items()],
+                "leakage": [dict(when=when, rail=rail, **fit.to_json())
+                            for (when, rail), fit in self.leakage.items()]}
 
 
 def kit_header(header):
@@ -361,8 +389,14 @@ def _fit_cell(family, cell, result, header):
         for edge in ("rise", "fall"):
             _, volts, values = pincap_data(result, pin.name, edge, axes)
             pincap[(pin.name, edge)] = fit("capacitance", volts, forward("capacitance", values))
+    leaks = {}
+    for state in leakage.states(cell):
+        when = toggle.when_string(state)
+        for rail in cell.power_rails():
+            _, volts, values = leakage_data(result, when, rail, axes)
+            leaks[(when, rail)] = fit("leakage", volts, forward("leakage", values))
     pairs = sorted({_pair_volts(row["supply"], axes) for row in result["rows"]})
-    return Model(family, cell.name, axes, digest(result), pairs, rows, fits, pincap, toggles)
+    return Model(family, cell.name, axes, digest(result), pairs, rows, fits, pincap, toggles, leaks)
 
 
 def model_path(family, cell_name, directory=None):
@@ -377,7 +411,7 @@ def _fault(value, family, cell_name):
         return f"no {', '.join(missing)}"
     if (value["family"], value["cell"]) != (family, cell_name):
         return f"it holds {value['cell']} of {value['family']}"
-    for group in ("fits", "pincap", "toggles"):
+    for group in ("fits", "pincap", "toggles", "leakage"):
         if not isinstance(value[group], list):
             return f"its {group} are not a list"
         for number, entry in enumerate(value[group]):
@@ -407,7 +441,9 @@ def load(family, cell_name, result=None, directory=None):
                           {(entry["pin"], entry["edge"]): Fit.from_json(entry)
                            for entry in value["pincap"]},
                           {(entry["pin"], entry["quantity"]): Fit.from_json(entry)
-                           for entry in value["toggles"]})
+                           for entry in value["toggles"]},
+                          {(entry["when"], entry["rail"]): Fit.from_json(entry)
+                           for entry in value["leakage"]})
         except (KeyError, TypeError, ValueError) as error:
             reason = f"an entry does not read ({error})"
     if reason:
@@ -514,20 +550,35 @@ def toggle_errors(model, cell, result, header):
     return found
 
 
+def _pair_errors(kind, fit_, volts, values, header):
+    """(volts, share, judged) of each pair of a fit over the rails alone, the pair left out."""
+    targets = forward(kind, values)
+    groups = [[index] for index in range(len(values))]
+    shares = share(kind, backward(kind, left_out(fit_, volts, targets, groups)), values, header)
+    found = []
+    for index, point in enumerate(volts):
+        others = [tuple(other) for j, other in enumerate(volts) if j != index]
+        found.append((tuple(point), float(shares[index]), bool(others) and design.inside(tuple(point), others)))
+    return found
+
+
 def capacitance_errors(model, cell, result, header=None):
     """Leave-one-pair-out error of each pin capacitance, as (pin, edge, volts, share, judged)."""
     header = kit_header(header)
     found = []
     for (pin, edge), fit_ in model.pincap.items():
         _, volts, values = pincap_data(result, pin, edge, model.axes)
-        targets = forward("capacitance", values)
-        groups = [[index] for index in range(len(values))]
-        shares = share("capacitance", backward("capacitance", left_out(fit_, volts, targets, groups)),
-                       values, header)
-        for index, point in enumerate(volts):
-            others = [tuple(other) for j, other in enumerate(volts) if j != index]
-            found.append((pin, edge, tuple(point), float(shares[index]),
-                          bool(others) and design.inside(tuple(point), others)))
+        found += [(pin, edge, *error) for error in _pair_errors("capacitance", fit_, volts, values, header)]
+    return found
+
+
+def leakage_errors(model, cell, result, header=None):
+    """Leave-one-pair-out error of each state's leakage per rail, as (when, rail, volts, share, judged)."""
+    header = kit_header(header)
+    found = []
+    for (when, rail), fit_ in model.leakage.items():
+        _, volts, values = leakage_data(result, when, rail, model.axes)
+        found += [(when, rail, *error) for error in _pair_errors("leakage", fit_, volts, values, header)]
     return found
 
 
@@ -616,8 +667,11 @@ def table_result(model, cell, corner, header=None):
             values = model.energy(pin, quantity, index_1, volts)
             _finite(values, f"{cell.name} input {pin} {quantity} at {corner.name}")
             toggles[pin][quantity] = [float(value) for value in values]
+    currents = {toggle.when_string(state): {rail: model.current(toggle.when_string(state), rail, volts)
+                                            for rail in cell.power_rails()}
+                for state in leakage.states(cell)}
     return {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
-            "pincap": pincap, "toggles": toggles}
+            "pincap": pincap, "toggles": toggles, "leakage": currents}
 
 
 def _finite(values, what):

@@ -2,16 +2,17 @@ import hashlib
 import json
 from pathlib import Path
 
-from . import batch, decks, design, direct, family, files, kit, netlist, toggle
+from . import batch, decks, design, direct, family, files, kit, leakage, netlist, toggle
 from . import cell as cell_module
 from .cell import ROOT
 
 RESULTS = ROOT / "build" / "train"
 KIT_GRID = 49
-RESULT_FIELDS = ("family", "cell", "design", "design_sha256", "rows", "pincap", "toggles")
+RESULT_FIELDS = ("family", "cell", "design", "design_sha256", "rows", "pincap", "toggles", "leakage")
 ROW_FIELDS = ("arc", "pair", "supply", "role", "slew", "load") + batch.QUANTITIES + ("cpu_s",)
 PINCAP_FIELDS = ("pair", "supply", "pin", "rise", "fall")
 TOGGLE_FIELDS = ("pin", "when", "pair", "supply", "slew", "cpu_s")
+LEAKAGE_FIELDS = ("pair", "supply", "when")
 
 
 class TrainError(Exception):
@@ -66,6 +67,10 @@ def train(name, only=None, use_cache=True, design_path=None):
                 for _, corner in corners_of[cell.name]]
     toggled = toggle.run_toggles(requests, header, use_cache)
 
+    # leakage of every state at every pair, one deck per cell
+    leaked = leakage.run_leakage([(cell, corner) for cell in cells for _, corner in corners_of[cell.name]],
+                                 use_cache)
+
     paths = []
     for cell, mine, points in plans:
         records = []
@@ -94,7 +99,13 @@ def train(name, only=None, use_cache=True, design_path=None):
             for pin, edges in sorted(pincaps[(cell.name, corner.name)].items()):
                 capacitances.append({"pair": pair, "supply": dict(corner.supply), "pin": pin,
                                      "rise": edges["rise"], "fall": edges["fall"]})
-        paths.append(save(name, cell.name, records, design_path, capacitances, toggles,
+        currents = []
+        for pair, corner in corners_of[cell.name]:
+            for state in leakage.states(cell):
+                when = toggle.when_string(state)
+                currents.append({"pair": pair, "supply": dict(corner.supply), "when": when,
+                                 **leaked[(cell.name, tuple(corner.supply), when)]})
+        paths.append(save(name, cell.name, records, design_path, capacitances, toggles, currents,
                           digest=digest))
     return plans, paths
 
@@ -108,14 +119,15 @@ def _pair_corners(name, rows):
     return list(found.items())
 
 
-def save(name, cell_name, records, design_path, capacitances, toggles, directory=None, digest=None):
+def save(name, cell_name, records, design_path, capacitances, toggles, currents, directory=None,
+         digest=None):
     path = Path(directory or RESULTS) / name / f"{cell_name}.json"
     source = design_path.resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
                                               "design_sha256": digest or design_digest(design_path),
                                               "rows": records, "pincap": capacitances,
-                                              "toggles": toggles}, indent=1))
+                                              "toggles": toggles, "leakage": currents}, indent=1))
 
 
 def design_digest(path):
@@ -152,12 +164,14 @@ def _fault(result, name, cell_name):
     if (result["family"], result["cell"]) != (name, cell_name):
         return f"it holds {result['cell']} of {result['family']}"
     try:
-        energies = decks.energy_quantities(cell_module.load(cell_name))
+        cell = cell_module.load(cell_name)
     except cell_module.CellError as error:
         return f"its cell does not load ({error})"
+    energies = decks.energy_quantities(cell)
     return (_records_fault(result["rows"], ROW_FIELDS + energies, "row")
             or _records_fault(result["pincap"], PINCAP_FIELDS, "pin capacitance")
-            or _records_fault(result["toggles"], TOGGLE_FIELDS + energies, "input-pin energy"))
+            or _records_fault(result["toggles"], TOGGLE_FIELDS + energies, "input-pin energy")
+            or _records_fault(result["leakage"], LEAKAGE_FIELDS + tuple(cell.power_rails()), "leakage"))
 
 
 def _records_fault(records, fields, what):

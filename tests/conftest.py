@@ -41,3 +41,16 @@ def toggles(cell, pairs):
                 entry["cpu_s"] = 0.5
                 entries.append(entry)
     return entries
+
+
+def leakage(cell, pairs):
+    """Leakage rows as train.save writes them, every state at every pair, signed currents in A."""
+    from knoll import leakage as leakage_module, toggle
+    entries = []
+    for index, volts in enumerate(pairs):
+        for number, state in enumerate(leakage_module.states(cell)):
+            entry = {"pair": index, "supply": dict(zip(cell.axes, volts)), "when": toggle.when_string(state)}
+            for offset, rail in enumerate(cell.power_rails()):
+                entry[rail] = (1.0 + number + 0.5 * offset) * 1e-12 * volts[-1] ** 3
+            entries.append(entry)
+    return entries

@@ -276,6 +276,12 @@ def training_toggles():
              "rise_power_VPWR": -0.0014, "fall_power_VPWR": 0.0014, "cpu_s": 0.5}]
 
 
+def training_leakage():
+    return [{"pair": 0, "supply": {"VPWR": 1.2}, "when": when, "VPWR": current}
+            for when, current in (("!A&!SLEEP", 9e-14), ("!A&SLEEP", 6e-14), ("A&!SLEEP", 1.4e-13),
+                                  ("A&SLEEP", 7e-14))]
+
+
 def training_capacitances():
     return [{"pair": 0, "supply": {"VPWR": 1.2}, "pin": "A", "rise": 0.0017, "fall": 0.0016}]
 
@@ -291,7 +297,7 @@ def test_damaged_training_result(tmp_path, damage):
     if damage == "rise":
         del capacitances[0]["rise"]
     path = train.save("isolation", CELL, records, TWO_ROWS, capacitances, training_toggles(),
-                      directory=tmp_path)
+                      training_leakage(), directory=tmp_path)
     if damage in ("rows", "pincap"):
         path.write_text(without(damage)(path.read_text()))
     elif callable(damage):
@@ -303,7 +309,7 @@ def test_damaged_training_result(tmp_path, damage):
 
 def test_whole_training_result_loads(tmp_path):
     train.save("isolation", CELL, training_records(), TWO_ROWS, training_capacitances(),
-               training_toggles(), directory=tmp_path)
+               training_toggles(), training_leakage(), directory=tmp_path)
     result = train.load("isolation", CELL, directory=tmp_path)
     assert result["rows"] == training_records()
     assert result["pincap"] == training_capacitances()

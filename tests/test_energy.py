@@ -251,14 +251,16 @@ def training_result(target):
     entry.update({name: 0.001 * (number + 1) for number, name in enumerate(energies)})
     capacitance = {"pair": 0, "supply": {"VPWR": 1.8}, "pin": target.inputs[0].name,
                    "rise": 0.0017, "fall": 0.0016}
-    return [row], [capacitance], [entry]
+    currents = [{"pair": 0, "supply": {"VPWR": 1.8}, "when": "",
+                 **{rail: 1e-12 for rail in target.power_rails()}}]
+    return [row], [capacitance], [entry], currents
 
 
 @pytest.mark.parametrize("name", [ISOLATION, SHIFTER])
 def test_whole_training_result_loads(tmp_path, name):
     target = cell_module.load(name)
-    rows, capacitances, toggles = training_result(target)
-    train.save(target.family, name, rows, DESIGN, capacitances, toggles, directory=tmp_path)
+    rows, capacitances, toggles, currents = training_result(target)
+    train.save(target.family, name, rows, DESIGN, capacitances, toggles, currents, directory=tmp_path)
     result = train.load(target.family, name, directory=tmp_path)
     assert (result["rows"], result["toggles"]) == (rows, toggles)
 
@@ -270,9 +272,10 @@ def test_whole_training_result_loads(tmp_path, name):
 @pytest.mark.parametrize("where", ["row", "input-pin energy"])
 def test_training_result_without_energy(tmp_path, name, quantity, where):
     target = cell_module.load(name)
-    rows, capacitances, toggles = training_result(target)
+    rows, capacitances, toggles, currents = training_result(target)
     del (rows if where == "row" else toggles)[0][quantity]
-    path = train.save(target.family, name, rows, DESIGN, capacitances, toggles, directory=tmp_path)
+    path = train.save(target.family, name, rows, DESIGN, capacitances, toggles, currents,
+                      directory=tmp_path)
     with pytest.raises(train.TrainError, match=f"{where} 0 has no {quantity}") as caught:
         train.load(target.family, name, directory=tmp_path)
     assert str(path) in str(caught.value)

@@ -82,8 +82,8 @@ def cached_rows(folder):
     found = {}
     for path in folder.glob("*.json"):
         entry = json.loads(path.read_text())
-        # the pin capacitance deck that follows the arc decks is cached whole
-        if entry["deck"].endswith(".pincap"):
+        # the pin capacitance and leakage decks that follow the arc decks are cached whole
+        if entry["deck"].endswith((".pincap", ".leakage")):
             continue
         deck, _, step = entry["deck"].partition(" step ")
         fields = decks.ARC_MEASUREMENTS if ".toggle" not in deck else ("settle_1", decks.CPU)
@@ -160,7 +160,8 @@ def resume(copy, progress, rest, total):
     assert {path: path.stat().st_mtime_ns for path in cached} == stamps
     decks_run = progress_lines(errors.splitlines())
     assert all(match.group(4) == "ok" for match in decks_run), errors
-    rerun = sum(int(match.group(3)) for match in decks_run if not match.group(2).endswith(".pincap"))
+    rerun = sum(int(match.group(3)) for match in decks_run
+                if not match.group(2).endswith((".pincap", ".leakage")))
     # the input-pin energy rows follow the arc decks at both pairs, so the first run cached none
     target = cell.load(CELL)
     toggled = len(target.toggles()) * 2 * len(toggle.training_slews(target))

@@ -159,3 +159,53 @@ def test_point_by_hand(tmp_path, header):
     assert (point.knoll, point.kit) == pytest.approx((114.5, 154.0))
     assert (point.knoll, point.kit) == pytest.approx((knoll_fj, kit_fj))
     assert kitpower.line(entry).endswith("knoll 114.500 fJ, PDK 154.000 fJ, ratio 0.744")
+
+
+# leakage per state
+
+def leakage_library(cell, groups):
+    body = "\n".join(f'leakage_power () {{\nwhen : "{when}";\n'
+                     + (f'related_pg_pin : "{rail}";\n' if rail else "") + f"value : {value};\n}}"
+                     for when, rail, value in groups)
+    return ('library ("nokit") {\ntime_unit : "1ns";\nvoltage_unit : "1V";\n'
+            f'capacitive_load_unit (1.0, pf);\ncell ("{cell}") {{\n{body}\n}}\n}}\n')
+
+
+def test_leakage_states_match_in_any_order_and_sum_over_rails(tmp_path, header):
+    knoll = tmp_path / "shifters" / "knoll_shifters_tt_025C_1v80_1v80.lib"
+    knoll.parent.mkdir()
+    knoll.write_text(leakage_library(SHIFTER, [("A", "LOWLVPWR", 0.002), ("A", "VPWR", 0.007),
+                                               ("!A", "LOWLVPWR", -0.001), ("!A", "VPWR", 0.013)]))
+    kit = tmp_path / "kit.lib"
+    kit.write_text(leakage_library(SHIFTER, [("A", None, 0.0145), ("!A", None, 0.008)]))
+    found = kitpower.kit_leakage("shifters", header, libraries=tmp_path, kit_path=kit)
+    assert found == [(SHIFTER, "!A", pytest.approx(0.012), 0.008), (SHIFTER, "A", pytest.approx(0.009), 0.0145)]
+    line = kitpower.leakage_line("shifters", *found[0], "1nW")
+    assert "knoll 0.012 1nW" in line and "PDK 0.008 1nW" in line and "ratio 1.500" in line
+
+
+def test_leakage_literals_ignore_order():
+    assert kitpower.literals("!SLEEP&A") == kitpower.literals("A & !SLEEP")
+    assert kitpower.literals("A&SLEEP") != kitpower.literals("A&!SLEEP")
+
+
+def test_leakage_state_on_one_side_is_named(tmp_path, header):
+    knoll = tmp_path / "isolation" / "knoll_isolation_tt_025C_1v80.lib"
+    knoll.parent.mkdir()
+    knoll.write_text(leakage_library(ISOLATION, [("A&!SLEEP", "VPWR", 0.008)]))
+    kit = tmp_path / "kit.lib"
+    kit.write_text(leakage_library(ISOLATION, [("!SLEEP&A", None, 0.0012), ("SLEEP&A", None, 0.007)]))
+    found = kitpower.kit_leakage("isolation", header, libraries=tmp_path, kit_path=kit)
+    assert [(when, knoll_value, kit_value) for _, when, knoll_value, kit_value in found] == [
+        ("A&!SLEEP", 0.008, 0.0012), ("A&SLEEP", None, 0.007)]
+    assert kitpower.leakage_line("isolation", *found[1], "1nW").endswith("knoll has no such state")
+
+
+def test_leakage_without_a_value_fails(tmp_path, header):
+    knoll = tmp_path / "isolation" / "knoll_isolation_tt_025C_1v80.lib"
+    knoll.parent.mkdir()
+    knoll.write_text(leakage_library(ISOLATION, [("A&!SLEEP", "VPWR", '"x"')]))
+    kit = tmp_path / "kit.lib"
+    kit.write_text(leakage_library(ISOLATION, []))
+    with pytest.raises(KitPowerError, match="without a numeric value"):
+        kitpower.kit_leakage("isolation", header, libraries=tmp_path, kit_path=kit)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from knoll import cell as cell_module
-from knoll import batch, decks, family, kit, liberty, netlist, prove, run, table, toggle
+from knoll import batch, decks, family, kit, leakage, liberty, netlist, prove, run, table, toggle
 from knoll.cell import Arc
 from knoll.prove import ProofError
 
@@ -243,8 +243,11 @@ def write_library(folder, cell, corner, tables, capacitances, toggles):
         arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                           "when": arc.when_string, "index_1": BOX_SLEWS, "index_2": BOX_LOADS,
                           "rows": 4, **tables[arc.name]}
+    # placeholder leakage, which the box does not prove
+    currents = {toggle.when_string(state): {rail: 1e-12 for rail in cell.power_rails()}
+                for state in leakage.states(cell)}
     result = {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
-              "pincap": capacitances, "toggles": toggles}
+              "pincap": capacitances, "toggles": toggles, "leakage": currents}
     liberty.write_fragment(cell, result, folder / "fragments")
     liberty.merge("isolation", corner.name, [cell], folder / "fragments",
                   prove.library_path("isolation", corner, folder / "lib"))
@@ -268,7 +271,7 @@ def box(tmp_path_factory):
     states = dict(cell.toggles())
 
     def plan(libraries):
-        arcs, pin_proofs, toggles = prove.plan(["isolation"], held, kit_header, libraries)
+        arcs, pin_proofs, toggles, _ = prove.plan(["isolation"], held, kit_header, libraries)
         return ([proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs,
                 [proof for proof in toggles if proof.pin == TOGGLED])
 

@@ -3,7 +3,7 @@ import io
 import pytest
 
 from knoll import cell as cell_module
-from knoll import decks, family, prove, table, toggle
+from knoll import decks, family, leakage, prove, table, toggle
 from knoll.prove import ProofError
 from knoll.table import TableError
 
@@ -66,10 +66,18 @@ def toggle_power(cell, pin, state):
             for rail in cell.power_rails()]
 
 
+def leakage_power(cell):
+    """leakage_power of every state and power rail, each 2 nW, so that their mean is exact."""
+    states = [toggle.when_string(state) for state in leakage.states(cell)]
+    groups = [f'leakage_power () {{ when : "{when}"; related_pg_pin : "{rail}"; value : 2.0; }}'
+              for when in states for rail in cell.power_rails()]
+    return [f"cell_leakage_power : {2.0 * len(cell.power_rails())};"] + groups
+
+
 def library_text(cell, arc_groups=arc_power, toggle_groups=toggle_power, voltage_unit='"1V"'):
     """A library of one cell with every table the proof reads, in the kit's units."""
     states = dict(cell.toggles())
-    pins = []
+    pins = leakage_power(cell)
     for pin in cell.pins.values():
         lines = [f'pin ("{pin.name}") {{', f"direction : {pin.direction};"]
         if pin.direction == "input":
@@ -90,7 +98,8 @@ def library_text(cell, arc_groups=arc_power, toggle_groups=toggle_power, voltage
                 lines += arc_groups(cell, arc)
         pins.append("\n".join(lines + ["}"]))
     units = f"voltage_unit : {voltage_unit};\n" if voltage_unit else ""
-    return (f'library ("nokit_energy") {{\ntime_unit : "1ns";\n{units}capacitive_load_unit (1.0, pf);\n'
+    return (f'library ("nokit_energy") {{\ntime_unit : "1ns";\n{units}leakage_power_unit : "1nW";\n'
+            f'capacitive_load_unit (1.0, pf);\n'
             f'cell ("{cell.name}") {{\n' + "\n".join(pins) + "\n}\n}\n")
 
 
@@ -348,7 +357,7 @@ def test_plan_reads_every_energy(tmp_path, header, isolation):
     path = prove.library_path("isolation", corner, tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text(library_text(isolation))
-    arcs, pins, toggles = prove.plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
+    arcs, pins, toggles, _ = prove.plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
     assert [proof.arc.name for proof in arcs] == ["A_X", "SLEEP_X"]
     assert set(arcs[0].tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                    "rise_power_VPWR", "fall_power_VPWR"}

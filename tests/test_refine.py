@@ -37,7 +37,8 @@ def training(cell, pairs, value):
                "fall": 0.0016 * (1 + 0.03 * volts[-1])}
               for index, volts in enumerate(pairs) for pin in cell.inputs]
     return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
-            "pincap": pincap, "toggles": conftest.toggles(cell, pairs)}
+            "pincap": pincap, "toggles": conftest.toggles(cell, pairs),
+            "leakage": conftest.leakage(cell, pairs)}
 
 
 def plain(quantity, slew, load, volts):
@@ -221,7 +222,7 @@ def limited_entry(isolation, rows_per_pair, errors):
     rows = [{"arc": arc.name, "pair": index, "supply": {"VPWR": volts[0]}}
             for arc in isolation.arcs for index, volts in enumerate(lattice) for _ in range(rows_per_pair)]
     fits = {(arc.name, quantity): Linear() for arc in isolation.arcs for quantity in batch.QUANTITIES}
-    model = surrogate.Model("isolation", ISOLATION, ("VPWR",), "", lattice, {}, fits, {}, {})
+    model = surrogate.Model("isolation", ISOLATION, ("VPWR",), "", lattice, {}, fits, {}, {}, {})
     return refine.Cell(isolation, {"rows": rows}, model, errors, [], False)
 
 

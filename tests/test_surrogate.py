@@ -57,7 +57,8 @@ def training(cell, pairs, value, rows_per_pair=16):
                            "rise": 0.0017 * (1 + 0.02 * rail + 0.03 * (rail - 1.5) ** 2),
                            "fall": 0.0016 * (1 + 0.03 * rail - 0.02 * (rail - 1.5) ** 2)})
     return {"family": cell.family, "cell": cell.name, "design": "design/synthetic.csv", "rows": rows,
-            "pincap": pincap, "toggles": conftest.toggles(cell, pairs)}
+            "pincap": pincap, "toggles": conftest.toggles(cell, pairs),
+            "leakage": conftest.leakage(cell, pairs)}
 
 
 def fit_cell(cell, result, header):
@@ -368,6 +369,28 @@ def test_negative_energy_predicts_negative(header):
     assert predicted == pytest.approx(-0.002 - 0.001 * 0.3 * 1.65, abs=2e-4)
 
 
+# leakage in A: the larger of 5% and 50 pA, signed (design review DR-6)
+@pytest.mark.parametrize("actual, error, over", [
+    (2e-9, 1.001e-10, True), (2e-9, 0.999e-10, False), (-2e-9, -1.001e-10, True),
+    (3e-12, 50.1e-12, True), (3e-12, 49.9e-12, False), (-3e-12, -50.1e-12, True)])
+def test_leakage_share(header, actual, error, over):
+    value = surrogate.share("leakage", [actual + error], [actual], header)[0]
+    assert (value > 1.0) == over, value
+
+
+def test_negative_leakage_predicts_negative(header):
+    # a rail that absorbs current at a low voltage and delivers it at a high one
+    volts = numpy.array([[1.20], [1.35], [1.50], [1.65], [1.80], [1.95]])
+    values = (-4.6 + 8.0 * (volts[:, 0] - 1.20)) * 1e-12
+    with threadpool_limits(limits=1):
+        fitted = surrogate.fit("leakage", volts, surrogate.forward("leakage", values))
+    assert list(surrogate.forward("leakage", values)) == pytest.approx(list(values / 1e-12))
+    predicted = fitted.predict([[1.28]])[0]
+    # a tenth of the 50 pA floor
+    assert predicted < 0
+    assert predicted == pytest.approx((-4.6 + 8.0 * 0.08) * 1e-12, abs=5e-12)
+
+
 def test_share_follows_the_library_units(header):
     assert (header.time_scale, header.capacitance_scale) == (1e-9, 1e-12)
     fine = dataclasses.replace(header, time_scale=1e-12, capacitance_scale=1e-15)
@@ -391,7 +414,7 @@ def test_worst_takes_the_larger_in_either_order():
 # trained region (SR-4)
 
 def bare_model(name, cell_name, axes, pairs, fits=None):
-    return surrogate.Model(name, cell_name, axes, "", pairs, {"A_X": 16}, fits or {}, {}, {})
+    return surrogate.Model(name, cell_name, axes, "", pairs, {"A_X": 16}, fits or {}, {}, {}, {})
 
 
 @pytest.mark.parametrize("volts", [1.28, 1.90, 1.20, 1.95])

@@ -1,6 +1,6 @@
 import pytest
 
-from knoll import batch, cache, direct, run, toggle, train
+from knoll import batch, cache, direct, leakage, run, toggle, train
 from knoll.design import ROOT
 
 TWO_ROWS = ROOT / "tests" / "cases" / "design" / "isolation_two_rows.csv"
@@ -102,6 +102,9 @@ def fake_runs(monkeypatch, during=None):
     monkeypatch.setattr(direct, "pin_capacitances", lambda cells, corners_of, header, use_cache=True: {
         (cell.name, corner.name): {pin.name: {"rise": 0.0017, "fall": 0.0016} for pin in cell.inputs}
         for cell in cells for corner in corners_of(cell)})
+    monkeypatch.setattr(leakage, "run_leakage", lambda requests, use_cache=True: {
+        (cell.name, tuple(corner.supply), toggle.when_string(state)): {rail: 1e-12 for rail in cell.power_rails()}
+        for cell, corner in requests for state in leakage.states(cell)})
     monkeypatch.setattr(toggle, "run_toggles", lambda requests, header, use_cache=True: {
         (cell.name, pin, tuple(corner.supply), slew): {**{name: 0.001 for name in toggle.quantities(cell)},
                                                        "tran_seconds": 0.5}

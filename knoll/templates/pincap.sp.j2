@@ -21,10 +21,11 @@ V{{ rail.name }} {{ rail.name }} 0 {{ '{' }}{{ rail.value }}{{ '}' }}
 {% endfor %}
 Xdut {{ ports | join(' ') }} {{ cell }}
 
-* charge delivered on the rising edge and returned on the falling edge
+* charge through each pin's source while its ramp moves
+* the charge of the whole edge is equal on both edges by conservation, so it would hide the Miller charge
 {% for pin in inputs -%}
-.meas tran q_{{ pin.name }}_rise INTEG i(V{{ pin.name }}) FROM={t1-1p} TO={t2-1p}
-.meas tran q_{{ pin.name }}_fall INTEG i(V{{ pin.name }}) FROM={t2-1p} TO={tend}
+.meas tran q_{{ pin.name }}_rise INTEG i(V{{ pin.name }}) FROM={t1} TO={t1+ramp}
+.meas tran q_{{ pin.name }}_fall INTEG i(V{{ pin.name }}) FROM={t2} TO={t2+ramp}
 {% endfor %}
 
 {{ bench.sweep(sweep, options) }}

@@ -9,9 +9,9 @@ This release builds two cells. Each is simulated at a sparse set of training row
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80, and the held-out pairs 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20, and the held-out pairs 1.28, 1.57 and 1.72 |
 
-The held-out pairs are never trained on. `make check` proves the libraries written there against direct ngspice runs at points off the table grid, and signoff judges every corner. The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with leakage and everything else not built yet.
+The held-out pairs are never trained on. `make check` proves the libraries written there against direct ngspice runs at points off the table grid, and signoff judges every corner. The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with everything else not built yet.
 
-Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, its internal energy per power rail and output edge (internal_power with related_pg_pin), the energy of every input that can toggle while the output holds, and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
+Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, its internal energy per power rail and output edge (internal_power with related_pg_pin), the energy of every input that can toggle while the output holds, the leakage of every input state per power rail (leakage_power with when and related_pg_pin, and cell_leakage_power), and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
 
 ## Commands
 
@@ -51,9 +51,9 @@ The self-test (`.venv/bin/knoll selftest`, also `make selftest`) runs an RC benc
 
 ## How a library is made
 
-The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. `knoll train` simulates the rows of the committed design CSV of each family, 16 per supply pair from the lattice and the rows and pairs that refinement added, the pin capacitance at every pair, and the energy of every input that toggles with the output held, at the PDK's slews and every pair. Each arc row also integrates every rail's supply power over each edge's window, with reltol 1e-4. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no delay or transition by more than the larger of 0.5% and 0.2 ps, and no energy by more than the larger of 0.5% and 0.2 fJ. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
+The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. `knoll train` simulates the rows of the committed design CSV of each family, 16 per supply pair from the lattice and the rows and pairs that refinement added, the pin capacitance at every pair, the energy of every input that toggles with the output held, at the PDK's slews and every pair, and the leakage of every input state at every pair. Each arc row also integrates every rail's supply power over each edge's window, with reltol 1e-4. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no delay or transition by more than the larger of 0.5% and 0.2 ps, and no energy by more than the larger of 0.5% and 0.2 fJ. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
 
-`knoll fit` fits one regression per cell, arc and quantity: a least-squares trend in ln slew, ln load and the rail voltages with a Gaussian process on its residuals, delays as ln(delay + half the input ramp), transitions and pin capacitances as logarithms, and energies as they are, signed. It reports every row's error with the row left out and with its supply pair left out. `knoll refine` adds rows where a row left out misses half the proof's bound and supply pairs where a pair left out misses it while its rows do not, and keeps them in design/refinement.toml. `knoll lib` predicts each table on the PDK's index and adds the midpoint of an interval where linear interpolation departs from the model by more than a fifth of the bound. It refuses a pair outside the region that the training pairs enclose. `knoll prove` simulates 15 points off the grid per arc at every held-out pair and fails on any value outside the larger of 5% and 2 ps of the table's bilinear value, on any energy outside the larger of 5% and 2 fJ, and on any pin capacitance outside the larger of 5% and 0.1 fF. The document Fit, libraries and proof gives the method and its figures, and the document Internal energy the definition and figures of the energies.
+`knoll fit` fits one regression per cell, arc and quantity: a least-squares trend in ln slew, ln load and the rail voltages with a Gaussian process on its residuals, delays as ln(delay + half the input ramp), transitions and pin capacitances as logarithms, and energies as they are, signed. It reports every row's error with the row left out and with its supply pair left out. `knoll refine` adds rows where a row left out misses half the proof's bound and supply pairs where a pair left out misses it while its rows do not, and keeps them in design/refinement.toml. `knoll lib` predicts each table on the PDK's index and adds the midpoint of an interval where linear interpolation departs from the model by more than a fifth of the bound. It refuses a pair outside the region that the training pairs enclose. `knoll prove` simulates 15 points off the grid per arc at every held-out pair and fails on any value outside the larger of 5% and 2 ps of the table's bilinear value, on any energy outside the larger of 5% and 2 fJ, on any leakage current outside the larger of 5% and 50 pA, and on any pin capacitance outside the larger of 5% and 0.1 fF. The document Fit, libraries and proof gives the method and its figures, the document Internal energy the definition and figures of the energies, and the document Leakage those of the leakage.
 
 | stage | module |
 |---|---|
@@ -62,6 +62,7 @@ The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thre
 | netlists | knoll/netlist.py, build/netlists/ |
 | decks | knoll/decks.py, knoll/templates/arc.sp.j2, pincap.sp.j2, and bench.j2 (input ramp, crossing and energy cards, swept control loop) |
 | input-pin energy | knoll/toggle.py, knoll/templates/toggle.sp.j2 |
+| leakage | knoll/leakage.py, knoll/templates/leakage.sp.j2 |
 | corners and their ranges | knoll/family.py |
 | training design and held-out pairs | knoll/design.py, design/held_out.toml, design/refinement.toml, design/FAMILY.csv |
 | training runs | knoll/train.py, build/train/ |

@@ -304,3 +304,55 @@ One reviewer read the energy measurement, the toggle deck, the fit, the writer a
      - tests/test_energy_method.py (largest difference 0.046 fJ).
 
 The reviewer found no fault in the windows of a multi-row deck (three rows together matched each row alone), in the settling at the level shifter's corner pairs, in the rail, edge and sign of each term, in the units, in the written tables against direct runs at 1.80/1.80, in the toggle states, or in the proof points. Going from reltol 1e-4 to 1e-6 moved no energy by more than 0.247 fJ (1.20/1.95, 0.01 ns, 0.549 pF), inside a tenth of the bound, and CI does not measure it.
+
+Review of leakage and the pin capacitance window
+------------------------------------------------
+
+One reviewer read the leakage deck, its fit, writer and proof, and the pin capacitance taken over the input ramp, with their tests, and ran benches of its own: transients into every state from two directions at four level shifter pairs and three isolation voltages, operating points at gmin from 1e-12 to 1e-21, the test bench at a wrong gmin, and OpenSTA's report_power on the built libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LR-1
+     - medium
+     - The second method took its gmin from the product, so both read 9.74 pA at gmin 1e-12 for the isolation cell's state A low, SLEEP low at 1.80 V, where the current is 1.606 pA, and the test passed (run).
+     - The bench sets its own gmin of 1e-21, and a product deck at 1e-12 must miss it.
+     - tests/test_leakage_method.py (the deck at 1e-12 misses by 507%).
+   * - LR-2
+     - low
+     - At gmin 1e-15 the smallest currents read 5.7 to 7.6% high against 1e-18 and 1e-21, which agree (isolation cell at 1.20 V, level shifter's LOWLVPWR with A low at 1.80/1.80).
+     - gmin 1e-18.
+     - The gmin table of the document Leakage; tests/test_leakage_method.py at 1.20 V, which the product at 1e-15 failed.
+   * - LR-3
+     - low
+     - A linear fit of the level shifter's VPWR current with A low, which grows about exponentially with VDDH, read 8.3% low at 1.20/1.675, and 7.8% and 6.8% low at the held-out pairs 1.68/1.70 and 1.28/1.72, passing only under the 50 pA floor.
+     - Leakage is fitted on asinh(I / 1 pA), which keeps the sign (DR-6) and follows the logarithm of a current of a few pA.
+     - ``knoll prove`` on the tree of 2026-12-20: worst relative leakage error 2.9% (1.68/1.70, VPWR with A high). tests/test_leakage.py holds a synthetic exponential current to 1% at 1.70 V as a listed miss (1.2% measured).
+   * - LR-4
+     - medium
+     - The document said that signoff solves every state again at every corner. It judges three of the isolation cell's four states at 1.80, 1.57 and 1.72 V and two at 1.20 and 1.28 V, so a factor of 2 in A&SLEEP below 1.80 V had no check (read from signoff's report).
+     - The document names the states signoff judges, and the second method takes all four states at 1.20 and 1.80 V.
+     - tests/test_leakage_method.py (eight states within 0.08%).
+   * - LR-5
+     - low
+     - The window of the pin capacitance also leaves out charge on the rising edge (8.1% of the edge for A at 1.20/1.95, 0.8% at 1.80/1.80), which the document did not say, and signoff's whole-edge figure is 5.406 fF against the written 4.557 fF at 1.20/1.80 (run).
+     - The document gives both shares and signoff's figure. The window itself stays, as TR-2 fixed it.
+     - The document Measurement, section Pin capacitance.
+   * - LR-6
+     - low
+     - A test of a negative leakage fit allowed 5 pA on a -3.96 pA prediction, and nothing tested that the written tables reproduce the training currents. Several leakage tests compared currents with pytest's default absolute slack of 1 pA (found while repairing LR-1).
+     - The tables test was added, and the currents are compared with no absolute slack. With the asinh scale the negative fit reads -3.872 pA against -3.960 pA, so its 5 pA limit was kept.
+     - tests/test_surrogate.py: the tables of table_result at every training pair within 1e-3; tests/test_leakage.py and tests/test_prove_leakage.py with abs=0.
+   * - LR-7
+     - low
+     - ``knoll kit-energy`` printed per-state ratios to the PDK's leakage from 0.45 to 7.2, with the level shifter's dependence on A opposite to the PDK's, and no document gave them.
+     - The document Leakage gives them with the reason.
+     - The document Leakage, section Beside the PDK.
+
+The reviewer found no fault in the uniqueness of each state's operating point (every transient settled to it within 0.01%), in the sign and unit of leakage_power and cell_leakage_power (OpenSTA's report_power gave the written values), in the when strings, in the proof's conversion back to current, or in dividing the level shifter's A charge by VDDL.

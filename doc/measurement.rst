@@ -349,7 +349,7 @@ Pin capacitance
 
 The pincap deck ramps one input at a time, with the output unloaded and the other inputs at the side state of the pin's arc. Every pair uses the fourth slew of the PDK index (0.1225 ns, a ramp of 0.204 ns from 0 to 100%), because the figure moves with the slew. rise_capacitance is the charge that the pin's source delivers while its ramp rises (t1 to t1 + ramp), over the voltage of the pin's related power rail. fall_capacitance is the charge that the source takes back while the ramp falls (t2 to t2 + ramp), over the same voltage. capacitance is their mean.
 
-Charge that flows after the ramp has ended is not counted. Over the whole edge the pin's charge is the same on both edges, and rise and fall then differ by less than 0.1% on the level shifter (5.622 fF at 1.80/1.80). During the ramp they differ where the Miller charge of the stage that the pin drives differs between the edges. In the level shifter, A pulls net72 low through a wide n-channel device. On a falling ramp net72 rises only after the latch has flipped, about 0.2 ns after the ramp has ended at 1.20/1.80, and the charge that it couples back to A reaches the source outside the window.
+Charge that flows after the ramp has ended is not counted. Over the whole edge the pin's charge is the same on both edges, and rise and fall then differ by less than 0.1% on the level shifter (5.622 fF at 1.80/1.80). During the ramp they differ where the Miller charge of the stage that the pin drives differs between the edges. In the level shifter, A pulls net72 low through a wide n-channel device. On a falling ramp net72 rises only after the latch has flipped, about 0.2 ns after the ramp has ended at 1.20/1.80, and the charge that it couples back to A reaches the source outside the window. Some charge arrives after the rising ramp too. A review of this change measured the share of each edge's whole charge that falls outside the window of A at 1.20/1.95 as 8.1% on the rising edge and 25.9% on the falling edge, and at 1.80/1.80 as 0.8% and 17%. signoff's own charge over swing, which takes the whole edge, gave 5.406 fF at 1.20/1.80 against the written 4.557 fF (its comparison allows a factor of 1.35).
 
 The figures below were run on this machine with the working tree of 2026-12-20 (``direct.pin_capacitances`` with the cache off).
 

@@ -5,8 +5,9 @@ from .batch import CharacterisationError
 from .toggle import when_string
 
 # ngspice's default gmin of 1e-12 S puts a picoampere per volt on every node, as much as the
-# leakage of some states, so the operating point is solved with a thousandth of it
-GMIN = 1e-15
+# leakage of some states; at 1e-15 the smallest currents still read 6 to 8% high, and 1e-18
+# agrees with 1e-21 to four digits
+GMIN = 1e-18
 
 
 def states(cell):

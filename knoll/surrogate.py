@@ -17,7 +17,7 @@ from .cell import ROOT
 
 MODELS = ROOT / "build" / "models"
 # raise to refit every model after a change of method
-VERSION = 3
+VERSION = 4
 RANDOM_STATE = 0
 # the optimiser starts once, from unit length scales; on the isolation cell's rows two random
 # restarts found the same hyperparameters at three times the cost
@@ -33,7 +33,9 @@ JITTER = 1e-10
 # pin capacitance bound: the larger of 5% and 0.1 fF
 CAPACITANCE_PCT = 5.0
 CAPACITANCE_FF = 0.1
-# leakage bound: the larger of 5% and 50 pA; currents are fitted in pA
+# leakage bound: the larger of 5% and 50 pA; a current is fitted as asinh(I / 1 pA), which keeps
+# its sign and follows its logarithm once it is a few pA, where it grows about exponentially
+# with the rail
 LEAKAGE_PCT = 5.0
 LEAKAGE_PA = 50.0
 PICOAMPERE = 1e-12
@@ -62,14 +64,14 @@ def kernel(dimensions):
 
 
 def forward(kind, values, half_ramps=None):
-    """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C), and
-    energy as it is, because it changes sign."""
+    """Fit target of a quantity: ln(delay + half the 0 to 100% ramp), ln(transition), ln(C),
+    energy as it is and leakage as asinh(I / 1 pA), because both change sign."""
     values = numpy.asarray(values, dtype=float)
     if kind in ("energy", "leakage"):
         if not numpy.all(numpy.isfinite(values)):
             raise SurrogateError(f"{'an' if kind == 'energy' else 'a'} {kind} that is not finite "
                                  f"cannot be fitted")
-        return values / PICOAMPERE if kind == "leakage" else values
+        return numpy.arcsinh(values / PICOAMPERE) if kind == "leakage" else values
     shifted = values + half_ramps if kind == "delay" else values
     if not numpy.all(numpy.isfinite(shifted)) or numpy.any(shifted <= 0):
         worst = float(numpy.min(shifted))
@@ -81,7 +83,7 @@ def backward(kind, targets, half_ramps=None):
     if kind == "energy":
         return numpy.asarray(targets, dtype=float)
     if kind == "leakage":
-        return numpy.asarray(targets, dtype=float) * PICOAMPERE
+        return numpy.sinh(numpy.asarray(targets, dtype=float)) * PICOAMPERE
     values = numpy.exp(numpy.asarray(targets, dtype=float))
     return values - half_ramps if kind == "delay" else values
 

@@ -1,6 +1,8 @@
+import numpy
 import pytest
+from threadpoolctl import threadpool_limits
 
-from knoll import decks, family, leakage, netlist, parse
+from knoll import decks, family, leakage, netlist, parse, surrogate
 from knoll import cell as cell_module
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -57,15 +59,15 @@ def test_isolation_levels(isolation):
 def test_well_adds_into_its_rail(shifter):
     record = {"leak_lowlvpwr": 2.6e-14, "leak_vpwr": 5.6e-13, "leak_vpb": 7.5e-12}
     found = leakage.currents(shifter, record)
-    assert found == pytest.approx({"LOWLVPWR": 2.6e-14, "VPWR": 8.06e-12}, rel=1e-12)
+    assert found == pytest.approx({"LOWLVPWR": 2.6e-14, "VPWR": 8.06e-12}, rel=1e-12, abs=0)
 
 
 def test_negative_current_stays_negative(shifter, isolation):
     record = {"leak_lowlvpwr": -3e-13, "leak_vpwr": 4e-13, "leak_vpb": -1e-12}
     found = leakage.currents(shifter, record)
-    assert found == pytest.approx({"LOWLVPWR": -3e-13, "VPWR": -6e-13}, rel=1e-12)
+    assert found == pytest.approx({"LOWLVPWR": -3e-13, "VPWR": -6e-13}, rel=1e-12, abs=0)
     assert leakage.currents(isolation, {"leak_vpwr": -2e-13, "leak_vpb": 5e-14}) == pytest.approx(
-        {"VPWR": -1.5e-13}, rel=1e-12)
+        {"VPWR": -1.5e-13}, rel=1e-12, abs=0)
 
 
 # leakage logs
@@ -99,7 +101,7 @@ def parse_failure(cell, lines):
 def test_clean_log(isolation):
     records = clean_records(isolation)
     found = parse.parse(log_text(log_lines(records)), leakage.measurements(isolation), 4)
-    assert found == [pytest.approx(record, rel=1e-6) for record in records]
+    assert found == [pytest.approx(record, rel=1e-6, abs=0) for record in records]
 
 
 def test_missing_step_fails(isolation):
@@ -146,12 +148,12 @@ def options(text):
 
 
 def test_deck_gmin(shifter):
-    assert leakage.GMIN == 1e-15
+    assert leakage.GMIN == 1e-18
     corner = family.corner("shifters", (1.8, 1.8))
     rows = [leakage.row(shifter, corner.supply, state) for state in leakage.states(shifter)]
     text = leakage.render(shifter, rows, netlist.text(shifter), corner)
     (words,) = options(text)
-    assert "gmin=1e-15" in words
+    assert "gmin=1e-18" in words
 
     # ngspice's default, which GMIN replaces
     (words,) = options(leakage.render(shifter, rows, netlist.text(shifter), corner, gmin=1e-12))
@@ -172,3 +174,26 @@ def test_deck_rows(shifter):
     for source, _ in shifter.supplying_rails():
         assert lines.count(f"let leak_{source.lower()} = -i(V{source})") == 2
     assert lines.count("print leak_lowlvpwr leak_vpwr leak_vpb") == 2
+
+
+# fit scale (review finding LR-3)
+
+@pytest.mark.xfail(strict=True, reason="asinh(I / 1 pA) is not yet the logarithm at 4 pA: the fit reads "
+                                       "4.312 pA at 1.70 V against 4.261 pA, 1.2% high")
+def test_current_that_grows_exponentially_interpolates_within_one_percent():
+    # VPWR of the level shifter with A low: about 2.25, 8.07 and 19.48 pA at VDDH 1.60, 1.80, 1.95
+    volts = numpy.array([[1.60], [1.65], [1.80], [1.95]])
+    current = lambda v: 2.25e-12 * numpy.exp((v - 1.60) * numpy.log(8.07 / 2.25) / 0.20)
+    values = current(volts[:, 0])
+    with threadpool_limits(limits=1):
+        fitted = surrogate.fit("leakage", volts, surrogate.forward("leakage", values))
+    for v in (1.70, 1.88):
+        predicted = surrogate.backward("leakage", fitted.target([[v]]))[0]
+        assert predicted == pytest.approx(current(v), rel=0.01, abs=0), v
+
+
+def test_leakage_scale_keeps_the_sign():
+    values = numpy.array([-4.6e-12, -1e-15, 0.0, 3e-13, 19.5e-12])
+    assert list(surrogate.backward("leakage", surrogate.forward("leakage", values))) == pytest.approx(
+        list(values), rel=1e-12, abs=1e-27)
+    assert list(numpy.sign(surrogate.forward("leakage", values))) == [-1, -1, 0, 1, 1]

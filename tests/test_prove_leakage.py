@@ -179,7 +179,7 @@ def test_plan_reads_the_written_currents(tmp_path, header, name):
     for when, rails in currents.items():
         assert list(proof.currents[when]) == cell.power_rails()
         for rail, current in rails.items():
-            assert proof.currents[when][rail] == pytest.approx(current, rel=1e-6)
+            assert proof.currents[when][rail] == pytest.approx(current, rel=1e-6, abs=0)
 
 
 def test_library_unit_is_used(tmp_path, header, isolation):
@@ -188,7 +188,7 @@ def test_library_unit_is_used(tmp_path, header, isolation):
     path = write_library(tmp_path, isolation, currents)
     edit(path, r'leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";')
     (proof,) = plan_leakage(tmp_path, isolation, header)
-    assert proof.currents["A&SLEEP"]["VPWR"] == pytest.approx(1e-3 * currents["A&SLEEP"]["VPWR"], rel=1e-6)
+    assert proof.currents["A&SLEEP"]["VPWR"] == pytest.approx(1e-3 * currents["A&SLEEP"]["VPWR"], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("pattern, replacement, message", [

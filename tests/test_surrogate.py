@@ -78,7 +78,7 @@ def test_delay_round_trips_through_its_shifted_logarithm(header):
     assert surrogate.backward("delay", targets, shifts) == pytest.approx(delays, rel=1e-12, abs=1e-15)
     for kind in ("transition", "capacitance"):
         values = numpy.array([0.04, 1.7, 0.0017])
-        assert surrogate.backward(kind, surrogate.forward(kind, values)) == pytest.approx(values, rel=1e-12)
+        assert surrogate.backward(kind, surrogate.forward(kind, values)) == pytest.approx(values, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("below", [0.0, 1e-6, 0.3])
@@ -382,13 +382,43 @@ def test_negative_leakage_predicts_negative(header):
     # a rail that absorbs current at a low voltage and delivers it at a high one
     volts = numpy.array([[1.20], [1.35], [1.50], [1.65], [1.80], [1.95]])
     values = (-4.6 + 8.0 * (volts[:, 0] - 1.20)) * 1e-12
+    targets = surrogate.forward("leakage", values)
+    assert list(numpy.sign(targets)) == list(numpy.sign(values))
+    assert surrogate.backward("leakage", targets) == pytest.approx(values, rel=1e-12, abs=0)
     with threadpool_limits(limits=1):
-        fitted = surrogate.fit("leakage", volts, surrogate.forward("leakage", values))
-    assert list(surrogate.forward("leakage", values)) == pytest.approx(list(values / 1e-12))
+        fitted = surrogate.fit("leakage", volts, targets)
     predicted = fitted.predict([[1.28]])[0]
     # a tenth of the 50 pA floor
     assert predicted < 0
     assert predicted == pytest.approx((-4.6 + 8.0 * 0.08) * 1e-12, abs=5e-12)
+
+
+@pytest.fixture(params=["isolation", "shifter"])
+def leaky(request):
+    """A synthetic cell and its model, fitted on conftest.leakage's currents at every pair."""
+    if request.param == "isolation":
+        return request.getfixturevalue("isolation"), request.getfixturevalue("first")[0]
+    return request.getfixturevalue("shifter"), request.getfixturevalue("shifter_model")
+
+
+def test_tables_reproduce_the_training_leakage(leaky, header):
+    cell, model = leaky
+    for volts in model.pairs:
+        written = surrogate.table_result(model, cell, family.corner(cell.family, volts), header)["leakage"]
+        trained = conftest.leakage(cell, [volts])
+        assert set(written) == {entry["when"] for entry in trained}
+        for entry in trained:
+            assert set(written[entry["when"]]) == set(cell.power_rails())
+            for rail in cell.power_rails():
+                assert written[entry["when"]][rail] == pytest.approx(entry[rail], rel=1e-3, abs=0), \
+                    (volts, entry["when"], rail)
+
+
+@pytest.mark.parametrize("when, named", [("!A", "!A"), ("A&!SLEEP&B", "A&!SLEEP&B"), ("", "none")])
+def test_unknown_leakage_state_is_refused(first, when, named):
+    model, _ = first
+    with pytest.raises(SurrogateError, match=f"^model of {ISOLATION} has no leakage of state {named} on VPWR$"):
+        model.current(when, "VPWR", (1.50,))
 
 
 def test_share_follows_the_library_units(header):

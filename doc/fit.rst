@@ -125,7 +125,7 @@ Each direct value is compared with the bilinear value of the written table in th
 Figures
 -------
 
-The figures below come from the CI run of commit 97190bc (2026-12-20, a fresh clone pinned to two cores), unless a row names another run. Shares are of the proof's bound at the row's or point's own value.
+The figures below come from the CI run of commit 59388ba (2026-12-20, a fresh clone pinned to two cores), unless a row names another run. Shares are of the proof's bound at the row's or point's own value.
 
 Refinement of the committed design, by ``knoll refine --family isolation --rounds 8`` from an empty refinement file (run on this machine before that commit, eight cores):
 
@@ -145,7 +145,25 @@ Refinement of the committed design, by ``knoll refine --family isolation --round
      - nothing
      - every row left out and every pair left out within half the bound
 
-The shifters design needed no round. The first isolation fit flagged fifteen regions (0.53 to 2.28), two were taken in each round, and the other eleven were within half the bound after the second round without rows of their own.
+The first isolation fit flagged fifteen regions (0.53 to 2.28), two were taken in each round, and the other eleven were within half the bound after the second round without rows of their own.
+
+The shifters design needed no round for timing. Once internal energy was fitted, ``knoll refine --family shifters --rounds 8`` (run on this machine before commit cbaf281, eight cores) took two rounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Added
+     - Why (worst share that asked for it)
+   * - 1
+     - rows in slew 0.01 to 0.0231 ns and in slew 0.0231 to 0.0531 ns, both at load 0.5 to 1.61 fF
+     - rows left out 0.65 (rise_power_VPWR at 1.20/1.60) and 0.59 (rise_power_VPWR at 1.60/1.60); a third region (0.59) waited for the next fit
+   * - 2
+     - rows in slew 0.651 to 1.5 ns, load 53.2 to 171 fF
+     - row left out 0.50 (cell_fall at 1.50/1.95)
+   * - 3
+     - nothing
+     - every row left out and every pair left out within half the bound
 
 Rows trained per arc, against a full grid of the written size at the same pairs (``knoll train`` and ``knoll lib`` in CI):
 
@@ -162,8 +180,8 @@ Rows trained per arc, against a full grid of the written size at the same pairs 
    * - lpflow_lsbuf_lh_isowell_4
      - A to X
      - 14
-     - 16
-     - 224
+     - 34
+     - 476
      - 10 by 8
      - 1,120
    * - lpflow_inputiso0p_1
@@ -181,7 +199,7 @@ Rows trained per arc, against a full grid of the written size at the same pairs 
      - 10 by 7
      - 630
 
-Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timing quantities:
+Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timing quantities (the energies are in the document Internal energy):
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +208,8 @@ Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timin
      - Row left out, worst
      - Pair left out, worst per pair
    * - level shifter A to X
-     - 0.48 (cell_fall, 1.50/1.95, 1.33 ns, 73.0 fF)
-     - 1.20/1.80 0.37, 1.35/1.60 0.18, 1.35/1.80 0.20, 1.35/1.95 0.20, 1.50/1.60 0.13, 1.50/1.80 0.19, 1.50/1.95 0.47, 1.65/1.80 0.20, 1.65/1.95 0.17
+     - 0.35 (cell_fall, 1.20/1.80, 0.131 ns, 517 fF)
+     - 1.20/1.80 0.36, 1.35/1.60 0.19, 1.35/1.80 0.11, 1.35/1.95 0.21, 1.50/1.60 0.19, 1.50/1.80 0.13, 1.50/1.95 0.14, 1.65/1.80 0.17, 1.65/1.95 0.11
    * - isolation data A to X
      - 0.45 (fall_transition, 1.20 V, 0.867 ns, 1.33 fF)
      - 1.24 0.38, 1.32 0.29, 1.35 0.08, 1.43 0.18, 1.50 0.17, 1.65 0.20, 1.80 0.24
@@ -199,9 +217,9 @@ Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timin
      - 0.20 (cell_fall, 1.95 V, 1.5 ns, 0.5 fF)
      - 1.24 0.08, 1.32 0.11, 1.35 0.06, 1.43 0.04, 1.50 0.06, 1.65 0.13, 1.80 0.19
 
-Pin capacitance left out by pair stayed under 0.01 of the bound for every pin and edge.
+Pin capacitance left out by pair stayed within 0.09 of the bound (the level shifter's A, rising, at 1.20/1.80) and leakage within 0.005.
 
-Proof at the held-out pairs (``knoll prove`` in CI, 620 values at 7 pairs, none outside the bound), the worst timing share per arc class and pair:
+Proof at the held-out pairs (``knoll prove`` in CI, 1,140 values at 7 pairs, none outside the bound), the worst timing share per arc class and pair:
 
 .. list-table::
    :header-rows: 1
@@ -212,19 +230,19 @@ Proof at the held-out pairs (``knoll prove`` in CI, 620 values at 7 pairs, none 
      - Where
    * - level shifter A to X
      - 1.28/1.72
-     - 0.246
-     - cell_fall, 0.496 ns, 66.8 fF
+     - 0.215
+     - cell_fall, 0.712 ns, 10.7 fF
    * - level shifter A to X
      - 1.42/1.80
-     - 0.212
-     - cell_fall, 0.414 ns, 47.3 fF
+     - 0.202
+     - cell_rise, 0.210 ns, 0.64 fF
    * - level shifter A to X
      - 1.57/1.88
-     - 0.162
-     - cell_fall, 0.259 ns, 25.2 fF
+     - 0.132
+     - fall_transition, 0.0124 ns, 76.8 fF
    * - level shifter A to X
      - 1.68/1.70
-     - 0.287
+     - 0.242
      - cell_fall, 0.217 ns, 505 fF
    * - isolation data A to X
      - 1.28
@@ -251,6 +269,6 @@ Proof at the held-out pairs (``knoll prove`` in CI, 620 values at 7 pairs, none 
      - 0.197
      - cell_fall, 0.0165 ns, 4.35 fF
 
-Every pin capacitance of the proof lay within 0.001 of its bound (0.1 fF for the isolation cell's pins, 0.27 to 0.28 fF for the shifter's A).
+Every pin capacitance of the proof lay within 0.07 of its bound (the level shifter's A, rising, at 1.28/1.72: 5.128 fF written against 5.145 fF), and every leakage current within 0.002 of its bound. The energies are in the document Internal energy.
 
 ``knoll lib`` at a new pair (shifters 1.33/1.75, isolation VPWR 1.33 V) took a median of 3.4 s and 2.9 s of wall time (fastest 2.7 s and 2.8 s) as a whole process, five runs after one warm-up, pinned to one core of this machine at a load average of about 1, with the models of commit 97190bc. Most of it is the start of Python and the import of scikit-learn and scipy, because ``knoll --help`` alone took a median of 2.8 s in the same session. The command itself reports 0.2 to 0.3 s for predicting and writing the tables. The target is under 5 s.

@@ -60,7 +60,9 @@ Fit and proof
 
 One regression is fitted per cell, state and power rail over the rail voltages, with the method of the other quantities (document Fit, libraries and proof), on asinh(I / 1 pA). That scale keeps the sign of a current that changes sign (design review DR-6) and follows the logarithm of a current of a few pA or more, which grows about exponentially with its rail. On a linear scale the level shifter's VPWR current with A low (2.25, 8.07 and 19.48 pA at VDDH 1.60, 1.80 and 1.95 V) read 8% low between those levels. Leave-one-pair-out errors are shares of the proof's bound, the larger of 5% and 50 pA, and ``knoll fit`` prints the worst. ``knoll prove`` solves the operating point of every state at every held-out pair, converts each written leakage_power back to a current with its rail's voltage, and holds it within the larger of 5% and 50 pA of the direct current, compared with its sign.
 
-Every leakage current of the two cells lies below the 50 pA floor (the largest value of ``knoll train`` on this machine with the working tree of 2026-12-20 is 19.5 pA, the level shifter's VPWR with A low at 1.50/1.95), so the bound is that floor everywhere, and the proof alone would pass a table ten times too large. The scale is held by signoff, which solves at most three states again at every corner and compares within a factor of 1.35, and by the second method below, which takes all four states of the isolation cell at 1.20 and 1.80 V. ``signoff run signoff/shifters.toml`` on the tree of 2026-12-20 judged both states of the level shifter at every corner (9.122 pW with A high and 14.58 pW with A low at 1.80/1.80, the library's values to four digits), and ``signoff run signoff/isolation.toml`` judged three of the isolation cell's four states at 1.80, 1.57 and 1.72 V and two at 1.20 and 1.28 V.
+Every leakage current of the two cells lies below the 50 pA floor (the largest value of ``knoll train`` on this machine with the working tree of 2026-12-20 is 19.5 pA, the level shifter's VPWR with A low at 1.50/1.95), so the bound is that floor everywhere, and the proof alone would pass a table ten times too large. The scale is held by signoff, which solves at most three states again at every corner and compares within a factor of 1.35, and by the second method below, which takes all four states of the isolation cell at 1.20 and 1.80 V. In the CI run of commit 59388ba, ``signoff run signoff/shifters.toml`` judged both states of the level shifter at every corner. At 1.80/1.80 it solved 9.122 pW with A high and 14.58 pW with A low at its own gmin of 1e-15, against 9.086 pW and 14.54 pW written. ``signoff run signoff/isolation.toml`` on the tree of 071e4b0 judged three of the isolation cell's four states at 1.80, 1.57 and 1.72 V and two at 1.20 and 1.28 V.
+
+In the same CI run, ``knoll prove`` held all 28 leakage values of the held-out pairs within 0.002 of the bound. The largest relative error was 2.9%, the level shifter's VPWR with A high at 1.68/1.70 (1.982 pA direct, 2.041 pA written).
 
 Second method
 -------------
@@ -133,28 +135,28 @@ Beside the PDK
      - PDK (nW)
      - knoll / PDK
    * - lpflow_lsbuf_lh_isowell_4, A low
-     - 0.01458
+     - 0.01454
      - 0.00798
-     - 1.827
+     - 1.822
    * - lpflow_lsbuf_lh_isowell_4, A high
-     - 0.00912
+     - 0.00909
      - 0.01449
-     - 0.629
+     - 0.627
    * - lpflow_inputiso0p_1, !A&!SLEEP
-     - 0.00291
+     - 0.00289
      - 0.00642
-     - 0.452
+     - 0.450
    * - lpflow_inputiso0p_1, !A&SLEEP
-     - 0.00684
+     - 0.00683
      - 0.00665
-     - 1.030
+     - 1.028
    * - lpflow_inputiso0p_1, A&!SLEEP
-     - 0.00845
+     - 0.00843
      - 0.00117
-     - 7.204
+     - 7.193
    * - lpflow_inputiso0p_1, A&SLEEP
-     - 0.00688
+     - 0.00687
      - 0.00696
-     - 0.988
+     - 0.987
 
-These figures come from ``knoll kit-energy`` on this machine with the tree of commit 071e4b0 (gmin 1e-15).
+These figures come from ``knoll kit-energy`` in the CI run of commit 59388ba.

@@ -76,3 +76,125 @@ tests/test_energy_method.py writes its own decks, saves the rail currents, the r
      - swapped edges by 3.3 fJ (A) and 2.4 fJ (SLEEP); A's rising-edge energy must be negative
 
 The same test checks the hand figure: the raw VPWR energy on the level shifter's rising output edge is C V^2 plus rise_power_VPWR within 0.1% of C V^2.
+
+Figures
+-------
+
+The figures below come from the CI run of commit 59388ba (2026-12-20, a fresh clone pinned to two cores), unless a row names another run. Shares are of the proof's bound, the larger of 5% and 2 fJ of the direct value.
+
+Proof at the held-out pairs (``knoll prove``), the worst share per arc or input pin, edge and rail at each pair:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 20 46
+
+   * - Cell and arc or pin
+     - Edge
+     - Rail
+     - Worst share at each pair
+   * - lpflow_lsbuf_lh_isowell_4 A to X
+     - rise
+     - LOWLVPWR
+     - 1.28/1.72 0.048, 1.42/1.80 0.082, 1.57/1.88 0.159, 1.68/1.70 0.197 (-1.867 fJ direct, -1.472 fJ written, 0.373 ns, 4.76 fF)
+   * - lpflow_lsbuf_lh_isowell_4 A to X
+     - rise
+     - VPWR
+     - 1.28/1.72 0.206, 1.42/1.80 0.309 (53.35 fJ direct, 52.53 fJ written, 0.210 ns, 0.64 fF), 1.57/1.88 0.088, 1.68/1.70 0.131
+   * - lpflow_lsbuf_lh_isowell_4 A to X
+     - fall
+     - LOWLVPWR
+     - 1.28/1.72 0.011, 1.42/1.80 0.014, 1.57/1.88 0.124, 1.68/1.70 0.035
+   * - lpflow_lsbuf_lh_isowell_4 A to X
+     - fall
+     - VPWR
+     - 1.28/1.72 0.196 (47.89 fJ direct, 48.36 fJ written, 0.306 ns, 280 fF), 1.42/1.80 0.181, 1.57/1.88 0.115, 1.68/1.70 0.104
+   * - lpflow_inputiso0p_1 A to X
+     - rise
+     - VPWR
+     - 1.28 0.004, 1.57 0.029, 1.72 0.012
+   * - lpflow_inputiso0p_1 A to X
+     - fall
+     - VPWR
+     - 1.28 0.005, 1.57 0.040, 1.72 0.012
+   * - lpflow_inputiso0p_1 SLEEP to X
+     - rise
+     - VPWR
+     - 1.28 0.005, 1.57 0.023, 1.72 0.016
+   * - lpflow_inputiso0p_1 SLEEP to X
+     - fall
+     - VPWR
+     - 1.28 0.007, 1.57 0.024, 1.72 0.028
+   * - lpflow_inputiso0p_1 input A
+     - rise
+     - VPWR
+     - 1.28 0.000, 1.57 0.000, 1.72 0.000
+   * - lpflow_inputiso0p_1 input A
+     - fall
+     - VPWR
+     - 1.28 0.001, 1.57 0.002, 1.72 0.003
+   * - lpflow_inputiso0p_1 input SLEEP
+     - rise
+     - VPWR
+     - 1.28 0.002, 1.57 0.004, 1.72 0.005
+   * - lpflow_inputiso0p_1 input SLEEP
+     - fall
+     - VPWR
+     - 1.28 0.002, 1.57 0.005, 1.72 0.007
+
+Leave-out errors of the energy fits (``knoll fit``): the level shifter's worst row left out is 0.37 (fall_power_VPWR, 1.20/1.95, 0.289 ns, 199 fF) and 0.35 (rise_power_VPWR), and its worst pair left out 0.30 (rise_power_VPWR at 1.20/1.80). The isolation cell's arc energies stay within 0.08 and its input-pin energies within 0.15 (SLEEP at 1.95 V and 1.5 ns). ``knoll selftest`` moved no energy by more than 0.132 of a tenth of the bound when the step was halved (fall_power_VPWR of the level shifter at 1.20/1.80, 1.5 ns, 549 fF).
+
+Second methods (tests/test_energy_method.py, run on this machine with the tree of 2026-12-20), product against numpy in fJ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Point
+     - Energy
+     - Product
+     - Difference
+   * - level shifter, 1.80/1.80, 0.1225 ns, 549 fF
+     - rise_power_LOWLVPWR, rise_power_VPWR, fall_power_LOWLVPWR, fall_power_VPWR
+     - -2.060, 58.657, 16.919, 45.274
+     - -0.0002, -0.0013, +0.0004, -0.0458
+   * - level shifter, 1.20/1.95, 0.1225 ns, 549 fF
+     - the same four
+     - see the test
+     - -0.0002, -0.0269, +0.0007, +0.0032
+   * - isolation cell, 1.95 V, 0.0531 ns, input A
+     - rise_power_VPWR, fall_power_VPWR
+     - -1.6687, +1.6672
+     - 0.0000, -0.0001
+   * - isolation cell, 1.95 V, 0.0531 ns, input SLEEP
+     - rise_power_VPWR, fall_power_VPWR
+     - +0.9788, +3.3805
+     - -0.0004, -0.0001
+
+The hand figure held as well: the raw VPWR energy on the level shifter's rising edge at 1.80/1.80 was 1,838.475 fJ against C V^2 plus rise_power_VPWR, 1,779.816 + 58.657 = 1,838.473 fJ.
+
+Beside the PDK's internal_power at 1.80/1.80 (``knoll kit-energy``), knoll's rise plus fall energy summed over its rails against the PDK's rise plus fall at the PDK's 49 points. The PDK takes half of C V^2 off each edge where knoll takes C V^2 off the rising edge, so only the sum over both edges compares, and the PDK characterises extracted netlists where knoll simulates the plain ones. The figures are for information.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell and arc or pin
+     - knoll / PDK, median
+     - Range, and the point 0.1225 ns at the PDK's fourth load
+   * - lpflow_lsbuf_lh_isowell_4 A to X (both rails)
+     - 0.738
+     - 0.669 to 0.837; 113.7 fJ against 152.9 fJ at 16.6 fF
+   * - lpflow_inputiso0p_1 A to X
+     - 0.694
+     - 0.666 to 0.850; 13.56 fJ against 19.54 fJ at 9.2 fF
+   * - lpflow_inputiso0p_1 SLEEP to X
+     - 0.915
+     - 0.882 to 1.124; 17.27 fJ against 19.43 fJ at 9.2 fF
+   * - lpflow_inputiso0p_1 input SLEEP
+     - 0.451
+     - 0.438 to 0.600; 3.61 fJ against 8.23 fJ
+   * - lpflow_inputiso0p_1 input A
+     - none
+     - the PDK's sum lies within 0.5 fJ of zero at all 7 points (knoll -0.002 fJ, PDK 0.010 fJ at 0.1225 ns)
+
+signoff's rough comparison of each pin's rise plus fall energy at 10 ps and 0.5 fF passed at every corner of both families; at 1.80/1.80 it gave the level shifter 104.6 fJ written against 104.5 fJ in its own run.

@@ -101,4 +101,4 @@ Each row is keyed by the SHA-256 of the arc deck rendered for that row alone, wi
 Simulations
 -----------
 
-``knoll train`` prints the rows trained per arc and pair. It compares them with a full grid of the written size where the direct route has left results in build/results, and with the PDK's 7 by 7 otherwise, which is the case in the default build. ``knoll lib`` prints each written table's size with the rows its model was fitted on and the rows a full grid of that size would take at the same pairs. The document Fit, libraries and proof gives those figures for the committed design (224 rows of the level shifter against 1,120, and 360 rows per arc of the isolation cell against 990 and 630, in the CI run of commit 97190bc). The first design of sixteen rows per pair took 416 rows against 2,200 in the CI run of commit f4ec318, when the direct route wrote the tables.
+``knoll train`` also runs eight input-pin energy rows per toggled pin and pair (document Internal energy) and one leakage operating point per input state and pair (document Leakage), each cached under its own key as an arc row is, except that a cell's leakage deck is cached whole. It prints the rows trained per arc and pair. It compares them with a full grid of the written size where the direct route has left results in build/results, and with the PDK's 7 by 7 otherwise, which is the case in the default build. ``knoll lib`` prints each written table's size with the rows its model was fitted on and the rows a full grid of that size would take at the same pairs. The document Fit, libraries and proof gives those figures for the committed design (224 rows of the level shifter against 1,120, and 360 rows per arc of the isolation cell against 990 and 630, in the CI run of commit 97190bc). The first design of sixteen rows per pair took 416 rows against 2,200 in the CI run of commit f4ec318, when the direct route wrote the tables.

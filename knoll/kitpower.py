@@ -290,14 +290,19 @@ def compare_cell(name, cell, path, knoll_group, kit_path, kit_group, units):
     return entries
 
 
-def kit_energy(name, header=None, libraries=None, kit_path=None):
-    """knoll's energies at the PDK's own pair against the PDK's internal_power, per arc and input pin."""
+def _sources(name, header, libraries, kit_path):
+    """The family, the header, knoll's library at the PDK's own pair, and the PDK's library text."""
     entry = family.get(name)
     header = header or kit.read_header()
     kit_path = kit_path or kit.liberty_path()
     corner = family.corner(name, [KIT_VOLTS] * len(entry["axes"]))
     path, library = knoll_library(name, corner, header, libraries)
-    text = kit.read_text(kit_path)
+    return entry, header, kit_path, path, library, kit.read_text(kit_path)
+
+
+def kit_energy(name, header=None, libraries=None, kit_path=None):
+    """knoll's energies at the PDK's own pair against the PDK's internal_power, per arc and input pin."""
+    entry, header, kit_path, path, library, text = _sources(name, header, libraries, kit_path)
     units = (kit.femtojoules(header), header.time_scale / 1e-9, header.capacitance_scale / 1e-12)
 
     comparisons = []
@@ -393,12 +398,7 @@ def kit_leakage(name, header=None, libraries=None, kit_path=None):
     """knoll's leakage per state, summed over its power rails, against the PDK's leakage_power of
     the same state at the PDK's own pair, as (cell, when, knoll, PDK) in the library's unit; a
     state that one side lacks has None on that side."""
-    entry = family.get(name)
-    header = header or kit.read_header()
-    kit_path = kit_path or kit.liberty_path()
-    corner = family.corner(name, [KIT_VOLTS] * len(entry["axes"]))
-    path, library = knoll_library(name, corner, header, libraries)
-    text = kit.read_text(kit_path)
+    entry, header, kit_path, path, library, text = _sources(name, header, libraries, kit_path)
     found = []
     for cell_name in entry["cells"]:
         mine = [group for group in library.get_groups("cell") if _name(group) == cell_name]

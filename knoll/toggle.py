@@ -68,8 +68,8 @@ def check_still(cell, pin, state, supply, record, where):
                                         f"{want:.2f} V is expected while {pin} toggles")
 
 
-def energies(cell, pin, state, rendered, record, header):
-    """Energy per input edge and power rail of one row, in library units."""
+def energies(cell, rendered, record, header):
+    """Energy per input edge and power rail of one row, in library units; no output moves."""
     levels = [record[name] for name in SETTLES]
     return decks.rail_energies(cell, record, decks.window_times(rendered), EDGES, levels, header)
 
@@ -152,6 +152,6 @@ def _take(found, errors, cell, pin, state, row_entry, record, where, header):
     except CharacterisationError as error:
         errors.append(str(error))
         return
-    values = energies(cell, pin, state, rendered, record, header)
+    values = energies(cell, rendered, record, header)
     values[decks.CPU] = record[decks.CPU]
     found[(cell.name, pin, tuple(corner.supply), slew)] = values

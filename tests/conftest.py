@@ -54,3 +54,69 @@ def leakage(cell, pairs):
                 entry[rail] = (1.0 + number + 0.5 * offset) * 1e-12 * volts[-1] ** 3
             entries.append(entry)
     return entries
+
+
+# Liberty read by the tools
+
+def tool(name):
+    import shutil
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def read_in_opensta(paths, folder):
+    """OpenSTA reads every library with no warning or error; sta exits 0 even when it warns."""
+    import subprocess
+    script = folder / "read.tcl"
+    script.write_text("".join(f"read_liberty {path}\n" for path in paths))
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+
+
+def read_in_yosys(path):
+    import subprocess
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "ERROR" not in run.stdout + run.stderr
+
+
+# second-method benches, written apart from the product's runner
+
+BENCH_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def start_bench(folder, cases, template, name, **values):
+    """Render a test's own deck from its cases folder and start one single-threaded ngspice run."""
+    import os
+    import subprocess
+    import jinja2
+    (folder / ".spiceinit").write_text(BENCH_SPICEINIT)
+    deck = jinja2.Environment(loader=jinja2.FileSystemLoader(str(cases)),
+                              undefined=jinja2.StrictUndefined).get_template(template).render(**values)
+    (folder / f"{name}.sp").write_text(deck)
+    return subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_bench(folder, name, spice):
+    """The log of a bench run, which must have ended cleanly."""
+    output, _ = spice.communicate()
+    log = folder / f"{name}.log"
+    text = log.read_text() if log.is_file() else ""
+    assert spice.returncode == 0, f"{output}\n{text}"
+    return text
+
+
+def subcircuit_ports(text, name):
+    """Ports of a subcircuit, read by the benches apart from the product's own reader."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise AssertionError(f"netlist has no subcircuit {name}")

@@ -1,12 +1,10 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pytest
 
+import conftest
 from knoll import batch, decks, family, kit, netlist, toggle
 from knoll import cell as cell_module
 
@@ -20,7 +18,6 @@ ISOLATION_SUPPLY = (1.95,)
 ISOLATION_SLEW_INDEX = 2
 # pin under test, and the other input with the level it holds so that X stays low
 HELD = {"A": ("SLEEP", 1), "SLEEP": ("A", 0)}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 EDGE_MARGIN = 1e-12
 PICOJOULE = 1e-12
 EDGES = ("rise", "fall")
@@ -32,14 +29,6 @@ SHARE_OF_SWING = 1e-3
 # power rail, then its sources as (node vector, current vector) in the raw file
 RAILS = {"LOWLVPWR": [("v(lowlvpwr)", "i(vlow)")],
          "VPWR": [("v(vpwr)", "i(vhigh)"), ("v(vpb)", "i(vnwell)")]}
-
-
-def subcircuit_ports(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise AssertionError(f"netlist has no subcircuit {name}")
 
 
 def read_raw(path):
@@ -92,20 +81,11 @@ def edge_of(vectors, node, start, stop, full):
 
 
 def start_deck(folder, template, **values):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)),
-                              undefined=jinja2.StrictUndefined).get_template(template).render(
-        raw="energy.raw", **values)
-    (folder / "energy.sp").write_text(deck)
-    return subprocess.Popen(["ngspice", "-b", "-o", "energy.log", "energy.sp"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return conftest.start_bench(folder, CASES, template, "energy", raw="energy.raw", **values)
 
 
 def finish_deck(folder, spice):
-    output, _ = spice.communicate()
-    log = folder / "energy.log"
-    assert spice.returncode == 0, f"{output}\n{log.read_text() if log.is_file() else ''}"
+    conftest.finish_bench(folder, "energy", spice)
     return read_raw(folder / "energy.raw")
 
 
@@ -154,7 +134,7 @@ def measured(point, header, tmp_path_factory):
         folder, "shifter.sp.j2", cell=cell.name, models=decks.models_path(), process=corner.process,
         temperature=corner.temperature, netlist=text, low=supply["VDDL"], high=supply["VDDH"],
         t1=f"{t1:.6e}", t1_end=f"{t1 + ramp:.6e}", t2=f"{t2:.6e}", t2_end=f"{t2 + ramp:.6e}",
-        ports=subcircuit_ports(text, cell.name), load=row["load"], tmax=row["tmax"],
+        ports=conftest.subcircuit_ports(text, cell.name), load=row["load"], tmax=row["tmax"],
         tend=row["tend"])
 
     # the product, for the same row
@@ -268,7 +248,7 @@ def toggled(header, tmp_path_factory):
             folder, "inputiso.sp.j2", cell=cell.name, models=decks.models_path(),
             process=corner.process, temperature=corner.temperature, netlist=text, high=high,
             pin=pin, held=held, level=level * high, t1=f"{t1:.6e}", t1_end=f"{t1 + ramp:.6e}",
-            t2=f"{t2:.6e}", t2_end=f"{t2 + ramp:.6e}", ports=subcircuit_ports(text, cell.name),
+            t2=f"{t2:.6e}", t2_end=f"{t2 + ramp:.6e}", ports=conftest.subcircuit_ports(text, cell.name),
             tmax=row["tmax"], tend=row["tend"])
 
     # the product, for the same rows

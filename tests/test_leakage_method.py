@@ -1,12 +1,10 @@
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-import jinja2
 import pytest
 
+import conftest
 from knoll import decks, family, leakage, netlist, run
 from knoll import cell as cell_module
 from knoll.toggle import when_string
@@ -17,7 +15,6 @@ VOLTAGES = (1.20, 1.80)
 STATES = ({"A": 0, "SLEEP": 0}, {"A": 0, "SLEEP": 1}, {"A": 1, "SLEEP": 0}, {"A": 1, "SLEEP": 1})
 # X low and X high, at least 1.6 times apart in current at both voltages
 SWAPPED = ("!A&!SLEEP", "A&!SLEEP")
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # the bench keeps its own gmin, a thousandth of the product's or less, so that a gmin error in
 # the product cannot cancel in the comparison
 BENCH_GMIN = 1e-21
@@ -51,21 +48,13 @@ def require_ngspice():
         pytest.fail("ngspice is not on the PATH, so the second leakage method cannot run")
 
 
-def subcircuit_ports(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise AssertionError(f"netlist has no subcircuit {name}")
-
-
 def benches(cell, high, text):
     """One instance per state, each with its own supply, inputs and output; ground is shared."""
     found = []
     for number, state in enumerate(STATES):
         name = f"s{number}"
         nodes = []
-        for port in subcircuit_ports(text, cell.name):
+        for port in conftest.subcircuit_ports(text, cell.name):
             port = TIED.get(port, port)
             nodes.append(port if port == "VGND" else f"{name}_{port}")
         found.append({"name": name, "state": when_string(state), "nodes": nodes,
@@ -75,26 +64,17 @@ def benches(cell, high, text):
 
 def start_bench(folder, cell, corner, text):
     high = dict(corner.supply)["VPWR"]
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)),
-                              undefined=jinja2.StrictUndefined).get_template("inputiso.sp.j2").render(
-        cell=cell.name, models=decks.models_path(), process=corner.process,
+    return conftest.start_bench(
+        folder, CASES, "inputiso.sp.j2", "leakage", cell=cell.name, models=decks.models_path(), process=corner.process,
         temperature=corner.temperature, netlist=text, gmin=f"{BENCH_GMIN:g}", high=high,
         benches=benches(cell, high, text), switch=f"{SWITCH:.6e}", switch_end=f"{SWITCH + RAMP:.6e}",
         tstep=f"{TMAX / 1000:.6e}", tmax=f"{TMAX:.6e}", half=f"{TEND / 2:.6e}", tend=f"{TEND:.6e}",
         tstop=f"{TEND + TAIL:.6e}")
-    (folder / "leakage.sp").write_text(deck)
-    return subprocess.Popen(["ngspice", "-b", "-o", "leakage.log", "leakage.sp"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 def finish_bench(folder, spice):
     """{when: {current_half, current_end, x_end}} of one voltage's deck."""
-    output, _ = spice.communicate()
-    log = folder / "leakage.log"
-    text = log.read_text() if log.is_file() else ""
-    assert spice.returncode == 0, f"{output}\n{text}"
+    text = conftest.finish_bench(folder, "leakage", spice)
     found = {}
     for line in text.splitlines():
         match = MEASURED.match(line.strip())

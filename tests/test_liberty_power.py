@@ -1,9 +1,8 @@
-import shutil
-import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
 
+import conftest
 from knoll import cell as cell_module
 from knoll import decks, family, liberty, toggle
 
@@ -238,25 +237,10 @@ def libraries(tmp_path_factory):
     return [merged(folder / name, name) for name in (SHIFTER, ISOLATION)]
 
 
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH"
-    return path
-
-
 def test_opensta_reads(libraries, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text("".join(f"read_liberty {path}\n" for path in libraries))
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    conftest.read_in_opensta(libraries, tmp_path)
 
 
 @pytest.mark.parametrize("index", [0, 1], ids=["shifter", "isolation"])
 def test_yosys_reads(libraries, index):
-    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {libraries[index]}"],
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "ERROR" not in run.stdout + run.stderr
+    conftest.read_in_yosys(libraries[index])

@@ -355,6 +355,19 @@ def test_energy_is_fitted_signed(header):
         surrogate.forward("energy", [0.001, math.nan])
 
 
+@pytest.mark.xfail(strict=True, reason="the fit reads -2.5151 fJ against -2.4950 fJ, 0.0201 fJ off, just past "
+                                       "the 0.02 fJ first asked of it")
+def test_negative_energy_within_two_hundredths_of_a_femtojoule(header):
+    slews = numpy.array([0.01, 0.05, 0.2, 0.5, 1.0, 1.5] * 3)
+    volts = numpy.repeat([1.2, 1.5, 1.8], 6)
+    values = -0.002 - 0.001 * slews * volts
+    raw = surrogate.slew_inputs(slews, volts[:, None])
+    with threadpool_limits(limits=1):
+        fitted = surrogate.fit("energy", raw, surrogate.forward("energy", values))
+    predicted = fitted.predict(surrogate.slew_inputs([0.3], [[1.65]]))[0]
+    assert predicted == pytest.approx(-0.002 - 0.001 * 0.3 * 1.65, abs=2e-5)
+
+
 def test_negative_energy_predicts_negative(header):
     # an input rail that returns charge: every row negative, growing with slew
     slews = numpy.array([0.01, 0.05, 0.2, 0.5, 1.0, 1.5] * 3)

@@ -41,6 +41,7 @@ design: $(SETUP)
 # committed copies of the built libraries, which signoff holds to the next build
 samples: libs
 	mkdir -p samples/shifters samples/isolation
+	rm -f samples/shifters/*.lib samples/isolation/*.lib
 	cp build/lib/shifters/*.lib samples/shifters/
 	cp build/lib/isolation/*.lib samples/isolation/
 
@@ -61,7 +62,7 @@ selftest:
 converge:
 	$(KNOLL) converge
 
-# direct runs at the held-out pairs against the written libraries, then the energies at the
+# direct runs at every corner of the default build against the written libraries, then the energies at the
 # PDK's own pair beside the PDK's tables, for information
 prove: libs
 	$(KNOLL) prove
@@ -73,11 +74,13 @@ signoff: libs
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# the proof runs before the tests, so that the copies that tests make of the project find its
+# ngspice rows in the cache
 check: libs
 	@status=0; \
-	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory selftest || status=1; \
 	$(MAKE) --no-print-directory prove || status=1; \
+	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -233,8 +233,8 @@ One reviewer read the regression, refinement, library and proof sections of the 
    * - VR-4
      - medium
      - A proof miss ends CI but does not leave the arc or corner out of the written library or add its row to signoff/pending, which the plan's Proof section asks for (reasoned).
-     - Not built. A miss fails ``make check``, and the arc or corner is then to be left out by hand with its row. No held-out point misses in this release.
-     - Not covered yet (signoff/pending row knoll:review:VR-4).
+     - ``knoll prove`` leaves a cell that misses out of its corner's library whole, and every library that ``knoll lib --pair`` writes from the same model leaves it out too. Each part left out must stand in signoff/pending under signoff's key, and a part left out at the PDK's own pair fails CI.
+     - tests/test_left_out_copy.py: a copy whose isolation model is made to miss, at VPWR 1.57 V and at 1.80 V. tests/test_left_out.py: missing, stale and shipped-pair rows.
    * - VR-5
      - low
      - The training result hashed its design CSV after the runs, so a design rewritten during a ``make libs`` was stamped as trained (reasoned).
@@ -356,3 +356,90 @@ One reviewer read the leakage deck, its fit, writer and proof, and the pin capac
      - The document Leakage, section Beside the PDK.
 
 The reviewer found no fault in the uniqueness of each state's operating point (every transient settled to it within 0.01%), in the sign and unit of leakage_power and cell_leakage_power (OpenSTA's report_power gave the written values), in the when strings, in the proof's conversion back to current, or in dividing the level shifter's A charge by VDDL.
+
+Review of the fourth turn's changes
+-----------------------------------
+
+An independent dense check (13 by 13 slew and load points at every index value and interval midpoint, with decks written apart from knoll's) found the isolation cell's A to X fall_transition outside the bound at VPWR 1.80 V, the PDK's own pair, while ``make check`` passed. One reviewer then read the changed refinement, library, proof and budget sections of the plan, recomputed the Gaussian process's spread from the models of that time, ran about 200 rows through knoll's own decks, scanned the models for tables that fall with load and ran Yosys on one mapping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - QR-1
+     - high
+     - A proof of interval centres passes at 0.31 (VPWR 1.80 V) and 0.56 (1.95 V) of the bound, because the true transition is flat in slew below about 0.02 ns while the fit keeps its slope. The error is 1.31 and 1.94 of the bound at 0.01 ns. Of the 36 arithmetic centres at 1.80 V, 12 are written index points and 18 more lie on the written grid in one axis.
+     - The proof takes the geometric centre of every cell of the PDK's index and, in every cell along the first slew and the first load edge, a point a tenth of the interval in from the first index value on a log scale, and the last intervals of the written index. It refuses a point on the written grid. Refinement reads the Gaussian process's spread at the centres of the written grid at every training pair.
+     - ``knoll prove`` on the models of commit 8d5e080 failed at 1.086 of the bound (fall_transition, 0.0109 ns, 5.66 fF, 1.80 V), and passed at every corner after ``knoll refine`` added three regions (document Fit, libraries and proof). tests/test_prove.py: every point off the written grid in both axes. tests/test_prove_copy.py: a planted cell raised by three bounds misses at its centre, and a planted error on the first slew row misses at the edge points while every centre passes. tests/test_refine.py: a synthetic feature where no row lies is missed by both leave-out errors and found by the spread.
+   * - QR-2
+     - high
+     - A writer that refuses any table falling with load refuses 4 of the 6 default shifters corners and 641 of 1,986 pairs on the 10 mV step (141 for dips under 0.5 ps), with no criterion adding rows there, so ``make libs`` could never pass. The shifters library at 1.20/1.80 held A to X cell_fall falling 5.7 ps with load at slews of 0.28 to 0.65 ns.
+     - Steps down within a tenth of the bound, the rows' own precision, are written as predicted. A larger step at a training pair is a refinement region, and a table that still holds one is refused and its cell left out.
+     - ``knoll refine --family shifters`` added two regions for the step at 1.20/1.80 and 1.20/1.95. tests/test_monotone.py: no table of either built model steps down at any default corner or any of the 2,062 pairs on the 10 mV step, and a synthetic step just past and just inside a tenth of the bound. tests/test_refine.py: a step adds rows in its interval.
+   * - QR-3
+     - high
+     - The spread criterion flags 924 more arc rows in one round, and with six cells and the denser proof CI forecasts about 7,500 s on two cores, past CI's 7,200 s.
+     - CI must end within 60 minutes on the project's machine and within 7,200 s on two cores. Refinement adds at most 48 rows per pair and cell over all its rounds: the 24 that the isolation cell held before the spread criterion and 24 for it, because the 24 of the plan counted from zero would have stopped every new row of that cell. The proof runs one deck per arc and corner, not per cell, because one deck for every arc of a cell needs the arc deck to change its stimulus per row, and it would save about 45 CPU-s at the isolation cell's five corners. Tests that make copies of the project share one cache, and ``make check`` runs the proof before the tests, so that the copies find its rows.
+     - CI's time per part on eight cores and on two, in the closing note of this change.
+   * - QR-4
+     - high
+     - Leaving lpflow_inputiso0p_1's A to X out at tt_025C_1v80 leaves the kit median nothing to judge while CI is green, a cell whose function reads A with no arc from A lets STA drop every path through A, and ``knoll lib --pair 1.83`` still writes the arc that missed.
+     - A cell is left out whole at the corner where it misses, every library that ``knoll lib --pair`` writes from the same model leaves it out, each part left out must stand in signoff/pending under signoff's key, and a part left out at the PDK's own pair fails CI.
+     - tests/test_left_out_copy.py on a copy whose isolation model is made to miss: left out and listed at VPWR 1.57 V, failing at 1.80 V with its row listed, and left out of a library at 1.63 V. tests/test_left_out.py: missing, stale and shipped-pair rows.
+   * - QR-5
+     - medium
+     - The proof covered only the held-out pairs, so the 1.20 V rail and other default corners that are not held out would be written and never proven.
+     - ``knoll prove`` runs at every corner of the default build, for every cell written there.
+     - tests/test_prove.py: the proof's pairs are the default build's corners of each family. ``knoll prove`` in CI at 11 corners.
+   * - QR-6
+     - medium
+     - ABC mapped y = a & ~s to sky130_fd_sc_hd__nor2b_1 beside the isolation library and maps a buffer-function shifter to a wire, so a mapping can never use a knoll cell.
+     - dont_use on the competing kit cells for the isolation mapping, and an instantiated shifter and keep-alive inverter kept through synthesis with their area counted.
+     - Not covered yet: the Yosys mapping comes with the timed path (signoff/pending row knoll:review:QR-6).
+
+Review of the proof and refinement repairs
+------------------------------------------
+
+One reviewer read the change that answers the fourth review (the proof at every default corner, the spread and load-step criteria, the leave-out of cells and its pending rows), compared the spread with scikit-learn's own predictive deviation, ran about 1,176 dense rows through knoll's own decks at four corners, and planted a model miss in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RV-1
+     - high
+     - Both families hold one cell, so a leave-out removes a whole corner and its library, while signoff/isolation.toml still names it. With the planted miss at VPWR 1.57 V and its pending row added, ``knoll prove`` passed and signoff failed on the missing file, which no pending row covers (run on a copy).
+     - ``knoll prove`` checks every default corner of the family's signoff configuration against the record: the library's path where a cell stays, and no ``lib`` where every cell is left out.
+     - tests/test_left_out.py: a corner left out whole that still names its lib, and a kept corner without its library, each fail in one line, and the committed configurations pass. tests/test_left_out_copy.py drops the lib in the copy before the proof passes.
+   * - RV-2
+     - medium
+     - A library written by ``knoll lib --pair`` before the proof kept a cell that the proof then left out, because the record held leave-outs alone and could not tell a model that passed from one never proven (run on a copy).
+     - The record lists the default corners at which each model has been proven, and ``knoll lib --pair`` leaves out a cell whose model is not proven at every one.
+     - tests/test_left_out.py: a model waits for every default corner, and a proof of an earlier model counts for nothing. tests/test_left_out_copy.py: a pair library written before the proof holds no cell of the unproven model.
+   * - RV-3
+     - low
+     - The pending check compared keys alone, so a row could keep a measured share of 9.999 while the run measured 1.250 (run in memory).
+     - A row must read exactly as the run writes it, figure included, and the check gives the row to stand instead.
+     - tests/test_left_out.py: a row with another figure is replaced.
+   * - RV-4
+     - low
+     - The spread was read at the centres of the written grid alone, while it peaks on the edges of the slew and load box: 0.631 of the bound at SLEEP to X cell_fall, 1.5 ns, 3.49 fF, VPWR 1.95 V, where no centre reached half (run). The measured errors there were 0.13 to 0.57 of the bound.
+     - The spread is also read at every point the proof takes at the training pair, edge points included.
+     - ``knoll refine --family isolation`` then added six rows in slew 0.053 to 0.122 ns, load 0.5 to 1.3 fF (spread 0.52 at the first-load edge point, 1.20 V), which took the cell to the limit of 48 added rows per pair.
+   * - RV-5
+     - medium
+     - The document Fit, libraries and proof said that the models were refused at 242 pairs and the level shifter left out at 1.20/1.80, which held for the models before refinement only, and its figures were those of an earlier run. The Makefile named the held-out pairs alone.
+     - The paragraph names the models it held for, and the figures are those of this change's runs.
+     - The document Fit, libraries and proof.
+
+The reviewer found no fault in the spread itself, which agrees with scikit-learn's predictive deviation within 5e-5 once its white noise is taken out. Taking the trend's own uncertainty into account raised no variance by more than 1%. Every proof point at the 11 default corners lies at least 8.1% from every written index value and inside the grid. The dense runs missed nowhere after refinement: 14 by 14 points per arc (every index value, interval midpoint and edge point) gave at worst 0.515 of the bound at VPWR 1.80 V, 0.757 at the training pair 1.95 V through ``knoll lib --pair`` (A to X fall_transition, 0.467 ns, 169 fF), 0.460 at 1.28 V and 0.220 for the level shifter at 1.20/1.80. Those runs were made on the models before the RV-4 rows.

@@ -1,7 +1,7 @@
 Fit, libraries and proof
 ========================
 
-Every written table comes from a regression fitted to the training rows of its cell (document Training design). ``knoll fit --family F`` fits one model per cell, with one regression per arc and timing quantity, one per arc, edge and power rail for internal energy, one per input pin, edge and rail for input-pin energy, one per input state and rail for leakage, and one per input pin and edge for pin capacitance, and saves it to build/models/F/CELL.json. ``knoll lib --family F`` predicts the tables of every cell at the default corners, or at one pair with ``--pair``, and writes the fragments and the merged library with no ngspice run. ``knoll prove`` runs ngspice at the held-out pairs and compares each direct value with the written table.
+Every written table comes from a regression fitted to the training rows of its cell (document Training design). ``knoll fit --family F`` fits one model per cell, with one regression per arc and timing quantity, one per arc, edge and power rail for internal energy, one per input pin, edge and rail for input-pin energy, one per input state and rail for leakage, and one per input pin and edge for pin capacitance, and saves it to build/models/F/CELL.json. ``knoll lib --family F`` predicts the tables of every cell at the default corners, or at one pair with ``--pair``, and writes the fragments and the merged library with no ngspice run. ``knoll prove`` runs ngspice at every corner of the default build and compares each direct value with the written table.
 
 Regression
 ----------
@@ -70,24 +70,32 @@ A pair's leave-one-pair-out error counts only where the pair lies inside the reg
 Refinement
 ----------
 
-``knoll refine --family F`` fits the family, reads the two errors point by point, and appends what it adds to design/refinement.toml and the design CSV (document Training design). ``--rounds N`` trains the grown design and repeats.
+``knoll refine --family F`` fits the family, reads the two leave-out errors point by point and what the model says of itself at every training pair, and appends what it adds to design/refinement.toml and the design CSV (document Training design). ``--rounds N`` trains the grown design and repeats.
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition at a training row
+   * - Condition
      - Cause
      - Added
-   * - leave-one-row-out error above half the bound
+   * - leave-one-row-out error above half the bound at a training row
      - slew and load
      - six rows in the PDK index interval of slew and of load that holds the row, at every pair of the family, from their own scrambled Sobol draw (seed 20261220, eight points a draw, the first six taken)
+   * - the Gaussian process's predictive standard deviation above half the bound, at the geometric centre of a cell of the grid written at a training pair
+     - a region without rows
+     - six rows in the PDK index interval that holds the centre, as for a row left out
+   * - a delay or transition table written at a training pair that steps down with load by more than a tenth of the bound
+     - a fault of the fit
+     - six rows in the PDK index interval that holds the slew and the geometric centre of the two loads, as for a row left out
    * - leave-one-pair-out error above half the bound and above twice the leave-one-row-out error, at a pair judged by leaving it out
      - rail spacing
      - a supply pair in the wider of the two gaps beside the pair along each axis (and along the equal-rail diagonal on two rails)
 
 The 2 ps floor hides a rail error at small delays, so the cause is told at each row and never from the share of the plane that misses. An added pair lies on the 10 mV step nearest the midpoint of its interval that keeps at least a quarter of the local lattice interval from every held-out pair. 1.275 V, for example, becomes 1.24 V, because 1.28 V is held out. Where the two gaps beside a pair are equal within 1 mV, both are split, and an interval that two missing pairs share is split once.
 
-A round adds rows in the two worst regions of each cell and at most two pairs, the worst first, and the next fit judges the others again, because rows in one region also lower the errors of its neighbours. The first fit of the isolation cell flagged fifteen regions. Taken at once, the worst twelve would have given 88 of the 90 rows per pair that its largest written table holds, and the limit would have stopped the other three. The limits are counts: at most 8 rounds per family, two regions per cell and two pairs per round, and never more rows per pair than the cell's full written grid, the largest table that the model writes at the default corners. ``knoll refine`` refuses to start when the design CSV is not the one that design/refinement.toml gives, and it writes neither file until the new pairs and rows have been read back and the design written from them in memory.
+Both leave-out errors are blind where the design holds no row, because there is nothing to leave out. The spread sees such a region from the training rows alone. It is the standard deviation of the fitted target (ln(delay + half ramp), ln(transition) or energy), from the Matern part of the kernel without its white noise, carried to ps or fJ by the value (for a logarithm, the value times the deviation) and divided by the bound at the predicted value. It is read on the grid that the writer puts out at the pair, not on the PDK's, because the written grid holds the midpoints that interpolation needs. The spread never uses a direct run, so no row is placed from a miss of the proof. The load steps are found by the same rule that the writer applies (section Libraries).
+
+Regions of every criterion are ranked together by their worst figure over its own limit (half the bound for the two errors and the spread, a tenth for a step). A round adds rows in the two worst regions of each cell and at most two pairs, the worst first, and the next fit judges the others again, because rows in one region also lower the errors of its neighbours. The first fit of the isolation cell flagged fifteen regions. Taken at once, the worst twelve would have given 88 of the 90 rows per pair that its largest written table holds, and the limit would have stopped the other three. The limits are counts: at most 8 rounds per family, two regions per cell and two pairs per round, never more rows per pair than the cell's full written grid (the largest table that the model writes at the default corners), and at most 48 rows per pair and cell added by refinement over all its rounds. The last limit is the 24 rows that the isolation cell held before the spread and step criteria existed plus 24 for them, so that refinement cannot spend CI's time on slow rows where a small spread of ln(delay + half ramp) becomes picoseconds. ``knoll refine`` refuses to start when the design CSV is not the one that design/refinement.toml gives, and it writes neither file until the new pairs and rows have been read back and the design written from them in memory.
 
 Libraries
 ---------
@@ -96,10 +104,16 @@ Libraries
 
 A pair outside the family's range is refused as by every other command, and so is a pair off the 10 mV step of corner names, which would take the name and fragment of its neighbour on that step. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/, so that signoff's rebuilt check compares the default build alone.
 
+No delay or transition table may decrease with load at any slew, because a smaller load never slows a CMOS output and OpenSTA would read a negative load sensitivity from it. ``knoll lib`` refuses a table that steps down with load by more than a tenth of the bound at the value stepped from, and names every such step by cell, arc, quantity, slew and the two loads, with the drop and the bound in ps. A smaller step lies within the rows' own precision (the self-test's convergence limit) and is written as predicted. No value is reordered or clamped, because the cure is in the fit or the design.
+
+A cell is left out of a default corner's library whole, never one arc, when the writer refuses one of its tables there or when ``knoll prove`` finds a miss of it there. A library with a pin and no arc from it would let STA drop every path through that pin without a word. The left-out record build/lib/left_out.json holds, per family and cell, the digest of the model and, per corner left out, the reason, the worst share of the bound and where it lies. An entry made with another model is dropped when ``knoll lib`` runs. The tables of the cells left out at a corner are merged into a second library under build/lib/left_out/F/, which the proof reads and signoff does not. The record also lists the default corners at which each model has been proven. A library written by ``knoll lib --pair`` has no proof of its own, so it leaves out every cell that the record holds against the same model at any corner, every cell whose current model is not yet proven at every default corner, and any cell refused at that pair, and the command names each one. Where every cell of a family is left out, no library is written at all, because signoff fails a library from which OpenSTA reads no cell, and the corner's ``lib`` must then be dropped from the family's signoff configuration.
+
+Before the load-step criterion of refinement, the shifters model stepped down by more than a tenth of the bound at 242 of the 1,986 pairs of its range on the 10 mV step (VDDL 1.20 to 1.27 V at every VDDH), worst 0.226 of the bound at 1.20/1.95, where A to X cell_fall at a slew of 0.467 ns fell 6.60 ps between 0.5 and 1.61 fF. With the rows that the criterion added, no table of either model steps down at any default corner or any pair on the 10 mV step (tests/test_monotone.py).
+
 Proof
 -----
 
-``knoll prove`` reads each library that the default build wrote at a held-out pair and runs ngspice at 15 points per arc, all off the table's grid in both axes.
+``knoll prove`` reads every library of the default build and runs ngspice at every corner it writes, for every cell written there: the PDK's own pair, the 1.20 V low rail and the held-out pairs, whether or not a corner is a training pair, because a user takes those libraries as they are. Each arc is simulated at 51 points per corner, every one off the written grid in both axes.
 
 .. list-table::
    :header-rows: 1
@@ -107,20 +121,70 @@ Proof
    * - Kind
      - Slew
      - Load
+     - Points
+   * - centre
+     - geometric centre of an interval of the PDK's slew index
+     - geometric centre of an interval of the PDK's load index
+     - 36
+   * - first_slew
+     - a tenth of the first slew interval in from 0.01 ns, on a log scale (0.0109 ns)
+     - each load centre
+     - 6
+   * - first_load
+     - each slew centre
+     - a tenth of the first load interval in from the first load, on a log scale
+     - 6
    * - last_slew
      - midpoint of the last slew interval of the written table
-     - midpoint of the first load interval
+     - midpoint of the first load interval of the written table
+     - 1
    * - last_load
-     - midpoint of the first slew interval
-     - midpoint of the last load interval
+     - midpoint of the first slew interval of the written table
+     - midpoint of the last load interval of the written table
+     - 1
    * - last_cell
-     - midpoint of the last slew interval
-     - midpoint of the last load interval
-   * - sobol (12)
-     - a scrambled Sobol draw (scipy.stats.qmc, seed 20261220) in ln slew between the first and last index, a segment of 12 points per family, pair, cell and arc
-     - the same draw in ln load
+     - midpoint of the last slew interval of the written table
+     - midpoint of the last load interval of the written table
+     - 1
 
-Each direct value is compared with the bilinear value of the written table in the index values, which is how OpenSTA reads a table inside its range. Every point must lie within the larger of 5% and 2 ps of the direct value, and every arc energy measured at it within the larger of 5% and 2 fJ. Input-pin energies are proven at six slews of their own (document Internal energy), and the leakage of every state and rail within the larger of 5% and 50 pA of its operating point (document Leakage). The rise and fall capacitance of every input pin, simulated at the pair, must lie within the larger of 5% and 0.1 fF of the written value. Every value goes to build/report/proof.csv with its error, bound, share of the bound and verdict, the worst share per arc class, quantity class and pair is printed, and any miss ends the command with status 1. CI runs it in ``make check``.
+A geometric centre never falls on an arithmetic midpoint that the writer adds, and the command refuses a point that lies on the written grid. The edge points are there because a region on the edge of the table can miss while its centre passes: before the spread criterion, the isolation cell's A to X fall_transition was flat in slew below about 0.02 ns while the fit kept its slope, and it missed by 1.09 of the bound at 0.0109 ns, 5.66 fF at VPWR 1.80 V, where the centre of the same interval passed. The points of an arc at one corner run in one deck, so that the model library loads once for them. An input pin that toggles with the output held is simulated at the geometric centre of every slew interval and a tenth in from the first slew (7 slews).
+
+Each direct value is compared with the bilinear value of the written table in the index values, which is how OpenSTA reads a table inside its range. Every point must lie within the larger of 5% and 2 ps of the direct value, and every arc energy measured at it within the larger of 5% and 2 fJ. Input-pin energies are proven at their seven slews (document Internal energy), and the leakage of every state and rail within the larger of 5% and 50 pA of its operating point (document Leakage). The rise and fall capacitance of every input pin, simulated at the pair, must lie within the larger of 5% and 0.1 fF of the written value. Every value goes to build/report/proof.csv with its error, bound, share of the bound and verdict, and for every cell, arc class, quantity and corner the command prints the count of values, the worst share and where it lies. CI runs it in ``make check``, and ``--corner`` proves one default corner.
+
+A cell that misses at a corner is left out of that corner's library (section Libraries), which ``knoll prove`` merges again from the fragments already written. The proof still reads every cell left out, from build/lib/left_out/F/, so its worst share is measured and printed on every run. A cell left out for a miss alone is put back once it passes. Every part left out must stand in signoff/pending under signoff's key, where F is the family and the name of its signoff configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part left out
+     - Key
+     - Signoff configuration
+   * - a cell, where other cells of the family stay
+     - F:liberty:CELL/CORNER/present, with the cell's full name
+     - unchanged
+   * - every cell of the family, so no library is written
+     - F:liberty:CORNER/present
+     - the corner holds no ``lib``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition at the end of ``knoll prove``
+     - Status
+   * - a part left out with its row in signoff/pending, and no other miss
+     - 0
+   * - a part left out with no row (the line gives the row to add, with its worst share)
+     - 1
+   * - a row whose text is not the row of this run, so its figure is not the measured one (the line gives the row to stand instead)
+     - 1
+   * - a row of a family proven that names no part left out (the line gives the row to remove)
+     - 1
+   * - a corner of the family's signoff configuration whose ``lib`` is not the one the default build writes there, or that names a lib where every cell is left out
+     - 1
+   * - a part left out at the PDK's own pair (tt_025C_1v80 for isolation, tt_025C_1v80_1v80 for the shifters), listed or not
+     - 1
+
+A part can never stand on the list at the PDK's own pair, because the kit-median gate would then have nothing to judge.
 
 Figures
 -------

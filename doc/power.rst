@@ -54,7 +54,7 @@ The direct grid (``knoll characterise``) writes the arc energies of its own rows
 Proof
 -----
 
-``knoll prove`` reads every energy table of the written library at the held-out pairs. Arc energies are compared at the arc's own proof points, which the same arc decks measure, by bilinear interpolation. Each input pin with a toggle state is simulated at six slews off the index: the midpoints of its first and last intervals and four points of a scrambled Sobol sequence in ln slew (seed 20261220), and compared by linear interpolation. Every value must lie within the larger of 5% and 2 fJ of the direct one, compared with its sign.
+``knoll prove`` reads every energy table of the written library at every corner of the default build. Arc energies are compared at the arc's own proof points, which the same arc decks measure, by bilinear interpolation. Each input pin with a toggle state is simulated at seven slews off the written index, the geometric centre of every interval of the PDK's slew index and a tenth of the first interval in from 0.01 ns on a log scale, and compared by linear interpolation. Every value must lie within the larger of 5% and 2 fJ of the direct one, compared with its sign.
 
 Second method
 -------------

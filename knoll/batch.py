@@ -124,14 +124,17 @@ class Batch:
                                    step_scale)
         return cache.text_key(text, self.contexts[shared])
 
-    def add_arc(self, cell, arc, corner, points, netlist_text, label, scope=None):
-        """Queue an arc's rows; scope names them in the deck names, by default the corner."""
+    def add_arc(self, cell, arc, corner, points, netlist_text, label, scope=None, whole=False):
+        """Queue an arc's rows; scope names them in the deck names, by default the corner.
+
+        whole keeps the rows in as few decks as the row limit allows, so that the model library
+        loads once for them, instead of spreading them over every worker."""
         # a row that stalled once is cached at its retry step, so it is looked up there as well
         # and is not run at its own step to stall again
         self._queue(cell, arc, corner, points, netlist_text, label,
-                    (self.step_scale, self.step_scale * RETRY_STEP), scope or corner.name)
+                    (self.step_scale, self.step_scale * RETRY_STEP), scope or corner.name, whole)
 
-    def _queue(self, cell, arc, corner, points, netlist_text, label, scales, scope):
+    def _queue(self, cell, arc, corner, points, netlist_text, label, scales, scope, whole=False):
         """Take the rows found at any of the step scales, and chunk the rest at the first."""
         meta = {"cell": cell, "arc": arc, "corner": corner, "netlist": netlist_text, "scope": scope}
         name = f"{cell.short}.{scope}.{arc.name}.{label}"
@@ -159,7 +162,8 @@ class Batch:
         # deck's rows are overwritten
         first = sum(1 for job in self.jobs if job.name.startswith(name)
                     and job.name[len(name):].isdigit())
-        for number, part in enumerate(run.chunks(todo, run.jobs_count()), start=first):
+        workers = 1 if whole else run.jobs_count()
+        for number, part in enumerate(run.chunks(todo, workers), start=first):
             rows = [point for point, _ in part]
             text, _ = decks.render_arc(cell, arc, rows, self.header, netlist_text, corner,
                                        self.step_scale)

@@ -5,13 +5,14 @@ import sys
 import time
 
 from . import cache, converge, decks, design, direct, family, kit, liberty, netlist, parse, prove
-from . import kitpower, refine, run, selftest, surrogate, table, train
+from . import kitpower, left_out, refine, run, selftest, surrogate, table, train
 from . import cell as cell_module
 
 ERRORS = (cell_module.CellError, cache.CacheError, decks.DeckError, design.DesignError,
-          direct.CharacterisationError, family.FamilyError, kit.KitError, liberty.LibertyError, netlist.NetlistError,
-          parse.ParseError, prove.ProofError, refine.RefineError, run.RunError,
-          selftest.SelfTestError, surrogate.SurrogateError, table.TableError, train.TrainError)
+          direct.CharacterisationError, family.FamilyError, kit.KitError, left_out.LeftOutError,
+          liberty.LibertyError, netlist.NetlistError, parse.ParseError, prove.ProofError,
+          refine.RefineError, run.RunError, selftest.SelfTestError, surrogate.SurrogateError,
+          table.TableError, train.TrainError)
 INTERRUPTED = 128 + signal.SIGINT
 TERMINATED = 128 + signal.SIGTERM
 CONVERGENCE = "the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20)"
@@ -155,19 +156,10 @@ def pair_of(name, text):
     return family.corner(name, volts)
 
 
-def build_corners(name):
-    """The default build: the PDK's own pair, the 1.20 V low rail, and every held-out pair."""
-    corners = family.corners(name)
-    for volts in design.read_held_out()[name]:
-        corner = family.corner(name, volts)
-        if corner not in corners:
-            corners.append(corner)
-    return corners
-
-
 def library(arguments):
     name = arguments.family
-    corners = [pair_of(name, arguments.pair)] if arguments.pair else build_corners(name)
+    defaults = design.build_corners(name)
+    corners = [pair_of(name, arguments.pair)] if arguments.pair else defaults
     header = kit.read_header()
     started = time.perf_counter()
     cells = train.cells_of(name)
@@ -176,32 +168,95 @@ def library(arguments):
         result = train.load(name, cell.name)
         train.check_current(result)
         models.append(surrogate.load(name, cell.name, result))
+
+    # leave-outs of another model are stale
+    record = left_out.read()
+    digests = {model.cell: model.data for model in models}
+    for cell_name in left_out.renew(record, name, digests, defaults):
+        print(f"{cell_name}: the leave-outs of its earlier model are dropped")
+    held = left_out.held(record, name, digests)
+    unproven = left_out.unproven(record, name, digests, defaults)
+
+    written = 0
     for corner in corners:
-        sizes = []
+        default = corner in defaults
+        sizes = {}
+        omitted = {}
         for cell, model in zip(cells, models):
-            result = surrogate.table_result(model, cell, corner, header)
+            # a pair apart from the default build has no proof of its own, so a cell left out at
+            # any default corner, or not yet proven at every one, stays out there too
+            if not default and cell.name in held:
+                omitted[cell.name] = "the left-out record holds it at " + ", ".join(
+                    sorted(record[name][cell.name]["corners"]))
+                continue
+            if not default and cell.name in unproven:
+                omitted[cell.name] = ("its model is not proven yet at " + ", ".join(unproven[cell.name])
+                                      + f"; knoll prove --family {name} proves it")
+                continue
+            try:
+                result = surrogate.table_result(model, cell, corner, header)
+                if default:
+                    left_out.accept(record, name, cell.name, corner.name)
+            except surrogate.RefusedTable as refusal:
+                omitted[cell.name] = f"the writer refuses {refusal.reason}"
+                if not default:
+                    continue
+                # the proof still reads the refused tables, from the left-out library
+                left_out.refuse(record, name, cell.name, corner.name, refusal.share, refusal.where)
+                liberty.write_fragment(cell, refusal.result)
+                continue
             liberty.write_fragment(cell, result)
             pairs = len(model.pairs)
-            sizes += [f"{cell.short} {arc} {len(entry['index_1'])}x{len(entry['index_2'])}, fitted on "
-                      f"{entry['rows']} rows at {pairs} pairs where a full grid of this size takes "
-                      f"{len(entry['index_1']) * len(entry['index_2']) * pairs}"
-                      for arc, entry in result["arcs"].items()]
-        # a pair outside the default build goes apart, so that signoff's rebuilt check sees only
-        # the default build's libraries
-        output = None
-        if corner not in build_corners(name):
-            output = liberty.LIBRARIES / "pairs" / name / f"{liberty.library_name(name, corner.name)}.lib"
-        print(f"{corner.name}: {liberty.merge(name, corner.name, cells, output=output)} "
-              f"({'; '.join(sizes)})")
-    print(f"{len(corners)} librar{'y' if len(corners) == 1 else 'ies'} of {name} written from the "
-          f"model in {time.perf_counter() - started:.2f} s, with no ngspice run")
+            sizes[cell.name] = [
+                f"{cell.short} {arc} {len(entry['index_1'])}x{len(entry['index_2'])}, fitted on "
+                f"{entry['rows']} rows at {pairs} pairs where a full grid of this size takes "
+                f"{len(entry['index_1']) * len(entry['index_2']) * pairs}"
+                for arc, entry in result["arcs"].items()]
+
+        if default:
+            path, left = left_out.merge(name, corner.name, cells, record)
+            for cell_name in left:
+                figure = record[name][cell_name]["corners"][corner.name]
+                omitted.setdefault(cell_name, left_out.describe(figure))
+        else:
+            # a pair outside the default build goes apart, so that signoff's rebuilt check sees
+            # only the default build's libraries
+            path = liberty.LIBRARIES / "pairs" / name / f"{liberty.library_name(name, corner.name)}.lib"
+            if len(omitted) < len(cells):
+                liberty.merge(name, corner.name, cells, output=path, left_out=omitted)
+            else:
+                path.unlink(missing_ok=True)
+                path = None
+        shown = [size for cell_name, found in sizes.items() if cell_name not in omitted for size in found]
+        if path:
+            written += 1
+            print(f"{corner.name}: {path} ({'; '.join(shown)})")
+        else:
+            print(f"{corner.name}: no library, because every cell of {name} is left out")
+        for cell_name, reason in omitted.items():
+            print(f"{corner.name}: {cell_name} is left out, because {reason}")
+        if default and omitted:
+            print(f"{corner.name}: the proof reads the cells left out from "
+                  f"{left_out.library_path(name, corner.name)}")
+    left_out.write(record)
+    print(f"{written} librar{'y' if written == 1 else 'ies'} of {name} written from the model in "
+          f"{time.perf_counter() - started:.2f} s, with no ngspice run")
 
 
 def proving(arguments):
-    names = [arguments.family] if arguments.family else list(family.FAMILIES)
-    for name in names:
-        family.get(name)
-    return prove.main_prove(names)
+    names = _families(arguments)
+    pairs = None
+    if arguments.corner:
+        pairs = {}
+        for name in names:
+            corner = family.by_name(name, arguments.corner)
+            built = design.build_corners(name)
+            if corner not in built:
+                raise family.FamilyError(f"corner {corner.name} is not written by the default build of "
+                                         f"{name}, whose corners are "
+                                         f"{', '.join(known.name for known in built)}")
+            pairs[name] = [tuple(volts for _, volts in corner.supply)]
+    return prove.main_prove(names, pairs=pairs)
 
 
 def kit_energy(arguments):
@@ -310,12 +365,17 @@ def parser():
                                         "1.20 V low rail and every held-out pair")
     command.set_defaults(handler=library)
 
-    command = commands.add_parser("prove", help="direct runs at the held-out pairs against the written "
-                                                "libraries",
+    command = commands.add_parser("prove", help="direct runs at every default corner against the "
+                                                "written libraries",
                                   description="Every point must lie within the larger of 5% and 2 ps "
                                               "(delay and transition) or 5% and 0.1 fF (pin "
-                                              "capacitance); any miss exits 1.")
+                                              "capacitance). A cell that misses is left out of its "
+                                              "corner's library. A part left out with no row in "
+                                              "signoff/pending, a row with no part left out, and a "
+                                              "part left out at the PDK's own pair exit 1.")
     command.add_argument("--family", choices=sorted(family.FAMILIES), help="only this family")
+    command.add_argument("--corner", help="only this corner of the default build, named like "
+                                          "tt_025C_1v57 (VPWR 1.57 V) or tt_025C_1v28_1v72")
     command.set_defaults(handler=proving)
 
     command = commands.add_parser("kit-energy", help="internal energy at the PDK's own pair against the "

@@ -263,6 +263,16 @@ def read_held_out(path=HELD_OUT):
     return held
 
 
+def build_corners(name, held_out_path=HELD_OUT):
+    """Corners of the default build: the PDK's own pair, the 1.20 V low rail and every held-out pair."""
+    corners = family.corners(name)
+    for volts in read_held_out(held_out_path)[name]:
+        corner = family.corner(name, volts)
+        if corner not in corners:
+            corners.append(corner)
+    return corners
+
+
 def _added_rows(name, listed, where):
     """Slew and load rows of a TOML table as (cell, slew, load), each inside its cell's box."""
     cells = family.supply(name).get("cells", [])

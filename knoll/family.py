@@ -38,6 +38,7 @@ class Corner:
 
 
 # the default build; held-out pairs and the remaining families stand in signoff/pending
+# the first of "corners" is the pair that the PDK ships, where the kit-median gate judges
 # ranges in volts; each pair of "order" holds its first axis at most its second
 FAMILIES = {
     "shifters": {
@@ -127,6 +128,11 @@ def corner(family, volts):
 
 def corners(family):
     return [corner(family, volts) for volts in get(family)["corners"]]
+
+
+def kit_corner(family):
+    """The PDK's own pair, the first default corner of the family."""
+    return corners(family)[0]
 
 
 def convergence_corners(family):

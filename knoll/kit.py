@@ -37,6 +37,7 @@ NUMBER = r"[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 TOKENS = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]|\bcell\s*\(', re.S)
 
 texts = {}
+indices = {}
 
 
 class KitError(Exception):
@@ -298,7 +299,16 @@ def cell_text(path, text, cell):
 
 
 def read_indices(cell, path=None):
+    """Slew and load indices of a cell's delay tables, read once per library and cell."""
     path = Path(path) if path is not None else liberty_path()
+    if (path, cell) not in indices:
+        indices[(path, cell)] = _read_indices(cell, path)
+    # fresh lists each time, so that a caller's edit never reaches the next caller
+    slews, loads = indices[(path, cell)]
+    return list(slews), list(loads)
+
+
+def _read_indices(cell, path):
     text = read_text(path)
     wrapper = "library (x) {\n" + cell_text(path, text, cell) + "\n}\n"
     group = parse(path, wrapper, f"cell {cell}").get_group("cell")

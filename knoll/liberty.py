@@ -338,8 +338,9 @@ def header(family, corner, header, rails, templates, power_templates=()):
     return "\n".join(lines) + "\n"
 
 
-def merge(family, corner_name, cells, directory=None, output=None):
-    """One library per family and corner: the kit's header facts and every cell's fragment."""
+def merge(family, corner_name, cells, directory=None, output=None, left_out=()):
+    """One library per family and corner: the kit's header facts and the fragment of every cell
+    that is not left out. The voltage map holds the rails of every cell, left out or not."""
     corner = family_module.by_name(family, corner_name)
     kit_header = kit.read_header()
     rails = {}
@@ -347,6 +348,10 @@ def merge(family, corner_name, cells, directory=None, output=None):
     templates = set()
     power_templates = set()
     for cell in cells:
+        for rail in cell.rails:
+            rails[rail] = cell.rail_voltage(rail, corner.volts)
+        if cell.name in left_out:
+            continue
         path = fragment_path(cell.name, corner_name, directory)
         pair = "/".join(f"{volts:.2f}" for _, volts in corner.supply)
         remedy = f"knoll lib --family {family} --pair {pair} writes it"
@@ -354,8 +359,6 @@ def merge(family, corner_name, cells, directory=None, output=None):
             raise LibertyError(f"no fragment of {cell.short} at {corner_name} ({path}); {remedy}")
         body = read_fragment(cell, path, remedy + " again")
         bodies.append(body)
-        for rail in cell.rails:
-            rails[rail] = cell.rail_voltage(rail, corner.volts)
         for line in body.splitlines():
             stripped = line.strip()
             if stripped.startswith(TABLES):

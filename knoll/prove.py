@@ -2,22 +2,19 @@ import csv
 import io
 import math
 import sys
-import warnings
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.parser import ParserError, parse_liberty
-from scipy.stats import qmc
 
-from . import batch, converge, decks, design, direct, family, files, kit, leakage, liberty, netlist, table
-from . import toggle
+from . import batch, converge, decks, design, direct, family, files, kit, leakage, left_out, liberty
+from . import netlist, table, toggle
 from . import cell as cell_module
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report" / "proof.csv"
-PROOF_SEED = 20261220
-SOBOL_POINTS = 12
-TOGGLE_SOBOL_POINTS = 4
+# the edge points lie this share of the first interval in from the first index value
+EDGE_SHARE = 0.1
 # a point this near an index value, relative to it, counts as on the grid
 ON_GRID = 1e-6
 CAPACITANCE_PCT = 5.0
@@ -82,6 +79,10 @@ class LeakageProof:
 
 # proof points
 
+def _on_grid(value, axis):
+    return any(abs(value - index) <= ON_GRID * abs(index) for index in axis)
+
+
 def _check_axis(axis, name):
     if len(axis) < 2:
         raise ProofError(f"{name} {axis} needs two values")
@@ -89,87 +90,49 @@ def _check_axis(axis, name):
         raise ProofError(f"{name} {axis} is not positive and strictly increasing")
 
 
-def sobol(segment, count=SOBOL_POINTS, dimensions=2):
-    """The segment-th run of count points of the proof's scrambled Sobol sequence."""
-    sampler = qmc.Sobol(d=dimensions, scramble=True, seed=PROOF_SEED)
-    if segment:
-        sampler.fast_forward(segment * count)
-    # twelve points, or a run that starts off a power of two, break the balance that scipy
-    # warns of, and the proof needs only a spread, so the warning is silenced
-    with warnings.catch_warnings():
-        warnings.filterwarnings("ignore", message="The balance properties of Sobol")
-        return sampler.random(count)
+def inset(axis):
+    """A tenth of the first interval in from the first index value, on a log scale."""
+    return math.exp(math.log(axis[0]) + EDGE_SHARE * (math.log(axis[1]) - math.log(axis[0])))
 
 
-def _on_grid(value, axis):
-    return any(abs(value - index) <= ON_GRID * abs(index) for index in axis)
+def _middle(axis, last):
+    pair = axis[-2:] if last else axis[:2]
+    return 0.5 * (pair[0] + pair[1])
 
 
-def points(index_1, index_2, segment):
-    """(kind, slew, load) of one arc at one pair: the last intervals, the last cell and the Sobol points."""
-    _check_axis(index_1, "index_1")
-    _check_axis(index_2, "index_2")
-    first_slew = 0.5 * (index_1[0] + index_1[1])
-    last_slew = 0.5 * (index_1[-2] + index_1[-1])
-    first_load = 0.5 * (index_2[0] + index_2[1])
-    last_load = 0.5 * (index_2[-2] + index_2[-1])
-    found = [("last_slew", last_slew, first_load), ("last_load", first_slew, last_load),
-             ("last_cell", last_slew, last_load)]
-
-    low_slew, high_slew = math.log(index_1[0]), math.log(index_1[-1])
-    low_load, high_load = math.log(index_2[0]), math.log(index_2[-1])
-    for u, v in sobol(segment):
-        found.append(("sobol", math.exp(low_slew + u * (high_slew - low_slew)),
-                      math.exp(low_load + v * (high_load - low_load))))
+def points(kit_1, kit_2, index_1, index_2):
+    """(kind, slew, load) of one arc at one corner: the centre of every cell of the kit's index,
+    a tenth in from the first slew and from the first load at every centre of the other axis, and
+    the last slew interval, last load interval and last cell of the written index (index_1, index_2)."""
+    for axis, name in ((kit_1, "kit index_1"), (kit_2, "kit index_2"), (index_1, "index_1"),
+                       (index_2, "index_2")):
+        _check_axis(axis, name)
+    found = [("centre", slew, load) for slew in table.centres(kit_1)
+             for load in table.centres(kit_2)]
+    found += [("first_slew", inset(kit_1), load) for load in table.centres(kit_2)]
+    found += [("first_load", slew, inset(kit_2)) for slew in table.centres(kit_1)]
+    found += [("last_slew", _middle(index_1, True), _middle(index_2, False)),
+              ("last_load", _middle(index_1, False), _middle(index_2, True)),
+              ("last_cell", _middle(index_1, True), _middle(index_2, True))]
 
     for kind, slew, load in found:
         if _on_grid(slew, index_1) or _on_grid(load, index_2):
-            raise ProofError(f"{kind} point of segment {segment} at slew {slew:g}, load {load:g} "
-                             f"lies on the table grid")
+            raise ProofError(f"{kind} point at slew {slew:g}, load {load:g} lies on the written grid")
+        if not (index_1[0] < slew < index_1[-1] and index_2[0] < load < index_2[-1]):
+            raise ProofError(f"{kind} point at slew {slew:g}, load {load:g} lies outside the written grid")
     return found
 
 
-def slew_points(index_1, segment):
-    """(kind, slew) of one toggled input at one pair: the last and first intervals and the Sobol points."""
+def slew_points(kit_1, index_1):
+    """(kind, slew) of one toggled input at one corner: the centre of every interval of the kit's
+    slew index and a tenth in from its first slew, each off the written index."""
+    _check_axis(kit_1, "kit index_1")
     _check_axis(index_1, "index_1")
-    found = [("last_slew", 0.5 * (index_1[-2] + index_1[-1])),
-             ("first_slew", 0.5 * (index_1[0] + index_1[1]))]
-
-    low, high = math.log(index_1[0]), math.log(index_1[-1])
-    for (u,) in sobol(segment, TOGGLE_SOBOL_POINTS, dimensions=1):
-        found.append(("sobol", math.exp(low + u * (high - low))))
-
+    found = [("centre", slew) for slew in table.centres(kit_1)] + [("first_slew", inset(kit_1))]
     for kind, slew in found:
-        if _on_grid(slew, index_1):
-            raise ProofError(f"{kind} point of segment {segment} at slew {slew:g} lies on the table grid")
+        if _on_grid(slew, index_1) or not index_1[0] < slew < index_1[-1]:
+            raise ProofError(f"{kind} point at slew {slew:g} lies on or outside the written index")
     return found
-
-
-def segments(held):
-    """The Sobol segment of each (family, volts, cell, arc), numbered over every built family.
-
-    The numbering does not depend on the families asked for, so a proof of one family draws
-    the same points as a proof of all."""
-    numbers = {}
-    for name, entry in family.FAMILIES.items():
-        cells = [cell_module.load(cell_name) for cell_name in entry["cells"]]
-        for volts in held.get(name, []):
-            for cell in cells:
-                for arc in cell.arcs:
-                    numbers[(name, tuple(volts), cell.name, arc.name)] = len(numbers)
-    return numbers
-
-
-def toggle_segments(held):
-    """The Sobol segment of each (family, volts, cell, toggled pin), numbered as segments() numbers arcs."""
-    numbers = {}
-    for name, entry in family.FAMILIES.items():
-        cells = [cell_module.load(cell_name) for cell_name in entry["cells"]]
-        for volts in held.get(name, []):
-            for cell in cells:
-                for pin, _ in cell.toggles():
-                    numbers[(name, tuple(volts), cell.name, pin)] = len(numbers)
-    return numbers
 
 
 # verdicts
@@ -470,34 +433,53 @@ def library_path(name, corner, libraries=None):
     return Path(libraries or liberty.LIBRARIES) / name / f"{liberty.library_name(name, corner.name)}.lib"
 
 
-def plan(families, held, header, libraries=None):
+def _open(path, header, name):
+    library = read_library(path, header, f"knoll lib --family {name} writes it")
+    check_voltage_unit(path, library, header)
+    return path, library, leakage_unit(path, library, header)
+
+
+def plan(families, pairs, header, libraries=None, record=None):
     """Arc, pin capacitance, input-pin energy and leakage proofs of every family asked for at its
-    held-out pairs, every library read first."""
-    numbers = segments(held)
-    toggle_numbers = toggle_segments(held)
+    pairs ({family: [volts, ...]}), every library read first. A cell that the left-out record
+    leaves out at a corner is read from the library of the cells left out there."""
     arcs = []
     pins = []
     toggles = []
     leaks = []
     for name in families:
         cells = [cell_module.load(cell_name) for cell_name in family.get(name)["cells"]]
-        if not held.get(name):
-            raise ProofError(f"no held-out pairs of {name}")
-        for volts in held[name]:
+        if not pairs.get(name):
+            raise ProofError(f"no pairs of {name} to prove")
+        for volts in pairs[name]:
             corner = family.corner(name, volts)
-            path = library_path(name, corner, libraries)
-            library = read_library(path, header, f"knoll lib --family {name} writes it")
-            check_voltage_unit(path, library, header)
-            watts = leakage_unit(path, library, header)
+            omitted = left_out.cells_at(record or {}, name, corner.name)
+            main = library_path(name, corner, libraries)
+            stale = f"at {corner.name}; knoll lib --family {name} writes both again"
+            written = None
+            if len(omitted) < len(cells):
+                written = _open(main, header, name)
+            elif main.is_file():
+                raise ProofError(f"library {main} is written, but the left-out record leaves out every "
+                                 f"cell {stale}")
+            if omitted:
+                apart = _open(left_out.library_path(name, corner.name, libraries), header, name)
             for cell in cells:
+                if cell.name not in omitted:
+                    path, library, watts = written
+                elif written and _named(written[1].get_groups("cell"), cell.name):
+                    raise ProofError(f"library {main} holds {cell.name}, which the left-out record "
+                                     f"leaves out {stale}")
+                else:
+                    path, library, watts = apart
                 group = cell_group(path, library, cell.name)
+                kit_slews, kit_loads = kit.read_indices(cell.name)
                 for arc in cell.arcs:
                     tables = arc_tables(path, group, cell.name, arc)
                     index_1, index_2, _ = tables[batch.QUANTITIES[0]]
                     tables.update(arc_energy_tables(path, group, cell, arc, (index_1, index_2)))
-                    segment = numbers[(name, tuple(volts), cell.name, arc.name)]
                     try:
-                        found = points(index_1, index_2, segment)
+                        found = points(kit_slews, kit_loads, index_1, index_2)
                     except ProofError as error:
                         raise ProofError(f"library {path}: cell {cell.name} arc {arc.name}: "
                                          f"{error}") from None
@@ -509,9 +491,8 @@ def plan(families, held, header, libraries=None):
                 for pin, state in cell.toggles():
                     tables = toggle_tables(path, group, cell, pin, state)
                     index_1, _ = next(iter(tables.values()))
-                    segment = toggle_numbers[(name, tuple(volts), cell.name, pin)]
                     try:
-                        found = slew_points(index_1, segment)
+                        found = slew_points(kit_slews, index_1)
                     except ProofError as error:
                         raise ProofError(f"library {path}: cell {cell.name} pin {pin}: {error}") from None
                     toggles.append(ToggleProof(name, corner, cell, pin, state, tables, found))
@@ -519,6 +500,12 @@ def plan(families, held, header, libraries=None):
                 currents = leakage_currents(path, group, cell, corner.volts, watts)
                 leaks.append(LeakageProof(name, corner, cell, currents))
     return arcs, pins, toggles, leaks
+
+
+def build_pairs(families):
+    """The pairs of every corner that the default build writes, per family."""
+    return {name: [tuple(corner.volts[axis] for axis in family.get(name)["axes"])
+                   for corner in design.build_corners(name)] for name in families}
 
 
 # direct runs
@@ -546,7 +533,7 @@ def simulate(arcs, pins, toggles, header, use_cache=True):
     work = batch.Batch(header, use_cache=use_cache)
     for proof, rows in queued.values():
         work.add_arc(proof.cell, proof.arc, proof.corner, list(rows), texts[proof.cell.name], "proof",
-                     scope=proof.corner.name)
+                     scope=proof.corner.name, whole=True)
     values = work.run()
 
     corners = {}
@@ -800,15 +787,21 @@ def _where(line):
 
 
 def summary(lines):
-    """One line per arc class, quantity class and pair: its largest share of the bound and where."""
+    """One line per cell, arc class, quantity and corner: its count of values, its largest share
+    of the bound and where."""
     groups = {}
     for line in lines:
-        groups.setdefault((line["class"], quantity_class(line), line["corner"]), []).append(line)
+        name = line["class"]
+        if quantity_class(line) == "energy" and line["load_pf"] == 0.0:
+            name = f"input {line['arc']}"
+        groups.setdefault((line["cell"], name, line["quantity"], line["corner"]), []).append(line)
     out = []
-    for (name, kind, corner), group in groups.items():
+    for (cell, name, quantity, corner), group in groups.items():
         top = worst(group)
-        out.append(f"{name}, {kind} at {corner}: worst error {top['error']:.3f} of "
-                   f"{top['bound']:.3f} {UNITS[kind]} ({top['share']:.3f} of the bound), {_where(top)}")
+        unit = UNITS[quantity_class(top)]
+        out.append(f"{cell} {name}, {quantity} at {corner}: {len(group)} values, worst error "
+                   f"{top['error']:.3f} of {top['bound']:.3f} {unit} ({top['share']:.3f} of the "
+                   f"bound), {_where(top)}")
     return out
 
 
@@ -826,13 +819,14 @@ def miss_line(line):
             f"{line['error']:.3f} of {line['bound']:.3f} {unit}")
 
 
-def prove(families, held=None, libraries=None, output=REPORT, use_cache=True):
-    """Each written library at its family's held-out pairs against direct runs; the proof table's lines."""
+def prove(families, pairs=None, libraries=None, output=REPORT, use_cache=True, record=None):
+    """Each library of the default build (or at the pairs given) against direct runs; the proof
+    table's lines."""
     for name in families:
         family.get(name)
     header = kit.read_header()
-    held = design.read_held_out() if held is None else held
-    arcs, pins, toggles, leaks = plan(families, held, header, libraries)
+    pairs = build_pairs(families) if pairs is None else pairs
+    arcs, pins, toggles, leaks = plan(families, pairs, header, libraries, record)
     values, capacitances, energies = simulate(arcs, pins, toggles, header, use_cache)
     currents = simulate_leakage(leaks, use_cache)
     lines = compare(arcs, pins, toggles, values, capacitances, energies, header, leaks, currents)
@@ -840,14 +834,59 @@ def prove(families, held=None, libraries=None, output=REPORT, use_cache=True):
     return lines
 
 
-def main_prove(families, out=sys.stdout):
-    lines = prove(families)
+def settle(record, families, pairs, lines):
+    """Leave out each cell that misses at a corner, and bring back one left out for a miss alone
+    once it passes. Returns the (family, corner) of every library to merge again."""
+    changed = set()
+    for name in families:
+        for volts in pairs[name]:
+            corner = family.corner(name, volts)
+            for cell_name in family.get(name)["cells"]:
+                short = cell_name.removeprefix(cell_module.PREFIX)
+                mine = [line for line in lines if (line["family"], line["corner"], line["cell"])
+                        == (name, corner.name, short)]
+                if not mine:
+                    raise ProofError(f"no proof lines of {short} at {corner.name}")
+                top = worst(mine)
+                # a line of a pin or a state has no load, and _where names the pin or state
+                where = _where(top) if top["load_pf"] == 0.0 else f"{top['arc']} {_where(top)}"
+                if left_out.proven(record, name, cell_name, corner.name, top["share"], where,
+                                   bool(misses(mine))):
+                    changed.add((name, corner.name))
+    return changed
+
+
+def main_prove(families, out=sys.stdout, pairs=None):
+    record = left_out.read(required=True)
+    for name in families:
+        for cell_name in family.get(name)["cells"]:
+            left_out.entry_of(record, name, cell_name)
+    pairs = build_pairs(families) if pairs is None else pairs
+    lines = prove(families, pairs, record=record)
+
+    # leave-outs, and the libraries they change
+    for name, corner_name in sorted(settle(record, families, pairs, lines)):
+        cells = [cell_module.load(cell_name) for cell_name in family.get(name)["cells"]]
+        left_out.merge(name, corner_name, cells, record)
+    left_out.write(record)
+
     for line in summary(lines):
         print(line, file=out)
     missed = misses(lines)
-    pairs = len({(line["family"], line["corner"]) for line in lines})
-    print(f"{len(lines)} values at {pairs} pairs, {len(missed)} outside the bound; table: {REPORT}",
+    count = len({(line["family"], line["corner"]) for line in lines})
+    print(f"{len(lines)} values at {count} pairs, {len(missed)} outside the bound; table: {REPORT}",
           file=out)
     for line in missed:
         print(miss_line(line), file=out)
-    return 1 if missed else 0
+    for row in left_out.rows(record, families).values():
+        print(f"LEFT OUT {row}", file=out)
+
+    # a miss of a part still written fails as it stands
+    held = {(name, corner_name, cell_name.removeprefix(cell_module.PREFIX))
+            for name in families for cell_name in family.get(name)["cells"]
+            for corner_name in record[name][cell_name]["corners"]}
+    kept = [line for line in missed if (line["family"], line["corner"], line["cell"]) not in held]
+    problems = left_out.problems(record, families)
+    for problem in problems:
+        print(problem, file=out)
+    return 1 if kept or problems else 0

@@ -12,7 +12,7 @@ import numpy
 from scipy.stats import qmc
 from threadpoolctl import threadpool_limits
 
-from . import design, family, files, kit, surrogate, train
+from . import design, family, files, kit, prove, surrogate, table, train
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report"
@@ -20,6 +20,9 @@ HALF = 0.5
 # a left-out pair's error this many times its rows' own error comes from the rail spacing
 RAIL_RATIO = 2.0
 ADDED_ROWS = 6
+# rows that refinement may add per pair to one cell, over every round; the first 24 were added
+# before the spread and load-step criteria existed, and these criteria may add 24 more
+ADDED_LIMIT = 48
 # rows added in one region also lower the errors of its neighbours, so a round takes the worst
 # regions only and the next fit judges the rest again
 REGIONS_PER_ROUND = 2
@@ -37,6 +40,30 @@ class RefineError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Finding:
+    """A figure of one arc and quantity at one training pair and point that asks for rows there."""
+    criterion: str  # row (left out), spread or step
+    arc: str
+    quantity: str
+    volts: tuple
+    slew: float
+    load: float
+    share: float  # of the bound
+
+    @property
+    def ratio(self):
+        """The figure over the limit that asks for rows, which orders regions of every criterion."""
+        return self.share / LIMITS[self.criterion]
+
+    def describe(self):
+        return f"{LABELS[self.criterion]} {self.share:.2f} of the bound"
+
+
+LIMITS = {"row": HALF, "spread": HALF, "step": table.STEP_SHARE}
+LABELS = {"row": "row left out", "spread": "spread", "step": "step down with load"}
+
+
 @dataclass
 class Cell:
     cell: object
@@ -46,6 +73,7 @@ class Cell:
     capacitance: list
     refitted: bool
     leakage: list = field(default_factory=list)
+    findings: list = field(default_factory=list)
 
 
 def fit_family(name, only=None, header=None):
@@ -60,8 +88,38 @@ def fit_family(name, only=None, header=None):
             model, refitted = surrogate.fitted(name, cell, result, header)
             fitted.append(Cell(cell, result, model, surrogate.errors(model, cell, result, header),
                                surrogate.capacitance_errors(model, cell, result, header), refitted,
-                               surrogate.leakage_errors(model, cell, result, header)))
+                               surrogate.leakage_errors(model, cell, result, header),
+                               model_findings(model, cell, header)))
     return fitted
+
+
+def model_findings(model, cell, header):
+    """What the model says of itself at every training pair, on the grid it writes there.
+
+    The Gaussian process's spread at the centre of every cell of the written grid, and at every
+    point that the proof takes, sees a region that holds no row, which neither leave-out error can. A delay or transition that steps down
+    with load by more than a tenth of the bound is a fault of the fit there."""
+    slews, loads = kit.read_indices(cell.name)
+    found = []
+    for volts in model.pairs:
+        for arc in cell.arcs:
+            index_1, index_2, tables = surrogate.written_tables(model, arc.name, slews, loads, volts,
+                                                                header)
+            # the centres of the written grid, and every point that the proof takes there, whose
+            # edge points lie where the spread peaks
+            points = [(slew, load) for slew in table.centres(index_1) for load in table.centres(index_2)]
+            points += [(slew, load) for _, slew, load in prove.points(slews, loads, index_1, index_2)]
+            point_slews = [slew for slew, _ in points]
+            point_loads = [load for _, load in points]
+            for quantity in surrogate.quantities_of(model, arc.name):
+                shares = surrogate.spread_shares(model, arc.name, quantity, point_slews, point_loads,
+                                                 volts, header)
+                found += [Finding("spread", arc.name, quantity, volts, slew, load, float(share))
+                          for (slew, load), share in zip(points, shares) if share > HALF]
+            for step in surrogate.steps_of(arc.name, tables, index_1, index_2, header):
+                found.append(Finding("step", arc.name, step.quantity, volts, step.slew,
+                                     math.sqrt(step.low * step.high), step.share))
+    return found
 
 
 def shown(volts):
@@ -111,6 +169,15 @@ def summary(fitted):
                     if any(name.startswith("noise") for name in surrogate.at_bounds(fit_)))
         lines.append(f"{entry.cell.short} hyperparameters on a bound: {'; '.join(bounded) or 'none'}; "
                      f"noise on a bound in {floor} of {len(every)} fits")
+        for criterion in ("spread", "step"):
+            found = [finding for finding in entry.findings if finding.criterion == criterion]
+            if not found:
+                lines.append(f"{entry.cell.short} {LABELS[criterion]}: none past its limit at the training pairs")
+                continue
+            top = max(found, key=lambda finding: finding.share)
+            lines.append(f"{entry.cell.short} {LABELS[criterion]}: {len(found)} point(s) past its limit, "
+                         f"worst {top.share:.2f} of the bound ({top.arc} {top.quantity}, slew {top.slew:.4g}, "
+                         f"load {top.load:.4g}, {shown(top.volts)})")
         worst = surrogate.worst(entry.capacitance, key=lambda item: item[3] if item[4] else 0.0)
         lines.append(f"{entry.cell.short} pin capacitance: pair left out worst {worst[3]:.2f} of the bound "
                      f"({worst[0]} {worst[1]} at {shown(worst[2])})")
@@ -210,13 +277,15 @@ def split_pair(name, volts, other, pairs, held_out):
 
 
 def plan(name, fitted, held_out, added, rows_limit=None):
-    """Pairs and rows to add, told point by point from the two leave-out errors."""
+    """Pairs and rows to add, told point by point from the two leave-out errors, the model's
+    spread and its steps down with load."""
     result = Plan()
     pairs = sorted({pair for entry in fitted for pair in entry.model.pairs})
     local = {}
     rail = {}
     toggled = {}
     for entry in fitted:
+        slews, loads = kit.read_indices(entry.cell.name)
         for error in entry.errors:
             # input-pin rows sit at fixed slews, so arc rows cannot lower their error
             if error.by_row > HALF and error.role == surrogate.TOGGLE_ROLE:
@@ -224,21 +293,26 @@ def plan(name, fitted, held_out, added, rows_limit=None):
                 if key not in toggled or error.by_row > toggled[key].by_row:
                     toggled[key] = error
             elif error.by_row > HALF:
-                slews, loads = kit.read_indices(entry.cell.name)
                 key = (entry.cell.name, kit_cell(slews, error.slew), kit_cell(loads, error.load))
-                local.setdefault(key, []).append(error)
+                local.setdefault(key, []).append(Finding("row", error.arc, error.quantity, error.volts,
+                                                         error.slew, error.load, error.by_row))
             if error.pair_judged and error.by_pair > HALF and error.by_pair > RAIL_RATIO * error.by_row:
                 rail.setdefault(error.volts, []).append(error)
+        for finding in entry.findings:
+            if finding.ratio <= 1.0:
+                continue
+            key = (entry.cell.name, kit_cell(slews, finding.slew), kit_cell(loads, finding.load))
+            local.setdefault(key, []).append(finding)
 
     for (short, pin, quantity), worst in sorted(toggled.items()):
         result.limits.append(f"{short}: input {pin} {quantity} with a row left out misses "
                              f"{worst.by_row:.2f} of the bound (slew {worst.slew:g} ns at "
                              f"{shown(worst.volts)}); refinement adds no input-pin slews")
 
-    # rows where a row left out misses, the worst region first, so that a limit drops the least
+    # rows where a criterion asks for them, the worst region first, so that a limit drops the least
     limits = {}
     for (cell_name, slew_cell, load_cell), found in sorted(
-            local.items(), key=lambda item: (-max(error.by_row for error in item[1]), item[0])):
+            local.items(), key=lambda item: (-max(finding.ratio for finding in item[1]), item[0])):
         slews, loads = kit.read_indices(cell_name)
         mine = next(entry for entry in fitted if entry.cell.name == cell_name)
         if cell_name not in limits:
@@ -246,26 +320,32 @@ def plan(name, fitted, held_out, added, rows_limit=None):
         limit = limits[cell_name]
         per_pair = _rows_per_pair(mine.result)
         taken = len([row for row in result.rows if row[0] == cell_name])
-        worst = max(found, key=lambda error: error.by_row)
+        before = len([row for row in added["rows"] if row[0] == cell_name])
+        worst = max(found, key=lambda finding: finding.ratio)
         where = (f"slew {slews[slew_cell]:g} to {slews[slew_cell + 1]:g} ns, load "
                  f"{loads[load_cell]:g} to {loads[load_cell + 1]:g} pF")
+        cause = f"{worst.describe()}, {worst.arc} {worst.quantity} at {shown(worst.volts)}"
         if per_pair + taken + ADDED_ROWS > limit:
-            result.limits.append(f"{mine.cell.short}: no rows in {where} (worst row left out "
-                                 f"{worst.by_row:.2f} of the bound, {worst.arc} {worst.quantity} at "
-                                 f"{shown(worst.volts)}), because six more would take its "
-                                 f"{per_pair + taken} rows per pair past the {limit} of the full "
-                                 f"written grid")
+            result.limits.append(f"{mine.cell.short}: no rows in {where} (worst {cause}), because "
+                                 f"six more would take its {per_pair + taken} rows per pair past "
+                                 f"the {limit} of the full written grid")
+            continue
+        if before + taken + ADDED_ROWS > ADDED_LIMIT:
+            result.limits.append(f"{mine.cell.short}: no rows in {where} (worst {cause}), because "
+                                 f"six more would take the {before + taken} rows per pair that "
+                                 f"refinement added past its limit of {ADDED_LIMIT}")
             continue
         if taken >= REGIONS_PER_ROUND * ADDED_ROWS:
-            result.waiting.append(f"{mine.cell.short}: {where} (worst row left out {worst.by_row:.2f} "
-                                  f"of the bound)")
+            result.waiting.append(f"{mine.cell.short}: {where} (worst {worst.describe()})")
             continue
-        segment = len([row for row in added["rows"] if row[0] == cell_name]) // ADDED_ROWS + taken // ADDED_ROWS
+        segment = before // ADDED_ROWS + taken // ADDED_ROWS
         for slew, load in region_rows(slews, loads, slew_cell, load_cell, segment):
             result.rows.append((cell_name, slew, load))
-        result.reasons.append(
-            f"{mine.cell.short}: six rows at every pair in {where}, where {len(found)} row(s) left out miss half the bound (worst {worst.by_row:.2f}, "
-            f"{worst.arc} {worst.quantity} at {shown(worst.volts)})")
+        counts = ", ".join(f"{sum(1 for finding in found if finding.criterion == criterion)} "
+                           f"{LABELS[criterion]}" for criterion in LIMITS
+                           if any(finding.criterion == criterion for finding in found))
+        result.reasons.append(f"{mine.cell.short}: six rows at every pair in {where}, where "
+                              f"{counts} reach their limit (worst {cause})")
 
     # pairs where a pair left out misses and its rows do not
     split = set()

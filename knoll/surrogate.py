@@ -51,6 +51,49 @@ class SurrogateError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Step:
+    """A step down with load of a delay or transition table: slew and loads in library units, the
+    drop and the bound at the value stepped from in ps."""
+    arc: str
+    quantity: str
+    slew: float
+    low: float
+    high: float
+    drop: float
+    bound: float
+
+    @property
+    def share(self):
+        return self.drop / self.bound
+
+    def describe(self, header):
+        nanoseconds = header.time_scale / 1e-9
+        femtofarads = header.capacitance_scale / 1e-15
+        return (f"{self.arc} {self.quantity} at slew {self.slew * nanoseconds:.4g} ns falls "
+                f"{self.drop:.2f} ps from load {self.low * femtofarads:.4g} to "
+                f"{self.high * femtofarads:.4g} fF, where the bound is {self.bound:.2f} ps")
+
+
+class RefusedTable(SurrogateError):
+    """Tables of a cell that step down with load by more than a tenth of the bound. The tables stay
+    in result as predicted, so that the proof can still measure the cell."""
+
+    def __init__(self, cell, corner, steps, result, header):
+        self.cell = cell
+        self.corner = corner
+        self.steps = steps
+        self.result = result
+        self.where = worst(steps, key=lambda step: step.share).describe(header)
+        self.reason = (f"{len(steps)} step(s) down with load by more than {table.STEP_SHARE:g} of "
+                       f"the bound: " + "; ".join(step.describe(header) for step in steps))
+        super().__init__(f"{cell} at {corner}: {self.reason}")
+
+    @property
+    def share(self):
+        return max(step.share for step in self.steps)
+
+
 def kind_of(quantity):
     if quantity.startswith("cell_"):
         return "delay"
@@ -122,6 +165,7 @@ class Fit:
     def __post_init__(self):
         self.dimensions = len(self.centre)
         self.covariance = kernel(self.dimensions).clone_with_theta(numpy.asarray(self.theta))
+        self._factor = None
 
     def standard(self, raw):
         return (numpy.atleast_2d(raw) - self.centre) / self.scale
@@ -134,6 +178,22 @@ class Fit:
 
     def predict(self, raw, shifts=None):
         return backward(self.kind, self.target(raw), shifts)
+
+    def spread(self, raw):
+        """Predictive standard deviation of the target, from the Gaussian process alone; the
+        white-noise term belongs to the training rows and is left out."""
+        x = self.standard(raw)
+        if self._factor is None:
+            gram = self.covariance(self.inputs) + JITTER * numpy.eye(len(self.inputs))
+            try:
+                self._factor = cho_factor(gram, lower=True)
+            except LinAlgError as error:
+                raise SurrogateError(f"the covariance of {len(self.inputs)} rows cannot be factored "
+                                     f"({error})") from None
+        cross = self.covariance.k1(x, self.inputs)
+        variance = self.covariance.k1.diag(x) - numpy.sum(cross * cho_solve(self._factor, cross.T).T,
+                                                          axis=1)
+        return self.residual_scale * numpy.sqrt(numpy.maximum(variance, 0.0))
 
     def to_json(self):
         return {"kind": self.kind, "centre": self.centre.tolist(), "scale": self.scale.tolist(),
@@ -634,6 +694,56 @@ def slew_grid(model, pin, slews, volts, header):
     return sorted(slews + extra)
 
 
+def spread_shares(model, arc, quantity, slews, loads, volts, header=None):
+    """The Gaussian process's predictive standard deviation at each point, carried through the fit's
+    transform to the quantity's own scale, as a share of the proof's bound at the predicted value."""
+    header = kit_header(header)
+    fit_ = model.fits[(arc, quantity)]
+    volts = numpy.broadcast_to(numpy.asarray(volts, dtype=float), (len(slews), len(model.axes)))
+    raw = raw_inputs(slews, loads, volts)
+    shifts = half_ramps(slews, header)
+    deviation = fit_.spread(raw)
+    value = fit_.predict(raw, shifts)
+    if fit_.kind == "energy":
+        scale = kit.femtojoules(header)
+        return deviation * scale / numpy.array([table.energy_bound(v) for v in value * scale])
+    scale = header.time_scale / 1e-12
+    # ln(delay + half ramp) and ln(transition) move their values by the value times the deviation
+    moved = (value + shifts if fit_.kind == "delay" else value) * deviation * scale
+    return moved / numpy.array([table.bound(v) for v in numpy.abs(value) * scale])
+
+
+def steps_of(arc, tables, index_1, index_2, header):
+    """Steps down with load by more than a tenth of the bound of an arc's delay and transition
+    tables ({quantity: rows over slew of values over load, in library units})."""
+    scale = header.time_scale / 1e-12
+    found = []
+    for quantity in batch.QUANTITIES:
+        rows = numpy.asarray(tables[quantity], dtype=float) * scale
+        for slew, drops in zip(index_1, table.load_steps(rows)):
+            found += [Step(arc, quantity, slew, index_2[j], index_2[j + 1], drop, limit)
+                      for j, drop, limit in drops]
+    return found
+
+
+def written_tables(model, arc, slews, loads, volts, header):
+    """The grid that the writer takes at a pair, and every quantity on it."""
+    index_1, index_2 = index_grid(model, arc, slews, loads, volts, header)
+    return index_1, index_2, _grid(model, arc, index_1, index_2, volts, header)
+
+
+def refusals(model, cell, volts, header=None, indices=None):
+    """Every step down with load that the writer refuses in a cell's tables at a pair; indices
+    are the kit's slews and loads of the cell, read from the kit when not given."""
+    header = kit_header(header)
+    slews, loads = indices or kit.read_indices(cell.name)
+    found = []
+    for arc in cell.arcs:
+        index_1, index_2, tables = written_tables(model, arc.name, slews, loads, volts, header)
+        found += steps_of(arc.name, tables, index_1, index_2, header)
+    return found
+
+
 def check_pair(model, volts):
     """Refuse a pair outside the region that the model's training pairs enclose."""
     if not design.inside(volts, model.pairs):
@@ -649,9 +759,10 @@ def table_result(model, cell, corner, header=None):
     check_pair(model, volts)
     slews, loads = kit.read_indices(cell.name)
     arcs = {}
+    steps = []
     for arc in cell.arcs:
-        index_1, index_2 = index_grid(model, arc.name, slews, loads, volts, header)
-        tables = _grid(model, arc.name, index_1, index_2, volts, header)
+        index_1, index_2, tables = written_tables(model, arc.name, slews, loads, volts, header)
+        steps += steps_of(arc.name, tables, index_1, index_2, header)
         arcs[arc.name] = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                           "when": arc.when_string, "index_1": index_1, "index_2": index_2,
                           "rows": model.rows[arc.name]}
@@ -672,8 +783,12 @@ def table_result(model, cell, corner, header=None):
     currents = {toggle.when_string(state): {rail: model.current(toggle.when_string(state), rail, volts)
                                             for rail in cell.power_rails()}
                 for state in leakage.states(cell)}
-    return {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
-            "pincap": pincap, "toggles": toggles, "leakage": currents}
+    result = {"cell": cell.name, "corner": corner.name, "supply": dict(corner.supply), "arcs": arcs,
+              "pincap": pincap, "toggles": toggles, "leakage": currents}
+    # no value is reordered or clamped, because the cure is in the fit or the design
+    if steps:
+        raise RefusedTable(cell.name, corner.name, steps, result, header)
+    return result
 
 
 def _finite(values, what):

@@ -1,3 +1,4 @@
+import math
 from bisect import bisect_right
 
 # the proof's bound on delay and transition, and the shares of it used here
@@ -53,6 +54,11 @@ def linear(index_1, values, x):
     return (1 - u) * values[i] + u * values[i + 1]
 
 
+def centres(axis):
+    """Geometric centre of every interval of an index, which never falls on an arithmetic midpoint."""
+    return [math.sqrt(low * high) for low, high in zip(axis, axis[1:])]
+
+
 def midpoint_miss(left, right, middle):
     """How far linear interpolation at an interval midpoint misses the direct value there."""
     return abs(0.5 * (left + right) - middle)
@@ -64,6 +70,21 @@ def needs_midpoint(left_ps, right_ps, middle_ps):
 
 def needs_energy_midpoint(left_fj, right_fj, middle_fj):
     return midpoint_miss(left_fj, right_fj, middle_fj) > energy_bound(middle_fj, MIDPOINT_SHARE)
+
+
+def load_steps(rows_ps):
+    """Per row of a table over load, every step down by more than a tenth of the bound at the
+    value it steps from, as (column, drop, bound); a smaller step is within the rows' precision."""
+    found = []
+    for row in rows_ps:
+        steps = []
+        for j, (left, right) in enumerate(zip(row, row[1:])):
+            drop = float(left - right)
+            limit = bound(float(left))
+            if drop > STEP_SHARE * limit:
+                steps.append((j, drop, limit))
+        found.append(steps)
+    return found
 
 
 def step_move(coarse_ps, fine_ps):

@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -7,6 +8,75 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from knoll import cell as cell_module, kit
+
+
+# copies of the project with a planted patch
+
+# the trained build that a copy takes; its cache is one folder that every copy of the session
+# shares, so that a row run by one copy is not run again by the next
+BUILT = ("build/train", "build/models")
+
+
+@pytest.fixture(scope="session")
+def shared_cache(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cache") / "cache"
+    source = Path(__file__).resolve().parent.parent / "build" / "cache"
+    if source.is_dir():
+        shutil.copytree(source, folder)
+    else:
+        folder.mkdir()
+    return folder
+
+
+def project_copy(target, cache, patch=None):
+    """The project's tracked files and its trained build in target, with a planted patch applied."""
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    for folder in BUILT:
+        assert (root / folder).is_dir(), f"{root / folder} is missing; make libs builds it"
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, check=True)
+    for name in listed.stdout.decode().split("\0"):
+        if name and (root / name).is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(root / name, target / name)
+    for folder in BUILT:
+        shutil.copytree(root / folder, target / folder)
+    (target / "build" / "cache").symlink_to(cache, target_is_directory=True)
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=target, capture_output=True,
+                                 text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    return target
+
+
+def knoll_in(copy, *arguments):
+    """(status, standard output, error lines) of knoll run in a copy; the batch's progress lines,
+    which start with a bracket, are left out of the error lines."""
+    import os
+    import subprocess
+    result = subprocess.run([sys.executable, "-m", "knoll.cli", *arguments], cwd=copy,
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    errors = [line for line in result.stderr.splitlines() if not line.startswith("[")]
+    return result.returncode, result.stdout, errors
+
+
+TWO_ROWS = Path(__file__).resolve().parent / "cases" / "design" / "isolation_two_rows.csv"
+
+
+@pytest.fixture(scope="session")
+def two_rows(tmp_path_factory):
+    """The two-row isolation design trained once from an empty cache: its folder, plans and paths.
+
+    The folder holds the cache, run and train folders of that training. Tests copy the cache
+    before they train against it, so that what they store never reaches another test."""
+    from knoll import cache, run, train
+    folder = tmp_path_factory.mktemp("two_rows")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(cache, "BUILD", folder / "cache")
+        patch.setattr(run, "RUN_DIR", folder / "run")
+        patch.setattr(train, "RESULTS", folder / "train")
+        plans, paths = train.train("isolation", design_path=TWO_ROWS)
+    return folder, plans, paths
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,10 @@
 import argparse
+import contextlib
+import io
 import os
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import pytest
@@ -74,14 +77,34 @@ def knoll(arguments):
                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=120)
 
 
+def refusal(arguments):
+    """Exit status, stdout and stderr of knoll run in this process.
+
+    A refusal comes before any run, so a fresh interpreter adds only its start-up. Warnings are
+    written to stderr as an interpreter would print them, so that a warning still fails the
+    one-line check. test_merge_names_the_command refuses through python -m knoll.cli."""
+    output, errors = io.StringIO(), io.StringIO()
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            try:
+                status = cli.main(arguments.split())
+            except SystemExit as stop:
+                status = stop.code
+    for warning in caught:
+        errors.write(warnings.formatwarning(warning.message, warning.category, warning.filename,
+                                            warning.lineno))
+    return status, output.getvalue(), errors.getvalue()
+
+
 @pytest.mark.parametrize("arguments, says", BAD, ids=[arguments for arguments, _ in BAD])
 def test_bad_input(arguments, says):
     before = built()
-    result = knoll(arguments)
-    assert result.returncode in (1, 2)
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1 and says in lines[0], result.stderr
+    status, output, errors = refusal(arguments)
+    assert status in (1, 2)
+    assert output == ""
+    lines = errors.splitlines()
+    assert len(lines) == 1 and says in lines[0], errors
     assert built() == before
 
 

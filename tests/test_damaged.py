@@ -98,7 +98,10 @@ def test_two_processes_store_one_key(tmp_path):
     pending = {writer.sentinel: writer for writer in writers}
     while pending:
         for sentinel in wait(list(pending)):
-            if pending.pop(sentinel).exitcode:
+            writer = pending.pop(sentinel)
+            # the sentinel can be ready a moment before the exit status, so the writer is reaped first
+            writer.join()
+            if writer.exitcode:
                 barrier.abort()
 
     assert [writer.exitcode for writer in writers] == [0, 0]
@@ -316,12 +319,14 @@ def test_whole_training_result_loads(tmp_path):
     assert result["design"] == "tests/cases/design/isolation_two_rows.csv"
 
 
-def test_train_command_names_a_damaged_result(tmp_path):
+def test_train_command_names_a_damaged_result(tmp_path, two_rows):
     """knoll train reads build/results for its count table, after its own runs."""
     copy = tmp_path / "knoll"
     for folder in ("knoll", "cells", "design"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copyfile(TWO_ROWS, copy / "design" / "isolation.csv")
+    # the design was trained once for the session, so its runs come back from that cache
+    shutil.copytree(two_rows[0] / "cache", copy / "build" / "cache")
     path = cut(direct.save(isolation_result("tt_025C_1v80"), directory=copy / "build" / "results"))
 
     result = subprocess.run([sys.executable, "-m", "knoll.cli", "train", "--family", "isolation"],

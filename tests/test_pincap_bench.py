@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -62,12 +63,29 @@ def bench_deck(cell):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def figures(tmp_path_factory):
+    """The bench's record and knoll's figures, run side by side."""
     cell = cell_module.load(ISOLATION)
     names = tuple(f"{kind}_{pin.lower()}_{edge}" for pin in PINS for edge in EDGES
                   for kind in ("t", "v"))
     job = run.Job("pincap_current", bench_deck(cell), names, 1)
-    outcome = run.simulate(job, base=tmp_path_factory.mktemp("pincap_current"))
+    header = kit.read_header()
+    corner = family.corner("isolation", (VDD,))
+
+    # the bench runs in a process of its own, started before knoll's workers
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        started = pool.submit(run.simulate, job, tmp_path_factory.mktemp("pincap_current"))
+        found = direct.pin_capacitances([cell], lambda _: [corner], header, use_cache=False)
+        outcome = started.result()
+    figures = found[(cell.name, corner.name)]
+    knoll = {pin: {edge: figures[pin][edge] * header.capacitance_scale for edge in EDGES}
+             for pin in PINS}
+    return outcome, knoll
+
+
+@pytest.fixture(scope="module")
+def bench(figures):
+    outcome, _ = figures
     assert outcome.error is None, outcome.error
     record = outcome.records[0]
 
@@ -83,14 +101,8 @@ def bench(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def knoll_figures():
-    cell = cell_module.load(ISOLATION)
-    header = kit.read_header()
-    corner = family.corner("isolation", (VDD,))
-    found = direct.pin_capacitances([cell], lambda _: [corner], header, use_cache=False)
-    figures = found[(cell.name, corner.name)]
-    return {pin: {edge: figures[pin][edge] * header.capacitance_scale for edge in EDGES}
-            for pin in PINS}
+def knoll_figures(figures):
+    return figures[1]
 
 
 @pytest.mark.parametrize("edge", EDGES)

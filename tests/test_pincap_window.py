@@ -55,7 +55,8 @@ def charge(time, current, start, stop):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def figures(tmp_path_factory):
+    """The bench's figures and knoll's, each rise and fall in F, run side by side."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     cell = cell_module.load(SHIFTER)
     text = netlist.text(cell)
@@ -63,7 +64,8 @@ def bench(tmp_path_factory):
                  if line.split()[:1] and line.split()[0].lower() == ".subckt")[2:]
     assert sorted(ports) == sorted(NETS)
 
-    duration = ramp(kit.read_header())
+    header = kit.read_header()
+    duration = ramp(header)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     deck = environment.get_template("window.sp.j2").render(
@@ -75,10 +77,19 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pincap_window")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "window.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "window.log", "window.sp"], cwd=folder,
-                            capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}: {result.stderr}"
+    spice = subprocess.Popen(["ngspice", "-b", "-o", "window.log", "window.sp"], cwd=folder,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+    # knoll's own deck while the bench runs
+    try:
+        corner = family.corner("shifters", (VDDL, VDDH))
+        found = direct.pin_capacitances([cell], lambda _: [corner], header, use_cache=False)
+    finally:
+        _, errors = spice.communicate()
+    assert spice.returncode == 0, f"ngspice exited with {spice.returncode}: {errors}"
+    knoll = {edge: found[(cell.name, corner.name)]["A"][edge] * header.capacitance_scale
+             for edge in EDGES}
 
     data = numpy.loadtxt(folder / "window.txt", skiprows=1)
     time, current, pin = data[:, 0], data[:, 1], data[:, 2]
@@ -87,18 +98,19 @@ def bench(tmp_path_factory):
     assert numpy.abs(current).max() * SENSE < 1e-4 * VDDL
 
     # the source delivers charge on the rising edge and takes it back on the falling edge
-    return {"rise": charge(time, current, T1, T1 + duration) / VDDL,
-            "fall": -charge(time, current, T2, T2 + duration) / VDDL}
+    bench = {"rise": charge(time, current, T1, T1 + duration) / VDDL,
+             "fall": -charge(time, current, T2, T2 + duration) / VDDL}
+    return bench, knoll
 
 
 @pytest.fixture(scope="module")
-def knoll_figures():
-    cell = cell_module.load(SHIFTER)
-    header = kit.read_header()
-    corner = family.corner("shifters", (VDDL, VDDH))
-    found = direct.pin_capacitances([cell], lambda _: [corner], header, use_cache=False)
-    figures = found[(cell.name, corner.name)]["A"]
-    return {edge: figures[edge] * header.capacitance_scale for edge in EDGES}
+def bench(figures):
+    return figures[0]
+
+
+@pytest.fixture(scope="module")
+def knoll_figures(figures):
+    return figures[1]
 
 
 def miss(measured, expected):

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from knoll import cell as cell_module
-from knoll import batch, decks, family, kit, leakage, liberty, netlist, prove, run, table, toggle
+from knoll import batch, decks, design, family, kit, leakage, left_out, liberty, netlist, prove, run
+from knoll import table, toggle
 from knoll.cell import Arc
 from knoll.prove import ProofError
 
@@ -26,38 +27,66 @@ def line(share, quantity="cell_rise"):
 
 # proof points
 
-@pytest.mark.parametrize("segment", [0, 1, 7, 40])
-def test_points_lie_off_the_grid(segment):
-    found = prove.points(SLEWS, LOADS, segment)
-    assert len(found) == 15
-    assert [kind for kind, _, _ in found].count("sobol") == 12
+def written(axis, middles):
+    """A written index: the kit's values and the arithmetic midpoints of the intervals named."""
+    return sorted(axis + [0.5 * (axis[k] + axis[k + 1]) for k in middles])
+
+
+WRITTEN_SLEWS = written(SLEWS, [0, 3, 5])
+WRITTEN_LOADS = written(LOADS, [1, 5])
+
+
+@pytest.mark.parametrize("index_1, index_2", [(SLEWS, LOADS), (WRITTEN_SLEWS, WRITTEN_LOADS),
+                                              (written(SLEWS, range(6)), written(LOADS, range(6)))])
+def test_points_lie_off_the_written_grid_in_both_axes(index_1, index_2):
+    found = prove.points(SLEWS, LOADS, index_1, index_2)
+    kinds = [kind for kind, _, _ in found]
+    assert len(found) == 51
+    assert (kinds.count("centre"), kinds.count("first_slew"), kinds.count("first_load")) == (36, 6, 6)
     for kind, slew, load in found:
-        assert SLEWS[0] < slew < SLEWS[-1] and LOADS[0] < load < LOADS[-1], kind
-        assert all(abs(slew - index) > 1e-6 * index for index in SLEWS), kind
-        assert all(abs(load - index) > 1e-6 * index for index in LOADS), kind
+        assert index_1[0] < slew < index_1[-1] and index_2[0] < load < index_2[-1], kind
+        assert all(abs(slew - index) > 1e-6 * index for index in index_1), kind
+        assert all(abs(load - index) > 1e-6 * index for index in index_2), kind
 
 
-def test_last_intervals_and_last_cell():
-    found = {kind: (slew, load) for kind, slew, load in prove.points(SLEWS, LOADS, 3)
-             if kind != "sobol"}
-    last_slew = 0.5 * (SLEWS[-2] + SLEWS[-1])
-    last_load = 0.5 * (LOADS[-2] + LOADS[-1])
-    assert found["last_slew"] == pytest.approx((last_slew, 0.5 * (LOADS[0] + LOADS[1])))
-    assert found["last_load"] == pytest.approx((0.5 * (SLEWS[0] + SLEWS[1]), last_load))
+def test_centres_are_geometric():
+    found = [(slew, load) for kind, slew, load in prove.points(SLEWS, LOADS, SLEWS, LOADS)
+             if kind == "centre"]
+    assert found[0] == pytest.approx(((0.01 * 0.0230506) ** 0.5, (0.0005 * 0.0013) ** 0.5))
+    assert found[-1] == pytest.approx(((0.6507428 * 1.5) ** 0.5, (0.0690 * 0.1694) ** 0.5))
+
+
+def test_edge_points_lie_a_tenth_in_on_a_log_scale():
+    found = prove.points(SLEWS, LOADS, SLEWS, LOADS)
+    first_slew = [slew for kind, slew, _ in found if kind == "first_slew"]
+    first_load = [load for kind, _, load in found if kind == "first_load"]
+    # slew 0.0109 ns, as the fourth review named it
+    assert first_slew == pytest.approx([0.01 * 2.30506 ** 0.1] * 6)
+    assert round(first_slew[0], 4) == 0.0109
+    assert first_load == pytest.approx([0.0005 * 2.6 ** 0.1] * 6)
+    assert sorted(load for kind, _, load in found if kind == "first_slew") == pytest.approx(
+        [(low * high) ** 0.5 for low, high in zip(LOADS, LOADS[1:])])
+
+
+def test_last_intervals_and_last_cell_of_the_written_index():
+    found = {kind: (slew, load) for kind, slew, load in
+             prove.points(SLEWS, LOADS, WRITTEN_SLEWS, WRITTEN_LOADS) if kind.startswith("last")}
+    # the written slew index holds the midpoint of the last kit interval, so its last interval is
+    # the upper half of the kit's
+    last_slew = 0.5 * (0.5 * (SLEWS[-2] + SLEWS[-1]) + SLEWS[-1])
+    last_load = 0.5 * (0.5 * (LOADS[-2] + LOADS[-1]) + LOADS[-1])
+    first_slew = 0.5 * (SLEWS[0] + 0.5 * (SLEWS[0] + SLEWS[1]))
+    first_load = 0.5 * (LOADS[0] + LOADS[1])
+    assert found["last_slew"] == pytest.approx((last_slew, first_load))
+    assert found["last_load"] == pytest.approx((first_slew, last_load))
     assert found["last_cell"] == pytest.approx((last_slew, last_load))
 
 
-def test_segments_draw_their_own_points():
-    assert prove.points(SLEWS, LOADS, 5) == prove.points(SLEWS, LOADS, 5)
-    first = [point for point in prove.points(SLEWS, LOADS, 5) if point[0] == "sobol"]
-    second = [point for point in prove.points(SLEWS, LOADS, 6) if point[0] == "sobol"]
-    assert not set(first) & set(second)
-
-
-def test_point_on_the_grid_is_refused(monkeypatch):
-    monkeypatch.setattr(prove, "sobol", lambda segment: [(0.5, 0.0)] * 12)
-    with pytest.raises(ProofError, match="sobol point of segment 2 .* lies on the table grid"):
-        prove.points(SLEWS, LOADS, 2)
+def test_point_on_the_written_grid_is_refused():
+    # a written index that holds the geometric centre of the kit's first slew interval
+    index_1 = sorted(SLEWS + [(SLEWS[0] * SLEWS[1]) ** 0.5])
+    with pytest.raises(ProofError, match="centre point at slew 0.0151824, load .* lies on the written grid"):
+        prove.points(SLEWS, LOADS, index_1, LOADS)
 
 
 @pytest.mark.parametrize("index_1, index_2, message", [
@@ -67,16 +96,15 @@ def test_point_on_the_grid_is_refused(monkeypatch):
 ])
 def test_points_refuse_a_bad_axis(index_1, index_2, message):
     with pytest.raises(ProofError, match=message):
-        prove.points(index_1, index_2, 0)
+        prove.points(index_1, index_2, index_1, index_2)
 
 
-def test_segments_follow_families_pairs_cells_and_arcs():
-    held = {"shifters": [(1.28, 1.72), (1.42, 1.80)], "isolation": [(1.28,), (1.57,)]}
-    numbers = prove.segments(held)
-    assert sorted(numbers.values()) == list(range(6))
-    assert numbers[("isolation", (1.57,), ISOLATION, "SLEEP_X")] == 5
-    assert prove.segments({"isolation": held["isolation"]})[("isolation", (1.57,), ISOLATION,
-                                                              "SLEEP_X")] == 3
+def test_proof_corners_are_the_default_build():
+    """Every corner that the default build writes is proven, per cell (QR-5)."""
+    for name in family.FAMILIES:
+        pairs = prove.build_pairs([name])[name]
+        assert [family.corner(name, volts) for volts in pairs] == design.build_corners(name)
+        assert set(family.get(name)["corners"]) <= set(pairs)
 
 
 # verdicts
@@ -114,22 +142,37 @@ def test_worst_needs_lines():
         prove.worst([])
 
 
-def test_main_prove_counts_and_names_misses(monkeypatch):
+def test_main_prove_counts_and_names_misses(monkeypatch, tmp_path):
     lines = prove.read_proof(CASES / "proof.csv")
-    monkeypatch.setattr(prove, "prove", lambda families: lines)
-    out = io.StringIO()
-    assert prove.main_prove(["isolation"], out) == 1
-    printed = out.getvalue().splitlines()
-    assert printed[0].startswith("isolation data A to X, timing at tt_025C_1v57: worst error 1.767 "
-                                 "of 5.062 ps (0.349 of the bound), cell_rise at sobol")
-    assert printed[1].startswith("isolation enable SLEEP to X, capacitance at tt_025C_1v57: worst "
-                                 "error 0.189 of 0.100 fF")
+    # the record, the pending list and the merges stay in tmp_path
+    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
+    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
+    (tmp_path / "pending").write_text("")
+    pairs = {"isolation": [(1.57,)]}
+
+    def run(found):
+        left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
+        monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: found)
+        out = io.StringIO()
+        return prove.main_prove(["isolation"], out, pairs), out.getvalue().splitlines()
+
+    status, printed = run(lines)
+    assert status == 1
+    assert printed[0] == ("lpflow_inputiso0p_1 isolation data A to X, cell_rise at tt_025C_1v57: "
+                          "1 values, worst error 1.767 of 5.062 ps (0.349 of the bound), cell_rise at "
+                          "centre 0.2513 ns, 0.01221 pF")
+    assert printed[1].startswith("lpflow_inputiso0p_1 isolation enable SLEEP to X, fall_capacitance at "
+                                 "tt_025C_1v57: 1 values, worst error 0.189 of 0.100 fF")
     assert printed[2].startswith("2 values at 1 pairs, 1 outside the bound")
     assert printed[3].startswith("MISS isolation lpflow_inputiso0p_1 SLEEP tt_025C_1v57 fall_capacitance")
-    assert len(printed) == 4
+    assert printed[4].startswith("LEFT OUT isolation:liberty:tt_025C_1v57/present")
+    assert printed[5].startswith("signoff/pending has no row of a part left out")
+    # the committed configuration still names the library of a corner left out whole
+    assert printed[6].startswith("isolation.toml: corner tt_025C_1v57 names a lib")
+    assert len(printed) == 7
 
-    monkeypatch.setattr(prove, "prove", lambda families: lines[:1])
-    assert prove.main_prove(["isolation"], io.StringIO()) == 0
+    assert run(lines[:1])[0] == 0
 
 
 # proof table
@@ -137,7 +180,7 @@ def test_main_prove_counts_and_names_misses(monkeypatch):
 def test_proof_table_round_trip(tmp_path):
     written = [{"family": "isolation", "cell": "lpflow_inputiso0p_1", "arc": "A_X",
                 "class": "isolation data A to X", "corner": "tt_025C_1v57", "quantity": "cell_rise",
-                "kind": "sobol", "slew_ns": 0.25, "load_pf": 0.0125, "direct": 100.0, "table": 103.0,
+                "kind": "centre", "slew_ns": 0.25, "load_pf": 0.0125, "direct": 100.0, "table": 103.0,
                 "error": 3.0, "bound": 5.0, "share": 0.6, "verdict": "ok"}]
     path = prove.write_proof(written, tmp_path / "proof.csv")
     assert prove.read_proof(path) == written
@@ -271,7 +314,10 @@ def box(tmp_path_factory):
     states = dict(cell.toggles())
 
     def plan(libraries):
-        arcs, pin_proofs, toggles, _ = prove.plan(["isolation"], held, kit_header, libraries)
+        # the proof points come from the kit's index, here the box's own
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(prove.kit, "read_indices", lambda name: (BOX_SLEWS, BOX_LOADS))
+            arcs, pin_proofs, toggles, _ = prove.plan(["isolation"], held, kit_header, libraries)
         return ([proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs,
                 [proof for proof in toggles if proof.pin == TOGGLED])
 
@@ -324,7 +370,8 @@ def test_units_end_to_end(box):
     timing = [line for line in found if prove.quantity_class(line) == "timing"]
     capacitance = [line for line in found if prove.quantity_class(line) == "capacitance"]
     energy = [line for line in found if prove.quantity_class(line) == "energy"]
-    assert len(timing) == 15 * 4 and len(capacitance) == 4 and len(energy) == 15 * 2 + 6 * 2
+    # one centre, two edge points and the last three, which coincide in a box of one cell
+    assert len(timing) == 6 * 4 and len(capacitance) == 4 and len(energy) == 6 * 2 + 2 * 2
     assert [line for line in found if line["verdict"] != "ok"] == []
 
     # ps, ns and pF of the isolation cell at a 0.1 ns ramp and about 12 fF
@@ -346,9 +393,13 @@ def test_units_end_to_end(box):
 
     path = prove.write_proof(found, folder / "proof.csv")
     assert [line["verdict"] for line in prove.read_proof(path)] == ["ok"] * len(found)
-    assert prove.summary(found)[0].startswith("isolation data A to X, timing at tt_025C_1v57: worst")
-    assert any(line.startswith("isolation data A to X, energy at tt_025C_1v57: worst") and " fJ (" in line
-               for line in prove.summary(found))
+    shown = prove.summary(found)
+    assert shown[0].startswith("lpflow_inputiso0p_1 isolation data A to X, cell_rise at tt_025C_1v57: "
+                               "6 values, worst")
+    assert any(line.startswith("lpflow_inputiso0p_1 isolation data A to X, rise_power_VPWR at "
+                               "tt_025C_1v57: 6 values, worst") and " fJ (" in line for line in shown)
+    assert any(line.startswith("lpflow_inputiso0p_1 input A, rise_power_VPWR at tt_025C_1v57: "
+                               "2 values, worst") and " fJ (" in line for line in shown)
 
 
 @pytest.mark.parametrize("time_scale, load_scale, missed", [

@@ -3,7 +3,7 @@ import io
 import pytest
 
 from knoll import cell as cell_module
-from knoll import decks, family, leakage, prove, table, toggle
+from knoll import decks, family, leakage, left_out, prove, table, toggle
 from knoll.prove import ProofError
 from knoll.table import TableError
 
@@ -13,6 +13,14 @@ SLEWS = [0.01, 0.1, 0.5]
 LOADS = [0.001, 0.01, 0.05, 0.1]
 TOGGLE_SLEWS = [0.01, 0.1, 0.3, 0.5]
 PAIR = (1.57,)
+
+
+def plan(*arguments):
+    """The proof's plan of libraries written on this module's small index, which stands in for the
+    kit's when the proof points are placed."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(prove.kit, "read_indices", lambda name: (SLEWS, LOADS))
+        return prove.plan(*arguments)
 
 
 def numbers(values):
@@ -120,7 +128,7 @@ def shifter():
 def line(share, quantity="rise_power_VPWR", **fields):
     found = {"family": "isolation", "cell": "lpflow_inputiso0p_1", "arc": "A_X",
              "class": "isolation data A to X", "corner": "tt_025C_1v57", "quantity": quantity,
-             "kind": "sobol", "slew_ns": 0.25, "load_pf": 0.0125, "direct": 4.5, "table": 4.6,
+             "kind": "centre", "slew_ns": 0.25, "load_pf": 0.0125, "direct": 4.5, "table": 4.6,
              "error": 0.1, "bound": 2.0, "share": share, "verdict": "ok"}
     found.update(fields)
     return found
@@ -192,27 +200,20 @@ def test_linear_shape():
 
 # proof slews of a toggled input
 
-@pytest.mark.parametrize("segment", [0, 1, 5, 33])
-def test_slew_points_lie_off_the_grid(segment):
-    found = prove.slew_points(TOGGLE_SLEWS, segment)
-    assert [kind for kind, _ in found] == ["last_slew", "first_slew"] + ["sobol"] * 4
-    assert found[0][1] == pytest.approx(0.4) and found[1][1] == pytest.approx(0.055)
+@pytest.mark.parametrize("written", [TOGGLE_SLEWS, [0.01, 0.055, 0.1, 0.2, 0.3, 0.5]])
+def test_slew_points_lie_off_the_written_index(written):
+    found = prove.slew_points(TOGGLE_SLEWS, written)
+    assert [kind for kind, _ in found] == ["centre"] * 3 + ["first_slew"]
+    assert [slew for _, slew in found] == pytest.approx(
+        [0.01 ** 0.5 * 0.1 ** 0.5, 0.03 ** 0.5, 0.15 ** 0.5, 0.01 * 10 ** 0.1])
     for kind, slew in found:
-        assert TOGGLE_SLEWS[0] < slew < TOGGLE_SLEWS[-1], kind
-        assert all(abs(slew - index) > 1e-6 * index for index in TOGGLE_SLEWS), kind
+        assert written[0] < slew < written[-1], kind
+        assert all(abs(slew - index) > 1e-6 * index for index in written), kind
 
 
-def test_slew_segments_draw_their_own_points():
-    assert prove.slew_points(TOGGLE_SLEWS, 2) == prove.slew_points(TOGGLE_SLEWS, 2)
-    first = {slew for kind, slew in prove.slew_points(TOGGLE_SLEWS, 2) if kind == "sobol"}
-    second = {slew for kind, slew in prove.slew_points(TOGGLE_SLEWS, 3) if kind == "sobol"}
-    assert len(first) == 4 and not first & second
-
-
-def test_slew_point_on_the_grid_is_refused(monkeypatch):
-    monkeypatch.setattr(prove, "sobol", lambda segment, count, dimensions: [(0.0,)] * count)
-    with pytest.raises(ProofError, match="sobol point of segment 4 at slew 0.01 lies on the table grid"):
-        prove.slew_points(TOGGLE_SLEWS, 4)
+def test_slew_point_on_the_written_index_is_refused():
+    with pytest.raises(ProofError, match="centre point at slew 0.0316228 lies on or outside the written index"):
+        prove.slew_points(TOGGLE_SLEWS, sorted(TOGGLE_SLEWS + [0.1 ** 1.5]))
 
 
 @pytest.mark.parametrize("slews, message", [([0.1], "needs two values"),
@@ -220,16 +221,7 @@ def test_slew_point_on_the_grid_is_refused(monkeypatch):
                                             ([0.0, 0.1], "not positive and strictly increasing")])
 def test_slew_points_refuse_a_bad_axis(slews, message):
     with pytest.raises(ProofError, match=message):
-        prove.slew_points(slews, 0)
-
-
-def test_toggle_segments_follow_families_pairs_cells_and_pins():
-    held = {"shifters": [(1.28, 1.72), (1.42, 1.80)], "isolation": [(1.28,), (1.57,)]}
-    numbers = prove.toggle_segments(held)
-    # the level shifter has no input that toggles with its output held
-    assert sorted(numbers.values()) == list(range(4))
-    assert numbers[("isolation", (1.57,), ISOLATION, "SLEEP")] == 3
-    assert prove.toggle_segments({"isolation": held["isolation"]}) == numbers
+        prove.slew_points(slews, slews)
 
 
 # written internal_power
@@ -275,7 +267,7 @@ def test_missing_arc_power_fails_the_plan(tmp_path, header, isolation):
     path.parent.mkdir(parents=True)
     path.write_text(library_text(isolation, arc_groups=lambda cell, arc: []))
     with pytest.raises(ProofError, match="no internal_power group of cell .* arc A_X"):
-        prove.plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
+        plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -357,17 +349,15 @@ def test_plan_reads_every_energy(tmp_path, header, isolation):
     path = prove.library_path("isolation", corner, tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text(library_text(isolation))
-    arcs, pins, toggles, _ = prove.plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
+    arcs, pins, toggles, _ = plan(["isolation"], {"isolation": [PAIR]}, header, tmp_path)
     assert [proof.arc.name for proof in arcs] == ["A_X", "SLEEP_X"]
     assert set(arcs[0].tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                    "rise_power_VPWR", "fall_power_VPWR"}
     assert len(pins) == 1
     assert [(proof.pin, proof.state) for proof in toggles] == [("A", {"SLEEP": 1}), ("SLEEP", {"A": 0})]
-    numbers = prove.toggle_segments({"isolation": [PAIR]})
     for proof in toggles:
         assert set(proof.tables) == {"rise_power_VPWR", "fall_power_VPWR"}
-        assert proof.points == prove.slew_points(TOGGLE_SLEWS,
-                                                 numbers[("isolation", PAIR, ISOLATION, proof.pin)])
+        assert proof.points == prove.slew_points(SLEWS, TOGGLE_SLEWS)
 
 
 # lines from direct values, without ngspice
@@ -378,7 +368,7 @@ def arc_proof(isolation, corner, values_at):
                                         for slew in SLEWS])
               for quantity in decks.energy_quantities(isolation)}
     return prove.ArcProof("isolation", corner, isolation, arc, tables,
-                          [("last_cell", 0.3, 0.075), ("sobol", 0.02, 0.003)])
+                          [("last_cell", 0.3, 0.075), ("centre", 0.02, 0.003)])
 
 
 def test_energy_lines_in_fj(header, isolation):
@@ -397,7 +387,7 @@ def test_energy_lines_in_fj(header, isolation):
     lines = prove.energy_lines(proof, values, header)
     assert [(line["quantity"], line["kind"]) for line in lines] == [
         ("rise_power_VPWR", "last_cell"), ("fall_power_VPWR", "last_cell"),
-        ("rise_power_VPWR", "sobol"), ("fall_power_VPWR", "sobol")]
+        ("rise_power_VPWR", "centre"), ("fall_power_VPWR", "centre")]
     rise, fall = lines[:2]
     assert rise["direct"] == pytest.approx(1000 * (0.004 + 0.003 + 0.0015))
     assert rise["error"] == pytest.approx(0.0, abs=1e-9) and rise["verdict"] == "ok"
@@ -418,7 +408,7 @@ def test_toggle_lines_in_fj(header, isolation):
     written = {"rise_power_VPWR": (TOGGLE_SLEWS, [-0.001, -0.0012, -0.0014, -0.002]),
                "fall_power_VPWR": (TOGGLE_SLEWS, [0.001, 0.0011, 0.0015, 0.004])}
     proof = prove.ToggleProof("isolation", corner, isolation, "SLEEP", {"A": 0}, written,
-                              [("last_slew", 0.4), ("sobol", 0.0325)])
+                              [("last_slew", 0.4), ("centre", 0.0325)])
     energies = {(isolation.name, "SLEEP", corner.supply, 0.4): {"rise_power_VPWR": -0.0017,
                                                                   "fall_power_VPWR": 0.0001,
                                                                   decks.CPU: 1.0},
@@ -428,7 +418,7 @@ def test_toggle_lines_in_fj(header, isolation):
     lines = prove.toggle_lines(proof, energies, header)
     assert [(line["quantity"], line["kind"]) for line in lines] == [
         ("rise_power_VPWR", "last_slew"), ("fall_power_VPWR", "last_slew"),
-        ("rise_power_VPWR", "sobol"), ("fall_power_VPWR", "sobol")]
+        ("rise_power_VPWR", "centre"), ("fall_power_VPWR", "centre")]
     assert all(line["arc"] == "SLEEP" and line["load_pf"] == 0.0 for line in lines)
     assert all(line["class"] == "isolation enable SLEEP to X" for line in lines)
     assert lines[0]["table"] == pytest.approx(-1.7) and lines[0]["verdict"] == "ok"
@@ -462,22 +452,34 @@ def test_summary_gives_fj_for_energy():
              line(0.2, "cell_rise", error=1.0, bound=5.0)]
     shown = prove.summary(lines)
     assert shown == [
-        "isolation data A to X, energy at tt_025C_1v57: worst error 1.200 of 2.000 fJ (0.600 of the "
-        "bound), rise_power_VPWR of pin A at first_slew 0.25 ns",
-        "isolation data A to X, timing at tt_025C_1v57: worst error 1.000 of 5.000 ps (0.200 of the "
-        "bound), cell_rise at sobol 0.25 ns, 0.0125 pF"]
-    arc_first = prove.summary([line(0.9, error=1.8), lines[1]])[0]
-    assert arc_first.endswith("fJ (0.900 of the bound), rise_power_VPWR at sobol 0.25 ns, 0.0125 pF")
+        "lpflow_inputiso0p_1 isolation data A to X, rise_power_VPWR at tt_025C_1v57: 1 values, worst "
+        "error 0.100 of 2.000 fJ (0.300 of the bound), rise_power_VPWR at centre 0.25 ns, 0.0125 pF",
+        "lpflow_inputiso0p_1 input A, rise_power_VPWR at tt_025C_1v57: 1 values, worst error 1.200 of "
+        "2.000 fJ (0.600 of the bound), rise_power_VPWR of pin A at first_slew 0.25 ns",
+        "lpflow_inputiso0p_1 isolation data A to X, cell_rise at tt_025C_1v57: 1 values, worst error "
+        "1.000 of 5.000 ps (0.200 of the bound), cell_rise at centre 0.25 ns, 0.0125 pF"]
+    arc_first = prove.summary([line(0.9, error=1.8), line(0.3)])[0]
+    assert arc_first.endswith("fJ (0.900 of the bound), rise_power_VPWR at centre 0.25 ns, 0.0125 pF")
 
 
-def test_energy_miss_line_and_exit(monkeypatch):
+def test_energy_miss_line_and_exit(monkeypatch, tmp_path):
     missed = line(1.5, "fall_power_VPWR", direct=-3.0, table=0.0, error=3.0, bound=2.0, verdict="MISS")
     assert prove.miss_line(missed).endswith("direct -3.000, table 0.000, error 3.000 of 2.000 fJ")
-    monkeypatch.setattr(prove, "prove", lambda families: [line(0.1), missed])
+
+    # the record, the pending list and the merges stay in tmp_path
+    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
+    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
+    left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
+    (tmp_path / "pending").write_text("")
+    monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: [line(0.1), missed])
     out = io.StringIO()
-    assert prove.main_prove(["isolation"], out) == 1
-    assert out.getvalue().splitlines()[-1].startswith("MISS isolation lpflow_inputiso0p_1 A_X "
-                                                      "tt_025C_1v57 fall_power_VPWR sobol")
+    assert prove.main_prove(["isolation"], out, {"isolation": [(1.57,)]}) == 1
+    printed = out.getvalue().splitlines()
+    assert any(shown.startswith("MISS isolation lpflow_inputiso0p_1 A_X tt_025C_1v57 fall_power_VPWR "
+                                "centre") for shown in printed)
+    assert any(shown.startswith("signoff/pending has no row of a part left out; add: "
+                                "isolation:liberty:tt_025C_1v57/present") for shown in printed)
 
 
 def test_energy_lines_round_trip(tmp_path):

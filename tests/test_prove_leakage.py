@@ -4,7 +4,7 @@ import re
 import pytest
 
 from knoll import cell as cell_module
-from knoll import batch, family, leakage, liberty, netlist, prove, run, toggle
+from knoll import batch, family, leakage, left_out, liberty, netlist, prove, run, toggle
 from knoll.prove import ProofError
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -60,7 +60,10 @@ def write_library(folder, cell, currents):
 
 def plan_leakage(folder, cell, header):
     name, volts = PAIRS[cell.name]
-    *_, leaks = prove.plan([name], {name: [volts]}, header, folder / "lib")
+    # the placeholder tables span the box alone, which stands in for the kit's index
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(prove.kit, "read_indices", lambda name: (BOX_SLEWS, BOX_LOADS))
+        *_, leaks = prove.plan([name], {name: [volts]}, header, folder / "lib")
     return [proof for proof in leaks if proof.cell.name == cell.name]
 
 
@@ -108,18 +111,25 @@ def test_quantity_class():
     assert prove.quantity_class(line(0.1, "rise_power_VPWR")) == "energy"
 
 
-def test_summary_and_miss_line_in_pa(monkeypatch):
+def test_summary_and_miss_line_in_pa(monkeypatch, tmp_path):
     missed = line(1.2, direct=-3.0, table=57.0, error=60.0, bound=50.0, verdict="MISS", arc="!A&SLEEP")
     assert prove.summary([line(0.1), missed]) == [
-        "isolation states, leakage at tt_025C_1v57: worst error 60.000 of 50.000 pA (1.200 of the "
-        "bound), leakage_VPWR in state !A&SLEEP"]
+        "lpflow_inputiso0p_1 isolation states, leakage_VPWR at tt_025C_1v57: 2 values, worst error "
+        "60.000 of 50.000 pA (1.200 of the bound), leakage_VPWR in state !A&SLEEP"]
     assert prove.miss_line(missed) == ("MISS isolation lpflow_inputiso0p_1 !A&SLEEP tt_025C_1v57 "
                                        "leakage_VPWR state: direct -3.000, table 57.000, error 60.000 "
                                        "of 50.000 pA")
-    monkeypatch.setattr(prove, "prove", lambda families: [line(0.1), missed])
+
+    # the record, the pending list and the merges stay in tmp_path
+    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
+    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
+    left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
+    (tmp_path / "pending").write_text("")
+    monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: [line(0.1), missed])
     out = io.StringIO()
-    assert prove.main_prove(["isolation"], out) == 1
-    assert out.getvalue().splitlines()[-1] == prove.miss_line(missed)
+    assert prove.main_prove(["isolation"], out, {"isolation": [(1.57,)]}) == 1
+    assert prove.miss_line(missed) in out.getvalue().splitlines()
 
 
 def test_leakage_lines_round_trip(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 from threadpoolctl import threadpool_limits
 
 import conftest
-from knoll import batch, cell as cell_module, decks, design, kit, refine, surrogate
+from knoll import batch, cell as cell_module, decks, design, kit, refine, surrogate, table
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -83,12 +83,34 @@ def slew_bump(quantities):
     return value
 
 
+# a kit interval of the isolation lattice's design that holds no row at any pair
+EMPTY = (0, 2)
+HIDDEN_SLEW = math.sqrt(SLEWS[0] * SLEWS[1])
+HIDDEN_LOAD = math.sqrt(LOADS[2] * LOADS[3])
+
+
+def hidden_feature(quantity, slew, load, volts):
+    """Transitions that flatten below about 0.03 ns under a 8% ripple in slew and load, with a 3 ps
+    bump on fall_transition at the centre of the empty interval, too narrow to reach any row."""
+    value = power_law(quantity, slew, load, volts)
+    if not quantity.endswith("transition"):
+        return value
+    value = (0.008 * 1.8 / volts[-1] * math.exp(0.5 * math.log(load / 0.0005))
+             * (1 + (slew / 0.03) ** 3) ** 0.2
+             * (1 + 0.08 * math.sin(1.9 * math.log(slew)) * math.sin(1.6 * math.log(load))))
+    if quantity == "fall_transition":
+        value += 0.003 * math.exp(-0.5 * (math.log(slew / HIDDEN_SLEW) / 0.12) ** 2
+                                  - 0.5 * (math.log(load / HIDDEN_LOAD) / 0.15) ** 2)
+    return value
+
+
 SCENARIOS = {
     "plain": plain,
     "power_law": power_law,
     "rail": rail_bump,
     "slew_delay": slew_bump(("cell_rise", "cell_fall")),
     "slew_every_quantity": slew_bump(batch.QUANTITIES),
+    "hidden": hidden_feature,
 }
 
 
@@ -105,6 +127,9 @@ def scenario(isolation, header):
                 errors = surrogate.errors(model, isolation, result, header)
                 capacitance = surrogate.capacitance_errors(model, isolation, result, header)
             entry = refine.Cell(isolation, result, model, errors, capacitance, True)
+            if name == "hidden":
+                with threadpool_limits(limits=1):
+                    entry.findings = refine.model_findings(model, isolation, header)
             fitted_scenarios[name] = entry, refine.plan("isolation", [entry], HELD_OUT, NOTHING_ADDED)
         return fitted_scenarios[name]
     return get
@@ -185,6 +210,108 @@ def test_local_slew_error_on_every_quantity_adds_rows_in_its_interval_alone(scen
     _, plan = scenario("slew_every_quantity")
     assert plan.pairs == []
     assert len(plan.rows) == 6 and all(in_bump_interval(row) for row in plan.rows), plan.reasons
+
+
+# a region without rows (QR-1)
+
+def planned_regions(plan):
+    """Kit intervals that a plan adds rows in or queues for the next round."""
+    found = {(refine.kit_cell(SLEWS, slew), refine.kit_cell(LOADS, load)) for _, slew, load in plan.rows}
+    for line in plan.waiting:
+        low_slew, low_load = (float(word) for word in (line.split("slew ")[1].split()[0],
+                                                        line.split("load ")[1].split()[0]))
+        found.add((refine.kit_cell(SLEWS, low_slew), refine.kit_cell(LOADS, low_load)))
+    return found
+
+
+def test_hidden_feature_lies_where_no_row_is(scenario, header):
+    entry, _ = scenario("hidden")
+    assert not [row for row in entry.result["rows"]
+                if (refine.kit_cell(SLEWS, row["slew"]), refine.kit_cell(LOADS, row["load"])) == EMPTY]
+    # the model misses the bump by more than the bound at every pair
+    for volts in entry.model.pairs:
+        written = entry.model.timing("A_X", "fall_transition", [HIDDEN_SLEW], [HIDDEN_LOAD], volts,
+                                     header)[0]
+        true = hidden_feature("fall_transition", HIDDEN_SLEW, HIDDEN_LOAD, volts)
+        assert abs(written - true) * 1000 > table.bound(true * 1000), volts
+
+
+def test_hidden_feature_is_missed_by_the_leave_out_errors(scenario):
+    """Kept to show why the spread is read: with the spread's findings taken away, the two
+    leave-out errors put no row in the empty interval."""
+    entry, _ = scenario("hidden")
+    blind = refine.plan("isolation", [dataclasses.replace(entry, findings=[])], HELD_OUT, NOTHING_ADDED)
+    assert EMPTY not in planned_regions(blind)
+
+
+def test_hidden_feature_is_found_by_the_spread(scenario):
+    entry, plan = scenario("hidden")
+    spread = [finding for finding in entry.findings if finding.criterion == "spread"
+              and (refine.kit_cell(SLEWS, finding.slew), refine.kit_cell(LOADS, finding.load)) == EMPTY]
+    assert spread and max(finding.share for finding in spread) > refine.HALF
+    assert EMPTY in planned_regions(plan)
+
+
+def test_spread_shares_follow_the_fit_transform(scenario, header):
+    """The spread of ln(transition) is carried to ps by the value, and shown against its bound."""
+    entry, _ = scenario("hidden")
+    fit_ = entry.model.fits[("A_X", "fall_transition")]
+    volts = (1.80,)
+    raw = surrogate.raw_inputs([HIDDEN_SLEW], [HIDDEN_LOAD], [volts])
+    deviation = fit_.spread(raw)[0]
+    value_ps = 1000 * entry.model.timing("A_X", "fall_transition", [HIDDEN_SLEW], [HIDDEN_LOAD],
+                                         volts, header)[0]
+    share = surrogate.spread_shares(entry.model, "A_X", "fall_transition", [HIDDEN_SLEW],
+                                    [HIDDEN_LOAD], volts, header)[0]
+    assert share == pytest.approx(value_ps * deviation / table.bound(value_ps), rel=1e-9)
+    # at a training row the spread is near the noise floor, far below any bound
+    row = next(row for row in entry.result["rows"] if row["arc"] == "A_X" and row["supply"]["VPWR"] == 1.8)
+    at_row = surrogate.spread_shares(entry.model, "A_X", "fall_transition", [row["slew"]], [row["load"]],
+                                     volts, header)[0]
+    assert at_row < 0.05
+
+
+# findings of the model itself
+
+def finding(criterion, slew, load, share):
+    return refine.Finding(criterion, "A_X", "cell_fall", (1.50,), slew, load, share)
+
+
+@pytest.mark.parametrize("share, added", [(0.101, True), (0.099, False)])
+def test_step_down_just_past_a_tenth_of_the_bound_adds_rows(isolation, share, added):
+    entry = limited_entry(isolation, 16, [])
+    entry.findings = [finding("step", 0.3, 0.0009, share)]
+    plan = refine.plan("isolation", [entry], HELD_OUT, NOTHING_ADDED)
+    assert bool(plan.rows) is added
+    if added:
+        assert all(SLEWS[4] <= slew <= SLEWS[5] and LOADS[0] <= load <= LOADS[1] for _, slew, load in plan.rows)
+        assert "1 step down with load reach their limit (worst step down with load 0.10 of the bound" in plan.reasons[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_regions_of_every_criterion_are_ranked_by_their_own_limits(isolation, order):
+    """A step of 0.3 of the bound is three times its limit, and comes before a spread of 1.2 and a
+    row left out of 0.9 of the bound, which are 2.4 and 1.8 times theirs."""
+    entry = limited_entry(isolation, 16, [error(0.4, 0.04, 0.9)])
+    entry.findings = [finding("spread", 0.015, 0.005, 1.2), finding("step", 0.03, 0.002, 0.3)][::order]
+    plan = refine.plan("isolation", [entry], HELD_OUT, NOTHING_ADDED)
+    assert [reason.split(" in ")[1].split(",")[0] for reason in plan.reasons] == [
+        f"slew {SLEWS[1]:g} to {SLEWS[2]:g} ns", f"slew {SLEWS[0]:g} to {SLEWS[1]:g} ns"]
+    assert plan.waiting == [f"lpflow_inputiso0p_1: slew {SLEWS[4]:g} to {SLEWS[5]:g} ns, load "
+                            f"{LOADS[4]:g} to {LOADS[5]:g} pF (worst row left out 0.90 of the bound)"]
+
+
+@pytest.mark.parametrize("before, added", [(42, True), (43, False)])
+def test_rows_added_past_their_limit_are_not_added(isolation, before, added):
+    entry = limited_entry(isolation, 16, [error(0.4, 0.04, 0.9)])
+    taken = {"pairs": [], "rows": [(ISOLATION, 0.2, 0.02)] * before}
+    plan = refine.plan("isolation", [entry], HELD_OUT, taken)
+    assert bool(plan.rows) is added
+    if not added:
+        assert plan.limits == [f"lpflow_inputiso0p_1: no rows in slew {SLEWS[4]:g} to {SLEWS[5]:g} ns, "
+                               f"load {LOADS[4]:g} to {LOADS[5]:g} pF (worst row left out 0.90 of the "
+                               f"bound, A_X cell_rise at 1.50), because six more would take the 43 rows "
+                               f"per pair that refinement added past its limit of 48"]
 
 
 def test_local_slew_error_on_every_quantity_takes_its_interval_first(scenario):

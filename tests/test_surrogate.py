@@ -414,10 +414,19 @@ def leaky(request):
     return request.getfixturevalue("shifter"), request.getfixturevalue("shifter_model")
 
 
+def written_leakage(model, cell, corner, header):
+    """The leakage of a table result; the synthetic timing may step down with load, which the writer
+    refuses while it keeps every table as predicted."""
+    try:
+        return surrogate.table_result(model, cell, corner, header)["leakage"]
+    except surrogate.RefusedTable as refusal:
+        return refusal.result["leakage"]
+
+
 def test_tables_reproduce_the_training_leakage(leaky, header):
     cell, model = leaky
     for volts in model.pairs:
-        written = surrogate.table_result(model, cell, family.corner(cell.family, volts), header)["leakage"]
+        written = written_leakage(model, cell, family.corner(cell.family, volts), header)
         trained = conftest.leakage(cell, [volts])
         assert set(written) == {entry["when"] for entry in trained}
         for entry in trained:

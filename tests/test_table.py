@@ -140,3 +140,22 @@ def test_worst():
     assert table.worst([("cell_fall", 0.7), ("cell_rise", 0.3)]) == ("cell_fall", 0.7)
     with pytest.raises(TableError):
         table.worst([])
+
+
+# steps down with load
+
+@pytest.mark.parametrize("row, steps", [
+    # a tenth of the 2 ps floor is 0.2 ps, and of 5% at 100 ps it is 0.5 ps
+    ([30.0, 29.79, 31.0], [(0, pytest.approx(0.21), 2.0)]),
+    ([30.0, 29.81, 31.0], []),
+    ([100.0, 99.49, 120.0], [(0, pytest.approx(0.51), 5.0)]),
+    ([100.0, 99.51, 120.0], []),
+    ([10.0, 12.0, 11.7, 11.9], [(1, pytest.approx(0.3), 2.0)]),
+])
+def test_load_steps(row, steps):
+    assert table.load_steps([row]) == [steps]
+
+
+def test_load_steps_of_each_row():
+    found = table.load_steps([[10.0, 9.0], [10.0, 11.0], [50.0, 49.0]])
+    assert [len(row) for row in found] == [1, 0, 1]

@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from knoll import batch, cache, direct, leakage, run, toggle, train
@@ -15,10 +17,10 @@ def scratch(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_two_rows_train_and_come_back_from_the_cache(scratch, monkeypatch):
-    plans, paths = train.train("isolation", design_path=TWO_ROWS)
-    result = train.load("isolation", CELL)
-    assert paths == [scratch / "train" / "isolation" / f"{CELL}.json"]
+def test_two_rows_train_and_come_back_from_the_cache(two_rows, scratch, monkeypatch):
+    folder, _, paths = two_rows
+    result = train.load("isolation", CELL, directory=folder / "train")
+    assert paths == [folder / "train" / "isolation" / f"{CELL}.json"]
     assert result["design"] == "tests/cases/design/isolation_two_rows.csv"
     assert [(row["arc"], row["supply"]["VPWR"]) for row in result["rows"]] == [
         ("A_X", 1.20), ("A_X", 1.95), ("SLEEP_X", 1.20), ("SLEEP_X", 1.95)]
@@ -31,6 +33,7 @@ def test_two_rows_train_and_come_back_from_the_cache(scratch, monkeypatch):
     def refuse(*arguments, **options):
         raise AssertionError("a cached row was simulated again")
     monkeypatch.setattr(run, "simulate", refuse)
+    shutil.copytree(folder / "cache", scratch / "cache")
     again, _ = train.train("isolation", design_path=TWO_ROWS)
     assert train.load("isolation", CELL) == result
 

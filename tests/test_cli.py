@@ -62,6 +62,11 @@ BAD = [
     ("lib --family isolation --pair 1.575", "pair 1.575 is not on the 10 mV step that corner names keep"),
     ("lib --family shifters --pair 1.284/1.716",
      "pair 1.284/1.716 is not on the 10 mV step that corner names keep"),
+    ("lib --family isolation --pair nan", "pair nan is not VPWR in volts, like 1.33"),
+    ("lib --family isolation --pair inf", "pair inf is not VPWR in volts, like 1.33"),
+    ("lib --family isolation --pair 1e999", "pair 1e999 is not VPWR in volts, like 1.33"),
+    ("lib --family shifters --pair nan/1.8", "pair nan/1.8 is not VDDL/VDDH in volts, like 1.33/1.75"),
+    ("lib --family shifters --pair 1.5/inf", "pair 1.5/inf is not VDDL/VDDH in volts, like 1.33/1.75"),
 ]
 
 
@@ -73,7 +78,8 @@ def built():
 
 
 def knoll(arguments):
-    return subprocess.run([sys.executable, "-m", "knoll.cli", *arguments.split()], capture_output=True,
+    words = arguments.split() if isinstance(arguments, str) else arguments
+    return subprocess.run([sys.executable, "-m", "knoll.cli", *words], capture_output=True,
                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=120)
 
 
@@ -105,6 +111,16 @@ def test_bad_input(arguments, says):
     assert output == ""
     lines = errors.splitlines()
     assert len(lines) == 1 and says in lines[0], errors
+    assert built() == before
+
+
+def test_empty_pair_is_refused():
+    # an empty pair is no pair at all, and must not stand for the default corners
+    before = built()
+    result = knoll(["lib", "--family", "isolation", "--pair", ""])
+    assert result.returncode == 1 and result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and 'pair "" is not VPWR in volts, like 1.33' in lines[0], result.stderr
     assert built() == before
 
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import signal
 import sys
 
@@ -147,8 +148,12 @@ def pair_of(name, text):
     try:
         volts = [float(part) for part in text.split("/")]
     except ValueError:
-        raise family.FamilyError(f"pair {text} is not {'/'.join(axes)} in volts, like "
-                                 f"{'/'.join(['1.33', '1.75'][:len(axes)])}") from None
+        volts = None
+    # float() also reads nan and inf, which no rail can be
+    if volts is None or not all(math.isfinite(value) for value in volts):
+        shown = text or '""'
+        raise family.FamilyError(f"pair {shown} is not {'/'.join(axes)} in volts, like "
+                                 f"{'/'.join(['1.33', '1.75'][:len(axes)])}")
     # a corner is named to 10 mV, so a finer pair would take the name, fragment and conditions of
     # its neighbour on that step
     if any(abs(100 * v - round(100 * v)) > 1e-6 for v in volts):
@@ -159,7 +164,7 @@ def pair_of(name, text):
 def library(arguments):
     name = arguments.family
     defaults = design.build_corners(name)
-    corners = [pair_of(name, arguments.pair)] if arguments.pair else defaults
+    corners = [pair_of(name, arguments.pair)] if arguments.pair is not None else defaults
     header = kit.read_header()
     started = time.perf_counter()
     cells = train.cells_of(name)

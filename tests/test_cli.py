@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from knoll import cli, family
+from knoll import cli, design, family, train
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGES = "VDDL 1.20 to 1.80 V, VDDH 1.60 to 1.95 V, VDDL at most VDDH"
@@ -149,3 +149,15 @@ def test_every_option_has_help():
 def test_help_gives_ranges():
     text = cli.parser()._subparsers._group_actions[0].choices["characterise"].format_help()
     assert " ".join(text.split()).count(" ".join(family.ranges("shifters").split())) == 1
+
+
+def test_refine_finds_a_stale_design_before_training(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "design"
+    folder.mkdir()
+    stale = design.path_of("isolation").read_text().splitlines()
+    (folder / "isolation.csv").write_text("\n".join(stale[:-1]) + "\n")
+    monkeypatch.setattr(design, "FOLDER", folder)
+    monkeypatch.setattr(train, "train", lambda *a, **k: pytest.fail("trained a stale design"))
+    assert cli.main(["refine", "--family", "isolation"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("knoll: ") and " is not what " in lines[0], lines

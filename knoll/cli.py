@@ -132,6 +132,9 @@ def fitting(arguments):
 def refining(arguments):
     if arguments.rounds < 1:
         raise refine.RefineError(f"--rounds must be a count of at least 1, not {arguments.rounds}")
+    # a stale design is refused before its rows are run
+    refine.check_design(arguments.family)
+
     # every round starts from the design as it stands, trained; cached rows are not run again
     for _ in range(arguments.rounds):
         train.train(arguments.family)

@@ -429,12 +429,18 @@ def refinement_text(added, rounds, path=design.REFINEMENT):
     return "\n".join(lines) + "\n"
 
 
-def refine(name, path=design.REFINEMENT, header=None, log=print):
-    """One round: fit, plan, and append what the plan adds to the refinement file and the design."""
+def check_design(name, path=design.REFINEMENT):
+    """Refuse a design CSV that is not what the lattice and the refinement file give."""
     current = design.path_of(name)
     if not current.is_file() or current.read_text() != design.text(name, path):
         raise RefineError(f"{current} is not what {path} gives; `knoll design --family {name}` "
                           f"writes it, and `knoll train --family {name}` trains it")
+    return current
+
+
+def refine(name, path=design.REFINEMENT, header=None, log=print):
+    """One round: fit, plan, and append what the plan adds to the refinement file and the design."""
+    current = check_design(name, path)
     fitted = fit_family(name, header=header)
     added = design.read_refinement(path)
     rounds = read_rounds(path)

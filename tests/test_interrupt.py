@@ -234,6 +234,28 @@ def test_workers_take_sigterm_by_default(monkeypatch):
     assert [outcome.meta for outcome in outcomes] == [{"default": True}] * 2
 
 
+def quick(job, base=None):
+    return run.Outcome(job.name, [{}], None, "", 0.0)
+
+
+class Interrupting(io.StringIO):
+    """A progress stream that takes Ctrl-C at the first finished deck."""
+
+    def write(self, text):
+        raise KeyboardInterrupt
+
+
+def test_interrupt_without_the_cache_promises_no_cached_deck(monkeypatch):
+    monkeypatch.setenv("KNOLL_JOBS", "2")
+    monkeypatch.setattr(run, "simulate", quick)
+    with pytest.raises(run.Interrupted) as stopped:
+        run.run([run.Job(f"deck{number}", "", (), 1) for number in range(4)], use_cache=False,
+                progress=Interrupting())
+    message = str(stopped.value)
+    assert "cache" in message and "from the cache" not in message, message
+    assert message.endswith("a new run simulates all 4 decks again"), message
+
+
 def corners(values):
     """Exit status, stdout and stderr of `knoll corners` under each KNOLL_JOBS value, run side by side."""
     started = {value: subprocess.Popen([sys.executable, "-m", "knoll.cli", "corners", "isolation"],

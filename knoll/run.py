@@ -186,7 +186,7 @@ def run(jobs, use_cache=True, progress=sys.stderr):
         number = signal.SIGTERM if isinstance(error, Terminated) else signal.SIGINT
         previous = {name: signal.signal(name, signal.SIG_IGN) for name in (signal.SIGINT, signal.SIGTERM)}
         try:
-            raise stop(executor, len(todo) - stored, len(todo), number) from None
+            raise stop(executor, len(todo) - stored, len(todo), number, use_cache) from None
         finally:
             for name, handler in previous.items():
                 signal.signal(name, handler)
@@ -207,7 +207,7 @@ def state(job, outcome):
     return "FAILED"
 
 
-def stop(executor, unsaved, count, number=signal.SIGINT):
+def stop(executor, unsaved, count, number=signal.SIGINT, use_cache=True):
     """Cancel the queued decks and end every worker with the ngspice runs it started."""
     # the pool cancels its own queue; a future cancelled from here trips its manager thread
     # when it then marks the pool broken
@@ -225,6 +225,10 @@ def stop(executor, unsaved, count, number=signal.SIGINT):
     # a worker can start its next deck between the search and the kill, so its group is read again
     for pid in set(ended + workers + [pid for pid, (_, group) in _processes() if group in workers]):
         _wait_gone(pid)
+    if not use_cache:
+        return Interrupted(f"{len(ended)} ngspice run(s) ended; the cache is off for this run, so "
+                           f"no deck was stored and a new run simulates all {count} decks again",
+                           number)
     return Interrupted(f"{unsaved} of {count} decks not cached, "
                        f"{len(ended)} ngspice run(s) ended; a new run takes the finished decks "
                        f"from the cache", number)

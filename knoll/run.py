@@ -19,6 +19,9 @@ set num_threads=1
 """
 # a deck is one model load, so it is split only to feed idle workers
 MAX_ROWS = 60
+# the number of this process among the workers of its pool, which names its run folder; a deck
+# run outside a pool takes the first
+slot = 1
 
 
 class RunError(Exception):
@@ -86,7 +89,7 @@ def jobs_count():
 
 
 def worker_folder(base):
-    folder = Path(base) / f"worker-{os.getpid()}"
+    folder = Path(base) / f"worker-{slot}"
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.is_file():
@@ -94,11 +97,18 @@ def worker_folder(base):
     return folder
 
 
-def _start_worker():
+def _start_worker(started):
     # each worker leads its own process group, so a terminal's Ctrl-C reaches only this process
     os.setpgrp()
     # a forked worker keeps the handler of knoll, which would turn SIGTERM into an exception
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+    # every run reuses the folders worker-1 to worker-N, so build/run/ holds one folder a worker
+    # and a failed deck's log stays until a deck of the same name runs there again
+    global slot
+    with started.get_lock():
+        started.value += 1
+        slot = started.value
 
 
 def simulate(job, base=None):
@@ -160,7 +170,9 @@ def run(jobs, use_cache=True, progress=sys.stderr):
     if not todo:
         return [outcomes[job.name] for job in jobs]
 
-    executor = ProcessPoolExecutor(max_workers=jobs_count(), initializer=_start_worker)
+    started = multiprocessing.Value("i", 0)
+    executor = ProcessPoolExecutor(max_workers=jobs_count(), initializer=_start_worker,
+                                   initargs=(started,))
     futures = {}
     stored = 0
     try:

@@ -1,8 +1,9 @@
+import json
 import shutil
 
 import pytest
 
-from knoll import batch, cache, direct, leakage, run, toggle, train
+from knoll import batch, cache, design, direct, leakage, run, toggle, train
 from knoll.design import ROOT
 
 TWO_ROWS = ROOT / "tests" / "cases" / "design" / "isolation_two_rows.csv"
@@ -130,3 +131,39 @@ def test_design_rewritten_during_the_runs_is_not_taken_as_trained(scratch, monke
     train.train("isolation", design_path=design_path)
     with pytest.raises(train.TrainError, match="made from another version of"):
         train.check_current(train.load("isolation", CELL))
+
+
+def test_side_design_trains_into_a_result_of_its_own(scratch, monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    _, (committed,) = train.train("isolation")
+    before = committed.read_bytes()
+
+    # a side design named like the family's own
+    side = tmp_path / "isolation.csv"
+    side.write_text(TWO_ROWS.read_text())
+    _, (path,) = train.train("isolation", design_path=side)
+    assert committed.read_bytes() == before
+    assert path != committed and path.is_relative_to(scratch / "train" / "isolation")
+
+    result = train.load("isolation", CELL)
+    assert result == json.loads(before)
+    train.check_current(result)
+    own = train.load("isolation", CELL, design_path=side)
+    assert own["design"] == str(side) and len(own["rows"]) == 4
+    train.check_current(own, design_path=side)
+
+
+def test_result_of_a_side_design_is_not_the_familys(scratch):
+    # as an earlier knoll train --design left it, in the family's own place
+    path = scratch / "train" / "isolation" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"family": "isolation", "cell": CELL,
+                                "design": "tests/cases/design/isolation_two_rows.csv",
+                                "design_sha256": train.design_digest(TWO_ROWS), "rows": [],
+                                "pincap": [], "toggles": [], "leakage": []}))
+    result = train.load("isolation", CELL)
+    committed = design.path_of("isolation").relative_to(ROOT)
+    with pytest.raises(train.TrainError, match=f"made from tests/cases/design/isolation_two_rows.csv, "
+                                               f"not the committed {committed}; `knoll train "
+                                               f"--family isolation` trains it"):
+        train.check_current(result)

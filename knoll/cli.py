@@ -117,6 +117,10 @@ def training(arguments):
         print(f"{cell:<28} {arc:<10} {pair:<10} {trained:>7} {grid:>9}")
     for line in summaries + [f"results: {path}" for path in paths]:
         print(line)
+    if arguments.design and not train.committed(arguments.family, arguments.design):
+        own = design.path_of(arguments.family).relative_to(cell_module.ROOT)
+        print(f"{arguments.design} is a side design, so its results stand apart, and knoll fit and "
+              f"knoll lib read only those of {own}")
 
 
 def fitting(arguments):

@@ -30,6 +30,22 @@ def cells_of(name, only=None):
     return [cell_module.load(c) for c in cells]
 
 
+def committed(name, design_path):
+    """Whether a design CSV is the family's committed one."""
+    return Path(design_path).resolve() == design.path_of(name).resolve()
+
+
+def result_path(name, cell_name, directory=None, design_path=None):
+    """A cell's training result. A side design, any CSV but the committed one, trains into a
+    folder of its own that is named by its file, so that it never replaces the family's."""
+    folder = Path(directory or RESULTS) / name
+    if design_path is not None and not committed(name, design_path):
+        source = Path(design_path).resolve()
+        key = hashlib.sha256(str(source).encode()).hexdigest()[:8]
+        folder = folder / "side" / f"{source.stem}-{key}"
+    return folder / f"{cell_name}.json"
+
+
 def train(name, only=None, use_cache=True, design_path=None):
     """Every row of the family's design through the arc decks; one result file per cell."""
     design_path = Path(design_path or design.path_of(name))
@@ -121,8 +137,8 @@ def _pair_corners(name, rows):
 
 def save(name, cell_name, records, design_path, capacitances, toggles, currents, directory=None,
          digest=None):
-    path = Path(directory or RESULTS) / name / f"{cell_name}.json"
-    source = design_path.resolve()
+    path = result_path(name, cell_name, directory, design_path)
+    source = Path(design_path).resolve()
     shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     return files.write_text(path, json.dumps({"family": name, "cell": cell_name, "design": str(shown),
                                               "design_sha256": digest or design_digest(design_path),
@@ -134,23 +150,39 @@ def design_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def check_current(result):
-    """Refuse a training result whose design CSV has changed since it was trained."""
+def _command(name, design_path=None):
+    if design_path is None or committed(name, design_path):
+        return f"`knoll train --family {name}`"
+    return f"`knoll train --family {name} --design {design_path}`"
+
+
+def check_current(result, design_path=None):
+    """Refuse a training result that was not made from the design given, by default the
+    family's committed one, or whose design CSV has changed since it was trained."""
+    name = result["family"]
     path = Path(result["design"])
     path = path if path.is_absolute() else ROOT / path
+    expected = Path(design_path) if design_path is not None else design.path_of(name)
+    command = _command(name, design_path)
+    if path.resolve() != expected.resolve():
+        shown = expected.resolve()
+        shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+        which = "the committed " if committed(name, expected) else ""
+        raise TrainError(f"the training result of {result['cell']} was made from {result['design']}, "
+                         f"not {which}{shown}; {command} trains it")
     if not path.is_file() or design_digest(path) != result["design_sha256"]:
         raise TrainError(f"the training result of {result['cell']} was made from another version of "
-                         f"{result['design']}; `knoll train --family {result['family']}` trains it")
+                         f"{result['design']}; {command} trains it")
 
 
-def load(name, cell_name, directory=None):
-    path = Path(directory or RESULTS) / name / f"{cell_name}.json"
+def load(name, cell_name, directory=None, design_path=None):
+    path = result_path(name, cell_name, directory, design_path)
+    command = _command(name, design_path)
     if not path.is_file():
-        raise TrainError(f"no training result {path}; `knoll train --family {name}` writes it")
+        raise TrainError(f"no training result {path}; {command} writes it")
     result, reason = files.read_json(path, lambda value: _fault(value, name, cell_name))
     if reason:
-        raise TrainError(f"training result {path} cannot be used ({reason}); "
-                         f"`knoll train --family {name}` writes it again")
+        raise TrainError(f"training result {path} cannot be used ({reason}); {command} writes it again")
     return result
 
 

@@ -149,7 +149,7 @@ def resume(copy, progress, rest, total):
     cached = cached_rows(folder)
     reported_rows = {(deck, step) for deck, count in reported(lines).items() for step in range(count)}
     assert reported_rows <= set(cached.values())
-    assert not list((copy / "build" / "train").glob("*/*.json"))
+    assert not list((copy / "build" / "train").rglob("*.json"))
     stamps = {path: path.stat().st_mtime_ns for path in cached}
 
     # with more workers than decks, the rest of each arc is one deck, so both run at once

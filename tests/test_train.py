@@ -20,8 +20,11 @@ def scratch(tmp_path, monkeypatch):
 
 def test_two_rows_train_and_come_back_from_the_cache(two_rows, scratch, monkeypatch):
     folder, _, paths = two_rows
-    result = train.load("isolation", CELL, directory=folder / "train")
-    assert paths == [folder / "train" / "isolation" / f"{CELL}.json"]
+    result = train.load("isolation", CELL, directory=folder / "train", design_path=TWO_ROWS)
+    assert paths == [train.result_path("isolation", CELL, directory=folder / "train",
+                                       design_path=TWO_ROWS)]
+    assert paths[0].parent.parent == folder / "train" / "isolation" / "side"
+    assert not (folder / "train" / "isolation" / f"{CELL}.json").exists()
     assert result["design"] == "tests/cases/design/isolation_two_rows.csv"
     assert [(row["arc"], row["supply"]["VPWR"]) for row in result["rows"]] == [
         ("A_X", 1.20), ("A_X", 1.95), ("SLEEP_X", 1.20), ("SLEEP_X", 1.95)]
@@ -36,7 +39,7 @@ def test_two_rows_train_and_come_back_from_the_cache(two_rows, scratch, monkeypa
     monkeypatch.setattr(run, "simulate", refuse)
     shutil.copytree(folder / "cache", scratch / "cache")
     again, _ = train.train("isolation", design_path=TWO_ROWS)
-    assert train.load("isolation", CELL) == result
+    assert train.load("isolation", CELL, design_path=TWO_ROWS) == result
 
 
 def test_missing_result(scratch):
@@ -120,7 +123,7 @@ def test_result_of_the_design_as_read_is_current(scratch, monkeypatch, tmp_path)
     design_path.write_text(TWO_ROWS.read_text())
     fake_runs(monkeypatch)
     train.train("isolation", design_path=design_path)
-    train.check_current(train.load("isolation", CELL))
+    train.check_current(train.load("isolation", CELL, design_path=design_path), design_path)
 
 
 def test_design_rewritten_during_the_runs_is_not_taken_as_trained(scratch, monkeypatch, tmp_path):
@@ -130,7 +133,7 @@ def test_design_rewritten_during_the_runs_is_not_taken_as_trained(scratch, monke
                                                           .splitlines()[-1] + "\n"))
     train.train("isolation", design_path=design_path)
     with pytest.raises(train.TrainError, match="made from another version of"):
-        train.check_current(train.load("isolation", CELL))
+        train.check_current(train.load("isolation", CELL, design_path=design_path), design_path)
 
 
 def test_side_design_trains_into_a_result_of_its_own(scratch, monkeypatch, tmp_path):

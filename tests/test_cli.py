@@ -125,9 +125,10 @@ def test_empty_pair_is_refused():
 
 
 def test_merge_names_the_command():
+    # knoll lib writes no fragment that merge takes
     result = knoll("merge --family shifters --corner tt_025C_1v37_1v83")
     assert result.stderr.strip().endswith(
-        "knoll lib --family shifters --pair 1.37/1.83 writes it")
+        "knoll characterise --family shifters --corner tt_025C_1v37_1v83 writes it")
 
 
 def options(parser):

@@ -306,14 +306,14 @@ def test_damaged_training_result(tmp_path, damage):
     elif callable(damage):
         damage(path)
     with pytest.raises(train.TrainError) as error:
-        train.load("isolation", CELL, directory=tmp_path)
+        train.load("isolation", CELL, directory=tmp_path, design_path=TWO_ROWS)
     assert str(path) in str(error.value) and "\n" not in str(error.value)
 
 
 def test_whole_training_result_loads(tmp_path):
     train.save("isolation", CELL, training_records(), TWO_ROWS, training_capacitances(),
                training_toggles(), training_leakage(), directory=tmp_path)
-    result = train.load("isolation", CELL, directory=tmp_path)
+    result = train.load("isolation", CELL, directory=tmp_path, design_path=TWO_ROWS)
     assert result["rows"] == training_records()
     assert result["pincap"] == training_capacitances()
     assert result["design"] == "tests/cases/design/isolation_two_rows.csv"

@@ -261,7 +261,7 @@ def test_whole_training_result_loads(tmp_path, name):
     target = cell_module.load(name)
     rows, capacitances, toggles, currents = training_result(target)
     train.save(target.family, name, rows, DESIGN, capacitances, toggles, currents, directory=tmp_path)
-    result = train.load(target.family, name, directory=tmp_path)
+    result = train.load(target.family, name, directory=tmp_path, design_path=DESIGN)
     assert (result["rows"], result["toggles"]) == (rows, toggles)
 
 
@@ -277,5 +277,5 @@ def test_training_result_without_energy(tmp_path, name, quantity, where):
     path = train.save(target.family, name, rows, DESIGN, capacitances, toggles, currents,
                       directory=tmp_path)
     with pytest.raises(train.TrainError, match=f"{where} 0 has no {quantity}") as caught:
-        train.load(target.family, name, directory=tmp_path)
+        train.load(target.family, name, directory=tmp_path, design_path=DESIGN)
     assert str(path) in str(caught.value)

@@ -65,7 +65,7 @@ def merge(arguments):
                else family.corners(arguments.family))
     cells = [cell_module.load(name) for name in names]
     for corner in corners:
-        print(liberty.merge(arguments.family, corner.name, cells))
+        print(liberty.merge(arguments.family, corner.name, cells, direct=True))
 
 
 def convergence(arguments):
@@ -192,6 +192,9 @@ def library(arguments):
     written = 0
     for corner in corners:
         default = corner in defaults
+        # a pair apart from the default build keeps its fragments apart too, so that neither
+        # signoff's rebuilt check nor the direct route's merge ever reads them
+        fragments = None if default else liberty.PAIR_FRAGMENTS
         sizes = {}
         omitted = {}
         for cell, model in zip(cells, models):
@@ -215,9 +218,9 @@ def library(arguments):
                     continue
                 # the proof still reads the refused tables, from the left-out library
                 left_out.refuse(record, name, cell.name, corner.name, refusal.share, refusal.where)
-                liberty.write_fragment(cell, refusal.result)
+                liberty.write_fragment(cell, refusal.result, model=model.data)
                 continue
-            liberty.write_fragment(cell, result)
+            liberty.write_fragment(cell, result, fragments, model=model.data)
             pairs = len(model.pairs)
             sizes[cell.name] = [
                 f"{cell.short} {arc} {len(entry['index_1'])}x{len(entry['index_2'])}, fitted on "
@@ -231,11 +234,9 @@ def library(arguments):
                 figure = record[name][cell_name]["corners"][corner.name]
                 omitted.setdefault(cell_name, left_out.describe(figure))
         else:
-            # a pair outside the default build goes apart, so that signoff's rebuilt check sees
-            # only the default build's libraries
-            path = liberty.LIBRARIES / "pairs" / name / f"{liberty.library_name(name, corner.name)}.lib"
+            path = liberty.PAIRS / name / f"{liberty.library_name(name, corner.name)}.lib"
             if len(omitted) < len(cells):
-                liberty.merge(name, corner.name, cells, output=path, left_out=omitted)
+                liberty.merge(name, corner.name, cells, fragments, path, left_out=omitted)
             else:
                 path.unlink(missing_ok=True)
                 path = None

@@ -102,7 +102,7 @@ Libraries
 
 ``knoll lib`` predicts each arc on the PDK's 7 by 7 index of that cell and adds the midpoint of an interval of either axis where linear interpolation between the two neighbours departs from the model's own midpoint value by more than a fifth of the bound (the larger of 1% and 0.4 ps), for any quantity at any index value of the other axis. An axis therefore holds at most 13 points. The midpoint rule controls interpolation error only. Model error is measured by the leave-out errors and by the proof.
 
-A pair outside the family's range is refused as by every other command, and so is a pair off the 10 mV step of corner names, which would take the name and fragment of its neighbour on that step. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/, so that signoff's rebuilt check compares the default build alone.
+A pair outside the family's range is refused as by every other command, and so is a pair off the 10 mV step of corner names, which would take the name and fragment of its neighbour on that step. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/ with its fragments in build/lib/pairs/fragments/, so that signoff's rebuilt check compares the default build alone and ``knoll merge`` never finds them. Every fragment written from a model opens with the model's digest, and ``knoll merge`` refuses such a fragment, because the direct route merges only its own ngspice runs.
 
 No delay or transition table may decrease with load at any slew, because a smaller load never slows a CMOS output and OpenSTA would read a negative load sensitivity from it. ``knoll lib`` refuses a table that steps down with load by more than a tenth of the bound at the value stepped from, and names every such step by cell, arc, quantity, slew and the two loads, with the drop and the bound in ps. A smaller step lies within the rows' own precision (the self-test's convergence limit) and is written as predicted. No value is reordered or clamped, because the cure is in the fit or the design.
 

@@ -31,9 +31,9 @@ A library at any other pair inside the trained region is written from the models
 
     .venv/bin/knoll lib --family shifters --pair 1.33/1.75
 
-Such a library has no proof of its own, so it leaves out every cell that a library of the default build leaves out under the same model and every cell whose model `knoll prove` (run by `make check`) has not yet proven at every corner of the default build, and the command names each one. No library is written where every cell of the family is left out.
+Such a library has no proof of its own, so it leaves out every cell that a library of the default build leaves out under the same model and every cell whose model `knoll prove` (run by `make check`) has not yet proven at every corner of the default build, and the command names each one. No library is written where every cell of the family is left out. Its fragments are kept under build/lib/pairs/fragments/, apart from those of the default build and of the direct route.
 
-The direct grid remains as two commands for comparisons. The first simulates the PDK's 7 by 7 grid and its midpoints at one corner, and the second merges the family's fragments of that corner into build/lib/FAMILY/. Neither is part of the default build, and a library merged that way replaces the default build's at its corner until the next `make libs`:
+The direct grid remains as two commands for comparisons. The first simulates the PDK's 7 by 7 grid and its midpoints at one corner, and the second merges the family's fragments of that corner into build/lib/FAMILY/. Neither is part of the default build, and a library merged that way replaces the default build's at its corner until the next `make libs`. `knoll merge` takes only fragments that `knoll characterise` simulated, and refuses one that `knoll lib` predicted from a model:
 
     .venv/bin/knoll characterise --family shifters --corner tt_025C_1v50_1v80
     .venv/bin/knoll merge --family shifters --corner tt_025C_1v50_1v80
@@ -47,17 +47,17 @@ A corner is named by process, temperature and then each rail in volts with v for
 
 These ranges are kept in knoll/family.py, and the Liberty writer takes input_voltage_range and output_voltage_range from there. `.venv/bin/knoll COMMAND --help` lists every option.
 
-The training rows of a family are written by `.venv/bin/knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `.venv/bin/knoll train --family F` runs them and stores the results in build/train/F/ (`--design PATH` trains another CSV). Pairs and rows that refinement adds are kept in the committed design/refinement.toml, which `knoll design` reads, and are appended after the lattice so that no earlier row moves. The document Training design gives the lattices, the held-out pairs of design/held_out.toml and the rules that keep them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval, and `knoll train` refuses a design CSV whose own pairs for a cell leave a held-out pair outside the region they enclose. `.venv/bin/knoll fit --family F` fits or loads the family's models and prints the leave-out errors per arc, quantity and pair, and `.venv/bin/knoll refine --family F --rounds 2` runs two rounds of refinement, each of which appends what it adds to design/refinement.toml and design/F.csv and trains them. A model is fitted again only when its training rows, the method's settings or the fitting packages change. `.venv/bin/knoll prove --family F` proves one family and `--corner NAME` one corner of the default build, and `.venv/bin/knoll kit-energy` sets the internal energy at the PDK's own pair beside the PDK's internal_power, summed over rails and edges because the PDK splits neither the same way (for information, `make prove` runs it).
+The training rows of a family are written by `.venv/bin/knoll design --family F` (also `make design` for both families) to the committed design/F.csv, and `.venv/bin/knoll train --family F` runs them and stores the results in build/train/F/. `--design PATH` trains another CSV into a result of its own under build/train/F/side/, which `knoll fit` and `knoll lib` never read, because they take only the result of the committed design. Pairs and rows that refinement adds are kept in the committed design/refinement.toml, which `knoll design` reads, and are appended after the lattice so that no earlier row moves. The document Training design gives the lattices, the held-out pairs of design/held_out.toml and the rules that keep them apart. Both commands refuse a design that puts a training pair nearer to a held-out pair than a quarter of the local lattice interval, and `knoll train` refuses a design CSV whose own pairs for a cell leave a held-out pair outside the region they enclose. `.venv/bin/knoll fit --family F` fits or loads the family's models and prints the leave-out errors per arc, quantity and pair, and `.venv/bin/knoll refine --family F --rounds 2` runs two rounds of refinement, each of which appends what it adds to design/refinement.toml and design/F.csv and trains them. It refuses a design/F.csv that is not what design/refinement.toml gives before it runs anything. A model is fitted again only when its training rows, the method's settings or the fitting packages change. `.venv/bin/knoll prove --family F` proves one family and `--corner NAME` one corner of the default build, and `.venv/bin/knoll kit-energy` sets the internal energy at the PDK's own pair beside the PDK's internal_power, summed over rails and edges because the PDK splits neither the same way (for information, `make prove` runs it).
 
 The self-test (`.venv/bin/knoll selftest`, also `make selftest`) runs an RC bench and a glitch bench with known answers and an arc deck with a row that cannot cross through the same templates, runner and parser as every arc, then runs the step convergence of every arc class at the PDK's own pair and the 1.20 V low rail (1.80/1.80 and 1.20/1.80, VPWR 1.80 and 1.20). It fails on any figure more than 0.1% from its answer and on any value that moves by more than a tenth of its bound when the step is halved. Its tables are written to build/report/selftest.rst.
 
-`KNOLL_JOBS` sets the number of ngspice workers (default: one per core), and a value that is not a positive count is refused before anything else. Ctrl-C and SIGTERM cancel the queued decks, end the workers and ngspice runs that knoll started and exit with one line, with status 130 and 143. Every file that knoll writes is written to a uniquely named temporary file beside it and then renamed, so a kill never leaves half a file. A cache entry that does not parse is run again, and any other file of build/ that does not parse, a fragment included, ends the command with one line that names it. Arc results are cached row by row, and only rows of decks that finished, so the next run picks up from there and a change of `KNOLL_JOBS` reruns nothing. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
+`KNOLL_JOBS` sets the number of ngspice workers (default: one per core), and a value that is not a positive count is refused before anything else. Ctrl-C and SIGTERM cancel the queued decks, end the workers and ngspice runs that knoll started and exit with one line, with status 130 and 143. That line says how many decks a new run takes from the cache, or, with `--no-cache`, that it simulates every deck again. Every run reuses the worker folders build/run/worker-1 to worker-N, so the log that a failed deck's message names stays there until a deck of the same name runs in that folder again. Every file that knoll writes is written to a uniquely named temporary file beside it and then renamed, so a kill never leaves half a file. A cache entry that does not parse is run again, and any other file of build/ that does not parse, a fragment included, ends the command with one line that names it. Arc results are cached row by row, and only rows of decks that finished, so the next run picks up from there and a change of `KNOLL_JOBS` reruns nothing. The libraries in samples/ are copies of a build, made by `make samples`, and signoff's rebuilt check holds every new build to them within 1% or 0.5 ps, so a change that moves a table must renew them.
 
 ## How a library is made
 
 The header of sky130_fd_sc_hd__tt_025C_1v80.lib under `$PDK_ROOT` gives the thresholds, slew derate, units and driver waveform, and the cell's own tables give the index grid (7 slews by 7 loads). The header is read with liberty-parser from PyPI. `knoll train` simulates the rows of the committed design CSV of each family, 16 per supply pair from the lattice and the rows and pairs that refinement added, the pin capacitance at every pair, the energy of every input that toggles with the output held, at the PDK's slews and every pair, and the leakage of every input state at every pair. Each arc row also integrates every rail's supply power over each edge's window, with reltol 1e-4. Each row sets its own maximum time step, and `knoll selftest` shows for every arc class that halving it moves no delay or transition by more than the larger of 0.5% and 0.2 ps, and no energy by more than the larger of 0.5% and 0.2 fJ. Every arc deck also measures the settled output level before each edge, and an arc whose output does not settle within 10% of its rail fails with that level in the message.
 
-`knoll fit` fits one regression per cell, arc and quantity: a least-squares trend in ln slew, ln load and the rail voltages with a Gaussian process on its residuals, delays as ln(delay + half the input ramp), transitions and pin capacitances as logarithms, and energies as they are, signed. It reports every row's error with the row left out and with its supply pair left out. `knoll refine` adds rows where a row left out misses half the proof's bound, where the regression's own predictive spread at the centre of a written table cell exceeds half the bound, and where a written table steps down with load, adds supply pairs where a pair left out misses while its rows do not, and keeps them in design/refinement.toml. `knoll lib` predicts each table on the PDK's index and adds the midpoint of an interval where linear interpolation departs from the model by more than a fifth of the bound. It refuses a pair outside the region that the training pairs enclose, and a delay or transition table that steps down with load by more than a tenth of the bound, which leaves that cell out of the corner's library. `knoll prove` simulates 51 points off the written grid per arc (the centre of every cell of the PDK's index, points a tenth in from its first slew and first load, and the last intervals of the written table) at every corner of the default build and leaves out a cell with any value outside the larger of 5% and 2 ps of the table's bilinear value, any energy outside the larger of 5% and 2 fJ, any leakage current outside the larger of 5% and 50 pA, or any pin capacitance outside the larger of 5% and 0.1 fF. It fails when a part left out has no row in signoff/pending, when a row there names no part left out, and when a part is left out at the PDK's own pair. The document Fit, libraries and proof gives the method and its figures, the document Internal energy the definition and figures of the energies, and the document Leakage those of the leakage.
+`knoll fit` fits one regression per cell, arc and quantity: a least-squares trend in ln slew, ln load and the rail voltages with a Gaussian process on its residuals, delays as ln(delay + half the input ramp), transitions and pin capacitances as logarithms, and energies as they are, signed. It reports every row's error with the row left out and with its supply pair left out. `knoll refine` adds rows where a row left out misses half the proof's bound, where the regression's own predictive spread at the centre of a written table cell exceeds half the bound, and where a written table steps down with load, adds supply pairs where a pair left out misses while its rows do not, and keeps them in design/refinement.toml. `knoll lib` predicts each table on the PDK's index and adds the midpoint of an interval where linear interpolation departs from the model by more than a fifth of the bound. It refuses a pair outside the region that the training pairs enclose, and a delay or transition table that steps down with load by more than a tenth of the bound, which leaves that cell out of the corner's library. The comment that opens every library names how each of its cells was made: predicted by `knoll lib` from its model, with the model's digest (the data field of build/models/F/CELL.json, a SHA-256 of its training rows, the method's settings and the fitting packages), or simulated by `knoll characterise` in its own ngspice runs. `knoll prove` simulates 51 points off the written grid per arc (the centre of every cell of the PDK's index, points a tenth in from its first slew and first load, and the last intervals of the written table) at every corner of the default build and leaves out a cell with any value outside the larger of 5% and 2 ps of the table's bilinear value, any energy outside the larger of 5% and 2 fJ, any leakage current outside the larger of 5% and 50 pA, or any pin capacitance outside the larger of 5% and 0.1 fF. It fails when a part left out has no row in signoff/pending, when a row there names no part left out, and when a part is left out at the PDK's own pair. The document Fit, libraries and proof gives the method and its figures, the document Internal energy the definition and figures of the energies, and the document Leakage those of the leakage.
 
 | stage | module |
 |---|---|

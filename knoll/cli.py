@@ -309,7 +309,8 @@ def parser():
                          help="simulate every deck again, even one whose records are cached")
     command.set_defaults(handler=characterise)
 
-    command = commands.add_parser("merge", help="one library per family and corner, from the fragments",
+    command = commands.add_parser("merge", help="one library per family and corner, from the fragments "
+                                                "of knoll characterise",
                                   description=f"Corner ranges: {ranges}.")
     command.add_argument("--family", required=True,
                          help=f"the family to merge ({', '.join(sorted(family.FAMILIES))})")
@@ -341,7 +342,8 @@ def parser():
     command.add_argument("--family", required=True, choices=sorted(family.FAMILIES),
                          help="the family whose design is trained")
     command.add_argument("--cell", help="only this cell, with or without the sky130_fd_sc_hd__ prefix")
-    command.add_argument("--design", help="the design CSV to train; default design/FAMILY.csv")
+    command.add_argument("--design", help="the design CSV to train; default design/FAMILY.csv, and "
+                                          "another CSV trains into a result of its own")
     command.add_argument("--no-cache", action="store_true",
                          help="simulate every row again, even one whose record is cached")
     command.set_defaults(handler=training)

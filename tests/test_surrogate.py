@@ -1,6 +1,9 @@
 import dataclasses
 import json
 import math
+import os
+import subprocess
+import sys
 
 import numpy
 import pytest
@@ -8,7 +11,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from threadpoolctl import threadpool_limits
 
 import conftest
-from knoll import batch, cell as cell_module, decks, design, family, kit, surrogate
+from knoll import batch, cell as cell_module, decks, design, family, kit, surrogate, table
 from knoll.surrogate import SurrogateError
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -519,6 +522,18 @@ class Function:
 def function_model(function):
     fits = {("A_X", quantity): Function(function) for quantity in batch.QUANTITIES}
     return bare_model("isolation", ISOLATION, ("VPWR",), [(1.20,), (1.95,)], fits)
+
+
+def test_fit_does_not_import_the_direct_route():
+    """The writer's midpoint rule sits beside the bilinear lookup, so the fit needs nothing of
+    the direct grid's module."""
+    found = subprocess.run([sys.executable, "-c", "import sys, knoll.surrogate; "
+                            "print('knoll.direct' in sys.modules)"],
+                           cwd=design.ROOT, capture_output=True, text=True,
+                           env=dict(os.environ, PYTHONPATH=str(design.ROOT)))
+    assert found.returncode == 0, found.stderr
+    assert found.stdout.split() == ["False"]
+    assert surrogate.midpoints is table.midpoints
 
 
 def test_linear_model_adds_no_midpoint(header):

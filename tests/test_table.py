@@ -108,6 +108,25 @@ def test_needs_midpoint_percent(middle, needed):
     assert table.needs_midpoint(490.0, 510.0, middle) is needed
 
 
+# midpoints of the written grid, in library units (ns and pJ)
+
+def test_midpoints_of_an_index():
+    assert table.midpoints([0.01, 0.03, 0.1]) == [0.02, 0.065]
+    assert table.midpoints([0.0005, 0.0013]) == [0.0009]
+
+
+@pytest.mark.parametrize("quantity, left, right, middle, needed", [
+    # 0.15 ns has a bound of 7.5 ps, a fifth of which is 1.5 ps
+    ("cell_rise", 0.1, 0.2, 0.1516, True), ("cell_rise", 0.1, 0.2, 0.1514, False),
+    ("fall_transition", 0.1, 0.2, 0.1484, True), ("fall_transition", 0.1, 0.2, 0.1486, False),
+    # 20 fJ lies under the 2 fJ floor, a fifth of which is 0.4 fJ
+    ("rise_power_VPWR", 0.01, 0.03, 0.02041, True), ("rise_power_VPWR", 0.01, 0.03, 0.02039, False),
+    ("fall_power_LOWLVPWR", -0.01, -0.03, -0.02041, True),
+])
+def test_midpoint_needed_in_ps_and_fj(header, quantity, left, right, middle, needed):
+    assert table.midpoint_needed(quantity, left, right, middle, header) is needed
+
+
 def test_midpoint_miss():
     assert table.midpoint_miss(9.0, 11.0, 10.3) == pytest.approx(0.3)
     assert table.midpoint_miss(11.0, 9.0, 9.7) == pytest.approx(0.3)

@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
 
-from . import decks, files, kit, netlist, run, table
+from . import decks, files, kit, netlist, run
 from .batch import QUANTITIES, Batch, CharacterisationError, quantities
 from .cell import ROOT
+from .table import midpoint_needed, midpoints
 
 RESULTS = ROOT / "build" / "results"
 PINCAP_SLEW_INDEX = 3
@@ -13,20 +14,6 @@ ARC_FIELDS = ("related", "output", "sense", "when", "index_1", "index_2", "rows"
 
 class DamagedResult(CharacterisationError):
     pass
-
-
-def midpoints(axis):
-    return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
-
-
-def needs(name, left, right, middle, header):
-    """Whether linear interpolation between two values misses the middle one by more than a fifth
-    of the bound: values in library units, judged in ps for timing and in fJ for energy."""
-    if "_power_" in name:
-        scale = kit.femtojoules(header)
-        return table.needs_energy_midpoint(scale * left, scale * right, scale * middle)
-    scale = header.time_scale / 1e-12
-    return table.needs_midpoint(scale * left, scale * right, scale * middle)
 
 
 def grid_points(slews, loads, supply):
@@ -62,12 +49,14 @@ def characterise(cells, corners_of, use_cache=True):
                 return values[(cell.name, arc.name, decks.Point(slew, load, corner.supply))]
             extra_slews = []
             for low, high, middle in zip(slews, slews[1:], midpoints(slews)):
-                if any(needs(name, at(low, load)[name], at(high, load)[name], at(middle, load)[name], header)
+                if any(midpoint_needed(name, at(low, load)[name], at(high, load)[name],
+                                       at(middle, load)[name], header)
                        for load in loads for name in quantities(cell)):
                     extra_slews.append(middle)
             extra_loads = []
             for low, high, middle in zip(loads, loads[1:], midpoints(loads)):
-                if any(needs(name, at(slew, low)[name], at(slew, high)[name], at(slew, middle)[name], header)
+                if any(midpoint_needed(name, at(slew, low)[name], at(slew, high)[name],
+                                       at(slew, middle)[name], header)
                        for slew in slews for name in quantities(cell)):
                     extra_loads.append(middle)
             crossings = grid_points(extra_slews, extra_loads, corner.supply)

@@ -12,8 +12,8 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
 from . import batch, decks, design, files, kit, leakage, table, toggle
-from .direct import midpoints, needs
 from .cell import ROOT
+from .table import midpoint_needed, midpoints
 
 MODELS = ROOT / "build" / "models"
 # raise to refit every model after a change of method
@@ -676,10 +676,10 @@ def index_grid(model, arc, slews, loads, volts, header):
     across = _grid(model, arc, midpoints(slews), loads, volts, header)
     down = _grid(model, arc, slews, midpoints(loads), volts, header)
     extra_slews = [middle for i, middle in enumerate(midpoints(slews))
-                   if any(needs(q, base[q][i][j], base[q][i + 1][j], across[q][i][j], header)
+                   if any(midpoint_needed(q, base[q][i][j], base[q][i + 1][j], across[q][i][j], header)
                           for q in base for j in range(len(loads)))]
     extra_loads = [middle for j, middle in enumerate(midpoints(loads))
-                   if any(needs(q, base[q][i][j], base[q][i][j + 1], down[q][i][j], header)
+                   if any(midpoint_needed(q, base[q][i][j], base[q][i][j + 1], down[q][i][j], header)
                           for q in base for i in range(len(slews)))]
     return sorted(slews + extra_slews), sorted(loads + extra_loads)
 
@@ -690,7 +690,7 @@ def slew_grid(model, pin, slews, volts, header):
     base = {q: model.energy(pin, q, slews, volts) for q in names}
     middle = {q: model.energy(pin, q, midpoints(slews), volts) for q in names}
     extra = [point for i, point in enumerate(midpoints(slews))
-             if any(needs(q, base[q][i], base[q][i + 1], middle[q][i], header) for q in names)]
+             if any(midpoint_needed(q, base[q][i], base[q][i + 1], middle[q][i], header) for q in names)]
     return sorted(slews + extra)
 
 

@@ -1,6 +1,8 @@
 import math
 from bisect import bisect_right
 
+from . import kit
+
 # the proof's bound on delay and transition, and the shares of it used here
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
@@ -70,6 +72,20 @@ def needs_midpoint(left_ps, right_ps, middle_ps):
 
 def needs_energy_midpoint(left_fj, right_fj, middle_fj):
     return midpoint_miss(left_fj, right_fj, middle_fj) > energy_bound(middle_fj, MIDPOINT_SHARE)
+
+
+def midpoints(axis):
+    return [round(0.5 * (low + high), 10) for low, high in zip(axis, axis[1:])]
+
+
+def midpoint_needed(quantity, left, right, middle, header):
+    """Whether linear interpolation between two values misses the middle one by more than a fifth
+    of the bound: values in library units, judged in ps for timing and in fJ for energy."""
+    if "_power_" in quantity:
+        scale = kit.femtojoules(header)
+        return needs_energy_midpoint(scale * left, scale * right, scale * middle)
+    scale = header.time_scale / 1e-12
+    return needs_midpoint(scale * left, scale * right, scale * middle)
 
 
 def load_steps(rows_ps):

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -321,6 +322,155 @@ def test_model_of_another_cell_is_refused(saved, shifter_model):
     with pytest.raises(SurrogateError) as error:
         surrogate.load("isolation", ISOLATION, directory=folder)
     assert str(error.value).startswith(f"model {path} cannot be used (it holds {SHIFTER} of shifters)")
+
+
+# a model file that parses but does not hold together
+
+KEYS = {"fits": ("arc", "quantity"), "pincap": ("pin", "edge"), "toggles": ("pin", "quantity"),
+        "leakage": ("when", "rail")}
+
+
+def fit_of(entry, group, first, second):
+    keys = KEYS[group]
+    return next(item for item in entry[group] if (item[keys[0]], item[keys[1]]) == (first, second))
+
+
+def edited(folder, change, digested):
+    """The saved model with change applied, and its digest taken again when digested, so that
+    only the check of what the file holds can refuse it."""
+    path = folder / "isolation" / f"{ISOLATION}.json"
+    entry = json.loads(path.read_text())
+    change(entry)
+    if digested:
+        entry["digest"] = surrogate.content_digest(entry)
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def change_fit(group, first, second, name, value):
+    def change(entry):
+        item = fit_of(entry, group, first, second)
+        item[name] = value(item[name])
+    return change
+
+
+def without(group, first, second):
+    def change(entry):
+        entry[group] = [item for item in entry[group]
+                        if (item[KEYS[group][0]], item[KEYS[group][1]]) != (first, second)]
+    return change
+
+
+def twice(entry):
+    entry["fits"].append(dict(entry["fits"][0]))
+
+
+def no_quantity(entry):
+    del entry["fits"][0]["quantity"]
+
+
+def nan_weight(weights):
+    return weights[:3] + [math.nan] + weights[4:]
+
+
+def other_rows(entry):
+    entry["rows"] = {"A_X": entry["rows"]["A_X"]}
+
+
+DAMAGE = {
+    "short_weights": (change_fit("fits", "A_X", "cell_rise", "weights", lambda value: value[:-1]),
+                      r"\(A_X cell_rise\) holds \d+ weights for \d+ training inputs"),
+    "long_trend": (change_fit("fits", "SLEEP_X", "fall_transition", "trend", lambda value: value + [0.0]),
+                   r"\(SLEEP_X fall_transition\) holds 5 trend terms where 3 inputs take 4"),
+    "short_theta": (change_fit("pincap", "A", "rise", "theta", lambda value: value[:-1]),
+                    r"\(A rise\) holds 2 hyperparameters where 1 input takes 3"),
+    "wide_inputs": (change_fit("leakage", "A&SLEEP", "VPWR", "inputs",
+                               lambda value: [row + [1.0] for row in value]),
+                    r"\(A&SLEEP VPWR\) holds training inputs of 2 values where 1 input is taken"),
+    "short_centre": (change_fit("toggles", "A", "rise_power_VPWR", "centre", lambda value: value[:-1]),
+                     r"\(A rise_power_VPWR\) holds a centre of 1 value and a scale of 2 where 2 "
+                     r"inputs are taken"),
+    "nan_weight": (change_fit("fits", "A_X", "cell_rise", "weights", nan_weight),
+                   r"\(A_X cell_rise\) holds weights that are not all finite numbers"),
+    "negative_scale": (change_fit("fits", "A_X", "cell_rise", "residual_scale", lambda value: -value),
+                       r"\(A_X cell_rise\) holds a residual scale that is not a positive number"),
+    "kind": (change_fit("fits", "A_X", "fall_transition", "kind", lambda value: "delay"),
+             r"\(A_X fall_transition\) has kind delay where fall_transition takes transition"),
+    "no_fit": (without("fits", "A_X", "cell_fall"), "it has no fit of A_X cell_fall"),
+    "no_energy_fit": (without("fits", "SLEEP_X", "fall_power_VPWR"),
+                      "it has no fit of SLEEP_X fall_power_VPWR"),
+    "no_pin_fit": (without("pincap", "SLEEP", "fall"), "it has no pin capacitance fit of SLEEP fall"),
+    "no_toggle_fit": (without("toggles", "SLEEP", "rise_power_VPWR"),
+                      "it has no input-pin energy fit of SLEEP rise_power_VPWR"),
+    "no_leakage_fit": (without("leakage", "!A&SLEEP", "VPWR"), "it has no leakage fit of !A&SLEEP VPWR"),
+    "fit_twice": (twice, "it holds the fit of A_X cell_rise twice"),
+    "no_quantity": (no_quantity, "entry 0 of its fits has no quantity"),
+    "two_rail_pair": (lambda entry: entry.update(pairs=[[1.2, 1.8]] + entry["pairs"]),
+                      r"pair \[1.2, 1.8\] is not 1 voltage \(VPWR\)"),
+    "pair_out_of_range": (lambda entry: entry.update(pairs=entry["pairs"] + [[2.5]]),
+                          "isolation: VPWR 2.50 V lies outside VPWR 1.20 to 1.95 V"),
+    "no_pairs": (lambda entry: entry.update(pairs=[]), "it holds no supply pair"),
+    "axes": (lambda entry: entry.update(axes=["VDDL"]), r"its axes \['VDDL'\] are not the family's "
+                                                         r"\['VPWR'\]"),
+    "rows": (other_rows, r"its rows \{'A_X': \d+\} are not a count of training rows for each of "
+                         r"A_X, SLEEP_X"),
+    "version_text": (lambda entry: entry.update(version=str(entry["version"])),
+                     f"its version '{surrogate.VERSION}' is not a whole number"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(DAMAGE))
+def test_model_that_does_not_hold_together_is_refused_in_one_line(saved, name):
+    folder, _ = saved
+    change, reason = DAMAGE[name]
+    path = edited(folder, change, digested=True)
+    with pytest.raises(SurrogateError) as error:
+        surrogate.load("isolation", ISOLATION, directory=folder)
+    message = str(error.value)
+    assert "\n" not in message
+    assert message.startswith(f"model {path} cannot be used ("), message
+    assert re.search(reason, message), message
+    assert message.endswith("`knoll fit --family isolation` writes it again")
+
+
+def nudge(values):
+    """The first number of a list, or of its first row, a millionth larger."""
+    if isinstance(values[0], list):
+        return [nudge(values[0])] + values[1:]
+    return [values[0] * (1 + 1e-6) + 1e-12] + values[1:]
+
+
+# every field that decides a written value, each changed with the file still holding together
+ALTERED = {
+    "data": lambda entry: entry.update(data="0" * 64),
+    "pairs": lambda entry: entry.update(pairs=entry["pairs"][1:]),
+    "rows": lambda entry: entry["rows"].update(A_X=entry["rows"]["A_X"] + 1),
+    "kind": change_fit("fits", "A_X", "fall_transition", "kind", lambda value: "delay"),
+    **{f"fit_{name}": change_fit("fits", "A_X", "cell_rise", name, nudge)
+       for name in ("centre", "scale", "trend", "theta", "inputs", "weights")},
+    "fit_residual_scale": change_fit("fits", "A_X", "cell_rise", "residual_scale",
+                                     lambda value: value * 1.001),
+    "pincap_weights": change_fit("pincap", "A", "rise", "weights", nudge),
+    "toggle_trend": change_fit("toggles", "SLEEP", "fall_power_VPWR", "trend", nudge),
+    "leakage_theta": change_fit("leakage", "A&!SLEEP", "VPWR", "theta", nudge),
+}
+
+
+@pytest.mark.parametrize("name", sorted(ALTERED))
+def test_model_digest_covers_every_field_that_decides_a_written_value(saved, name):
+    folder, _ = saved
+    path = folder / "isolation" / f"{ISOLATION}.json"
+    entry = json.loads(path.read_text())
+    assert entry["digest"] == surrogate.content_digest(entry)
+    edited(folder, ALTERED[name], digested=False)
+    changed = json.loads(path.read_text())
+    assert surrogate.content_digest(changed) != entry["digest"]
+    with pytest.raises(SurrogateError) as error:
+        surrogate.load("isolation", ISOLATION, directory=folder)
+    message = str(error.value)
+    assert "\n" not in message and message.startswith(f"model {path} cannot be used ("), message
+    if name != "kind":
+        assert "(its content does not match its digest)" in message, message
 
 
 # shares of the bound

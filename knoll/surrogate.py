@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,8 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
 from . import batch, decks, design, files, kit, leakage, table, toggle
+from . import cell as cell_module
+from . import family as family_module
 from .cell import ROOT
 from .table import midpoint_needed, midpoints
 
@@ -39,10 +42,17 @@ CAPACITANCE_FF = 0.1
 LEAKAGE_PCT = 5.0
 LEAKAGE_PA = 50.0
 PICOAMPERE = 1e-12
-MODEL_FIELDS = ("family", "cell", "version", "data", "pairs", "rows", "fits", "pincap", "toggles",
-                "leakage")
+MODEL_FIELDS = ("family", "cell", "version", "data", "axes", "pairs", "rows", "fits", "pincap",
+                "toggles", "leakage")
 FIT_FIELDS = ("kind", "centre", "scale", "trend", "residual_scale", "theta", "inputs", "weights")
 KINDS = ("delay", "transition", "capacitance", "energy", "leakage")
+# the two names that key each entry of a group of fits, and what an entry is called in messages
+GROUP_KEYS = {"fits": ("arc", "quantity"), "pincap": ("pin", "edge"), "toggles": ("pin", "quantity"),
+              "leakage": ("when", "rail")}
+GROUP_NOUNS = {"fits": "fit", "pincap": "pin capacitance fit", "toggles": "input-pin energy fit",
+               "leakage": "leakage fit"}
+ARRAY_NAMES = {"centre": "centre values", "scale": "scale values", "trend": "trend terms",
+               "theta": "hyperparameters", "inputs": "training inputs", "weights": "weights"}
 # the role of an input-pin energy's row in the leave-out errors
 TOGGLE_ROLE = "toggle"
 
@@ -411,17 +421,27 @@ class Model:
         return float(self.pincap[(pin, edge)].predict(numpy.atleast_2d(volts))[0])
 
     def to_json(self):
-        return {"family": self.family, "cell": self.cell, "version": VERSION, "data": self.data,
-                "axes": list(self.axes), "pairs": [list(pair) for pair in self.pairs],
-                "rows": self.rows,
-                "fits": [dict(arc=arc, quantity=quantity, **fit.to_json())
-                         for (arc, quantity), fit in self.fits.items()],
-                "pincap": [dict(pin=pin, edge=edge, **fit.to_json())
-                           for (pin, edge), fit in self.pincap.items()],
-                "toggles": [dict(pin=pin, quantity=quantity, **fit.to_json())
-                            for (pin, quantity), fit in self.toggles.items()],
-                "leakage": [dict(when=when, rail=rail, **fit.to_json())
-                            for (when, rail), fit in self.leakage.items()]}
+        value = {"family": self.family, "cell": self.cell, "version": VERSION, "data": self.data,
+                 "axes": list(self.axes), "pairs": [list(pair) for pair in self.pairs],
+                 "rows": self.rows,
+                 "fits": [dict(arc=arc, quantity=quantity, **fit.to_json())
+                          for (arc, quantity), fit in self.fits.items()],
+                 "pincap": [dict(pin=pin, edge=edge, **fit.to_json())
+                            for (pin, edge), fit in self.pincap.items()],
+                 "toggles": [dict(pin=pin, quantity=quantity, **fit.to_json())
+                             for (pin, quantity), fit in self.toggles.items()],
+                 "leakage": [dict(when=when, rail=rail, **fit.to_json())
+                             for (when, rail), fit in self.leakage.items()]}
+        value["digest"] = content_digest(value)
+        return value
+
+
+def content_digest(value):
+    """Hash of everything that a model file holds but its own digest, so that an edit of any field
+    after the fit is found."""
+    text = json.dumps({name: item for name, item in value.items() if name != "digest"},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def kit_header(header):
@@ -466,6 +486,7 @@ def model_path(family, cell_name, directory=None):
 
 
 def _fault(value, family, cell_name):
+    """What keeps a parsed model file from being read at all, or None."""
     if not isinstance(value, dict):
         return "not a JSON object"
     missing = [name for name in MODEL_FIELDS if name not in value]
@@ -473,17 +494,132 @@ def _fault(value, family, cell_name):
         return f"no {', '.join(missing)}"
     if (value["family"], value["cell"]) != (family, cell_name):
         return f"it holds {value['cell']} of {value['family']}"
-    for group in ("fits", "pincap", "toggles", "leakage"):
-        if not isinstance(value[group], list):
+    if not _is_count(value["version"]):
+        return f"its version {value['version']!r} is not a whole number"
+    return None
+
+
+def _is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _counted(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def _expected(cell, axes):
+    """Per group of fits: the key of every entry the cell needs, the kind of each, and the count of
+    inputs."""
+    return {
+        "fits": ({(arc.name, quantity): kind_of(quantity) for arc in cell.arcs
+                  for quantity in batch.quantities(cell)}, len(axes) + 2),
+        "pincap": ({(pin.name, edge): "capacitance" for pin in cell.inputs for edge in ("rise", "fall")},
+                   len(axes)),
+        "toggles": ({(pin, quantity): "energy" for pin, _ in cell.toggles()
+                     for quantity in toggle.quantities(cell)}, len(axes) + 1),
+        "leakage": ({(toggle.when_string(state), rail): "leakage" for state in leakage.states(cell)
+                     for rail in cell.power_rails()}, len(axes)),
+    }
+
+
+def _arrays_fault(entry, dimensions):
+    """What keeps the numbers of one fit from holding together, or None."""
+    try:
+        arrays = {name: numpy.asarray(entry[name], dtype=float) for name in ARRAY_NAMES}
+    except (TypeError, ValueError):
+        return "holds numbers that do not read"
+    taken = _counted(dimensions, "input")
+    centre, scale, inputs, weights = (arrays[name] for name in ("centre", "scale", "inputs", "weights"))
+    if centre.ndim != 1 or scale.ndim != 1 or len(centre) != dimensions or len(scale) != dimensions:
+        return (f"holds a centre of {_counted(centre.size, 'value')} and a scale of {scale.size} "
+                f"where {taken} {'is' if dimensions == 1 else 'are'} taken")
+    verb = "takes" if dimensions == 1 else "take"
+    for name, count in (("trend", dimensions + 1), ("theta", dimensions + 2)):
+        if arrays[name].ndim != 1 or len(arrays[name]) != count:
+            return f"holds {arrays[name].size} {ARRAY_NAMES[name]} where {taken} {verb} {count}"
+    if inputs.ndim != 2 or len(inputs) == 0:
+        return "holds no rows of training inputs"
+    if inputs.shape[1] != dimensions:
+        return (f"holds training inputs of {inputs.shape[1]} values where {taken} "
+                f"{'is' if dimensions == 1 else 'are'} taken")
+    if weights.ndim != 1 or len(weights) != len(inputs):
+        return f"holds {weights.size} weights for {len(inputs)} training inputs"
+    for name, array in arrays.items():
+        if not numpy.all(numpy.isfinite(array)):
+            return f"holds {ARRAY_NAMES[name]} that are not all finite numbers"
+    if numpy.any(scale <= 0):
+        return "holds scale values that are not all positive"
+    residual = entry["residual_scale"]
+    if not _is_number(residual) or not math.isfinite(residual) or residual <= 0:
+        return "holds a residual scale that is not a positive number"
+    return None
+
+
+def _holds(value, family, cell):
+    """What keeps a model file of the current method from holding together for its cell, or None.
+
+    Every value that the writer takes is read from the fits, so a fit or quantity missing or of the
+    wrong shape would otherwise end in a traceback, and a changed kind in wrong tables."""
+    axes = list(family_module.get(family)["axes"])
+    if value["axes"] != axes:
+        return f"its axes {value['axes']!r} are not the family's {axes!r}"
+    pairs = value["pairs"]
+    if not isinstance(pairs, list) or not pairs:
+        return "it holds no supply pair"
+    for pair in pairs:
+        if not isinstance(pair, list) or len(pair) != len(axes) or not all(map(_is_number, pair)):
+            return f"pair {pair!r} is not {_counted(len(axes), 'voltage')} ({'/'.join(axes)})"
+        try:
+            family_module.check(family, tuple(zip(axes, pair)))
+        except family_module.FamilyError as error:
+            return str(error)
+    arcs = [arc.name for arc in cell.arcs]
+    rows = value["rows"]
+    if (not isinstance(rows, dict) or sorted(rows) != sorted(arcs)
+            or not all(_is_count(count) and count > 0 for count in rows.values())):
+        return f"its rows {rows!r} are not a count of training rows for each of {', '.join(arcs)}"
+
+    for group, (wanted, dimensions) in _expected(cell, axes).items():
+        entries = value[group]
+        if not isinstance(entries, list):
             return f"its {group} are not a list"
-        for number, entry in enumerate(value[group]):
+        found = set()
+        for number, entry in enumerate(entries):
+            where = f"entry {number} of its {group}"
             if not isinstance(entry, dict):
-                return f"entry {number} of its {group} is not a JSON object"
-            absent = [name for name in FIT_FIELDS if name not in entry]
+                return f"{where} is not a JSON object"
+            absent = [name for name in GROUP_KEYS[group] + FIT_FIELDS if name not in entry]
             if absent:
-                return f"entry {number} of its {group} has no {', '.join(absent)}"
+                return f"{where} has no {', '.join(absent)}"
+            key = tuple(entry[name] for name in GROUP_KEYS[group])
+            if not all(isinstance(name, str) for name in key):
+                return f"{where} has a {' or '.join(GROUP_KEYS[group])} that is not text"
+            label = " ".join(key)
             if entry["kind"] not in KINDS:
-                return f"entry {number} of its {group} has the unknown kind {entry['kind']}"
+                return f"{where} has the unknown kind {entry['kind']}"
+            if key in found:
+                return f"it holds the {GROUP_NOUNS[group]} of {label} twice"
+            found.add(key)
+            if key not in wanted:
+                return f"{where} ({label}) is no {GROUP_NOUNS[group]} of {cell.name}"
+            if entry["kind"] != wanted[key]:
+                taker = key[1] if group in ("fits", "toggles") else f"a {GROUP_NOUNS[group]}"
+                return f"{where} ({label}) has kind {entry['kind']} where {taker} takes {wanted[key]}"
+            reason = _arrays_fault(entry, dimensions)
+            if reason:
+                return f"{where} ({label}) {reason}"
+        for key in wanted:
+            if key not in found:
+                return f"it has no {GROUP_NOUNS[group]} of {' '.join(key)}"
+
+    if "digest" not in value:
+        return "no digest"
+    if value["digest"] != content_digest(value):
+        return "its content does not match its digest"
     return None
 
 
@@ -494,6 +630,11 @@ def load(family, cell_name, result=None, directory=None):
     if not path.is_file():
         raise SurrogateError(f"no model {path}; {remedy}")
     value, reason = files.read_json(path, lambda entry: _fault(entry, family, cell_name))
+    if reason is None and value["version"] != VERSION:
+        raise SurrogateError(f"model {path} was fitted by method {value['version']}, not "
+                             f"{VERSION}; {remedy} again")
+    if reason is None:
+        reason = _holds(value, family, cell_module.load(cell_name))
     if reason is None:
         try:
             model = Model(family, cell_name, tuple(value["axes"]), value["data"],
@@ -510,9 +651,6 @@ def load(family, cell_name, result=None, directory=None):
             reason = f"an entry does not read ({error})"
     if reason:
         raise SurrogateError(f"model {path} cannot be used ({reason}); {remedy} again")
-    if value["version"] != VERSION:
-        raise SurrogateError(f"model {path} was fitted by method {value['version']}, not "
-                             f"{VERSION}; {remedy} again")
     if result is not None and model.data != digest(result):
         raise SurrogateError(f"model {path} was fitted on other training data; {remedy} again")
     return model

@@ -576,6 +576,51 @@ def written_leakage(model, cell, corner, header):
         return refusal.result["leakage"]
 
 
+# values that no output can give
+
+class Shifted:
+    """A stand-in fit that predicts a share of minus half the input ramp, plus an offset (ns)."""
+
+    def __init__(self, share, offset=0.0):
+        self.share = share
+        self.offset = offset
+
+    def predict(self, raw, shifts=None):
+        ramps = shifts if shifts is not None else numpy.zeros(len(numpy.atleast_2d(raw)))
+        return -self.share * numpy.asarray(ramps) + self.offset
+
+
+@pytest.mark.parametrize("quantity, fit, refused", [
+    ("cell_fall", Shifted(1.0), "at or below minus half the input ramp"),
+    ("cell_fall", Shifted(1.0, -1e-6), "at or below minus half the input ramp"),
+    ("cell_rise", Shifted(0.999), None),
+    ("fall_transition", Shifted(0.0), "is not positive"),
+    ("rise_transition", Shifted(0.0, -0.001), "is not positive"),
+    ("rise_transition", Shifted(0.0, 1e-6), None),
+], ids=["delay_at_half_ramp", "delay_below", "delay_above", "transition_zero", "transition_negative",
+        "transition_positive"])
+def test_writer_refuses_a_value_that_no_output_gives(first, isolation, header, quantity, fit, refused):
+    model, _ = first
+    fits = dict(model.fits)
+    fits[("A_X", quantity)] = fit
+    changed = dataclasses.replace(model, fits=fits)
+    corner = family.corner("isolation", [1.57])
+    try:
+        surrogate.table_result(changed, isolation, corner, header)
+        raised = None
+    except SurrogateError as error:
+        raised = error
+    if refused is None:
+        # the synthetic timing may step down with load, which is refused apart
+        assert raised is None or isinstance(raised, surrogate.RefusedTable), raised
+        return
+    assert raised is not None and not isinstance(raised, surrogate.RefusedTable), raised
+    message = str(raised)
+    assert "\n" not in message
+    assert message.startswith(f"{ISOLATION} A_X {quantity} at {corner.name}: "), message
+    assert refused in message and " ns at slew " in message and " fF" in message, message
+
+
 def test_tables_reproduce_the_training_leakage(leaky, header):
     cell, model = leaky
     for volts in model.pairs:

@@ -908,6 +908,7 @@ def table_result(model, cell, corner, header=None):
             values = tables[quantity]
             _finite(values, f"{cell.name} {arc.name} {quantity} at {corner.name}")
             arcs[arc.name][quantity] = [[float(value) for value in row] for row in values]
+        _reachable(tables, index_1, index_2, header, f"{cell.name} {arc.name}", corner.name)
     pincap = {pin.name: {edge: model.capacitance(pin.name, edge, volts) for edge in ("rise", "fall")}
               for pin in cell.inputs}
     toggles = {}
@@ -927,6 +928,29 @@ def table_result(model, cell, corner, header=None):
     if steps:
         raise RefusedTable(cell.name, corner.name, steps, result, header)
     return result
+
+
+def _reachable(tables, index_1, index_2, header, what, corner_name):
+    """Refuse a transition that is not positive and a delay at or below minus half the input ramp,
+    which no output can give. Such a value comes from a broken model, never from the fit's error,
+    so the command fails rather than leave the cell out."""
+    nanoseconds = header.time_scale / 1e-9
+    femtofarads = header.capacitance_scale / 1e-15
+    limits = {"delay": -half_ramps(index_1, header), "transition": numpy.zeros(len(index_1))}
+    for quantity in batch.QUANTITIES:
+        kind = kind_of(quantity)
+        values = numpy.asarray(tables[quantity], dtype=float)
+        bad = numpy.argwhere(values <= limits[kind][:, None])
+        if not len(bad):
+            continue
+        i, j = bad[0]
+        where = (f"{what} {quantity} at {corner_name}: the model gives "
+                 f"{values[i, j] * nanoseconds:.4g} ns at slew {index_1[i] * nanoseconds:.4g} ns, "
+                 f"load {index_2[j] * femtofarads:.4g} fF")
+        if kind == "delay":
+            raise SurrogateError(f"{where}, at or below minus half the input ramp "
+                                 f"({limits[kind][i] * nanoseconds:.4g} ns)")
+        raise SurrogateError(f"{where}, which is not positive")
 
 
 def _finite(values, what):

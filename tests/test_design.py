@@ -317,6 +317,27 @@ def test_garbled_refinement(tmp_path, isolation, more, words):
         assert str(caught.value).startswith(str(path)) and "\n" not in str(caught.value)
 
 
+@pytest.mark.parametrize("pairs, words", [
+    ("[[1.43], [1.430000001]]", "family isolation: pair 1.43 is given twice"),
+    ("[[1.4299999999], [1.43]]", "family isolation: pair 1.43 is given twice"),
+    ("[[1.500000001]]", "family isolation: pair 1.50 is a lattice pair already"),
+    ("[[1.4999999999]]", "family isolation: pair 1.50 is a lattice pair already"),
+])
+def test_refinement_pairs_are_compared_on_the_step(tmp_path, pairs, words):
+    path = refinement(tmp_path, f"pairs = {pairs}\nrows = []")
+    with pytest.raises(DesignError, match=words) as caught:
+        design.read_refinement(path)
+    assert str(caught.value).startswith(str(path)) and "\n" not in str(caught.value)
+
+
+def test_refinement_pair_is_taken_on_the_step(tmp_path):
+    path = refinement(tmp_path, "pairs = [[1.430000001], [1.2399999999]]\nrows = []",
+                      "pairs = [[1.4600000001, 1.8]]\nrows = []")
+    added = design.read_refinement(path)
+    assert added["isolation"]["pairs"] == [(1.43,), (1.24,)]
+    assert added["shifters"]["pairs"] == [(1.46, 1.80)]
+
+
 def test_refinement_without_a_family(tmp_path):
     path = tmp_path / "refinement.toml"
     path.write_text('[shifters]\naxes = ["VDDL", "VDDH"]\npairs = []\nrows = []\n')

@@ -461,6 +461,12 @@ def test_split_pair_on_two_rails_keeps_off_1v42_1v80():
         (1.42, 1.80), (1.43, 1.80)]
 
 
+def test_split_pair_compares_pairs_on_the_step():
+    """A pair within the 10 mV step's tolerance of 1.43 is 1.43, so the split takes 1.42."""
+    lattice = design.lattice("isolation")
+    for taken in ((1.430000001,), (1.4299999999,)):
+        assert refine.split_pair("isolation", (1.35,), (1.50,), lattice + [taken], HELD_OUT) == (1.42,)
+
 def test_split_pair_without_room_gives_none():
     assert refine.split_pair("isolation", (1.20,), (1.22,), [(1.20,), (1.22,)], [(1.21,)]) is None
 

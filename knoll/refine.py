@@ -28,7 +28,6 @@ ADDED_LIMIT = 48
 REGIONS_PER_ROUND = 2
 PAIRS_PER_ROUND = 2
 MAX_ROUNDS = 8
-STEP = 0.01
 # gaps within a millivolt are taken as equal
 TIE = 0.001
 # value is in ns for timing and in pJ for energy; arc holds the pin of an input-pin energy
@@ -258,14 +257,14 @@ def wider_sides(volts, found):
 
 def split_pair(name, volts, other, pairs, held_out):
     """A 10 mV point between two pairs, nearest their midpoint, kept off every held-out pair."""
-    count = round(max(abs(b - a) for a, b in zip(volts, other)) / STEP)
+    count = round(max(abs(b - a) for a, b in zip(volts, other)) / design.STEP)
     candidates = []
     for k in range(1, count):
         point = tuple(round(a + k / count * (b - a), 2) for a, b in zip(volts, other))
         middle = tuple(0.5 * (a + b) for a, b in zip(volts, other))
         candidates.append((design.distance(point, middle), point))
     for _, point in sorted(candidates):
-        if any(design.distance(point, pair) <= design.TOLERANCE for pair in pairs):
+        if any(design.on_step(point) == design.on_step(pair) for pair in pairs):
             continue
         try:
             family.check(name, tuple(zip(family.supply(name)["axes"], point)))

@@ -41,6 +41,10 @@ def test_local_interval_picks_the_shorter_gap_on_either_axis():
     assert design.local_interval("shifters", (1.80, 1.70)) == pytest.approx(0.20)
 
 
+def test_local_interval_on_a_lattice_value_of_every_axis_takes_the_shorter_gap():
+    # 1.35 V has gaps of 150 mV below and 200 mV above on both axes of shifters_hl
+    assert design.local_interval("shifters_hl", (1.35, 1.35)) == pytest.approx(0.15)
+
 def test_shifters_hl_lattice_keeps_off_1v42():
     # the architecture's first shifters_hl lattice held 1.40, 20 mV from the shifters' held-out 1.42/1.80
     assert design.local_interval("shifters_hl", (1.72, 1.30)) == pytest.approx(0.15)

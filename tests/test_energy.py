@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from knoll import decks, family, kit, netlist, parse, toggle, train
+from knoll import decks, family, kit, netlist, parse, run, toggle, train
 from knoll import cell as cell_module
 from knoll.batch import CharacterisationError
 from knoll.cell import CellError
@@ -236,6 +236,35 @@ def test_check_still_refuses_no_value(isolation):
     record = {"settle_1": 0.0, "settle_2": math.nan, "settle_3": 0.0}
     with pytest.raises(CharacterisationError, match="settle_2"):
         toggle.check_still(isolation, "A", {"SLEEP": 1}, supply, record, "toggle.sp, step 0")
+
+
+def test_toggle_whose_output_moves_names_its_log_and_step(isolation, header, monkeypatch, tmp_path):
+    """The second row of a toggle deck leaves X unsettled; the error names the deck's ngspice log
+    and that row's step."""
+    corner = family.corner("isolation", (1.57,))
+    pin, state = isolation.toggles()[0]
+    slews = kit.read_indices(isolation.name)[0][:2]
+    settled = toggle.expected_level(isolation, pin, state, corner.supply)
+    log = tmp_path / "worker-1" / "deck.log"
+
+    def ran(jobs, use_cache=True):
+        outcomes = []
+        for job in jobs:
+            records = [{name: 0.0 for name in toggle.measurements(isolation)} for _ in range(job.steps)]
+            for record in records:
+                record.update({name: settled for name in toggle.SETTLES})
+            records[1]["settle_2"] = math.nan
+            outcomes.append(run.Outcome(job.name, records, None, str(log), 1.0))
+        return outcomes
+
+    monkeypatch.setenv("KNOLL_JOBS", "1")
+    monkeypatch.setattr(run, "run", ran)
+    with pytest.raises(CharacterisationError) as error:
+        toggle.run_toggles([(isolation, pin, state, corner, slews)], header, use_cache=False)
+    message = str(error.value)
+    assert "\n" not in message
+    assert message.startswith(f"{log}, step 1 (slew {slews[1]:g} at {corner.name}): X reads nan V "
+                              f"at settle_2"), message
 
 
 # training results without an energy

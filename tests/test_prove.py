@@ -261,6 +261,23 @@ def test_unreadable_library(name, message):
         prove.read_library(CASES / name, header())
 
 
+@pytest.mark.parametrize("time_unit, load_unit, shown", [
+    ('"1ns"', "(1.0, ff)", "units 1ns and 1 ff"),
+    ('"1ps"', "(1.0, pf)", "units 1ps and 1 pf"),
+])
+def test_library_with_one_unit_wrong_is_refused_in_one_line(tmp_path, time_unit, load_unit, shown):
+    """One line, rather than a thousandfold miss at every point of one quantity."""
+    text = (CASES / "tables.lib").read_text()
+    assert 'time_unit : "1ns";' in text and "capacitive_load_unit (1.0, pf);" in text
+    path = tmp_path / "units.lib"
+    path.write_text(text.replace('time_unit : "1ns";', f"time_unit : {time_unit};")
+                    .replace("capacitive_load_unit (1.0, pf);", f"capacitive_load_unit {load_unit};"))
+    with pytest.raises(ProofError) as error:
+        prove.read_library(path, header())
+    message = str(error.value)
+    assert "\n" not in message
+    assert message.startswith(f"library {path}: {shown} are not the kit's 1ns and 1 pf"), message
+
 def test_missing_cell():
     path = CASES / "tables.lib"
     with pytest.raises(ProofError, match=r"tables\.lib: no cell sky130_fd_sc_hd__nokit_other"):

@@ -427,6 +427,17 @@ def test_fitted_local_error_past_the_written_grid_is_not_added(scenario):
             assert f"past the {limit} of the full written grid" in plan.limits[0]
 
 
+# the fit CSV
+
+def test_write_log_writes_the_fit_csv_with_its_header(isolation, tmp_path):
+    entry = refine.Cell(isolation, {}, None, [error(0.3, 0.02, 0.4), toggle_error(0.6, 0.2)], [], False)
+    path = refine.write_log("isolation", [entry], tmp_path)
+    assert path == tmp_path / "fit_isolation.csv"
+    assert path.read_text().splitlines() == [
+        ",".join(refine.LOG_FIELDS),
+        "lpflow_inputiso0p_1,A_X,cell_rise,2,1.50,sobol,0.3,0.02,0.2,0.4000,0.4000,yes",
+        "lpflow_inputiso0p_1,SLEEP,fall_power_VPWR,2,1.50,toggle,0.2,0,0.003,0.6000,0.6000,yes"]
+
 # neighbours and split pairs
 
 def test_neighbours_on_one_rail():

@@ -46,7 +46,7 @@ The kernel is a constant times an anisotropic Matern kernel with nu 2.5, plus a 
 
 The noise floor of 1e-6 keeps the covariance of close rows well conditioned. With a floor of 1e-10 and a constant of up to 1e6, the covariance of the isolation cell's 608 rows of an earlier design could not be factored. The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores. The ``knoll fit`` summary names every hyperparameter that the optimiser left on a bound. In a fit of the committed design on this machine (``knoll fit``, the rows and settings of commit 97190bc) the constant of three isolation fits (SLEEP to X cell_fall, rise_transition and fall_transition) stopped at 1e4 and the noise of 16 of 18 fits at its floor. A review run with the constant's bound raised to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound.
 
-A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and settings (bounds, starts, random_state, noise and jitter) and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data and a file that does not read, in one line that names it.
+A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and settings (bounds, starts, random_state, noise and jitter) and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. The file also holds the SHA-256 of its own content, every field but that digest, so a file edited after its fit is refused, whatever field was changed. Before the digest is compared, the file must hold together for its cell description: a fit of every arc and quantity, pin and edge, toggled pin and quantity, and state and rail, none twice, each of the kind that its quantity takes, with a trend, hyperparameters, centre and scale that match its count of inputs and one weight per training input, and pairs of the family's axes inside its range. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data, a file that does not read and a file that breaks any of these rules, in one line that names it.
 
 Leave-out errors
 ----------------
@@ -91,7 +91,7 @@ Refinement
      - rail spacing
      - a supply pair in the wider of the two gaps beside the pair along each axis (and along the equal-rail diagonal on two rails)
 
-The 2 ps floor hides a rail error at small delays, so the cause is told at each row and never from the share of the plane that misses. An added pair lies on the 10 mV step nearest the midpoint of its interval that keeps at least a quarter of the local lattice interval from every held-out pair. 1.275 V, for example, becomes 1.24 V, because 1.28 V is held out. Where the two gaps beside a pair are equal within 1 mV, both are split, and an interval that two missing pairs share is split once.
+The 2 ps floor hides a rail error at small delays, so the cause is told at each row and never from the share of the plane that misses. An added pair lies on the 10 mV step nearest the midpoint of its interval that keeps at least a quarter of the local lattice interval from every held-out pair. 1.275 V, for example, becomes 1.24 V, because 1.28 V is held out. Pairs are compared on that step, so a pair within its tolerance of another (1.430000001 V beside 1.43 V) is the same pair. Where the two gaps beside a pair are equal within 1 mV, both are split, and an interval that two missing pairs share is split once.
 
 Both leave-out errors are blind where the design holds no row, because there is nothing to leave out. The spread sees such a region from the training rows alone. It is the standard deviation of the fitted target (ln(delay + half ramp), ln(transition) or energy), from the Matern part of the kernel without its white noise, carried to ps or fJ by the value (for a logarithm, the value times the deviation) and divided by the bound at the predicted value. It is read on the grid that the writer puts out at the pair, not on the PDK's, because the written grid holds the midpoints that interpolation needs. The spread never uses a direct run, so no row is placed from a miss of the proof. The load steps are found by the same rule that the writer applies (section Libraries).
 
@@ -105,6 +105,8 @@ Libraries
 A pair outside the family's range is refused as by every other command, and so is a pair off the 10 mV step of corner names, which would take the name and fragment of its neighbour on that step. A pair outside the region that the cell's training pairs enclose is refused with that region in the message (design review SR-4), and never extrapolated. With the lattices as built, each family's training pairs span its whole range, so no pair inside the range is refused. Libraries of the default corners are written to build/lib/F/, and a library at any other pair to build/lib/pairs/F/ with its fragments in build/lib/pairs/fragments/, so that signoff's rebuilt check compares the default build alone and ``knoll merge`` never finds them. Every fragment written from a model opens with the model's digest, and ``knoll merge`` refuses such a fragment, because the direct route merges only its own ngspice runs.
 
 No delay or transition table may decrease with load at any slew, because a smaller load never slows a CMOS output and OpenSTA would read a negative load sensitivity from it. ``knoll lib`` refuses a table that steps down with load by more than a tenth of the bound at the value stepped from, and names every such step by cell, arc, quantity, slew and the two loads, with the drop and the bound in ps. A smaller step lies within the rows' own precision (the self-test's convergence limit) and is written as predicted. No value is reordered or clamped, because the cure is in the fit or the design.
+
+A transition that is not positive, or a delay at or below minus half the input ramp, can come from no output and so only from a broken model. The writer refuses such a value at every pair, and the command ends in one line that names the cell, arc, quantity, value, slew and load, rather than leave the cell out.
 
 A cell is left out of a default corner's library whole, never one arc, when the writer refuses one of its tables there or when ``knoll prove`` finds a miss of it there. A library with a pin and no arc from it would let STA drop every path through that pin without a word. The left-out record build/lib/left_out.json holds, per family and cell, the digest of the model and, per corner left out, the reason, the worst share of the bound and where it lies. An entry made with another model is dropped when ``knoll lib`` runs. The tables of the cells left out at a corner are merged into a second library under build/lib/left_out/F/, which the proof reads and signoff does not. The record also lists the default corners at which each model has been proven. A library written by ``knoll lib --pair`` has no proof of its own, so it leaves out every cell that the record holds against the same model at any corner, every cell whose current model is not yet proven at every default corner, and any cell refused at that pair, and the command names each one. Where every cell of a family is left out, no library is written at all, because signoff fails a library from which OpenSTA reads no cell, and the corner's ``lib`` must then be dropped from the family's signoff configuration.
 

@@ -91,7 +91,7 @@ Supply pairs and rows added by refinement are kept in design/refinement.toml, wh
 
 Added pairs and rows are appended, never inserted. The k-th added pair (counting from zero) is numbered after the lattice, as the lattice's count of pairs plus k, and takes the Sobol segment of that number and the same 16 rows per cell as a lattice pair. An added row is placed at every pair of the family, lattice and added pairs alike, for its cell only. No earlier row changes its cell, pair number, voltages, role, slew or load, so every earlier row keeps its cached result.
 
-An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds three pairs (VPWR 1.43, 1.24 and 1.32 V) and 60 rows per pair to isolation in three rounds, and nothing to shifters. The document Fit, libraries and proof gives the reason for each.
+An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. Pairs are compared on that step, so 1.430000001 beside 1.43 is refused as given twice, and a pair within the step's tolerance is read as its value on the step. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds three pairs (VPWR 1.43, 1.24 and 1.32 V) and 60 rows per pair to isolation in three rounds, and nothing to shifters. The document Fit, libraries and proof gives the reason for each.
 
 Per-row cache
 -------------

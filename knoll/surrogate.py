@@ -908,7 +908,7 @@ def table_result(model, cell, corner, header=None):
             values = tables[quantity]
             _finite(values, f"{cell.name} {arc.name} {quantity} at {corner.name}")
             arcs[arc.name][quantity] = [[float(value) for value in row] for row in values]
-        _reachable(tables, index_1, index_2, header, f"{cell.name} {arc.name}", corner.name)
+        _reachable(arcs[arc.name], index_1, index_2, header, f"{cell.name} {arc.name}", corner.name)
     pincap = {pin.name: {edge: model.capacitance(pin.name, edge, volts) for edge in ("rise", "fall")}
               for pin in cell.inputs}
     toggles = {}
@@ -944,7 +944,7 @@ def _reachable(tables, index_1, index_2, header, what, corner_name):
         if not len(bad):
             continue
         i, j = bad[0]
-        where = (f"{what} {quantity} at {corner_name}: the model gives "
+        where = (f"{what} {quantity} at {corner_name}: the written table holds "
                  f"{values[i, j] * nanoseconds:.4g} ns at slew {index_1[i] * nanoseconds:.4g} ns, "
                  f"load {index_2[j] * femtofarads:.4g} fF")
         if kind == "delay":

@@ -49,6 +49,21 @@ def project_copy(target, cache, patch=None):
     return target
 
 
+def proven_in(copy, name):
+    """A left-out record in a copy that holds every cell of the family proven at every default
+    corner under its current model, as knoll prove leaves it when nothing misses."""
+    import json
+    from knoll import design, family
+    corners = sorted(corner.name for corner in design.build_corners(name))
+    record = {name: {}}
+    for cell_name in family.get(name)["cells"]:
+        model = json.loads((copy / "build" / "models" / name / f"{cell_name}.json").read_text())
+        record[name][cell_name] = {"model": model["data"], "corners": {}, "proven": corners}
+    path = copy / "build" / "lib" / "left_out.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+
+
 def knoll_in(copy, *arguments):
     """(status, standard output, error lines) of knoll run in a copy; the batch's progress lines,
     which start with a bracket, are left out of the error lines."""

@@ -2,7 +2,7 @@ import json
 import re
 import shutil
 
-from conftest import knoll_in, project_copy
+from conftest import knoll_in, project_copy, proven_in
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 PAIR = "tt_025C_1v33"
@@ -29,6 +29,7 @@ def one_refusal(result):
 
 def test_pair_fragment_stays_apart_and_merge_refuses_the_models(tmp_path, shared_cache):
     copy = project_copy(tmp_path, shared_cache)
+    proven_in(copy, "isolation")
     lib = copy / "build" / "lib"
     status, _, errors = knoll_in(copy, "lib", "--family", "isolation", "--pair", "1.33")
     assert status == 0, errors
@@ -61,6 +62,7 @@ def test_pair_fragment_stays_apart_and_merge_refuses_the_models(tmp_path, shared
 
 def test_libraries_of_the_model_say_so(tmp_path, shared_cache):
     copy = project_copy(tmp_path, shared_cache)
+    proven_in(copy, "isolation")
     lib = copy / "build" / "lib"
     for arguments in (("--pair", "1.33"), ()):
         status, _, errors = knoll_in(copy, "lib", "--family", "isolation", *arguments)

@@ -69,7 +69,11 @@ prove: libs
 	$(KNOLL) kit-energy
 
 signoff: libs
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+		started=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "signoff: $$config took $$(( $$(date +%s) - started )) s"; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -78,10 +82,11 @@ pending:
 # ngspice rows in the cache
 check: libs
 	@status=0; \
-	$(MAKE) --no-print-directory selftest || status=1; \
-	$(MAKE) --no-print-directory prove || status=1; \
-	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	for part in selftest prove test signoff; do \
+		started=$$(date +%s); \
+		$(MAKE) --no-print-directory $$part || status=1; \
+		echo "check: $$part took $$(( $$(date +%s) - started )) s"; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -191,45 +191,51 @@ A part can never stand on the list at the PDK's own pair, because the kit-median
 Figures
 -------
 
-The figures below come from the CI run of commit 59388ba (2026-12-20, a fresh clone pinned to two cores), unless a row names another run. Shares are of the proof's bound at the row's or point's own value.
+The figures below come from the CI run of commit f0b7eb9 (2026-12-21, a fresh clone pinned to two cores, empty HOME), unless a row names another run. The CI run of commit ab24b7a on all eight cores gave the same proof, fit and design. Shares are of the proof's bound at the row's or point's own value.
 
-Refinement of the committed design, by ``knoll refine --family isolation --rounds 8`` from an empty refinement file (run on this machine before that commit, eight cores):
+Refinement of the committed design, by ``knoll refine --family F --rounds 8`` on this machine (eight cores). Rounds 1 and 2 of both families were run before commit 59388ba from an empty refinement file, and the later rounds before commit f23d186, with the spread and load-step criteria:
 
 .. list-table::
    :header-rows: 1
 
-   * - Round
+   * - Family
+     - Round
      - Added
-     - Why (worst share that asked for it)
-   * - 1
+     - Why (worst figure that asked for it)
+   * - isolation
+     - 1
      - rows in slew 0.122 to 0.282 ns, load 1.32 to 3.49 fF, and in slew 0.651 to 1.5 ns, load 1.32 to 3.49 fF; pairs VPWR 1.43 and 1.24 V
-     - rows left out 2.28 (A to X fall_transition at 1.20 V) and 2.09 (A to X cell_rise at 1.95 V); pair 1.35 V left out 0.73 where its row left out gave 0.27 (A to X rise_transition), with equal gaps on both sides
-   * - 2
+     - rows left out 2.28 (A to X fall_transition at 1.20 V) and 2.09 (A to X cell_rise at 1.95 V); pair 1.35 V left out 0.73 where its row left out gave 0.27
+   * - isolation
+     - 2
      - rows in slew 0.0531 to 0.122 ns, load 64.2 to 169 fF, and in slew 0.651 to 1.5 ns, load 9.20 to 24.3 fF; pair VPWR 1.32 V
-     - rows left out 1.01 (SLEEP to X cell_rise) and 1.00 (SLEEP to X cell_fall); pair 1.24 V left out 0.51 where its row left out gave 0.22 (A to X fall_transition)
-   * - 3
-     - nothing
-     - every row left out and every pair left out within half the bound
-
-The first isolation fit flagged fifteen regions (0.53 to 2.28), two were taken in each round, and the other eleven were within half the bound after the second round without rows of their own.
-
-The shifters design needed no round for timing. Once internal energy was fitted, ``knoll refine --family shifters --rounds 8`` (run on this machine before commit cbaf281, eight cores) took two rounds:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Round
-     - Added
-     - Why (worst share that asked for it)
-   * - 1
+     - rows left out 1.01 (SLEEP to X cell_rise) and 1.00 (SLEEP to X cell_fall); pair 1.24 V left out 0.51 where its row left out gave 0.22
+   * - isolation
+     - 3
+     - rows in slew 0.01 to 0.0231 ns, load 3.49 to 9.20 fF, and in slew 0.01 to 0.0231 ns, load 9.20 to 24.3 fF
+     - spread 0.92 and 0.77 (A to X fall_transition at 1.95 V), the region of the fourth review's miss
+   * - isolation
+     - 4
+     - rows in slew 0.651 to 1.5 ns, load 0.5 to 1.32 fF
+     - spread 0.57 (SLEEP to X cell_fall at 1.95 V)
+   * - isolation
+     - 5
+     - rows in slew 0.0531 to 0.122 ns, load 0.5 to 1.32 fF
+     - spread 0.52 at a first-load edge point (A to X fall_transition at 1.20 V, design review RV-4)
+   * - shifters
+     - 1
      - rows in slew 0.01 to 0.0231 ns and in slew 0.0231 to 0.0531 ns, both at load 0.5 to 1.61 fF
-     - rows left out 0.65 (rise_power_VPWR at 1.20/1.60) and 0.59 (rise_power_VPWR at 1.60/1.60); a third region (0.59) waited for the next fit
-   * - 2
+     - rows left out 0.65 (rise_power_VPWR at 1.20/1.60) and 0.59 (rise_power_VPWR at 1.60/1.60)
+   * - shifters
+     - 2
      - rows in slew 0.651 to 1.5 ns, load 53.2 to 171 fF
      - row left out 0.50 (cell_fall at 1.50/1.95)
-   * - 3
-     - nothing
-     - every row left out and every pair left out within half the bound
+   * - shifters
+     - 3
+     - rows in slew 0.282 to 0.651 ns and in slew 0.651 to 1.5 ns, both at load 0.5 to 1.61 fF
+     - steps down with load of 0.23 and 0.16 of the bound (A to X cell_fall at 1.20/1.95)
+
+After the last round neither family has a region to add. The isolation cell has reached its limit of 48 added rows per pair, and its A to X fall_transition left out at pair 1.24 V misses 0.56 of the bound while its rows left out give 0.31. No pair on the 10 mV step between 1.24 and 1.32 V keeps a quarter of the lattice interval (37.5 mV) from the held-out 1.28 V, so refinement can add none there, and the proof at 1.28 V measures that interval instead (0.394 of the bound).
 
 Rows trained per arc, against a full grid of the written size at the same pairs (``knoll train`` and ``knoll lib`` in CI):
 
@@ -246,22 +252,22 @@ Rows trained per arc, against a full grid of the written size at the same pairs 
    * - lpflow_lsbuf_lh_isowell_4
      - A to X
      - 14
-     - 34
-     - 476
+     - 46
+     - 644
      - 10 by 8
      - 1,120
    * - lpflow_inputiso0p_1
      - A to X
      - 9
-     - 40
-     - 360
-     - 11 by 10
-     - 990
+     - 64
+     - 576
+     - 10 by 8
+     - 720
    * - lpflow_inputiso0p_1
      - SLEEP to X
      - 9
-     - 40
-     - 360
+     - 64
+     - 576
      - 10 by 7
      - 630
 
@@ -275,66 +281,88 @@ Leave-out errors of the fit (``knoll fit`` in CI), the worst over the four timin
      - Pair left out, worst per pair
    * - level shifter A to X
      - 0.35 (cell_fall, 1.20/1.80, 0.131 ns, 517 fF)
-     - 1.20/1.80 0.36, 1.35/1.60 0.19, 1.35/1.80 0.11, 1.35/1.95 0.21, 1.50/1.60 0.19, 1.50/1.80 0.13, 1.50/1.95 0.14, 1.65/1.80 0.17, 1.65/1.95 0.11
+     - 1.20/1.80 0.36, 1.35/1.60 0.10, 1.35/1.80 0.06, 1.35/1.95 0.11, 1.50/1.60 0.13, 1.50/1.80 0.10, 1.50/1.95 0.14, 1.65/1.80 0.17, 1.65/1.95 0.11
    * - isolation data A to X
-     - 0.45 (fall_transition, 1.20 V, 0.867 ns, 1.33 fF)
-     - 1.24 0.38, 1.32 0.29, 1.35 0.08, 1.43 0.18, 1.50 0.17, 1.65 0.20, 1.80 0.24
+     - 0.31 (fall_transition, 1.50 V, 0.0157 ns, 131 fF)
+     - 1.24 0.56, 1.32 0.20, 1.35 0.12, 1.43 0.08, 1.50 0.29, 1.65 0.22, 1.80 0.24
    * - isolation enable SLEEP to X
-     - 0.20 (cell_fall, 1.95 V, 1.5 ns, 0.5 fF)
-     - 1.24 0.08, 1.32 0.11, 1.35 0.06, 1.43 0.04, 1.50 0.06, 1.65 0.13, 1.80 0.19
+     - 0.20 (cell_rise, 1.95 V, 0.529 ns, 66.8 fF)
+     - 1.24 0.05, 1.32 0.08, 1.35 0.04, 1.43 0.04, 1.50 0.06, 1.65 0.13, 1.80 0.20
 
-Pin capacitance left out by pair stayed within 0.09 of the bound (the level shifter's A, rising, at 1.20/1.80) and leakage within 0.005.
-
-Proof at the held-out pairs (``knoll prove`` in CI, 1,140 values at 7 pairs, none outside the bound), the worst timing share per arc class and pair:
+Proof at every corner of the default build (``knoll prove`` in CI, 5,724 values at 11 corners, none outside the bound), the worst timing share per arc class and corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Arc class
-     - Pair
+     - Corner
      - Worst share
      - Where
    * - level shifter A to X
+     - 1.80/1.80
+     - 0.253
+     - cell_fall, centre 0.0807 ns, 29.7 fF
+   * - level shifter A to X
+     - 1.20/1.80
+     - 0.203
+     - cell_fall, first slew 0.0109 ns, 95.4 fF
+   * - level shifter A to X
      - 1.28/1.72
-     - 0.215
-     - cell_fall, 0.712 ns, 10.7 fF
+     - 0.232
+     - cell_fall, centre 0.429 ns, 29.7 fF
    * - level shifter A to X
      - 1.42/1.80
-     - 0.202
-     - cell_rise, 0.210 ns, 0.64 fF
+     - 0.227
+     - cell_fall, centre 0.429 ns, 29.7 fF
    * - level shifter A to X
      - 1.57/1.88
-     - 0.132
-     - fall_transition, 0.0124 ns, 76.8 fF
+     - 0.198
+     - cell_fall, first slew 0.0109 ns, 29.7 fF
    * - level shifter A to X
      - 1.68/1.70
-     - 0.242
-     - cell_fall, 0.217 ns, 505 fF
+     - 0.278
+     - cell_fall, centre 0.186 ns, 29.7 fF
+   * - isolation data A to X
+     - 1.80
+     - 0.318
+     - fall_transition, first load 0.186 ns, 0.551 fF
+   * - isolation data A to X
+     - 1.20
+     - 0.307
+     - fall_transition, last slew 1.29 ns, 0.91 fF
    * - isolation data A to X
      - 1.28
-     - 0.455
-     - fall_transition, 0.445 ns, 2.51 fF
+     - 0.394
+     - fall_transition, centre 0.429 ns, 2.15 fF
    * - isolation data A to X
      - 1.57
-     - 0.225
-     - fall_transition, 1.30 ns, 14.3 fF
+     - 0.188
+     - rise_transition, centre 0.988 ns, 5.66 fF
    * - isolation data A to X
      - 1.72
-     - 0.197
-     - fall_transition, 1.29 ns (last_slew), 0.91 fF
+     - 0.240
+     - cell_rise, centre 0.988 ns, 2.15 fF
+   * - isolation enable SLEEP to X
+     - 1.80
+     - 0.244
+     - cell_fall, centre 0.0807 ns, 5.66 fF
+   * - isolation enable SLEEP to X
+     - 1.20
+     - 0.194
+     - cell_fall, centre 0.429 ns, 5.66 fF
    * - isolation enable SLEEP to X
      - 1.28
-     - 0.136
-     - cell_rise, 0.270 ns, 0.78 fF
+     - 0.230
+     - cell_fall, centre 0.429 ns, 5.66 fF
    * - isolation enable SLEEP to X
      - 1.57
-     - 0.175
-     - cell_fall, 0.226 ns, 3.96 fF
+     - 0.254
+     - cell_fall, centre 0.186 ns, 5.66 fF
    * - isolation enable SLEEP to X
      - 1.72
-     - 0.197
-     - cell_fall, 0.0165 ns, 4.35 fF
+     - 0.233
+     - cell_fall, centre 0.0807 ns, 5.66 fF
 
-Every pin capacitance of the proof lay within 0.07 of its bound (the level shifter's A, rising, at 1.28/1.72: 5.128 fF written against 5.145 fF), and every leakage current within 0.002 of its bound. The energies are in the document Internal energy.
+Every pin capacitance of the proof lay within 0.066 of its bound (the level shifter's A, rising, at 1.28/1.72), every internal energy within 0.273 (the level shifter's rise_power_VPWR at 1.42/1.80), and every leakage current within 0.002. Before the rows of the spread criterion, the same proof on the models of commit 8d5e080 missed at the PDK's own pair by 1.086 of the bound (isolation A to X fall_transition, 0.0109 ns, 5.66 fF, run on this machine). ``knoll lib --pair 1.95`` on the refined models, proven by the same points through knoll's own decks, gave at worst 0.455 of the bound (run on this machine before commit f23d186), where the dense check of the fourth review had found 2.01.
 
 ``knoll lib`` at a new pair (shifters 1.33/1.75, isolation VPWR 1.33 V) took a median of 3.4 s and 2.9 s of wall time (fastest 2.7 s and 2.8 s) as a whole process, five runs after one warm-up, pinned to one core of this machine at a load average of about 1, with the models of commit 97190bc. Most of it is the start of Python and the import of scikit-learn and scipy, because ``knoll --help`` alone took a median of 2.8 s in the same session. The command itself reports 0.2 to 0.3 s for predicting and writing the tables. The target is under 5 s.

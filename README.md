@@ -90,14 +90,15 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.361% | `signoff run signoff/shifters.toml` in the CI run of commit 59388ba, 2026-12-20 |
-| median error against the PDK tables, isolation at 1.80 (limit 25%) | 17.180% | `signoff run signoff/isolation.toml` in the same run |
-| worst proof error at the held-out pairs, as a share of the bound | timing 0.455 (isolation A to X fall_transition at VPWR 1.28 V), level shifter 0.242 at 1.68/1.70; energy 0.309 (level shifter rise_power_VPWR at 1.42/1.80); pin capacitance 0.066; leakage 0.002 | `knoll prove` in the same run, 1,140 values at 7 pairs, none outside the bound |
-| worst leave-one-pair-out error of the fit, as a share of the bound | 0.38 (isolation A to X fall_transition, 1.24 V); level shifter 0.36 (cell_fall, 1.20/1.80) and 0.30 (rise_power_VPWR, 1.20/1.80) | `knoll fit` in the same run |
-| training rows per arc, against a full grid of the largest written table at the same pairs | level shifter 476 against 1,120; isolation 360 against 990 (A to X) and 630 (SLEEP to X); and 72 input-pin energy rows per toggled pin | `knoll train` and `knoll lib` in the same run |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.355% | `signoff run signoff/shifters.toml` in the CI run of commit f0b7eb9, 2026-12-21 |
+| median error against the PDK tables, isolation at 1.80 (limit 25%) | 16.933% | `signoff run signoff/isolation.toml` in the same run |
+| worst proof error at the corners of the default build, as a share of the bound | timing 0.394 (isolation A to X fall_transition at VPWR 1.28 V), level shifter 0.278 at 1.68/1.70; energy 0.273 (level shifter rise_power_VPWR at 1.42/1.80); pin capacitance 0.066; leakage 0.002 | `knoll prove` in the same run, 5,724 values at 11 corners, none outside the bound |
+| worst leave-one-pair-out error of the fit, as a share of the bound | 0.56 (isolation A to X fall_transition, 1.24 V, where no pair can be added); level shifter 0.36 (cell_fall, 1.20/1.80) | `knoll fit` in the same run |
+| training rows per arc, against a full grid of the largest written table at the same pairs | level shifter 644 against 1,120; isolation 576 against 720 (A to X) and 630 (SLEEP to X); and 72 input-pin energy rows per toggled pin | `knoll train` and `knoll lib` in the same run |
 | `knoll lib` at a new pair, whole process on one core (target under 5 s) | 3.4 s (shifters 1.33/1.75), 2.9 s (isolation 1.33) | median of five timed runs after a warm-up on this machine, with the models of commit 97190bc |
-| `make libs` on a fresh clone, creating .venv and training from an empty cache | 795 s | the CI run of commit 59388ba |
-| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the same run |
-| CI on a fresh clone, pinned to two cores of an 8-core host | 2,341 s (make libs 795 s, tests 837 s, self-test 89 s, proof 154 s, PDK energy comparison 5 s, signoff 210 s and 250 s) | the CI run of commit 59388ba |
+| `make libs` on a fresh clone, creating .venv and training from an empty cache | 1,348 s on two cores, 692 s on eight | the CI runs of commits f0b7eb9 (two cores) and ab24b7a (eight cores) |
+| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit f0b7eb9 |
+| CI on a fresh clone, pinned to two cores of an 8-core host | 3,619 s (make libs 1,348 s, self-test 142 s, proof and PDK energy comparison 478 s, tests 1,009 s, signoff 282 s and 360 s) | the CI run of commit f0b7eb9 |
+| CI on a fresh clone, on all eight cores | 1,942 s (make libs 692 s, self-test 61 s, proof and PDK energy comparison 150 s, tests 759 s, signoff 123 s and 157 s, the parts after make libs read from the times of the files each wrote) | the CI run of commit ab24b7a |
 
 In doc/, the document Fit, libraries and proof gives the model, the refinement and every figure of the proof, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc of the direct grid, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

@@ -64,6 +64,23 @@ def proven_in(copy, name):
     path.write_text(json.dumps(record))
 
 
+def main_prove_on(monkeypatch, tmp_path, lines, pairs=None):
+    """(status, printed lines) of main_prove on the given proof lines of the isolation cell, with
+    its record, pending list and merges kept in tmp_path."""
+    import io
+    from knoll import left_out, prove
+    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
+    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
+    left_out.write({"isolation": {"sky130_fd_sc_hd__lpflow_inputiso0p_1":
+                                  {"model": "digest", "corners": {}, "proven": []}}})
+    (tmp_path / "pending").write_text("")
+    monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: lines)
+    out = io.StringIO()
+    status = prove.main_prove(["isolation"], out, pairs or {"isolation": [(1.57,)]})
+    return status, out.getvalue().splitlines()
+
+
 def knoll_in(copy, *arguments):
     """(status, standard output, error lines) of knoll run in a copy; the batch's progress lines,
     which start with a bracket, are left out of the error lines."""

@@ -1,10 +1,10 @@
-import io
 from pathlib import Path
 
 import pytest
 
+from conftest import main_prove_on
 from knoll import cell as cell_module
-from knoll import batch, decks, design, family, kit, leakage, left_out, liberty, netlist, prove, run
+from knoll import batch, decks, design, family, kit, leakage, liberty, netlist, prove, run
 from knoll import table, toggle
 from knoll.cell import Arc
 from knoll.prove import ProofError
@@ -144,20 +144,7 @@ def test_worst_needs_lines():
 
 def test_main_prove_counts_and_names_misses(monkeypatch, tmp_path):
     lines = prove.read_proof(CASES / "proof.csv")
-    # the record, the pending list and the merges stay in tmp_path
-    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
-    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
-    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
-    (tmp_path / "pending").write_text("")
-    pairs = {"isolation": [(1.57,)]}
-
-    def run(found):
-        left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
-        monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: found)
-        out = io.StringIO()
-        return prove.main_prove(["isolation"], out, pairs), out.getvalue().splitlines()
-
-    status, printed = run(lines)
+    status, printed = main_prove_on(monkeypatch, tmp_path, lines)
     assert status == 1
     assert printed[0] == ("lpflow_inputiso0p_1 isolation data A to X, cell_rise at tt_025C_1v57: "
                           "1 values, worst error 1.767 of 5.062 ps (0.349 of the bound), cell_rise at "
@@ -172,7 +159,7 @@ def test_main_prove_counts_and_names_misses(monkeypatch, tmp_path):
     assert printed[6].startswith("isolation.toml: corner tt_025C_1v57 names a lib")
     assert len(printed) == 7
 
-    assert run(lines[:1])[0] == 0
+    assert main_prove_on(monkeypatch, tmp_path, lines[:1])[0] == 0
 
 
 # proof table

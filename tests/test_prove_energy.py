@@ -1,9 +1,9 @@
-import io
 
 import pytest
 
+from conftest import main_prove_on
 from knoll import cell as cell_module
-from knoll import decks, family, leakage, left_out, prove, table, toggle
+from knoll import decks, family, leakage, prove, table, toggle
 from knoll.prove import ProofError
 from knoll.table import TableError
 
@@ -466,16 +466,8 @@ def test_energy_miss_line_and_exit(monkeypatch, tmp_path):
     missed = line(1.5, "fall_power_VPWR", direct=-3.0, table=0.0, error=3.0, bound=2.0, verdict="MISS")
     assert prove.miss_line(missed).endswith("direct -3.000, table 0.000, error 3.000 of 2.000 fJ")
 
-    # the record, the pending list and the merges stay in tmp_path
-    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
-    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
-    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
-    left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
-    (tmp_path / "pending").write_text("")
-    monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: [line(0.1), missed])
-    out = io.StringIO()
-    assert prove.main_prove(["isolation"], out, {"isolation": [(1.57,)]}) == 1
-    printed = out.getvalue().splitlines()
+    status, printed = main_prove_on(monkeypatch, tmp_path, [line(0.1), missed])
+    assert status == 1
     assert any(shown.startswith("MISS isolation lpflow_inputiso0p_1 A_X tt_025C_1v57 fall_power_VPWR "
                                 "centre") for shown in printed)
     assert any(shown.startswith("signoff/pending has no row of a part left out; add: "

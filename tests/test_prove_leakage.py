@@ -1,10 +1,10 @@
-import io
 import re
 
 import pytest
 
+from conftest import main_prove_on
 from knoll import cell as cell_module
-from knoll import batch, family, leakage, left_out, liberty, netlist, prove, run, toggle
+from knoll import batch, family, leakage, liberty, netlist, prove, run, toggle
 from knoll.prove import ProofError
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -120,16 +120,8 @@ def test_summary_and_miss_line_in_pa(monkeypatch, tmp_path):
                                        "leakage_VPWR state: direct -3.000, table 57.000, error 60.000 "
                                        "of 50.000 pA")
 
-    # the record, the pending list and the merges stay in tmp_path
-    monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
-    monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
-    monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
-    left_out.write({"isolation": {ISOLATION: {"model": "digest", "corners": {}, "proven": []}}})
-    (tmp_path / "pending").write_text("")
-    monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: [line(0.1), missed])
-    out = io.StringIO()
-    assert prove.main_prove(["isolation"], out, {"isolation": [(1.57,)]}) == 1
-    assert prove.miss_line(missed) in out.getvalue().splitlines()
+    status, printed = main_prove_on(monkeypatch, tmp_path, [line(0.1), missed])
+    assert status == 1 and prove.miss_line(missed) in printed
 
 
 def test_leakage_lines_round_trip(tmp_path):

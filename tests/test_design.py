@@ -415,3 +415,17 @@ def test_garbled_held_out_named_by_text():
 def test_garbled_held_out(case, words):
     with pytest.raises(DesignError, match=words):
         design.read_held_out(CASES / case)
+
+
+# the rows of the first isolation cell as they stood before lpflow_inputiso1n_1 and
+# lpflow_isobufsrc_8 joined the family, so that none of its cached rows is run again
+
+def test_first_isolation_cell_keeps_every_row():
+    before = (CASES / "isolation_before_other_cells.csv").read_text().splitlines()
+    now = design.path_of("isolation").read_text().splitlines()
+    assert before[0] == now[1], "the columns of the isolation design changed"
+    kept = iter(now[2:])
+    # every earlier row stands, in its order, and rows added since only come between them
+    missing = [row for row in before[1:] if row not in kept]
+    assert missing == [], missing[:3]
+    assert len(before) == 577

@@ -85,9 +85,48 @@ def from_cdl(name, path=None):
     return "\n".join(out) + "\n"
 
 
+def join_fingers(lines):
+    """Parallel fingers as one instance each: the same model, gate, body and parameters, between the
+    same two nets in either order. The kit's SPICE netlist draws every finger of a wide cell as its own
+    device; the sky130 subcircuits take m, and the joined circuit solves the same equations with fewer
+    device evaluations. Returns the lines and the count of fingers folded into another instance."""
+    out, first, count, joined = [], {}, {}, 0
+    for line in lines:
+        words = line.split()
+        if line.startswith("+"):
+            raise NetlistError(f"continuation line in a kit SPICE subcircuit: {line}")
+        if not words or not words[0].upper().startswith("X"):
+            out.append(line)
+            continue
+        if len(words) < 6:
+            raise NetlistError(f"device {words[0]} has {len(words) - 1} words, not four nets and a model")
+        params = words[6:]
+        for word in params:
+            if "=" not in word:
+                raise NetlistError(f"device {words[0]}: unreadable parameter '{word}'")
+        if any(word.split("=", 1)[0].lower() in ("m", "mult") for word in params):
+            out.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        key = (tuple(sorted((drain, source))), gate, body, model, tuple(sorted(params)))
+        if key in first:
+            count[key] += 1
+            joined += 1
+            continue
+        first[key] = len(out)
+        count[key] = 1
+        out.append(line)
+    for key, index in first.items():
+        if count[key] > 1:
+            out[index] = f"{out[index]} m={count[key]}"
+    return out, joined
+
+
 def from_spice(name, path=None):
+    """The kit SPICE subcircuit with its parallel fingers joined, and the count joined."""
     path = path or kit_file("spice")
-    return "\n".join(_subckt(path, name)) + "\n"
+    lines, joined = join_fingers(_subckt(path, name))
+    return "\n".join(lines) + "\n", joined
 
 
 def text(cell):
@@ -95,8 +134,9 @@ def text(cell):
         body = from_cdl(cell.name)
         source = "kit CDL schematic, converted"
     else:
-        body = from_spice(cell.name)
-        source = "kit SPICE netlist, as shipped"
+        body, joined = from_spice(cell.name)
+        source = (f"kit SPICE netlist, {joined} parallel fingers joined into the instance beside them"
+                  if joined else "kit SPICE netlist, as shipped")
     return f"* {cell.name} from the {source}\n{body}"
 
 

@@ -65,7 +65,44 @@ def test_spice_isolation():
     lines = path.read_text().splitlines()
     start = lines.index(f".subckt {ISOLATION} A SLEEP VGND VNB VPB VPWR X")
     end = lines.index(".ends", start)
-    assert netlist.from_spice(ISOLATION) == "\n".join(lines[start:end + 1]) + "\n"
+    assert netlist.from_spice(ISOLATION) == ("\n".join(lines[start:end + 1]) + "\n", 0)
+
+
+# parallel fingers of the kit SPICE netlist
+
+def test_fingers_joined():
+    text, joined = netlist.from_spice("nokit_buf", CASES / "fingers.spice")
+    found = devices(text)
+    assert joined == 4
+    assert sorted(found) == ["X0", "X10", "X3", "X4", "X6", "X7", "X8", "X9"]
+    # X1 runs between the same nets in the other order, and X11 lists w and l the other way round
+    assert found["X0"][2]["m"] == "3"
+    assert found["X3"][2]["m"] == "2"
+    assert found["X10"][2] == {"l": "150000u", "w": "1e+06u", "m": "2"}
+    # another width, another body and another gate stay apart, and a finger with its own m stays
+    for name in ("X4", "X6", "X7"):
+        assert "m" not in found[name][2]
+    assert found["X8"][2]["m"] == "2" and found["X9"][2]["m"] == "2"
+
+
+def test_isobufsrc_fingers():
+    name = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+    text, joined = netlist.from_spice(name)
+    found = devices(text)
+    assert len(found) == 6 and joined == 30
+    assert sorted(int(params["m"]) for _, _, params in found.values()) == [2, 2, 8, 8, 8, 8]
+    assert netlist.text(cell.load(name)).startswith(
+        f"* {name} from the kit SPICE netlist, 30 parallel fingers joined")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_finger.spice", "device X0: unreadable parameter 'w'"),
+    ("short_finger.spice", "device X0 has 4 words, not four nets and a model"),
+    ("continued_finger.spice", "continuation line in a kit SPICE subcircuit"),
+])
+def test_damaged_finger(case, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.from_spice("nokit_buf", CASES / case)
 
 
 def test_text_source_line():

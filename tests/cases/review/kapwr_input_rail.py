@@ -71,7 +71,7 @@ quit
 
 def main():
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    text = netlist.from_spice(CELL)
+    text, _ = netlist.from_spice(CELL)
     ports = text.split("\n", 1)[0].split()[2:]
     if sorted(ports) != ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]:
         sys.exit(f"{CELL}: unexpected ports {ports}")

@@ -1,13 +1,14 @@
 import os
 from pathlib import Path
 
-from . import files
+from . import family, files
 from .cell import ROOT
 
 BUILD = ROOT / "build" / "netlists"
 
 # device parameters that ngspice's sky130 subcircuits accept
 KEPT = ("w", "l", "m", "mult", "sa", "sb", "sd")
+DEVICE_PREFIX = "sky130_fd_pr__"
 
 
 class NetlistError(Exception):
@@ -86,29 +87,34 @@ def from_cdl(name, path=None):
 
 
 def join_fingers(lines):
-    """Parallel fingers as one instance each: the same model, gate, body and parameters, between the
-    same two nets in either order. The kit's SPICE netlist draws every finger of a wide cell as its own
-    device; the sky130 subcircuits take m, and the joined circuit solves the same equations with fewer
-    device evaluations. Returns the lines and the count of fingers folded into another instance."""
+    """Parallel fingers as one instance each: the same model, gate, body, width and length, between
+    the same two nets in either order. The kit's SPICE netlist draws every finger of a wide cell as
+    its own device, and the sky130 subcircuits take m. Only a device that gives w and l alone is
+    joined, because a one-sided parameter (ad, as, sa, sb) would land on the wrong net once drain and
+    source are swapped. Returns the lines and the count of fingers folded into another instance."""
     out, first, count, joined = [], {}, {}, 0
-    for line in lines:
+    for number, line in enumerate(lines):
         words = line.split()
-        if line.startswith("+"):
-            raise NetlistError(f"continuation line in a kit SPICE subcircuit: {line}")
         if not words or not words[0].upper().startswith("X"):
             out.append(line)
             continue
-        if len(words) < 6:
-            raise NetlistError(f"device {words[0]} has {len(words) - 1} words, not four nets and a model")
+        devices = [place for place, word in enumerate(words) if word.startswith(DEVICE_PREFIX)]
+        if not devices:
+            out.append(line)
+            continue
+        if devices[0] != 5:
+            raise NetlistError(f"device {words[0]} has {devices[0] - 1} nets before its model, not four")
         params = words[6:]
         for word in params:
             if "=" not in word:
                 raise NetlistError(f"device {words[0]}: unreadable parameter '{word}'")
-        if any(word.split("=", 1)[0].lower() in ("m", "mult") for word in params):
+        continued = number + 1 < len(lines) and lines[number + 1].startswith("+")
+        if continued or sorted(word.split("=", 1)[0].lower() for word in params) != ["l", "w"]:
             out.append(line)
             continue
+
         drain, gate, source, body, model = words[1:6]
-        key = (tuple(sorted((drain, source))), gate, body, model, tuple(sorted(params)))
+        key = (tuple(sorted((drain, source))), gate, body, model, tuple(sorted(word.lower() for word in params)))
         if key in first:
             count[key] += 1
             joined += 1
@@ -120,6 +126,11 @@ def join_fingers(lines):
         if count[key] > 1:
             out[index] = f"{out[index]} m={count[key]}"
     return out, joined
+
+
+def mismatch(section):
+    """Model sections of the sky130 library that draw device mismatch."""
+    return section.endswith("_mm") or section.startswith("mc")
 
 
 def from_spice(name, path=None):
@@ -135,6 +146,10 @@ def text(cell):
         source = "kit CDL schematic, converted"
     else:
         body, joined = from_spice(cell.name)
+        # m shares one mismatch draw among the fingers, where the netlist as shipped draws each
+        if joined and mismatch(family.PROCESS):
+            raise NetlistError(f"{cell.name}: joined fingers are not the shipped circuit in the "
+                               f"model section {family.PROCESS}, which draws mismatch per device")
         source = (f"kit SPICE netlist, {joined} parallel fingers joined into the instance beside them"
                   if joined else "kit SPICE netlist, as shipped")
     return f"* {cell.name} from the {source}\n{body}"

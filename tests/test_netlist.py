@@ -16,7 +16,8 @@ def devices(text):
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("X"):
-            found[words[0]] = (words[1:5], words[5], dict(word.split("=", 1) for word in words[6:]))
+            found[words[0]] = (words[1:5], words[5],
+                               dict(word.split("=", 1) for word in words[6:] if "=" in word))
     return found
 
 
@@ -74,15 +75,27 @@ def test_fingers_joined():
     text, joined = netlist.from_spice("nokit_buf", CASES / "fingers.spice")
     found = devices(text)
     assert joined == 4
-    assert sorted(found) == ["X0", "X10", "X3", "X4", "X6", "X7", "X8", "X9"]
+    assert sorted(found, key=lambda name: int(name[1:])) == [
+        "X0", "X3", "X4", "X6", "X7", "X8", "X9", "X10", "X12", "X13", "X14", "X15", "X16", "X17",
+        "X18", "X19", "X20", "X21"]
+
     # X1 runs between the same nets in the other order, and X11 lists w and l the other way round
     assert found["X0"][2]["m"] == "3"
     assert found["X3"][2]["m"] == "2"
     assert found["X10"][2] == {"l": "150000u", "w": "1e+06u", "m": "2"}
-    # another width, another body and another gate stay apart, and a finger with its own m stays
-    for name in ("X4", "X6", "X7"):
-        assert "m" not in found[name][2]
-    assert found["X8"][2]["m"] == "2" and found["X9"][2]["m"] == "2"
+
+    # another width, body, gate, model, length or channel net stays apart
+    for name in ("X4", "X6", "X7", "X12", "X13", "X14"):
+        assert "m" not in found[name][2], name
+
+    # one-sided parameters, a multiplier of its own, a continued card and another cell pass through
+    for name in ("X15", "X16", "X17", "X18"):
+        assert "m" not in found[name][2] or found[name][2]["m"] == "2", name
+    assert found["X15"][2]["ad"] == "0.17" and "m" not in found["X15"][2]
+    assert found["X17"][2] == {"w": "650000u", "l": "150000u", "mult": "2"}
+    assert "X19 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=650000u\n+ l=150000u" in text
+    assert "X20 A VGND VNB VPB VPWR mid nokit_inv\nX21 A VGND VNB VPB VPWR mid nokit_inv" in text
+    assert text.startswith(".subckt nokit_buf A VGND VNB VPB VPWR\n+ X\n")
 
 
 def test_isobufsrc_fingers():
@@ -97,8 +110,7 @@ def test_isobufsrc_fingers():
 
 @pytest.mark.parametrize("case, message", [
     ("garbled_finger.spice", "device X0: unreadable parameter 'w'"),
-    ("short_finger.spice", "device X0 has 4 words, not four nets and a model"),
-    ("continued_finger.spice", "continuation line in a kit SPICE subcircuit"),
+    ("short_finger.spice", "device X0 has 3 nets before its model, not four"),
 ])
 def test_damaged_finger(case, message):
     with pytest.raises(NetlistError, match=message):
@@ -138,3 +150,16 @@ def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
         netlist.from_cdl(SHIFTER)
+
+
+@pytest.mark.parametrize("section, drawn", [("tt", False), ("ff", False), ("tt_mm", True),
+                                            ("mc", True)])
+def test_mismatch_sections(section, drawn):
+    assert netlist.mismatch(section) == drawn
+
+
+def test_joined_fingers_refused_with_mismatch(monkeypatch):
+    monkeypatch.setattr(netlist.family, "PROCESS", "tt_mm")
+    with pytest.raises(NetlistError, match="draws mismatch per device"):
+        netlist.text(cell.load("sky130_fd_sc_hd__lpflow_isobufsrc_8"))
+    assert netlist.text(cell.load(ISOLATION)).startswith(f"* {ISOLATION} from the kit SPICE netlist, as shipped")

@@ -484,9 +484,9 @@ def plan(families, pairs, header, libraries=None, record=None):
                         raise ProofError(f"library {path}: cell {cell.name} arc {arc.name}: "
                                          f"{error}") from None
                     arcs.append(ArcProof(name, corner, cell, arc, tables, found))
-                written = {pin.name: pin_capacitance(path, group, cell.name, pin.name)
-                           for pin in cell.inputs}
-                pins.append(PinProof(name, corner, cell, written))
+                capacitances = {pin.name: pin_capacitance(path, group, cell.name, pin.name)
+                                for pin in cell.inputs}
+                pins.append(PinProof(name, corner, cell, capacitances))
 
                 for pin, state in cell.toggles():
                     tables = toggle_tables(path, group, cell, pin, state)

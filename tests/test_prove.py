@@ -301,6 +301,43 @@ def write_library(folder, cell, corner, tables, capacitances, toggles):
     return folder / "lib"
 
 
+def test_plan_reads_every_cell_of_one_library(tmp_path, monkeypatch):
+    """Three cells in one library, each with pin capacitances of its own, as the isolation family
+    writes them."""
+    corner = family.corner("isolation", (1.57,))
+    cells = [cell_module.load(name) for name in family.get("isolation")["cells"]]
+    assert len(cells) == 3
+    for number, cell in enumerate(cells, 1):
+        arcs = {arc.name: {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                           "when": arc.when_string, "index_1": BOX_SLEWS, "index_2": BOX_LOADS,
+                           "rows": 4, **{quantity: [[0.1 * number, 0.2], [0.3, 0.4]]
+                                         for quantity in batch.quantities(cell)}}
+                for arc in cell.arcs}
+        pins = {pin.name: {"rise": 0.001 * number, "fall": 0.002 * number} for pin in cell.inputs}
+        toggles = {pin: {"when": toggle.when_string(state), "index_1": BOX_SLEWS,
+                         **{quantity: [0.1, 0.2] for quantity in toggle.quantities(cell)}}
+                   for pin, state in cell.toggles()}
+        currents = {toggle.when_string(state): {rail: 1e-12 for rail in cell.power_rails()}
+                    for state in leakage.states(cell)}
+        liberty.write_fragment(cell, {"cell": cell.name, "corner": corner.name,
+                                      "supply": dict(corner.supply), "arcs": arcs, "pincap": pins,
+                                      "toggles": toggles, "leakage": currents}, tmp_path / "fragments")
+    liberty.merge("isolation", corner.name, cells, tmp_path / "fragments",
+                  prove.library_path("isolation", corner, tmp_path / "lib"))
+
+    monkeypatch.setattr(prove.kit, "read_indices", lambda name: (BOX_SLEWS, BOX_LOADS))
+    arcs, pins, toggles, leaks = prove.plan(["isolation"], {"isolation": [(1.57,)]}, header(),
+                                            tmp_path / "lib")
+    assert [proof.cell.name for proof in pins] == [cell.name for cell in cells]
+    for number, proof in enumerate(pins, 1):
+        for edges in proof.written.values():
+            assert edges == pytest.approx({"rise": 0.001 * number, "fall": 0.002 * number})
+    assert len(arcs) == 6
+    for proof in arcs:
+        number = [cell.name for cell in cells].index(proof.cell.name) + 1
+        assert proof.tables["cell_rise"][2][0][0] == pytest.approx(0.1 * number)
+
+
 @pytest.fixture(scope="module")
 def box(tmp_path_factory):
     """Direct runs of the box corners and of the proof points of A_X and of pin A at VPWR 1.57 V.

@@ -443,3 +443,50 @@ One reviewer read the change that answers the fourth review (the proof at every 
      - The document Fit, libraries and proof.
 
 The reviewer found no fault in the spread itself, which agrees with scikit-learn's predictive deviation within 5e-5 once its white noise is taken out. Taking the trend's own uncertainty into account raised no variance by more than 1%. Every proof point at the 11 default corners lies at least 8.1% from every written index value and inside the grid. The dense runs missed nowhere after refinement: 14 by 14 points per arc (every index value, interval midpoint and edge point) gave at worst 0.515 of the bound at VPWR 1.80 V, 0.757 at the training pair 1.95 V through ``knoll lib --pair`` (A to X fall_transition, 0.467 ns, 169 fF), 0.460 at 1.28 V and 0.220 for the level shifter at 1.20/1.80. Those runs were made on the models before the RV-4 rows.
+
+Review of the joined fingers
+----------------------------
+
+One reviewer read the change that joins the parallel fingers of a PDK SPICE netlist, checked the sky130 device subcircuits for parameters that tell drain from source or depend on the count of instances, and ran single devices, operating points, pin-charge, toggle and arc decks of lpflow_isobufsrc_8 with both netlists, and copies of one device under the tt_mm section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - NR-1
+     - medium
+     - Two fingers with one-sided parameters (``ad=1 as=2``) between the same nets in the other order became one instance, which puts the second finger's ``ad`` on the other net. No PDK line carries such a parameter today.
+     - Only a device that gives w and l alone is joined. Every other device passes through as it stands.
+     - tests/test_netlist.py: fingers with ``ad``, with ``mult`` and with ``m`` of their own stay apart, as do fingers that differ in model, width, length, gate, body or one channel net.
+   * - NR-2
+     - medium
+     - Under tt_mm, ``m=8`` takes one mismatch draw for eight fingers. Thirty copies gave a spread (deviation over mean) of 0.486 against 0.244 for eight devices as shipped, and ``m=8 mult=8`` gave 0.171 with its mean 20% low.
+     - The command refuses to join fingers under a model section that draws mismatch (names ending in _mm, and mc). knoll characterises tt alone today.
+     - tests/test_netlist.py: the sections, and lpflow_isobufsrc_8 refused under tt_mm while lpflow_inputiso0p_1, which has no fingers to join, is written as shipped.
+   * - NR-3
+     - medium
+     - The document Leakage said that signoff solves the same netlist as knoll, which no longer holds as text, and no document named the join.
+     - The document Measurement, section Netlists, gives the join, its reason and its figures, and the document Leakage says which netlist each side solves.
+     - The documents Measurement and Leakage.
+   * - NR-4
+     - medium
+     - The second simulation compared the four times alone, on one arc, and showed no case that it would catch.
+     - It compares every energy and the leakage of every input state as well, and a factor of 2 in a delay or an energy, swapped edges and a missing row must each be found in both orders.
+     - tests/test_netlist_fingers.py.
+   * - NR-5
+     - low
+     - Valid PDK subcircuits were refused: lpflow_isobufsrckapwr_16 and three others whose ``.subckt`` line continues on a ``+`` line, and macro_sparecell, whose instances are other cells.
+     - Lines that are not a device of the sky130 models, and a device card that continues, pass through unjoined. A device of those models with fewer than four nets, or a parameter without a value, is refused.
+     - tests/test_netlist.py: a continued ``.subckt`` line, a continued device, instances of another cell, and the damaged cards.
+   * - NR-6
+     - low
+     - Both decks of the second simulation ran in one run folder, because the worker of a plain process pool takes no folder of its own.
+     - Each deck of the test is given its own folder.
+     - tests/test_netlist_fingers.py.
+
+The reviewer found no fault in joining fingers whose drain and source are swapped, because no bin of the tt models gives a drain-side parameter that differs from its source side. A single device read the same terminal currents in both orientations, and ``m=2`` the same as two instances. The leakage operating points at 1.80 V agreed within 1e-6 on VGND and within 1.9e-15 A on VPWR, which is each netlist's own gap between its rail and ground currents. Pin charges and input-pin energies agreed to six digits, and the A to X arc at 1.43 V to seven.

@@ -124,7 +124,7 @@ A doubled value misses by 100%, the states A low and A high with SLEEP low swapp
 Beside the PDK
 --------------
 
-``knoll kit-energy`` sets each state's leakage at the PDK's own pair, summed over the rails, beside the PDK's leakage_power of that state. The figures are for information. The PDK's libraries are characterised from extracted netlists, while knoll simulates the plain netlists, and the level shifter's dependence on A runs the other way in the PDK's table. signoff solves the same netlist as knoll at every corner and agrees with the written states (section Fit and proof).
+``knoll kit-energy`` sets each state's leakage at the PDK's own pair, summed over the rails, beside the PDK's leakage_power of that state. The figures are for information. The PDK's libraries are characterised from extracted netlists, while knoll simulates the plain netlists, and the level shifter's dependence on A runs the other way in the PDK's table. signoff solves the PDK's SPICE netlist as shipped at every corner and agrees with the written states (section Fit and proof). knoll simulates the same circuit, with the parallel fingers of a wide cell joined into one instance (document Measurement, section Netlists).
 
 .. list-table::
    :header-rows: 1

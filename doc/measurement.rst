@@ -3,6 +3,53 @@ Measurement
 
 Every training row, proof point and direct-grid table entry is a direct ngspice run of the arc deck, and every table of the default build is predicted from a fit to such rows (document Fit, libraries and proof). A row drives the related pin with a straight ramp that rises at t1 and falls at t2, holds every side input at the level that the arc's ``when`` names, and loads the output with a capacitor. Delays are taken from the input's threshold crossing to the output's, and transitions between the slew thresholds of the output, with the thresholds and the slew derate of the PDK's tt_025C_1v80 header. The 0 to 100% time of the ramp is the slew times the derate over the threshold span (slew / 0.6 for the PDK's 20% and 80%). Every figure below comes from the CI run of commit 45a89d1 on a fresh clone with two cores, 2026-12-19, unless its section names another run.
 
+Netlists
+--------
+
+Each cell description names the PDK netlist that its decks include, and signoff simulates the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - Reason
+   * - lpflow_lsbuf_lh_isowell_4
+     - CDL schematic, converted
+     - The SPICE netlist leaves the ground of the isolated p-well as an internal net, and the output never falls. signoff/shifters.toml gives the cell the same CDL as its ``schematic``.
+   * - lpflow_inputiso0p_1, lpflow_inputiso1n_1
+     - SPICE netlist, as shipped
+     - The PDK's SPICE netlist switches as its function says.
+   * - lpflow_isobufsrc_8
+     - SPICE netlist, parallel fingers joined
+     - See below.
+
+The two netlists of lpflow_isobufsrc_8 differ on the enable arc. Direct 7 by 7 grids at VPWR 1.80 V with each netlist (knoll's direct route, run on this machine on 2026-12-21) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SPICE netlist
+     - CDL schematic
+     - PDK table
+   * - median error of both arcs' delays and transitions against the PDK's tables
+     - 24.65%
+     - 29.55%
+     -
+   * - SLEEP to X cell_fall at 1.5 ns and 0.5 fF
+     - -80.8 ps
+     - -16.3 ps
+     - -71.3 ps
+   * - largest difference between the netlists (SLEEP to X cell_rise, 1.5 ns, 420 fF)
+     - 153 ps
+     -
+     -
+
+The SPICE netlist is used, because it is nearer the PDK's tables and keeps the negative delay that design review DR-1 is about. signoff's default for a cell is that same netlist, so signoff/isolation.toml needs no ``schematic``.
+
+The SPICE netlist draws each of the cell's eight output fingers as its own device, 36 devices in all. ``knoll/netlist.py`` joins parallel fingers into one instance with ``m``: the same model, gate, body, width and length between the same two nets in either order. lpflow_isobufsrc_8 becomes six instances. Only devices that give w and l alone are joined, because a one-sided parameter such as ``ad`` or ``sa`` would move to the other net when drain and source are swapped, and the command refuses to join under a model section that draws mismatch (tt_mm, mc), where the shipped circuit draws each finger apart. The joined circuit solves the same equations with a sixth of the device evaluations. On a 37-row SLEEP to X deck at 1.43 V it took 72 s of CPU time against 275 s, and every delay and transition agreed to the seven printed digits. tests/test_netlist_fingers.py simulates both netlists at 1.80 V and holds delays and transitions to 1e-5, energies to 0.1 fJ (the step control, which sees other device counts, moves an energy by up to 0.05 fJ at 0.42 pF) and the leakage of every state to 5 fA. The other cells built so far have no parallel fingers in the netlist they use, so their decks include the netlist as shipped.
+
 Grid and midpoints
 ------------------
 

@@ -44,7 +44,7 @@ The kernel is a constant times an anisotropic Matern kernel with nu 2.5, plus a 
      - 1e-6
      - 1e-6 to 1e-2
 
-The noise floor of 1e-6 keeps the covariance of close rows well conditioned. With a floor of 1e-10 and a constant of up to 1e6, the covariance of the isolation cell's 608 rows of an earlier design could not be factored. The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores. The ``knoll fit`` summary names every hyperparameter that the optimiser left on a bound. In a fit of the committed design on this machine (``knoll fit``, the rows and settings of commit 97190bc) the constant of three isolation fits (SLEEP to X cell_fall, rise_transition and fall_transition) stopped at 1e4 and the noise of 16 of 18 fits at its floor. A review run with the constant's bound raised to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound.
+The noise floor of 1e-6 keeps the covariance of close rows well conditioned. With a floor of 1e-10 and a constant of up to 1e6, the covariance of the isolation cell's 608 rows of an earlier design could not be factored. The hyperparameters are taken by maximum likelihood with the optimiser started once from the values above, random_state 0 and no random restarts. On the isolation cell's A to X cell_rise and fall_transition (368 rows), two restarts found the same hyperparameters at three times the cost. Fits run with one BLAS thread, because a few hundred rows gain nothing from more and the threads only contend for cores, and the cells of a family are fitted side by side, one process a cell up to ``KNOLL_JOBS``. The three isolation cells took 12 minutes one after another on this machine (``make libs`` of the first build of the three cells, 2026-12-21). The ``knoll fit`` summary names every hyperparameter that the optimiser left on a bound. In a fit of the committed design on this machine (``knoll fit``, the rows and settings of commit 97190bc) the constant of three isolation fits (SLEEP to X cell_fall, rise_transition and fall_transition) stopped at 1e4 and the noise of 16 of 18 fits at its floor. A review run with the constant's bound raised to 1e6 and 1e8 moved the predictions at the held-out pairs by at most 0.004 of the bound.
 
 A model file holds, per regression, the standardisation, the trend, the hyperparameters, the training inputs and the weights of the Gaussian process, so loading it needs no solve. It also holds the SHA-256 of its training rows and pin capacitances, the method's version and settings (bounds, starts, random_state, noise and jitter) and the versions of scikit-learn and numpy. ``knoll fit`` loads the model while that hash is unchanged and fits again otherwise. The file also holds the SHA-256 of its own content, every field but that digest, so a file edited after its fit is refused, whatever field was changed. Before the digest is compared, the file must hold together for its cell description: a fit of every arc and quantity, pin and edge, toggled pin and quantity, and state and rail, none twice, each of the kind that its quantity takes, with a trend, hyperparameters, centre and scale that match its count of inputs and one weight per training input, and pairs of the family's axes inside its range. ``knoll lib`` never fits, and refuses a missing model, one fitted on other training data, a file that does not read and a file that breaks any of these rules, in one line that names it.
 

@@ -1,6 +1,9 @@
 import csv
 import io
 import math
+import multiprocessing
+import os
+import signal
 import tempfile
 import tomllib
 import warnings
@@ -12,7 +15,7 @@ import numpy
 from scipy.stats import qmc
 from threadpoolctl import threadpool_limits
 
-from . import design, family, files, kit, prove, surrogate, table, train
+from . import design, family, files, kit, prove, run, surrogate, table, train
 from .cell import ROOT
 
 REPORT = ROOT / "build" / "report"
@@ -75,21 +78,34 @@ class Cell:
     findings: list = field(default_factory=list)
 
 
-def fit_family(name, only=None, header=None):
-    """Each cell's model, loaded or fitted, with the leave-one-out errors of its training rows."""
-    header = header or kit.read_header()
-    fitted = []
+def _fit_worker():
+    # a terminal's Ctrl-C reaches knoll alone, and the pool's SIGTERM ends a fit at once
+    os.setpgrp()
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def fit_cell(name, cell, header):
+    """One cell's model, loaded or fitted, with the leave-one-out errors of its training rows."""
     # matrices of a few hundred rows gain nothing from BLAS threads, which only contend for cores
     with threadpool_limits(limits=1):
-        for cell in train.cells_of(name, only):
-            result = train.load(name, cell.name)
-            train.check_current(result)
-            model, refitted = surrogate.fitted(name, cell, result, header)
-            fitted.append(Cell(cell, result, model, surrogate.errors(model, cell, result, header),
-                               surrogate.capacitance_errors(model, cell, result, header), refitted,
-                               surrogate.leakage_errors(model, cell, result, header),
-                               model_findings(model, cell, header)))
-    return fitted
+        result = train.load(name, cell.name)
+        train.check_current(result)
+        model, refitted = surrogate.fitted(name, cell, result, header)
+        return Cell(cell, result, model, surrogate.errors(model, cell, result, header),
+                    surrogate.capacitance_errors(model, cell, result, header), refitted,
+                    surrogate.leakage_errors(model, cell, result, header),
+                    model_findings(model, cell, header))
+
+
+def fit_family(name, only=None, header=None):
+    """Each cell's model, one cell a process up to KNOLL_JOBS, in the family's cell order."""
+    header = header or kit.read_header()
+    cells = train.cells_of(name, only)
+    workers = min(run.jobs_count(), len(cells))
+    if workers < 2:
+        return [fit_cell(name, cell, header) for cell in cells]
+    with multiprocessing.get_context("fork").Pool(workers, initializer=_fit_worker) as pool:
+        return pool.starmap(fit_cell, [(name, cell, header) for cell in cells], chunksize=1)
 
 
 def model_findings(model, cell, header):

@@ -6,7 +6,7 @@ import pytest
 from threadpoolctl import threadpool_limits
 
 import conftest
-from knoll import batch, cell as cell_module, decks, design, kit, refine, surrogate, table
+from knoll import batch, cell as cell_module, decks, design, family, kit, refine, surrogate, table
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -608,3 +608,39 @@ def test_refused_plan_writes_nothing(tmp_path, monkeypatch):
     with pytest.raises(refine.RefineError, match="refused, and nothing is written .*given twice"):
         refine.refine("isolation", path=refinement, log=lambda line: None)
     assert {path: path.read_bytes() for path in folder.iterdir()} == before
+
+
+# cells fitted side by side
+
+def fake_fit(name, cell, header):
+    import os
+    import time
+    if cell.name.endswith("inputiso0p_1"):
+        time.sleep(0.5)
+    return cell.name, os.getpid()
+
+
+def broken_fit(name, cell, header):
+    if cell.name.endswith("isobufsrc_8"):
+        raise refine.RefineError(f"{cell.short}: no model")
+    return fake_fit(name, cell, header)
+
+
+@pytest.mark.parametrize("jobs, parallel", [("1", False), ("2", True), ("8", True)])
+def test_fit_family_keeps_the_cell_order(monkeypatch, jobs, parallel):
+    import os
+    monkeypatch.setenv("KNOLL_JOBS", jobs)
+    monkeypatch.setattr(refine, "fit_cell", fake_fit)
+    found = refine.fit_family("isolation", header=object())
+    assert [name for name, _ in found] == family.get("isolation")["cells"]
+    # the first cell's fit is the slowest, so a pool gives the others to another process
+    pids = {pid for _, pid in found}
+    assert (len(pids) >= 2) == parallel
+    assert (os.getpid() in pids) != parallel
+
+
+def test_fit_family_passes_a_failure_on(monkeypatch):
+    monkeypatch.setenv("KNOLL_JOBS", "3")
+    monkeypatch.setattr(refine, "fit_cell", broken_fit)
+    with pytest.raises(refine.RefineError, match="lpflow_isobufsrc_8: no model"):
+        refine.fit_family("isolation", header=object())

@@ -49,7 +49,7 @@ samples: libs
 fault-build:
 	@test -n "$(FAMILY)" -a -n "$(CELL)" -a -n "$(CORNER)" || { echo "fault-build needs FAMILY, CELL and CORNER"; exit 2; }
 	$(KNOLL) characterise --family $(FAMILY) --cell $(CELL) --corner $(CORNER)
-	$(KNOLL) merge --family $(FAMILY) --corner $(CORNER)
+	$(KNOLL) merge --family $(FAMILY) --cell $(CELL) --corner $(CORNER)
 
 # TESTS narrows the run to some test files
 test:

@@ -60,10 +60,9 @@ def characterise(arguments):
 
 
 def merge(arguments):
-    names = family.get(arguments.family)["cells"]
     corners = ([family.by_name(arguments.family, arguments.corner)] if arguments.corner
                else family.corners(arguments.family))
-    cells = [cell_module.load(name) for name in names]
+    cells = train.cells_of(arguments.family, arguments.cell)
     for corner in corners:
         print(liberty.merge(arguments.family, corner.name, cells, direct=True))
 
@@ -316,6 +315,8 @@ def parser():
                          help=f"the family to merge ({', '.join(sorted(family.FAMILIES))})")
     command.add_argument("--corner", help=f"only this corner, named like {family.NAME_FORMAT}; "
                                           f"default the family's built corners")
+    command.add_argument("--cell", help="a library of this cell alone, with or without the "
+                                        "sky130_fd_sc_hd__ prefix")
     command.set_defaults(handler=merge)
 
     command = commands.add_parser("converge", help="maximum step against its half")

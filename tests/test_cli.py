@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from knoll import cli, design, family, train
+from knoll import cli, design, family, liberty, train
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGES = "VDDL 1.20 to 1.80 V, VDDH 1.60 to 1.95 V, VDDL at most VDDH"
@@ -35,6 +35,7 @@ BAD = [
                                   "lpflow_inputiso0p_1"),
     ("merge --family shifters --corner garbled", f"corner name garbled {FORMAT}"),
     ("merge --family nokit", "unknown family nokit; the families are isolation, shifters"),
+    ("merge --family isolation --cell nokit_inv --corner tt_025C_1v80", "no cell nokit_inv in isolation"),
     ("merge --family shifters --corner tt_025C_1v20_1v59", f"VDDH 1.59 V lies outside {RANGES}"),
     ("merge --family shifters --corner tt_025C_1v37_1v83",
      "no fragment of lpflow_lsbuf_lh_isowell_4 at tt_025C_1v37_1v83"),
@@ -162,3 +163,16 @@ def test_refine_finds_a_stale_design_before_training(tmp_path, monkeypatch, caps
     assert cli.main(["refine", "--family", "isolation"]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and lines[0].startswith("knoll: ") and " is not what " in lines[0], lines
+
+
+def test_merge_of_one_cell(monkeypatch, capsys):
+    # a planted fault characterises one cell, while the family's other fragments are the model's
+    merged = []
+    monkeypatch.setattr(liberty, "merge", lambda name, corner, cells, **options: merged.append(
+        (name, corner, [cell.name for cell in cells], options)) or "merged")
+    assert cli.main(["merge", "--family", "isolation", "--cell", "lpflow_inputiso1n_1",
+                     "--corner", "tt_025C_1v80"]) == 0
+    assert merged == [("isolation", "tt_025C_1v80", ["sky130_fd_sc_hd__lpflow_inputiso1n_1"],
+                       {"direct": True})]
+    assert cli.main(["merge", "--family", "isolation", "--corner", "tt_025C_1v80"]) == 0
+    assert merged[1][2] == family.get("isolation")["cells"]

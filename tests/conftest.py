@@ -107,7 +107,8 @@ def two_rows(tmp_path_factory):
         patch.setattr(cache, "BUILD", folder / "cache")
         patch.setattr(run, "RUN_DIR", folder / "run")
         patch.setattr(train, "RESULTS", folder / "train")
-        plans, paths = train.train("isolation", design_path=TWO_ROWS)
+        # the two-row design holds rows of the first isolation cell alone
+        plans, paths = train.train("isolation", "lpflow_inputiso0p_1", design_path=TWO_ROWS)
     return folder, plans, paths
 
 

@@ -329,7 +329,8 @@ def test_train_command_names_a_damaged_result(tmp_path, two_rows):
     shutil.copytree(two_rows[0] / "cache", copy / "build" / "cache")
     path = cut(direct.save(isolation_result("tt_025C_1v80"), directory=copy / "build" / "results"))
 
-    result = subprocess.run([sys.executable, "-m", "knoll.cli", "train", "--family", "isolation"],
+    result = subprocess.run([sys.executable, "-m", "knoll.cli", "train", "--family", "isolation",
+                             "--cell", "lpflow_inputiso0p_1"],
                             cwd=copy, capture_output=True, text=True,
                             env=dict(os.environ, PYTHONPATH=str(copy), KNOLL_JOBS="1"))
     assert result.returncode == 1, result.stderr

@@ -200,7 +200,7 @@ def rows_by_pair(name):
 @pytest.mark.parametrize("name", ["shifters", "isolation"])
 def test_rows_inside_box_and_last_intervals(name):
     groups = rows_by_pair(name)
-    assert len(groups) == len(design.lattice(name))
+    assert len(groups) == len(design.lattice(name)) * len(family.get(name)["cells"])
     for (cell, _), rows in groups.items():
         slews, loads = kit.read_indices(cell)
         assert len(rows) == design.ROWS_PER_PAIR
@@ -267,14 +267,20 @@ def test_added_pair_is_appended(tmp_path):
     added = refinement(tmp_path, isolation="pairs = [[1.53]]\nrows = []")
     path = design.write("isolation", tmp_path / "isolation.csv", added)
     after = design.read("isolation", path)
-    assert after[:len(before)] == before
-    new = after[len(before):]
-    assert len(new) == design.ROWS_PER_PAIR
-    assert {(row.cell, row.pair, row.supply) for row in new} == {(ISOLATION, 6, (("VPWR", 1.53),))}
-    slews, loads = kit.read_indices(ISOLATION)
-    expected = design.box_rows(slews, loads, design.sobol_segment(6))
-    assert [(row.role, row.slew) for row in new] == [(role, float(design.number(slew)))
-                                                     for role, slew, _ in expected]
+
+    # each cell's rows of the lattice come first and in their order, then its rows at the new pair
+    for cell in family.get("isolation")["cells"]:
+        mine = [row for row in before if row.cell == cell]
+        found = [row for row in after if row.cell == cell]
+        assert found[:len(mine)] == mine
+        new = found[len(mine):]
+        assert len(new) == design.ROWS_PER_PAIR
+        assert {(row.pair, row.supply) for row in new} == {(6, (("VPWR", 1.53),))}
+        slews, loads = kit.read_indices(cell)
+        expected = design.box_rows(slews, loads, design.sobol_segment(6))
+        assert [(row.role, row.slew) for row in new] == [(role, float(design.number(slew)))
+                                                         for role, slew, _ in expected]
+    assert len(after) == len(before) + design.ROWS_PER_PAIR * len(family.get("isolation")["cells"])
     assert str(added) in path.read_text().splitlines()[0]
 
 

@@ -38,7 +38,7 @@ def test_two_rows_train_and_come_back_from_the_cache(two_rows, scratch, monkeypa
         raise AssertionError("a cached row was simulated again")
     monkeypatch.setattr(run, "simulate", refuse)
     shutil.copytree(folder / "cache", scratch / "cache")
-    again, _ = train.train("isolation", design_path=TWO_ROWS)
+    again, _ = train.train("isolation", "lpflow_inputiso0p_1", design_path=TWO_ROWS)
     assert train.load("isolation", CELL, design_path=TWO_ROWS) == result
 
 
@@ -122,7 +122,7 @@ def test_result_of_the_design_as_read_is_current(scratch, monkeypatch, tmp_path)
     design_path = tmp_path / "isolation.csv"
     design_path.write_text(TWO_ROWS.read_text())
     fake_runs(monkeypatch)
-    train.train("isolation", design_path=design_path)
+    train.train("isolation", "lpflow_inputiso0p_1", design_path=design_path)
     train.check_current(train.load("isolation", CELL, design_path=design_path), design_path)
 
 
@@ -131,20 +131,20 @@ def test_design_rewritten_during_the_runs_is_not_taken_as_trained(scratch, monke
     design_path.write_text(TWO_ROWS.read_text())
     fake_runs(monkeypatch, lambda: design_path.write_text(TWO_ROWS.read_text() + TWO_ROWS.read_text()
                                                           .splitlines()[-1] + "\n"))
-    train.train("isolation", design_path=design_path)
+    train.train("isolation", "lpflow_inputiso0p_1", design_path=design_path)
     with pytest.raises(train.TrainError, match="made from another version of"):
         train.check_current(train.load("isolation", CELL, design_path=design_path), design_path)
 
 
 def test_side_design_trains_into_a_result_of_its_own(scratch, monkeypatch, tmp_path):
     fake_runs(monkeypatch)
-    _, (committed,) = train.train("isolation")
+    _, (committed,) = train.train("isolation", "lpflow_inputiso0p_1")
     before = committed.read_bytes()
 
     # a side design named like the family's own
     side = tmp_path / "isolation.csv"
     side.write_text(TWO_ROWS.read_text())
-    _, (path,) = train.train("isolation", design_path=side)
+    _, (path,) = train.train("isolation", "lpflow_inputiso0p_1", design_path=side)
     assert committed.read_bytes() == before
     assert path != committed and path.is_relative_to(scratch / "train" / "isolation")
 

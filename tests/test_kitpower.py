@@ -1,6 +1,6 @@
 import pytest
 
-from knoll import kitpower
+from knoll import family, kitpower
 from knoll.kitpower import Comparison, KitPowerError
 
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -124,7 +124,10 @@ def test_one_sided_groups_are_named(tmp_path, header):
 
     lines = [kitpower.line(entry)
              for entry in kitpower.kit_energy("isolation", header, libraries=tmp_path, kit_path=kit)]
-    assert len(lines) == 4
+    assert len(lines) == 6
+    # the library holds the first isolation cell alone, and the PDK holds all three
+    assert "isolation lpflow_inputiso1n_1: cell in the PDK only" in lines
+    assert "isolation lpflow_isobufsrc_8: cell in the PDK only" in lines
     assert "isolation lpflow_inputiso0p_1 pin SLEEP: internal_power in knoll only" in lines
     assert "isolation lpflow_inputiso0p_1 X from SLEEP: internal_power in the PDK only" in lines
     assert any(line.startswith("isolation lpflow_inputiso0p_1 X from A (when !SLEEP, rails VPWR): "
@@ -189,7 +192,24 @@ def test_leakage_literals_ignore_order():
     assert kitpower.literals("A&SLEEP") != kitpower.literals("A&!SLEEP")
 
 
-def test_leakage_state_on_one_side_is_named(tmp_path, header):
+@pytest.fixture
+def first_isolation_cell(monkeypatch):
+    """The isolation family narrowed to the one cell that a test writes."""
+    entry = dict(family.get("isolation"), cells=[ISOLATION])
+    monkeypatch.setitem(family.FAMILIES, "isolation", entry)
+
+
+def test_missing_cell_at_the_shipped_pair_fails(tmp_path, header):
+    knoll = tmp_path / "isolation" / "knoll_isolation_tt_025C_1v80.lib"
+    knoll.parent.mkdir()
+    knoll.write_text(leakage_library(ISOLATION, [("A&!SLEEP", "VPWR", 0.008)]))
+    kit = tmp_path / "kit.lib"
+    kit.write_text(leakage_library(ISOLATION, [("!SLEEP&A", None, 0.0012)]))
+    with pytest.raises(KitPowerError, match="no cell sky130_fd_sc_hd__lpflow_inputiso1n_1"):
+        kitpower.kit_leakage("isolation", header, libraries=tmp_path, kit_path=kit)
+
+
+def test_leakage_state_on_one_side_is_named(tmp_path, header, first_isolation_cell):
     knoll = tmp_path / "isolation" / "knoll_isolation_tt_025C_1v80.lib"
     knoll.parent.mkdir()
     knoll.write_text(leakage_library(ISOLATION, [("A&!SLEEP", "VPWR", 0.008)]))
@@ -201,7 +221,7 @@ def test_leakage_state_on_one_side_is_named(tmp_path, header):
     assert kitpower.leakage_line("isolation", *found[1], "1nW").endswith("knoll has no such state")
 
 
-def test_leakage_without_a_value_fails(tmp_path, header):
+def test_leakage_without_a_value_fails(tmp_path, header, first_isolation_cell):
     knoll = tmp_path / "isolation" / "knoll_isolation_tt_025C_1v80.lib"
     knoll.parent.mkdir()
     knoll.write_text(leakage_library(ISOLATION, [("A&!SLEEP", "VPWR", '"x"')]))

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import numpy
 import pytest
@@ -597,7 +598,11 @@ def test_refused_plan_writes_nothing(tmp_path, monkeypatch):
     folder = tmp_path / "design"
     folder.mkdir()
     refinement = folder / "refinement.toml"
-    refinement.write_text(design.REFINEMENT.read_text())
+    # a family below its round limit, so that the plan is tried
+    text, count = re.subn(r"(\[isolation\]\naxes = \[[^]]*\]\nrounds = )\d+", r"\g<1>1",
+                          design.REFINEMENT.read_text())
+    assert count == 1
+    refinement.write_text(text)
     design.write("isolation", folder / "isolation.csv", refinement)
     monkeypatch.setattr(design, "FOLDER", folder)
     before = {path: path.read_bytes() for path in folder.iterdir()}

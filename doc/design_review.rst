@@ -19,7 +19,7 @@ First review
      - high
      - The SLEEP to X cell_fall of lpflow_isobufsrc_8 is about -81 ps at 1.5 ns slew, 0.5 fF and VPWR 1.80 V. A logarithmic fit of that training corner is undefined, and a relative test near zero never stops.
      - Delays are fitted as ln(delay + half the 0 to 100% input ramp). Every relative test has the absolute floor of the bound (the midpoint rule of the direct grid has its 0.4 ps floor).
-     - Covered in part. tests/test_surrogate.py fits a synthetic SLEEP to X cell_fall of -81 ps at 1.80 V and +62 ps at 1.50 V (1.5 ns, 0.5 fF) and one that falls to -0.45 of the half ramp, predicts finite tables, and predicts a left-out row and a held-out pair within the bound. A delay at or below minus half the ramp is refused. The real arc and its proof point at VPWR 1.57 V come with lpflow_isobufsrc_8 (signoff/pending row knoll:review:DR-1).
+     - Covered. tests/test_negative_delay.py simulates lpflow_isobufsrc_8's SLEEP to X at 1.5 ns and 0.5 fF at the held-out pairs on either side of the sign change and finds +18.05 ps at 1.57 V and -53.34 ps at 1.72 V, and the written tables hold +18.10 and -53.38 ps there. ``knoll prove`` holds the arc to the same bound at every default corner, and signoff's liberty check reads the negative values with OpenSTA. tests/test_surrogate.py keeps the synthetic cases: a delay that falls to -0.45 of the half ramp is fitted, and one at or below minus half the ramp is refused.
    * - DR-2
      - high
      - Nine slew and load points per pair missed the bound on 29 of 35 kit tables, up to 36 times the bound.
@@ -189,7 +189,7 @@ One reviewer read the plan's new rows (the Batch module, training, atomic writes
      - high
      - If lpflow_isobufsrc_8 is characterised from its CDL (its netlists differ by up to 80 ps on SLEEP to X), signoff still simulates the SPICE netlist and misses at every corner while the proof passes.
      - A CDL choice gives the cell its own ``schematic`` in signoff/isolation.toml, as for lpflow_lsbuf_lh_isowell_4.
-     - Not covered yet. lpflow_isobufsrc_8 is not built (signoff/pending row knoll:review:UR-2).
+     - Covered. The SPICE netlist was chosen (document Measurement, section Netlists), and knoll joins its parallel fingers, which tests/test_netlist_fingers.py shows to be the same circuit. ``signoff run signoff/isolation.toml`` judges lpflow_isobufsrc_8's arcs from the SPICE netlist as shipped at every corner that writes it, and every delay and slew item of the cell passed in the run of 2026-12-21 on this branch.
    * - UR-3
      - high
      - The region check used scipy's ConvexHull, so a design whose pairs are collinear (VDDH 1.80 only) raised QhullError QH6154 and two pairs QH6214, both as tracebacks. ``knoll train`` checked the lattice instead of the CSV's own pairs, so a CSV without VPWR 1.20 or without 1.60/1.60 trained with exit 0.

@@ -2,18 +2,20 @@
 
 knoll characterises cells of the sky130_fd_sc_hd lpflow set at supply pairs that the PDK does not ship, and writes Liberty with complete pg_pin data for OpenSTA and Yosys. Every table comes from the project's own ngspice runs on the PDK's transistor netlists. No table is copied from the PDK's libraries, and a failed run never becomes a number.
 
-This release builds two cells. Each is simulated at a sparse set of training rows over slew, load and the supply pair, a regression is fitted per arc and quantity, and every written table is predicted from that fit:
+This release builds four cells. Each is simulated at a sparse set of training rows over slew, load and the supply pair, a regression is fitted per arc and quantity, and every written table is predicted from that fit:
 
 | cell | family | netlist | corners written |
 |---|---|---|---|
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | shifters | PDK CDL schematic, converted | VDDL/VDDH 1.80/1.80 and 1.20/1.80, and the held-out pairs 1.28/1.72, 1.42/1.80, 1.57/1.88 and 1.68/1.70 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20, and the held-out pairs 1.28, 1.57 and 1.72 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | isolation | PDK SPICE netlist | VPWR 1.80 and 1.20, and the held-out pairs 1.28, 1.57 and 1.72 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | isolation | PDK SPICE netlist, parallel fingers joined | VPWR 1.80 and the held-out pairs 1.28, 1.57 and 1.72 (left out at 1.20) |
 
-The held-out pairs are never trained on. `make check` proves the library of every corner, held-out or not, against direct ngspice runs at points off the written grid, and signoff judges every corner. The other four cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1, the isolation cells lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with everything else not built yet.
+The held-out pairs are never trained on. `make check` proves the library of every corner, held-out or not, against direct ngspice runs at points off the written grid, and signoff judges every corner. The other two cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1 and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with everything else not built yet.
 
-A cell whose table steps down with load, or that misses the proof at a corner, is left out of that corner's library whole and stands in signoff/pending by name with its worst share of the bound. No cell of this release is left out.
+A cell whose table steps down with load, or that misses the proof at a corner, is left out of that corner's library whole and stands in signoff/pending by name with its worst share of the bound. In this release lpflow_isobufsrc_8 is left out at VPWR 1.20 V, where its model's SLEEP to X fall_transition steps down by 0.53 ps between 0.5 and 1.02 fF at 0.023 ns while ngspice rises by 0.58 ps. Its proof there passes (worst 0.767 of the bound).
 
-Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, its internal energy per power rail and output edge (internal_power with related_pg_pin), the energy of every input that can toggle while the output holds, the leakage of every input state per power rail (leakage_power with when and related_pg_pin, and cell_leakage_power), and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls.
+Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, its internal energy per power rail and output edge (internal_power with related_pg_pin), the energy of every input that can toggle while the output holds, the leakage of every input state per power rail (leakage_power with when and related_pg_pin, and cell_leakage_power), and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls. lpflow_isobufsrc_8 is simulated from the SPICE netlist with its 36 finger devices joined into six instances with m, the same circuit at a quarter of the time per row, and its SLEEP to X cell_fall at slow ramps changes sign between the held-out pairs (at 1.5 ns and 0.5 fF, +18.05 ps at VPWR 1.57 V and -53.34 ps at 1.72 V in the direct runs of tests/test_negative_delay.py, written as +18.10 and -53.38 ps). The document Measurement gives the netlist of each cell and the figures that chose it.
 
 ## Commands
 
@@ -33,7 +35,7 @@ A library at any other pair inside the trained region is written from the models
 
 Such a library has no proof of its own, so it leaves out every cell that a library of the default build leaves out under the same model and every cell whose model `knoll prove` (run by `make check`) has not yet proven at every corner of the default build, and the command names each one. No library is written where every cell of the family is left out. Its fragments are kept under build/lib/pairs/fragments/, apart from those of the default build and of the direct route.
 
-The direct grid remains as two commands for comparisons. The first simulates the PDK's 7 by 7 grid and its midpoints at one corner, and the second merges the family's fragments of that corner into build/lib/FAMILY/. Neither is part of the default build, and a library merged that way replaces the default build's at its corner until the next `make libs`. `knoll merge` takes only fragments that `knoll characterise` simulated, and refuses one that `knoll lib` predicted from a model:
+The direct grid remains as two commands for comparisons. The first simulates the PDK's 7 by 7 grid and its midpoints at one corner, and the second merges the family's fragments of that corner into build/lib/FAMILY/. Neither is part of the default build, and a library merged that way replaces the default build's at its corner until the next `make libs`. `knoll merge` takes only fragments that `knoll characterise` simulated, and refuses one that `knoll lib` predicted from a model. With `--cell` it writes a library of that cell alone, which is how a planted fault of signoff characterises one cell of a family:
 
     .venv/bin/knoll characterise --family shifters --corner tt_025C_1v50_1v80
     .venv/bin/knoll merge --family shifters --corner tt_025C_1v50_1v80

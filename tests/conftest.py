@@ -65,20 +65,39 @@ def proven_in(copy, name):
 
 
 def main_prove_on(monkeypatch, tmp_path, lines, pairs=None):
-    """(status, printed lines) of main_prove on the given proof lines of the isolation cell, with
-    its record, pending list and merges kept in tmp_path."""
+    """(status, printed lines) of main_prove on the given proof lines of the isolation cells, with
+    their record, pending list and merges kept in tmp_path."""
     import io
-    from knoll import left_out, prove
+    from knoll import family, left_out, prove
     monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
     monkeypatch.setattr(left_out, "PENDING", tmp_path / "pending")
     monkeypatch.setattr(left_out, "merge", lambda *arguments: None)
-    left_out.write({"isolation": {"sky130_fd_sc_hd__lpflow_inputiso0p_1":
-                                  {"model": "digest", "corners": {}, "proven": []}}})
+    left_out.write({"isolation": {cell_name: {"model": "digest", "corners": {}, "proven": []}
+                                  for cell_name in family.get("isolation")["cells"]}})
     (tmp_path / "pending").write_text("")
     monkeypatch.setattr(prove, "prove", lambda families, pairs, record=None: lines)
     out = io.StringIO()
     status = prove.main_prove(["isolation"], out, pairs or {"isolation": [(1.57,)]})
     return status, out.getvalue().splitlines()
+
+
+def other_isolation_lines(corner="tt_025C_1v57"):
+    """One passing A_X cell_rise line of every isolation cell but lpflow_inputiso0p_1, so that
+    main_prove has proof lines of each cell of the family."""
+    from knoll import family
+    from knoll.cell import PREFIX
+    return [{"family": "isolation", "cell": cell_name.removeprefix(PREFIX), "arc": "A_X",
+             "class": "isolation data A to X", "corner": corner, "quantity": "cell_rise",
+             "kind": "centre", "slew_ns": 0.2513342, "load_pf": 0.01221087, "direct": 80.0,
+             "table": 81.0, "error": 1.0, "bound": 4.0, "share": 0.25, "verdict": "ok"}
+            for cell_name in family.get("isolation")["cells"]
+            if cell_name != "sky130_fd_sc_hd__lpflow_inputiso0p_1"]
+
+
+def narrow(patch, name, cell_name):
+    """Take a family as one of its cells alone, for a test that writes a library of that cell."""
+    from knoll import family
+    patch.setitem(family.FAMILIES, name, dict(family.FAMILIES[name], cells=[cell_name]))
 
 
 def knoll_in(copy, *arguments):

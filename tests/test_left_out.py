@@ -4,22 +4,37 @@ from pathlib import Path
 
 import pytest
 
-from knoll import family, left_out, liberty, prove
-from knoll.cell import ROOT
+from knoll import cell as cell_module, family, left_out, liberty, prove
+from knoll.cell import PREFIX, ROOT
 from knoll.left_out import LeftOutError
 
 CASES = Path(__file__).parent / "cases"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+INPUTISO1N = "sky130_fd_sc_hd__lpflow_inputiso1n_1"
+ISOBUFSRC = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+CELLS = (ISOLATION, INPUTISO1N, ISOBUFSRC)
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 HELD_OUT = "tt_025C_1v57"
 SHIPPED = "tt_025C_1v80"
 OTHER = "sky130_fd_sc_hd__nokit_second"
 
 
-def record(*corners, reason="proof"):
-    figures = {corner: {"reason": reason, "share": 1.25, "where": "A_X cell_rise at centre"}
-               for corner in corners}
-    return {"isolation": {ISOLATION: {"model": "digest", "corners": figures, "proven": []}}}
+# figures that differ by cell, to show that a row carries each cell's own
+FIGURES = {ISOLATION: (1.25, "A_X cell_rise at centre"),
+           INPUTISO1N: (1.5, "SLEEP_B_X cell_fall at centre"),
+           ISOBUFSRC: (2.75, "SLEEP_X rise_transition at centre")}
+
+
+def record(*corners, reason="proof", every=False):
+    """A record of the isolation family that leaves out lpflow_inputiso0p_1 at the given corners,
+    or every cell of the family there."""
+    cells = {}
+    for cell_name in CELLS:
+        share, where = FIGURES[cell_name]
+        left = corners if every or cell_name == ISOLATION else ()
+        figures = {corner: {"reason": reason, "share": share, "where": where} for corner in left}
+        cells[cell_name] = {"model": "digest", "corners": figures, "proven": []}
+    return {"isolation": cells}
 
 
 def pending(tmp_path, *rows):
@@ -53,7 +68,7 @@ def configs(tmp_path, *dropped):
 
 
 def key(corner):
-    """The isolation family holds one cell, so a corner where it is left out is left out whole."""
+    """The key of a corner where every cell of the isolation family is left out."""
     return left_out.corner_key("isolation", corner)
 
 
@@ -158,30 +173,52 @@ def test_cell_with_no_entry_is_refused():
 
 def test_corner_left_out_whole_needs_its_row(tmp_path):
     found = configs(tmp_path, HELD_OUT)
-    (problem,) = left_out.problems(record(HELD_OUT), ["isolation"], pending(tmp_path), found)
+    whole = record(HELD_OUT, every=True)
+    (problem,) = left_out.problems(whole, ["isolation"], pending(tmp_path), found)
     assert problem == (f"signoff/pending has no row of a part left out; add: {key(HELD_OUT)}  every "
                        f"cell is left out: {ISOLATION}, because it misses the proof, worst 1.250 of "
-                       f"the bound (A_X cell_rise at centre)")
-    rows = listed_rows(record(HELD_OUT), key(HELD_OUT))
-    assert left_out.problems(record(HELD_OUT), ["isolation"], pending(tmp_path, *rows), found) == []
+                       f"the bound (A_X cell_rise at centre); {INPUTISO1N}, because it misses the "
+                       f"proof, worst 1.500 of the bound (SLEEP_B_X cell_fall at centre); {ISOBUFSRC}, "
+                       f"because it misses the proof, worst 2.750 of the bound (SLEEP_X "
+                       f"rise_transition at centre)")
+    rows = listed_rows(whole, key(HELD_OUT))
+    assert left_out.problems(whole, ["isolation"], pending(tmp_path, *rows), found) == []
 
 
-def test_row_with_another_figure_is_replaced(tmp_path):
-    earlier = record(HELD_OUT)
-    earlier["isolation"][ISOLATION]["corners"][HELD_OUT]["share"] = 9.999
+@pytest.mark.parametrize("changed", CELLS)
+def test_row_with_another_figure_is_replaced(tmp_path, changed):
+    earlier = record(HELD_OUT, every=True)
+    earlier["isolation"][changed]["corners"][HELD_OUT]["share"] = 9.999
     rows = listed_rows(earlier, key(HELD_OUT))
-    (problem,) = left_out.problems(record(HELD_OUT), ["isolation"], pending(tmp_path, *rows),
+    whole = record(HELD_OUT, every=True)
+    (problem,) = left_out.problems(whole, ["isolation"], pending(tmp_path, *rows),
                                    configs(tmp_path, HELD_OUT))
     assert problem == (f"signoff/pending holds {key(HELD_OUT)} with another figure than this run's; "
-                       f"replace it with: {listed_rows(record(HELD_OUT), key(HELD_OUT))[0]}")
+                       f"replace it with: {listed_rows(whole, key(HELD_OUT))[0]}")
 
 
 def test_corner_left_out_whole_drops_its_lib(tmp_path):
-    rows = listed_rows(record(HELD_OUT), key(HELD_OUT))
-    (problem,) = left_out.problems(record(HELD_OUT), ["isolation"], pending(tmp_path, *rows),
-                                   configs(tmp_path))
+    whole = record(HELD_OUT, every=True)
+    rows = listed_rows(whole, key(HELD_OUT))
+    (problem,) = left_out.problems(whole, ["isolation"], pending(tmp_path, *rows), configs(tmp_path))
     assert problem == (f"isolation.toml: corner {HELD_OUT} names a lib while every cell of isolation "
                        f"is left out there, and no library is written; drop its lib")
+
+
+def test_corner_of_a_cell_left_out_alone_keeps_its_lib(tmp_path):
+    listed = left_out.key("isolation", ISOLATION, HELD_OUT)
+    found = record(HELD_OUT)
+    (problem,) = left_out.problems(found, ["isolation"], pending(tmp_path), configs(tmp_path))
+    assert problem == (f"signoff/pending has no row of a part left out; add: {listed}  left out, "
+                       f"because it misses the proof, worst 1.250 of the bound (A_X cell_rise at "
+                       f"centre)")
+    rows = listed_rows(found, listed)
+    assert left_out.problems(found, ["isolation"], pending(tmp_path, *rows), configs(tmp_path)) == []
+    (problem,) = left_out.problems(found, ["isolation"], pending(tmp_path, *rows),
+                                   configs(tmp_path, HELD_OUT))
+    assert problem == (f'isolation.toml: corner {HELD_OUT} must name lib = '
+                       f'["build/lib/isolation/knoll_isolation_{HELD_OUT}.lib"], the library that '
+                       f'the default build writes there')
 
 
 def test_corner_kept_names_its_library(tmp_path):
@@ -217,12 +254,12 @@ def test_row_without_a_part_left_out_is_stale(tmp_path, listed):
 
 
 def test_cell_row_of_a_corner_left_out_whole_is_stale(tmp_path):
-    listed = left_out.key("isolation", ISOLATION, HELD_OUT)
-    found = left_out.problems(record(HELD_OUT), ["isolation"], pending(tmp_path, listed),
+    listed = [left_out.key("isolation", cell_name, HELD_OUT) for cell_name in CELLS]
+    found = left_out.problems(record(HELD_OUT, every=True), ["isolation"], pending(tmp_path, *listed),
                               configs(tmp_path, HELD_OUT))
     assert [problem.split(";")[0] for problem in found] == [
         "signoff/pending has no row of a part left out",
-        f"signoff/pending lists {listed}, but no such part is left out"]
+        *(f"signoff/pending lists {stale}, but no such part is left out" for stale in listed)]
 
 
 def test_rows_of_other_families_are_not_judged(tmp_path):
@@ -232,8 +269,19 @@ def test_rows_of_other_families_are_not_judged(tmp_path):
 
 @pytest.mark.parametrize("keys", [(), (key(SHIPPED),)], ids=["not listed", "listed"])
 def test_part_left_out_at_the_shipped_pair_fails_either_way(tmp_path, keys):
+    found = left_out.problems(record(SHIPPED, every=True), ["isolation"], pending(tmp_path, *keys),
+                              configs(tmp_path, SHIPPED))
+    assert len(found) == len(CELLS), found
+    for problem, cell_name in zip(found, CELLS):
+        assert problem.startswith(f"isolation: {cell_name} is left out at {SHIPPED}, a pair that the "
+                                  f"PDK ships, so the kit-median gate would have nothing to judge there")
+
+
+@pytest.mark.parametrize("keys", [(), (left_out.key("isolation", ISOLATION, SHIPPED),)],
+                         ids=["not listed", "listed"])
+def test_cell_left_out_alone_at_the_shipped_pair_fails_either_way(tmp_path, keys):
     (problem,) = left_out.problems(record(SHIPPED), ["isolation"], pending(tmp_path, *keys),
-                                   configs(tmp_path, SHIPPED))
+                                   configs(tmp_path))
     assert problem.startswith(f"isolation: {ISOLATION} is left out at {SHIPPED}, a pair that the PDK "
                               f"ships, so the kit-median gate would have nothing to judge there")
 
@@ -247,9 +295,9 @@ def test_missing_pending_list_fails(tmp_path):
 
 @pytest.fixture
 def proof(monkeypatch, tmp_path):
-    """main_prove on the proof case at VPWR 1.57 V, with the record, the pending list and the
-    merges kept in tmp_path."""
-    lines = prove.read_proof(CASES / "prove" / "proof.csv")
+    """main_prove on the proof case at VPWR 1.57 V, where every cell of the isolation family has
+    a passing line and a miss, with the record, the pending list and the merges kept in tmp_path."""
+    lines = prove.read_proof(CASES / "left_out" / "proof.csv")
     merged = []
     monkeypatch.setattr(left_out, "RECORD", tmp_path / "left_out.json")
     monkeypatch.setattr(left_out, "merge", lambda name, corner, *rest: merged.append((name, corner)))
@@ -268,29 +316,55 @@ def proof(monkeypatch, tmp_path):
     return lines, run
 
 
+def passing(lines, *missed):
+    """The passing lines of the proof case, and the misses of the given cells alone."""
+    shorts = [cell_name.removeprefix(PREFIX) for cell_name in missed]
+    return [line for line in lines if line["verdict"] == "ok" or line["cell"] in shorts]
+
+
+# the row of the held-out corner once every cell misses the proof case there
+PROOF_ROW = (f"{key(HELD_OUT)}  every cell is left out: {ISOLATION}, because it misses the proof, "
+             f"worst 1.888 of the bound (fall_capacitance of pin SLEEP); {INPUTISO1N}, because it "
+             f"misses the proof, worst 2.250 of the bound (rise_capacitance of pin SLEEP_B); "
+             f"{ISOBUFSRC}, because it misses the proof, worst 2.750 of the bound (SLEEP_X cell_fall "
+             f"at centre 0.1859 ns, 0.01495 pF)")
+
+
 def test_miss_is_left_out_and_asks_for_its_row(proof):
     lines, run = proof
     status, printed, merged = run(lines, dropped=[HELD_OUT])
     assert status == 1 and merged == [("isolation", HELD_OUT)]
-    assert printed[-1] == (f"signoff/pending has no row of a part left out; add: {key(HELD_OUT)}  "
-                           f"every cell is left out: {ISOLATION}, because it misses the proof, worst "
-                           f"1.888 of the bound (fall_capacitance of pin SLEEP)")
-    assert left_out.cells_at(left_out.read(), "isolation", HELD_OUT) == [ISOLATION]
+    assert printed[-1] == f"signoff/pending has no row of a part left out; add: {PROOF_ROW}"
+    assert left_out.cells_at(left_out.read(), "isolation", HELD_OUT) == list(CELLS)
 
 
 def test_listed_part_left_out_passes(proof):
     lines, run = proof
-    row = (f"{key(HELD_OUT)}  every cell is left out: {ISOLATION}, because it misses the proof, worst "
-           f"1.888 of the bound (fall_capacitance of pin SLEEP)")
-    status, printed, _ = run(lines, [row], dropped=[HELD_OUT])
+    status, printed, _ = run(lines, [PROOF_ROW], dropped=[HELD_OUT])
     assert status == 0, printed
-    assert printed[-1].startswith(f"LEFT OUT {key(HELD_OUT)}  every cell is left out: {ISOLATION}, "
-                                  f"because it misses the proof")
+    assert printed[-1] == f"LEFT OUT {PROOF_ROW}"
+
+
+def test_miss_of_one_cell_leaves_it_out_alone(proof):
+    lines, run = proof
+    listed = left_out.key("isolation", ISOLATION, HELD_OUT)
+    row = (f"{listed}  left out, because it misses the proof, worst 1.888 of the bound "
+           f"(fall_capacitance of pin SLEEP)")
+    status, printed, merged = run(passing(lines, ISOLATION))
+    assert status == 1 and merged == [("isolation", HELD_OUT)]
+    assert printed[-1] == f"signoff/pending has no row of a part left out; add: {row}"
+    found = left_out.read()
+    assert left_out.cells_at(found, "isolation", HELD_OUT) == [ISOLATION]
+    assert all(found["isolation"][cell_name]["proven"] == [HELD_OUT] for cell_name in CELLS)
+
+    status, printed, _ = run(passing(lines, ISOLATION), [row])
+    assert status == 0, printed
+    assert printed[-1] == f"LEFT OUT {row}"
 
 
 def test_stale_row_fails(proof):
     lines, run = proof
-    status, printed, merged = run(lines[:1], [key("tt_025C_1v72")])
+    status, printed, merged = run(passing(lines), [key("tt_025C_1v72")])
     assert status == 1 and merged == []
     assert printed[-1] == (f"signoff/pending lists {key('tt_025C_1v72')}, but no such part is left "
                            f"out; remove that row")
@@ -300,7 +374,9 @@ def test_miss_at_the_shipped_pair_fails_when_listed(proof):
     lines, run = proof
     status, printed, _ = run(lines, [key(SHIPPED)], SHIPPED, [SHIPPED])
     assert status == 1
-    assert "kit-median gate" in printed[-1]
+    failed = printed[-len(CELLS):]
+    assert all("kit-median gate" in line for line in failed), printed
+    assert [line.split()[1] for line in failed] == list(CELLS)
 
 
 @pytest.fixture
@@ -318,14 +394,16 @@ def merges(monkeypatch, tmp_path):
 
 
 def test_corner_left_out_whole_writes_no_library(tmp_path, merges, isolation):
+    cells = [isolation] + [cell_module.load(cell_name) for cell_name in CELLS[1:]]
     main = tmp_path / "isolation" / f"knoll_isolation_{HELD_OUT}.lib"
     main.parent.mkdir()
     main.write_text("an earlier library\n")
-    written, omitted = left_out.merge("isolation", HELD_OUT, [isolation], record(HELD_OUT), tmp_path)
-    assert written is None and omitted == [ISOLATION] and not main.exists()
+    written, omitted = left_out.merge("isolation", HELD_OUT, cells, record(HELD_OUT, every=True),
+                                      tmp_path)
+    assert written is None and omitted == list(CELLS) and not main.exists()
     assert merges == [(Path("left_out/isolation") / main.name, [])]
 
-    written, omitted = left_out.merge("isolation", HELD_OUT, [isolation], record(), tmp_path)
+    written, omitted = left_out.merge("isolation", HELD_OUT, cells, record(), tmp_path)
     assert written == main and omitted == []
     assert merges[1:] == [(Path("isolation") / main.name, [])]
     assert not (tmp_path / merges[0][0]).exists()

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import main_prove_on
+from conftest import main_prove_on, narrow, other_isolation_lines
 from knoll import cell as cell_module
 from knoll import batch, decks, design, family, kit, leakage, liberty, netlist, prove, run
 from knoll import table, toggle
@@ -143,7 +143,7 @@ def test_worst_needs_lines():
 
 
 def test_main_prove_counts_and_names_misses(monkeypatch, tmp_path):
-    lines = prove.read_proof(CASES / "proof.csv")
+    lines = prove.read_proof(CASES / "proof.csv") + other_isolation_lines()
     status, printed = main_prove_on(monkeypatch, tmp_path, lines)
     assert status == 1
     assert printed[0] == ("lpflow_inputiso0p_1 isolation data A to X, cell_rise at tt_025C_1v57: "
@@ -151,15 +151,34 @@ def test_main_prove_counts_and_names_misses(monkeypatch, tmp_path):
                           "centre 0.2513 ns, 0.01221 pF")
     assert printed[1].startswith("lpflow_inputiso0p_1 isolation enable SLEEP to X, fall_capacitance at "
                                  "tt_025C_1v57: 1 values, worst error 0.189 of 0.100 fF")
-    assert printed[2].startswith("2 values at 1 pairs, 1 outside the bound")
-    assert printed[3].startswith("MISS isolation lpflow_inputiso0p_1 SLEEP tt_025C_1v57 fall_capacitance")
-    assert printed[4].startswith("LEFT OUT isolation:liberty:tt_025C_1v57/present")
-    assert printed[5].startswith("signoff/pending has no row of a part left out")
-    # the committed configuration still names the library of a corner left out whole
-    assert printed[6].startswith("isolation.toml: corner tt_025C_1v57 names a lib")
-    assert len(printed) == 7
+    for shown, short in zip(printed[2:4], ("lpflow_inputiso1n_1", "lpflow_isobufsrc_8")):
+        assert shown == (f"{short} isolation data A to X, cell_rise at tt_025C_1v57: 1 values, worst "
+                         f"error 1.000 of 4.000 ps (0.250 of the bound), cell_rise at centre 0.2513 ns, "
+                         f"0.01221 pF")
+    assert printed[4].startswith("4 values at 1 pairs, 1 outside the bound")
+    assert printed[5].startswith("MISS isolation lpflow_inputiso0p_1 SLEEP tt_025C_1v57 fall_capacitance")
+    # the other two cells stay, so the corner's library is still written and named
+    alone = f"isolation:liberty:{ISOLATION}/tt_025C_1v57/present"
+    assert printed[6].startswith(f"LEFT OUT {alone}  left out, because it misses the proof, worst 1.888")
+    assert printed[7].startswith(f"signoff/pending has no row of a part left out; add: {alone}")
+    assert len(printed) == 8
 
-    assert main_prove_on(monkeypatch, tmp_path, lines[:1])[0] == 0
+    # a miss of every cell leaves the corner out whole, and the committed configuration still
+    # names its library
+    every = lines[:2] + [dict(line, table=86.0, error=6.0, share=1.5, verdict="MISS")
+                         for line in lines[2:]]
+    status, printed = main_prove_on(monkeypatch, tmp_path, every)
+    assert status == 1
+    assert printed[4].startswith("4 values at 1 pairs, 3 outside the bound")
+    assert [shown.split()[2] for shown in printed[5:8]] == ["lpflow_inputiso0p_1", "lpflow_inputiso1n_1",
+                                                           "lpflow_isobufsrc_8"]
+    assert all(shown.startswith("MISS isolation ") for shown in printed[5:8])
+    assert printed[8].startswith("LEFT OUT isolation:liberty:tt_025C_1v57/present  every cell is left out")
+    assert printed[9].startswith("signoff/pending has no row of a part left out")
+    assert printed[10].startswith("isolation.toml: corner tt_025C_1v57 names a lib")
+    assert len(printed) == 11
+
+    assert main_prove_on(monkeypatch, tmp_path, lines[:1] + lines[2:])[0] == 0
 
 
 # proof table
@@ -355,9 +374,11 @@ def box(tmp_path_factory):
     states = dict(cell.toggles())
 
     def plan(libraries):
-        # the proof points come from the kit's index, here the box's own
+        # the proof points come from the kit's index, here the box's own, and the family is taken
+        # as the one cell that the box writes
         with pytest.MonkeyPatch.context() as patch:
             patch.setattr(prove.kit, "read_indices", lambda name: (BOX_SLEWS, BOX_LOADS))
+            narrow(patch, "isolation", ISOLATION)
             arcs, pin_proofs, toggles, _ = prove.plan(["isolation"], held, kit_header, libraries)
         return ([proof for proof in arcs if proof.arc.name == "A_X"], pin_proofs,
                 [proof for proof in toggles if proof.pin == TOGGLED])

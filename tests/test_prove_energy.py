@@ -1,7 +1,7 @@
 
 import pytest
 
-from conftest import main_prove_on
+from conftest import main_prove_on, narrow, other_isolation_lines
 from knoll import cell as cell_module
 from knoll import decks, family, leakage, prove, table, toggle
 from knoll.prove import ProofError
@@ -17,9 +17,11 @@ PAIR = (1.57,)
 
 def plan(*arguments):
     """The proof's plan of libraries written on this module's small index, which stands in for the
-    kit's when the proof points are placed."""
+    kit's when the proof points are placed. The libraries hold the first isolation cell alone, so
+    the family is taken as that cell."""
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(prove.kit, "read_indices", lambda name: (SLEWS, LOADS))
+        narrow(patch, "isolation", ISOLATION)
         return prove.plan(*arguments)
 
 
@@ -466,12 +468,14 @@ def test_energy_miss_line_and_exit(monkeypatch, tmp_path):
     missed = line(1.5, "fall_power_VPWR", direct=-3.0, table=0.0, error=3.0, bound=2.0, verdict="MISS")
     assert prove.miss_line(missed).endswith("direct -3.000, table 0.000, error 3.000 of 2.000 fJ")
 
-    status, printed = main_prove_on(monkeypatch, tmp_path, [line(0.1), missed])
+    lines = [line(0.1), missed] + other_isolation_lines()
+    status, printed = main_prove_on(monkeypatch, tmp_path, lines)
     assert status == 1
     assert any(shown.startswith("MISS isolation lpflow_inputiso0p_1 A_X tt_025C_1v57 fall_power_VPWR "
                                 "centre") for shown in printed)
-    assert any(shown.startswith("signoff/pending has no row of a part left out; add: "
-                                "isolation:liberty:tt_025C_1v57/present") for shown in printed)
+    alone = f"isolation:liberty:{ISOLATION}/tt_025C_1v57/present"
+    assert any(shown.startswith(f"signoff/pending has no row of a part left out; add: {alone}")
+               for shown in printed)
 
 
 def test_energy_lines_round_trip(tmp_path):

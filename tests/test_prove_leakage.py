@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import main_prove_on
+from conftest import main_prove_on, narrow, other_isolation_lines
 from knoll import cell as cell_module
 from knoll import batch, family, leakage, liberty, netlist, prove, run, toggle
 from knoll.prove import ProofError
@@ -60,9 +60,11 @@ def write_library(folder, cell, currents):
 
 def plan_leakage(folder, cell, header):
     name, volts = PAIRS[cell.name]
-    # the placeholder tables span the box alone, which stands in for the kit's index
+    # the placeholder tables span the box alone, which stands in for the kit's index, and the
+    # family is taken as the one cell that the library holds
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(prove.kit, "read_indices", lambda name: (BOX_SLEWS, BOX_LOADS))
+        narrow(patch, name, cell.name)
         *_, leaks = prove.plan([name], {name: [volts]}, header, folder / "lib")
     return [proof for proof in leaks if proof.cell.name == cell.name]
 
@@ -120,7 +122,8 @@ def test_summary_and_miss_line_in_pa(monkeypatch, tmp_path):
                                        "leakage_VPWR state: direct -3.000, table 57.000, error 60.000 "
                                        "of 50.000 pA")
 
-    status, printed = main_prove_on(monkeypatch, tmp_path, [line(0.1), missed])
+    lines = [line(0.1), missed] + other_isolation_lines()
+    status, printed = main_prove_on(monkeypatch, tmp_path, lines)
     assert status == 1 and prove.miss_line(missed) in printed
 
 

@@ -366,3 +366,169 @@ Proof at every corner of the default build (``knoll prove`` in CI, 5,724 values 
 Every pin capacitance of the proof lay within 0.066 of its bound (the level shifter's A, rising, at 1.28/1.72), every internal energy within 0.273 (the level shifter's rise_power_VPWR at 1.42/1.80), and every leakage current within 0.002. Before the rows of the spread criterion, the same proof on the models of commit 8d5e080 missed at the PDK's own pair by 1.086 of the bound (isolation A to X fall_transition, 0.0109 ns, 5.66 fF, run on this machine). ``knoll lib --pair 1.95`` on the refined models, proven by the same points through knoll's own decks, gave at worst 0.455 of the bound (run on this machine before commit f23d186), where the dense check of the fourth review had found 2.01.
 
 ``knoll lib`` at a new pair (shifters 1.33/1.75, isolation VPWR 1.33 V) took a median of 3.4 s and 2.9 s of wall time (fastest 2.7 s and 2.8 s) as a whole process, five runs after one warm-up, pinned to one core of this machine at a load average of about 1, with the models of commit 97190bc. Most of it is the start of Python and the import of scikit-learn and scipy, because ``knoll --help`` alone took a median of 2.8 s in the same session. The command itself reports 0.2 to 0.3 s for predicting and writing the tables. The target is under 5 s.
+
+Isolation family of three cells
+-------------------------------
+
+lpflow_inputiso1n_1 and lpflow_isobufsrc_8 joined the isolation family after the figures above, which hold for lpflow_inputiso0p_1 alone. The figures below come from ``make libs`` and ``knoll prove`` on this machine (eight cores) with the committed design of three cells, 2026-12-21. The three cells share the family's supply pairs, so the pairs that refinement added for one cell are trained for all three, and the rows of lpflow_inputiso0p_1 that stood before the new cells are unchanged (tests/test_design.py).
+
+Refinement rounds 6 to 8 of the isolation family, by ``knoll refine --family isolation --rounds 8`` on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Added
+     - Why (worst figure that asked for it)
+   * - 6
+     - lpflow_isobufsrc_8 rows in slew 0.651 to 1.5 ns at loads 1.54 to 4.72 fF and 14.5 to 44.5 fF, lpflow_inputiso1n_1 rows in slew 0.651 to 1.5 ns at loads 0.5 to 1.32 fF and 3.49 to 9.20 fF; pairs VPWR 1.39 and 1.87 V, and 1.76 V beside 1.80 V
+     - spread 6.99 and 6.79 (lpflow_isobufsrc_8 SLEEP to X cell_fall, the negative delays of DR-1), spread 3.58 and 2.80 (lpflow_inputiso1n_1 A to X cell_rise); pair 1.35 V left out 1.45 where its row left out gave 0.23, and pair 1.80 V left out 1.02 against 0.37
+   * - 7
+     - lpflow_isobufsrc_8 rows in slew 0.0531 to 0.282 ns at load 0.5 to 1.54 fF, lpflow_inputiso1n_1 rows in slew 0.0531 to 0.282 ns at load 0.5 to 1.32 fF; pairs 1.61 and 1.46 V
+     - spread 1.69 (lpflow_isobufsrc_8 SLEEP to X rise_transition) and a step down with load of 0.33; spread 0.74 and 0.68 (lpflow_inputiso1n_1); pairs 1.50 and 1.43 V left out 0.72 and 0.71
+   * - 8
+     - lpflow_isobufsrc_8 rows in slew 0.282 to 0.651 ns and 0.0231 to 0.0531 ns at load 137 to 420 fF, lpflow_inputiso1n_1 rows in slew 0.01 to 0.0531 ns at load 64.2 to 169 fF; pair 1.53 V
+     - row left out 2.31 (lpflow_isobufsrc_8 SLEEP to X rise_transition at 1.39 V) and spread 1.56; spread 0.72 and 0.66 (lpflow_inputiso1n_1 A to X fall_transition); pair 1.50 V left out 0.56
+
+Round 8 was the family's last. After it, lpflow_inputiso0p_1 holds its limit of 48 added rows per pair, and the fit of lpflow_isobufsrc_8 still flags 216 points of spread (worst 1.18 of the bound, SLEEP to X rise_transition at 1.95 V) and four steps down with load at 1.20 V (worst 0.27). The proof, which runs ngspice, passes at every corner. The step makes the writer leave the cell out at 1.20 V (section Libraries).
+
+Rows trained per arc, against a full grid of the largest written table at the same 15 pairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Rows per pair
+     - Rows trained
+     - Largest written table (1.80 V)
+     - Full grid of that size at the same pairs
+   * - lpflow_inputiso0p_1
+     - A to X
+     - 64
+     - 960
+     - 11 by 9
+     - 1,485
+   * - lpflow_inputiso0p_1
+     - SLEEP to X
+     - 64
+     - 960
+     - 10 by 7
+     - 1,050
+   * - lpflow_inputiso1n_1
+     - A to X
+     - 52
+     - 780
+     - 11 by 10
+     - 1,650
+   * - lpflow_inputiso1n_1
+     - SLEEP_B to X
+     - 52
+     - 780
+     - 10 by 7
+     - 1,050
+   * - lpflow_isobufsrc_8
+     - A to X
+     - 52
+     - 780
+     - 10 by 10
+     - 1,500
+   * - lpflow_isobufsrc_8
+     - SLEEP to X
+     - 52
+     - 780
+     - 12 by 12
+     - 2,160
+
+Leave-out errors of the fit, the worst over the four timing quantities:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and arc
+     - Row left out, worst
+     - Pair left out, worst (pair)
+   * - lpflow_inputiso0p_1 A to X
+     - 0.33 (fall_transition, 1.95 V)
+     - 0.54 (1.24)
+   * - lpflow_inputiso0p_1 SLEEP to X
+     - 0.11 (cell_rise, 1.95 V)
+     - 0.07 (1.32)
+   * - lpflow_inputiso1n_1 A to X
+     - 0.39 (fall_transition, 1.95 V)
+     - 0.43 (1.24)
+   * - lpflow_inputiso1n_1 SLEEP_B to X
+     - 0.19 (cell_rise, 1.95 V)
+     - 0.19 (1.32)
+   * - lpflow_isobufsrc_8 A to X
+     - 0.73 (fall_transition, 1.20 V, 1.08 ns, 0.5 fF)
+     - 0.58 (1.24)
+   * - lpflow_isobufsrc_8 SLEEP to X
+     - 0.96 (rise_transition, 1.95 V, 0.166 ns, 38.6 fF)
+     - 0.85 (1.80)
+
+The proof at the five default corners holds 9,720 values, none outside the bound. The worst timing share of the bound per cell, arc and corner (lpflow_isobufsrc_8 at 1.20 V is read from the library of the cells left out there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - 1.80
+     - 1.20
+     - 1.28
+     - 1.57
+     - 1.72
+     - Worst, where
+   * - lpflow_inputiso0p_1
+     - A to X
+     - 0.251
+     - 0.301
+     - 0.368
+     - 0.198
+     - 0.236
+     - fall_transition, centre 0.429 ns, 2.15 fF, 1.28 V
+   * - lpflow_inputiso0p_1
+     - SLEEP to X
+     - 0.239
+     - 0.194
+     - 0.230
+     - 0.257
+     - 0.230
+     - cell_fall, centre 0.186 ns, 5.66 fF, 1.57 V
+   * - lpflow_inputiso1n_1
+     - A to X
+     - 0.251
+     - 0.275
+     - 0.253
+     - 0.227
+     - 0.369
+     - fall_transition, centre 0.429 ns, 2.15 fF, 1.72 V
+   * - lpflow_inputiso1n_1
+     - SLEEP_B to X
+     - 0.218
+     - 0.181
+     - 0.175
+     - 0.208
+     - 0.207
+     - cell_fall, centre 0.988 ns, 15 fF, 1.80 V
+   * - lpflow_isobufsrc_8
+     - A to X
+     - 0.173
+     - 0.313
+     - 0.377
+     - 0.216
+     - 0.228
+     - fall_transition, centre 0.988 ns, 2.69 fF, 1.28 V
+   * - lpflow_isobufsrc_8
+     - SLEEP to X
+     - 0.670
+     - 0.767
+     - 0.533
+     - 0.457
+     - 0.615
+     - fall_transition, centre 0.0807 ns, 78 fF, 1.20 V
+
+The worst internal energy lay at 0.187 of its bound (lpflow_isobufsrc_8, 1.72 V), the worst pin capacitance at 0.005 and the worst leakage current under 0.001. lpflow_isobufsrc_8's SLEEP to X cell_fall at the held-out pairs, where it changes sign, is in the document Measurement and tests/test_negative_delay.py.
+
+signoff's median error against the PDK's tables at 1.80 V, over the three cells, is 17.81% (limit 25%), and per cell, from its reference table: lpflow_inputiso0p_1 17.03%, lpflow_inputiso1n_1 13.80% and lpflow_isobufsrc_8 23.39% (``signoff run signoff/isolation.toml`` on this branch, 2026-12-21).

@@ -44,7 +44,7 @@ It must also lie inside the region that the training pairs enclose. ``knoll desi
 Rows per pair
 -------------
 
-Every cell of a family takes 16 rows at every pair, in its own slew and load box: slew from 0.01 to 1.5 ns and load from 0.0005 pF to the PDK's largest load index of the cell (0.549326 pF for lpflow_lsbuf_lh_isowell_4, 0.169383 pF for lpflow_inputiso0p_1). Every arc of the cell is run at the same rows.
+Every cell of a family takes 16 rows at every pair, in its own slew and load box: slew from 0.01 to 1.5 ns and load from 0.0005 pF to the PDK's largest load index of the cell (0.549326 pF for lpflow_lsbuf_lh_isowell_4, 0.169383 pF for lpflow_inputiso0p_1 and lpflow_inputiso1n_1, 0.420237 pF for lpflow_isobufsrc_8). Every arc of the cell is run at the same rows.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Supply pairs and rows added by refinement are kept in design/refinement.toml, wh
 
 Added pairs and rows are appended, never inserted. The k-th added pair (counting from zero) is numbered after the lattice, as the lattice's count of pairs plus k, and takes the Sobol segment of that number and the same 16 rows per cell as a lattice pair. An added row is placed at every pair of the family, lattice and added pairs alike, for its cell only. No earlier row changes its cell, pair number, voltages, role, slew or load, so every earlier row keeps its cached result.
 
-An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. Pairs are compared on that step, so 1.430000001 beside 1.43 is refused as given twice, and a pair within the step's tolerance is read as its value on the step. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds three pairs (VPWR 1.43, 1.24 and 1.32 V) and 48 rows per pair to isolation in five rounds, and 30 rows per pair to shifters in three. The document Fit, libraries and proof gives the reason for each.
+An added pair must lie inside the family's range, on a 10 mV step, off every lattice pair and as far from every held-out pair as a lattice pair must. Pairs are compared on that step, so 1.430000001 beside 1.43 is refused as given twice, and a pair within the step's tolerance is read as its value on the step. An added row must lie inside its cell's box. A missing file, a file that is not readable TOML, an unknown family or cell, a pair of the wrong length and a pair or row that breaks these rules are each refused in one line that names the file. As released, the file adds nine pairs (VPWR 1.43, 1.24, 1.32, 1.39, 1.87, 1.76, 1.61, 1.46 and 1.53 V) to isolation in eight rounds, with 48 rows per pair for lpflow_inputiso0p_1 and 36 each for lpflow_inputiso1n_1 and lpflow_isobufsrc_8, and 30 rows per pair to shifters in three. The rows of lpflow_inputiso0p_1 that stood before the other two cells were added are unchanged, which tests/test_design.py checks against the design as it stood. The document Fit, libraries and proof gives the reason for each.
 
 Per-row cache
 -------------
@@ -101,4 +101,4 @@ Each row is keyed by the SHA-256 of the arc deck rendered for that row alone, wi
 Simulations
 -----------
 
-``knoll train`` also runs eight input-pin energy rows per toggled pin and pair (document Internal energy) and one leakage operating point per input state and pair (document Leakage), each cached under its own key as an arc row is, except that a cell's leakage deck is cached whole. It prints the rows trained per arc and pair. It compares them with a full grid of the written size where the direct route has left results in build/results, and with the PDK's 7 by 7 otherwise, which is the case in the default build. ``knoll lib`` prints each written table's size with the rows its model was fitted on and the rows a full grid of that size would take at the same pairs. The document Fit, libraries and proof gives those figures for the committed design (644 rows of the level shifter against 1,120, and 576 rows per arc of the isolation cell against 720 and 630, in the CI run of commit f0b7eb9). The first design of sixteen rows per pair took 416 rows against 2,200 in the CI run of commit f4ec318, when the direct route wrote the tables.
+``knoll train`` also runs eight input-pin energy rows per toggled pin and pair (document Internal energy) and one leakage operating point per input state and pair (document Leakage), each cached under its own key as an arc row is, except that a cell's leakage deck is cached whole. It prints the rows trained per arc and pair. It compares them with a full grid of the written size where the direct route has left results in build/results, and with the PDK's 7 by 7 otherwise, which is the case in the default build. ``knoll lib`` prints each written table's size with the rows its model was fitted on and the rows a full grid of that size would take at the same pairs. The document Fit, libraries and proof gives those figures for the committed design (644 rows of the level shifter against 1,120 in the CI run of commit f0b7eb9, and 960 rows per arc of lpflow_inputiso0p_1 and 780 of each other isolation cell, against 1,050 to 2,160, in the build of the three isolation cells). The first design of sixteen rows per pair took 416 rows against 2,200 in the CI run of commit f4ec318, when the direct route wrote the tables.

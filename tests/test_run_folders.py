@@ -1,6 +1,8 @@
 import io
 from pathlib import Path
 
+import pytest
+
 from knoll import run, selftest
 
 RUNS = 3
@@ -29,3 +31,21 @@ def test_each_worker_keeps_one_folder_and_a_failed_log_stays(tmp_path, monkeypat
 
         folders = [path for path in (tmp_path / "run").iterdir() if path.is_dir()]
         assert len(folders) <= WORKERS, sorted(path.name for path in folders)
+
+
+# rows per deck
+
+@pytest.mark.parametrize("rows, workers, sizes", [
+    (60, 1, [60]),
+    (61, 1, [31, 30]),
+    (1920, 2, [60] * 32),
+    (1920, 8, [60] * 32),
+    (240, 8, [30] * 8),
+    (15, 8, [15]),
+    (16, 8, [2] * 8),
+    (1, 1, [1]),
+])
+def test_chunks_keep_every_worker_busy_and_none_over_the_limit(rows, workers, sizes):
+    parts = run.chunks(list(range(rows)), workers)
+    assert [len(part) for part in parts] == sizes
+    assert [row for part in parts for row in part] == list(range(rows))

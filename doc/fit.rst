@@ -370,7 +370,7 @@ Every pin capacitance of the proof lay within 0.066 of its bound (the level shif
 Isolation family of three cells
 -------------------------------
 
-lpflow_inputiso1n_1 and lpflow_isobufsrc_8 joined the isolation family after the figures above, which hold for lpflow_inputiso0p_1 alone. The figures below come from ``make libs`` and ``knoll prove`` on this machine (eight cores) with the committed design of three cells, 2026-12-21. The three cells share the family's supply pairs, so the pairs that refinement added for one cell are trained for all three, and the rows of lpflow_inputiso0p_1 that stood before the new cells are unchanged (tests/test_design.py).
+lpflow_inputiso1n_1 and lpflow_isobufsrc_8 joined the isolation family after the figures above, which hold for lpflow_inputiso0p_1 alone. The figures below come from ``make libs`` and ``knoll prove`` on this machine (eight cores) with the committed design of three cells, 2026-12-21, and the CI run of commit bf86ff3 (six cores) gave the same fit log and proof table. The three cells share the family's supply pairs, so the pairs that refinement added for one cell are trained for all three, and the rows of lpflow_inputiso0p_1 that stood before the new cells are unchanged (tests/test_design.py).
 
 Refinement rounds 6 to 8 of the isolation family, by ``knoll refine --family isolation --rounds 8`` on this machine:
 
@@ -531,4 +531,4 @@ The proof at the five default corners holds 9,720 values, none outside the bound
 
 The worst internal energy lay at 0.187 of its bound (lpflow_isobufsrc_8, 1.72 V), the worst pin capacitance at 0.005 and the worst leakage current under 0.001. lpflow_isobufsrc_8's SLEEP to X cell_fall at the held-out pairs, where it changes sign, is in the document Measurement and tests/test_negative_delay.py.
 
-signoff's median error against the PDK's tables at 1.80 V, over the three cells, is 17.81% (limit 25%), and per cell, from its reference table: lpflow_inputiso0p_1 17.03%, lpflow_inputiso1n_1 13.80% and lpflow_isobufsrc_8 23.39% (``signoff run signoff/isolation.toml`` on this branch, 2026-12-21).
+signoff's median error against the PDK's tables at 1.80 V, over the three cells, is 17.81% (limit 25%), and per cell, from its reference table: lpflow_inputiso0p_1 17.03%, lpflow_inputiso1n_1 13.80% and lpflow_isobufsrc_8 23.39% (``signoff run signoff/isolation.toml`` in the CI run of commit bf86ff3).

@@ -92,15 +92,15 @@ knoll needs ngspice 45, OpenSTA (`sta`), Yosys, GNU make and patch, Python 3.11 
 
 | figure | value | run |
 |---|---|---|
-| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.355% | `signoff run signoff/shifters.toml` in the CI run of commit f0b7eb9, 2026-12-21 |
-| median error against the PDK tables, isolation at 1.80 (limit 25%) | 16.933% | `signoff run signoff/isolation.toml` in the same run |
-| worst proof error at the corners of the default build, as a share of the bound | timing 0.394 (isolation A to X fall_transition at VPWR 1.28 V), level shifter 0.278 at 1.68/1.70; energy 0.273 (level shifter rise_power_VPWR at 1.42/1.80); pin capacitance 0.066; leakage 0.002 | `knoll prove` in the same run, 5,724 values at 11 corners, none outside the bound |
-| worst leave-one-pair-out error of the fit, as a share of the bound | 0.56 (isolation A to X fall_transition, 1.24 V, where no pair can be added); level shifter 0.36 (cell_fall, 1.20/1.80) | `knoll fit` in the same run |
-| training rows per arc, against a full grid of the largest written table at the same pairs | level shifter 644 against 1,120; isolation 576 against 720 (A to X) and 630 (SLEEP to X); and 72 input-pin energy rows per toggled pin | `knoll train` and `knoll lib` in the same run |
+| median error against the PDK tables, shifters at 1.80/1.80 (limit 25%) | 19.355% | `signoff run signoff/shifters.toml` in the CI run of commit bf86ff3 on six cores, 2026-12-21 |
+| median error against the PDK tables, isolation at 1.80 (limit 25%) | 17.809% over the three cells (lpflow_inputiso0p_1 17.03%, lpflow_inputiso1n_1 13.80%, lpflow_isobufsrc_8 23.39%, from signoff's reference table) | `signoff run signoff/isolation.toml` in the same run |
+| worst proof error at the corners of the default build, as a share of the bound | timing 0.767 (lpflow_isobufsrc_8 SLEEP to X fall_transition at VPWR 1.20 V, where the cell is left out), 0.670 at the PDK's own pair and 0.615 at the held-out 1.72 V (its cell_fall), level shifter 0.278 at 1.68/1.70; energy 0.273 (level shifter rise_power_VPWR at 1.42/1.80); pin capacitance 0.066; leakage 0.002 | `knoll prove` in the same run, 12,204 values at 11 corners, none outside the bound |
+| worst leave-one-pair-out error of the fit, as a share of the bound | 0.85 (lpflow_isobufsrc_8 SLEEP to X rise_transition, 1.80 V); lpflow_inputiso0p_1 0.54 (A to X fall_transition, 1.24 V, where no pair can be added); level shifter 0.36 (cell_fall, 1.20/1.80) | `knoll fit` in the same run |
+| training rows per arc, against a full grid of the largest written table at the same pairs | level shifter 644 against 1,120; lpflow_inputiso0p_1 960 against 1,485 (A to X) and 1,050 (SLEEP to X); lpflow_inputiso1n_1 780 against 1,650 and 1,050; lpflow_isobufsrc_8 780 against 1,500 and 2,160; and 120 input-pin energy rows per toggled isolation pin | `knoll train` and `knoll lib` in the same run |
 | `knoll lib` at a new pair, whole process on one core (target under 5 s) | 3.4 s (shifters 1.33/1.75), 2.9 s (isolation 1.33) | median of five timed runs after a warm-up on this machine, with the models of commit 97190bc |
-| `make libs` on a fresh clone, creating .venv and training from an empty cache | 1,348 s on two cores, 692 s on eight | the CI runs of commits f0b7eb9 (two cores) and ab24b7a (eight cores) |
-| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit f0b7eb9 |
-| CI on a fresh clone, pinned to two cores of an 8-core host | 3,619 s (make libs 1,348 s, self-test 142 s, proof and PDK energy comparison 478 s, tests 1,009 s, signoff 282 s and 360 s) | the CI run of commit f0b7eb9 |
-| CI on a fresh clone, on all eight cores | 1,942 s (make libs 692 s, self-test 61 s, proof and PDK energy comparison 150 s, tests 759 s, signoff 123 s and 157 s, the parts after make libs read from the times of the files each wrote) | the CI run of commit ab24b7a |
+| `make libs` on a fresh clone, creating .venv and training from an empty cache | 3,823 s on two cores, 1,680 s on six | the CI runs of commits c78d308 (two cores) and bf86ff3 (six cores), 2026-12-21 |
+| self-test figures, largest error against the answer (limit 0.1%) | 0.0068% | `knoll selftest` in the CI run of commit bf86ff3 |
+| CI on a fresh clone, pinned to two cores of an 8-core host (limit 7,200 s) | 7,093 s (make libs 3,823 s, self-test 286 s, proof and PDK energy comparison 1,139 s, tests 1,161 s, signoff 300 s and 384 s) | the CI run of commit c78d308, while another CI run used the other six cores |
+| CI on a fresh clone, pinned to six cores of an 8-core host | 3,523 s (make libs 1,680 s, self-test 79 s, proof and PDK energy comparison 350 s, tests 975 s, signoff 195 s and 244 s) | the CI run of commit bf86ff3, while the two-core run used the other two |
 
 In doc/, the document Fit, libraries and proof gives the model, the refinement and every figure of the proof, the document Training design gives the design and its simulation count, the document Measurement gives the rows per arc of the direct grid, the self-test's figures and the convergence table, and the document Design review gives each finding with the test or run that covers it.

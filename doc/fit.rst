@@ -110,7 +110,7 @@ A transition that is not positive, or a delay at or below minus half the input r
 
 A cell is left out of a default corner's library whole, never one arc, when the writer refuses one of its tables there or when ``knoll prove`` finds a miss of it there. A library with a pin and no arc from it would let STA drop every path through that pin without a word. The left-out record build/lib/left_out.json holds, per family and cell, the digest of the model and, per corner left out, the reason, the worst share of the bound and where it lies. An entry made with another model is dropped when ``knoll lib`` runs. The tables of the cells left out at a corner are merged into a second library under build/lib/left_out/F/, which the proof reads and signoff does not. The record also lists the default corners at which each model has been proven. A library written by ``knoll lib --pair`` has no proof of its own, so it leaves out every cell that the record holds against the same model at any corner, every cell whose current model is not yet proven at every default corner, and any cell refused at that pair, and the command names each one. Where every cell of a family is left out, no library is written at all, because signoff fails a library from which OpenSTA reads no cell, and the corner's ``lib`` must then be dropped from the family's signoff configuration.
 
-Before the load-step criterion of refinement, the shifters model stepped down by more than a tenth of the bound at 242 of the 1,986 pairs of its range on the 10 mV step (VDDL 1.20 to 1.27 V at every VDDH), worst 0.226 of the bound at 1.20/1.95, where A to X cell_fall at a slew of 0.467 ns fell 6.60 ps between 0.5 and 1.61 fF. With the rows that the criterion added, no table of the level shifter, lpflow_inputiso0p_1 or lpflow_inputiso1n_1 steps down at any default corner or any pair on the 10 mV step (tests/test_monotone.py). lpflow_isobufsrc_8's SLEEP to X fall_transition steps down by up to 0.53 ps (0.265 of the bound) between 0.5 and 1.02 fF at 0.0231 ns from 1.20 to 1.24 V, where ngspice rises by 0.58 ps, because the isolation family had used its eight rounds when the fit of the three cells flagged that region. The cell is left out at 1.20 V and stands in signoff/pending, and the test holds it as a listed miss.
+Before the load-step criterion of refinement, the shifters model stepped down by more than a tenth of the bound at 242 of the 1,986 pairs of its range on the 10 mV step (VDDL 1.20 to 1.27 V at every VDDH), worst 0.226 of the bound at 1.20/1.95, where A to X cell_fall at a slew of 0.467 ns fell 6.60 ps between 0.5 and 1.61 fF. With the rows that the criterion added, no table of the level shifter, lpflow_inputiso0p_1 or lpflow_inputiso1n_1 steps down at any default corner or any pair on the 10 mV step (tests/test_monotone.py). lpflow_isobufsrc_8's SLEEP to X fall_transition steps down by up to 0.53 ps (0.265 of the bound) between 0.5 and 1.02 fF at 0.0231 ns from 1.20 to 1.24 V (tests/test_monotone.py in the CI run of commit bf86ff3), where ngspice rises by 0.58 ps (four direct rows at 1.20 V run on this machine, 2026-12-21), because the isolation family had used its eight rounds when the fit of the three cells flagged that region. The cell is left out at 1.20 V and stands in signoff/pending, and the test holds it as a listed miss.
 
 Proof
 -----

@@ -48,7 +48,7 @@ The two netlists of lpflow_isobufsrc_8 differ on the enable arc. Direct 7 by 7 g
 
 The SPICE netlist is used, because it is nearer the PDK's tables and keeps the negative delay that design review DR-1 is about. signoff's default for a cell is that same netlist, so signoff/isolation.toml needs no ``schematic``.
 
-The SPICE netlist draws each of the cell's eight output fingers as its own device, 36 devices in all. ``knoll/netlist.py`` joins parallel fingers into one instance with ``m``: the same model, gate, body, width and length between the same two nets in either order. lpflow_isobufsrc_8 becomes six instances. Only devices that give w and l alone are joined, because a one-sided parameter such as ``ad`` or ``sa`` would move to the other net when drain and source are swapped, and the command refuses to join under a model section that draws mismatch (tt_mm, mc), where the shipped circuit draws each finger apart. The joined circuit solves the same equations with a sixth of the device evaluations. On a 37-row SLEEP to X deck at 1.43 V it took 72 s of CPU time against 275 s, and every delay and transition agreed to the seven printed digits. tests/test_netlist_fingers.py simulates both netlists at 1.80 V and holds delays and transitions to 1e-5, energies to 0.1 fJ (the step control, which sees other device counts, moves an energy by up to 0.05 fJ at 0.42 pF) and the leakage of every state to 5 fA. The other cells built so far have no parallel fingers in the netlist they use, so their decks include the netlist as shipped.
+The SPICE netlist draws each of the cell's eight output fingers as its own device, 36 devices in all. ``knoll/netlist.py`` joins parallel fingers into one instance with ``m``: the same model, gate, body, width and length between the same two nets in either order. lpflow_isobufsrc_8 becomes six instances. Only devices that give w and l alone are joined, because a one-sided parameter such as ``ad`` or ``sa`` would move to the other net when drain and source are swapped, and the command refuses to join under a model section that draws mismatch (tt_mm, mc), where the shipped circuit draws each finger apart. The joined circuit solves the same equations with a sixth of the device evaluations. On a 37-row SLEEP to X training deck at 1.43 V, run with each netlist on one core of this machine (2026-12-21), it took 72 s of CPU time against 275 s, and every delay and transition agreed to the seven printed digits. tests/test_netlist_fingers.py simulates both netlists at 1.80 V and holds delays and transitions to 1e-5, energies to 0.1 fJ (the step control, which sees other device counts, moves an energy by up to 0.05 fJ at 0.42 pF) and the leakage of every state to 5 fA. The other cells built so far have no parallel fingers in the netlist they use, so their decks include the netlist as shipped.
 
 Grid and midpoints
 ------------------

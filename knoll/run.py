@@ -18,7 +18,7 @@ set ng_nomodcheck
 set num_threads=1
 """
 # a deck is one model load (about 8 s), so it is split only to feed idle workers; at 120 rows a row
-# took 6% more CPU time, which ate the saving
+# took 6% more CPU time in the two-core CI runs of 2026-12-21, which ate the saving
 MAX_ROWS = 60
 # the number of this process among the workers of its pool, which names its run folder; a deck
 # run outside a pool takes the first

@@ -128,10 +128,11 @@ def test_every_pair_of_the_ranges_is_taken():
 
 # lpflow_isobufsrc_8 is a listed miss: its model's SLEEP to X fall_transition steps down by up to
 # 0.53 ps (0.265 of the bound) between 0.5 and 1.02 fF at 0.0231 ns from 1.20 to 1.24 V, where
-# ngspice rises by 0.58 ps, so the cell is left out at 1.20 V and of a library at those pairs
+# ngspice rises by 0.58 ps in four direct rows at 1.20 V, so the cell is left out at 1.20 V and of a library at those pairs
 MODELS = [("shifters", name) for name in family.get("shifters")["cells"]] + [
     pytest.param("isolation", name, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: SLEEP_X fall_transition steps down at 1.20 to 1.24 V"))
+        strict=True, reason="listed miss: SLEEP_X fall_transition steps down by 0.53 ps (0.265 of the bound) at "
+               "1.20 V and at every 10 mV pair to 1.24 V (0.228)"))
     if name.endswith("isobufsrc_8") else ("isolation", name)
     for name in family.get("isolation")["cells"]]
 

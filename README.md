@@ -13,7 +13,7 @@ This release builds four cells. Each is simulated at a sparse set of training ro
 
 The held-out pairs are never trained on. `make check` proves the library of every corner, held-out or not, against direct ngspice runs at points off the written grid, and signoff judges every corner. The other two cells of the set are not built yet: the level shifter lpflow_lsbuf_lh_hl_isowell_tap_1 and the keep-alive inverter lpflow_clkinvkapwr_4. They stand in signoff/pending with everything else not built yet.
 
-A cell whose table steps down with load, or that misses the proof at a corner, is left out of that corner's library whole and stands in signoff/pending by name with its worst share of the bound. In this release lpflow_isobufsrc_8 is left out at VPWR 1.20 V, where its model's SLEEP to X fall_transition steps down by 0.53 ps between 0.5 and 1.02 fF at 0.023 ns while ngspice rises by 0.58 ps. Its proof there passes (worst 0.767 of the bound).
+A cell whose table steps down with load, or that misses the proof at a corner, is left out of that corner's library whole and stands in signoff/pending by name with its worst share of the bound. In this release lpflow_isobufsrc_8 is left out at VPWR 1.20 V, where its model's SLEEP to X fall_transition steps down by 0.53 ps between 0.5 and 1.02 fF at 0.023 ns (`knoll lib` in the CI run of commit bf86ff3) while ngspice rises by 0.58 ps (four direct rows at 1.20 V run on this machine, 2026-12-21). Its proof there passes (worst 0.767 of the bound, `knoll prove` in the same CI run).
 
 Each library holds cell_rise, cell_fall, rise_transition and fall_transition of every arc, its internal energy per power rail and output edge (internal_power with related_pg_pin), the energy of every input that can toggle while the output holds, the leakage of every input state per power rail (leakage_power with when and related_pg_pin, and cell_leakage_power), and the rise and fall capacitance of every input pin. The level shifter is simulated from the CDL schematic because the PDK's SPICE netlist of that cell leaves the ground of its isolated p-well floating, so its output never falls. lpflow_isobufsrc_8 is simulated from the SPICE netlist with its 36 finger devices joined into six instances with m, the same circuit at a quarter of the time per row, and its SLEEP to X cell_fall at slow ramps changes sign between the held-out pairs (at 1.5 ns and 0.5 fF, +18.05 ps at VPWR 1.57 V and -53.34 ps at 1.72 V in the direct runs of tests/test_negative_delay.py, written as +18.10 and -53.38 ps). The document Measurement gives the netlist of each cell and the figures that chose it.
 
